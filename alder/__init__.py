@@ -1,0 +1,1 @@
+"""alder-isle: a standard-cell generator for IHP SG13G2 input-isolating multiplexers."""

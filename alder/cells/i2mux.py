@@ -1,0 +1,43 @@
+"""The 2-to-1 I2-MUX family: slices and own-decoder muxes (architecture, section 1.1).
+
+Only the column order is given here: which NMOS and PMOS share a poly column.  In the
+slice the transmission gates sit side by side so that N1 is one shared diffusion, MN1
+sits between them and INV1 so that N1 stays short, and the output inverters share their
+supply diffusion.
+"""
+
+from ..generate import Family
+
+SLICE2F0 = Family(order=[
+    ("MT1N", "MT1P"),
+    ("MT0N", "MT0P"),
+    ("MN1", None),
+    ("MI1N", "MI1P"),
+    ("MI2N", "MI2P"),
+])
+
+# The own-decoder cell, mirrored round the SIN inverter: each transmission gate beside
+# the inverter that makes its PMOS select, the two NOR2s back to back round the SIN
+# inverter so that SIN and SINB stay short, MN1 beside the GC pull-downs; the output
+# inverters after TG1.  INV2 is drawn as two halves.  Spreads under 3 grid steps did
+# not give a clean layout in the run of issue 2, so the search starts at 3.
+MUX2F0 = Family(spread=3, order=[
+    ("MT0N", "MT0P"),
+    ("MB0N", "MB0P"),
+    ("MS0NB", "MS0PA"),
+    ("MS0NA", "MS0PB"),
+    ("MDIN", "MDIP"),
+    ("MS1NA", "MS1PB"),
+    ("MS1NB", "MS1PA"),
+    ("MN1", None),
+    ("MB1N", "MB1P"),
+    ("MT1N", "MT1P"),
+    ("MI1N", "MI1P"),
+    ("MI2NA", "MI2PA"),
+    ("MI2NB", "MI2PB"),
+])
+
+FAMILIES = {
+    "alder_slice2f0_1": SLICE2F0,
+    "alder_mux2f0_1": MUX2F0,
+}

@@ -1,0 +1,164 @@
+"""LEF 5.8 abstract of one drawn cell, in the form of the kit's sg13g2_stdcell.lef macros.
+
+Pins are the Metal1.pin rectangles of each port's net; every other Metal1 rectangle is
+an obstruction.  Antenna areas come from the drawn devices: ANTENNAGATEAREA is the gate
+area (w * l) a pin's net reaches, ANTENNADIFFAREA its drain and source Activ area.
+The macro names SITE CoreSite, which the kit's sg13g2_stdcell.lef defines: a tool reads
+that (after sg13g2_tech.lef) before this file.
+"""
+
+from __future__ import annotations
+
+from pathlib import Path
+
+from . import tech
+from .layout import CellLayout, Rect
+
+DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+SUPPLY_USE = {"VDD": "POWER", "VSS": "GROUND"}
+
+
+class LefError(ValueError):
+    pass
+
+
+def _um(nm: int) -> str:
+    """Integer nm as microns with three decimals, exactly (no float rounding)."""
+    sign = "-" if nm < 0 else ""
+    whole, frac = divmod(abs(nm), 1000)
+    return f"{sign}{whole}.{frac:03d}"
+
+
+def _um2(nm2: int) -> str:
+    """Integer nm2 as um2; six decimals hold any nm2 value exactly, trailing zeros dropped."""
+    whole, frac = divmod(nm2, 1_000_000)
+    text = f"{whole}.{frac:06d}".rstrip("0")
+    return text + "0" if text.endswith(".") else text
+
+
+def _unique(rects: list[Rect]) -> list[Rect]:
+    seen: dict[tuple[int, int, int, int], Rect] = {}
+    for r in rects:
+        seen.setdefault((r.x0, r.y0, r.x1, r.y1), r)
+    return list(seen.values())
+
+
+def _covered(r: Rect, cover: list[Rect]) -> bool:
+    """Whether the union of `cover` holds all of `r`; cells are checked on the
+    grid that the rectangles' own edges make, so the answer is exact."""
+    if r.area == 0:
+        return any(c.x0 <= r.x0 and r.x1 <= c.x1 and c.y0 <= r.y0 and r.y1 <= c.y1 for c in cover)
+    xs = sorted({r.x0, r.x1, *(c.x0 for c in cover), *(c.x1 for c in cover)})
+    ys = sorted({r.y0, r.y1, *(c.y0 for c in cover), *(c.y1 for c in cover)})
+    xs = [x for x in xs if r.x0 <= x <= r.x1]
+    ys = [y for y in ys if r.y0 <= y <= r.y1]
+    for xa, xb in zip(xs, xs[1:]):
+        for ya, yb in zip(ys, ys[1:]):
+            # doubled coordinates keep the cell centre an integer
+            cx, cy = xa + xb, ya + yb
+            if not any(2 * c.x0 < cx < 2 * c.x1 and 2 * c.y0 < cy < 2 * c.y1 for c in cover):
+                return False
+    return True
+
+
+def _where(r: Rect) -> str:
+    return f"({_um(r.x0)} {_um(r.y0)} {_um(r.x1)} {_um(r.y1)})"
+
+
+def _check(cell: CellLayout, t: tech.Tech) -> None:
+    row = t.row
+    if cell.width <= 0 or cell.width % row.site_w:
+        raise LefError(f"{cell.name}: width {cell.width} nm is not a whole number of "
+                       f"{row.site_w} nm CoreSite sites")
+    if cell.height != row.height:
+        raise LefError(f"{cell.name}: height {cell.height} nm is not the row height {row.height} nm")
+    for p in cell.ports:
+        if cell.directions.get(p) not in DIRECTIONS:
+            raise LefError(f"{cell.name}: port {p} has direction {cell.directions.get(p)!r}, "
+                           f"not one of {', '.join(DIRECTIONS)}")
+    for r in cell.on("Metal1") + cell.on("Metal1.pin"):
+        for v in (r.x0, r.y0, r.x1, r.y1):
+            if not t.on_grid(v):
+                raise LefError(f"{cell.name}: {r.layer} {_where(r)} is off the {t.grid} nm grid")
+
+    ports = set(cell.ports)
+    pin_rects = [r for r in cell.on("Metal1.pin") if r.net in ports]
+    for p in cell.ports:
+        pins = cell.pins(p)
+        if not pins:
+            raise LefError(f"{cell.name}: port {p} has no Metal1.pin shape")
+        metal = [r for r in cell.on("Metal1") if r.net == p]
+        for r in pins:
+            if not _covered(r, metal):
+                raise LefError(f"{cell.name}: Metal1.pin {_where(r)} of {p} is not all on {p}'s Metal1")
+        # Port metal outside the pin shapes would be in neither PIN nor OBS, so a
+        # router could draw over it.
+        for r in metal:
+            if not _covered(r, pins):
+                raise LefError(f"{cell.name}: Metal1 {_where(r)} of {p} lies outside {p}'s "
+                               f"Metal1.pin shapes; the abstract would hide it from the router")
+    for r in cell.on("Metal1"):
+        if r.net in ports:
+            continue
+        for q in pin_rects:
+            if r.touches(q):
+                raise LefError(f"{cell.name}: Metal1 {_where(r)} on net {r.net} touches the "
+                               f"pin of {q.net} {_where(q)}")
+
+
+def _antenna(cell: CellLayout, net: str) -> tuple[int, int]:
+    """(gate area, diffusion area) in nm2 that `net` reaches."""
+    gate = sum(d.w * d.l for d in cell.devices if d.gate == net)
+    diff = sum((d.drain_area_nm2 if d.drain == net else 0)
+               + (d.source_area_nm2 if d.source == net else 0) for d in cell.devices)
+    return gate, diff
+
+
+def lef_text(cell: CellLayout, t: tech.Tech | None = None) -> str:
+    t = t or tech.load()
+    _check(cell, t)
+    ports = set(cell.ports)
+    out = [
+        f"# Generated by alder.lef (alder-isle) from the drawn cell {cell.name}.",
+        "# Edit the generator, not this file.",
+        "",
+        "VERSION 5.8 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "",
+        f"MACRO {cell.name}",
+        "  CLASS CORE ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {cell.name} 0 0 ;",
+        f"  SIZE {_um(cell.width)} BY {_um(cell.height)} ;",
+        "  SYMMETRY X Y ;",
+        "  SITE CoreSite ;",
+    ]
+    for p in cell.ports:
+        use = SUPPLY_USE.get(p, "SIGNAL")
+        out += [f"  PIN {p}", f"    DIRECTION {DIRECTIONS[cell.directions[p]]} ;", f"    USE {use} ;"]
+        if use == "SIGNAL":
+            gate, diff = _antenna(cell, p)
+            # LEF 5.8 order inside PIN: diffusion area, then the oxide model and gate area.
+            if diff:
+                out.append(f"    ANTENNADIFFAREA {_um2(diff)} LAYER Metal1 ;")
+            if gate:
+                out += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {_um2(gate)} LAYER Metal1 ;"]
+        else:
+            # Rails run along the cell's whole width and join the neighbours' by abutment.
+            out.append("    SHAPE ABUTMENT ;")
+        out += ["    PORT", "      LAYER Metal1 ;"]
+        out += [f"        RECT {_um(r.x0)} {_um(r.y0)} {_um(r.x1)} {_um(r.y1)} ;"
+                for r in _unique(cell.pins(p))]
+        out += ["    END", f"  END {p}"]
+    obs = _unique([r for r in cell.on("Metal1") if r.net not in ports])
+    if obs:
+        out += ["  OBS", "    LAYER Metal1 ;"]
+        out += [f"      RECT {_um(r.x0)} {_um(r.y0)} {_um(r.x1)} {_um(r.y1)} ;" for r in obs]
+        out.append("  END")
+    out += [f"END {cell.name}", "", "END LIBRARY", ""]
+    return "\n".join(out)
+
+
+def write_lef(cell: CellLayout, path, t: tech.Tech | None = None) -> None:
+    Path(path).write_text(lef_text(cell, t))

@@ -1,0 +1,488 @@
+"""The small router inside a cell: GatPoly and Metal1 on one grid, joined by Cont.
+
+Every wire piece is a rectangle that is checked, as it is laid, against every shape of
+another net on its layer (M1.b, M1.e, Gat.b), against Activ (Gat.d for poly, Cnt.e for a
+gate contact), against all Cont (Cnt.b) and against the cell's sides, where the kit's
+cells keep their own shapes back.  So what the router lays is clean by construction for
+those rules; the kit's DRC deck judges the rest.  Nets are routed one at a time as
+Steiner trees grown by shortest paths (Dijkstra on the grid, with a cost per bend);
+a net that finds no legal path is ripped up and tried first, a fixed number of times,
+and then reported by name.
+"""
+
+from __future__ import annotations
+
+import heapq
+from dataclasses import dataclass, field
+
+import networkx as nx
+
+from . import tech
+from .layout import CellLayout, Rect
+
+R = tech.RULES_NM
+PITCH = 85
+POLY, M1 = 0, 1
+LAYER_NAME = {POLY: "GatPoly", M1: "Metal1"}
+HALF = {POLY: 65, M1: 80}                     # half wire widths: Gat.a, M1.a
+SPACE = {"GatPoly": R["Gat.b"], "Metal1": R["M1.b"], "Cont": R["Cnt.b"]}
+STEP_COST = {POLY: 4 * PITCH, M1: PITCH}      # poly is resistive: keep it short
+BEND_COST = 120
+VIA_COST = 700
+HISTORY_COST = 6 * PITCH      # what a conflict adds to an element each round: a poly detour must win
+BUCKET = 400
+
+
+class RouteError(RuntimeError):
+    def __init__(self, net: str, message: str):
+        super().__init__(f"net {net}: {message}")
+        self.net = net
+
+
+def via_shapes(x: int, y: int) -> list[tuple[str, tuple[int, int, int, int]]]:
+    """A gate contact: Cont, its GatPoly pad (Cnt.d all round) and a Metal1 pad that
+    gives the Cont its M1.c1 end caps on the left and right."""
+    c = R["Cnt.a"] // 2
+    p = c + R["Cnt.d"]
+    m = c + R["M1.c1"]
+    return [("Cont", (x - c, y - c, x + c, y + c)),
+            ("GatPoly", (x - p, y - p, x + p, y + p)),
+            ("Metal1", (x - m, y - c, x + m, y + c))]
+
+
+PIN_STEPS = 3     # a pin bar runs this many grid steps each side of its contact
+
+
+def pin_via_shapes(x: int, y: int, d: str) -> list[tuple[str, tuple[int, int, int, int]]]:
+    """A gate contact whose Metal1 is a pin bar (M1.d and room for a via above)."""
+    shapes = via_shapes(x, y)[:2]
+    reach = PIN_STEPS * PITCH + HALF[M1]
+    if d == "h":
+        shapes.append(("Metal1", (x - reach, y - HALF[M1], x + reach, y + HALF[M1])))
+    else:
+        shapes.append(("Metal1", (x - HALF[M1], y - reach, x + HALF[M1], y + reach)))
+    return shapes
+
+
+class Space:
+    """Shapes by layer in buckets, each with its net (None for an obstacle)."""
+
+    def __init__(self):
+        self.b: dict[tuple[str, int, int], list[tuple[tuple[int, int, int, int], str | None]]] = {}
+
+    def add(self, layer: str, r: tuple[int, int, int, int], net: str | None) -> None:
+        for key in self._keys(layer, r, 0):
+            self.b.setdefault(key, []).append((r, net))
+
+    def _keys(self, layer, r, margin):
+        for bx in range((r[0] - margin) // BUCKET, (r[2] + margin) // BUCKET + 1):
+            for by in range((r[1] - margin) // BUCKET, (r[3] + margin) // BUCKET + 1):
+                yield (layer, bx, by)
+
+    def near(self, layer: str, r: tuple[int, int, int, int], margin: int):
+        seen = set()
+        for key in self._keys(layer, r, margin):
+            for item in self.b.get(key, ()):
+                if id(item) in seen:
+                    continue
+                seen.add(id(item))
+                yield item
+
+
+def _dist(a, b) -> float:
+    dx = max(b[0] - a[2], a[0] - b[2], 0)
+    dy = max(b[1] - a[3], a[1] - b[3], 0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def _wide(r) -> bool:
+    return min(r[2] - r[0], r[3] - r[1]) > tech.M1_WIDE_NM
+
+
+@dataclass
+class Router:
+    """Negotiated routing (PathFinder): every net is first laid on its cheapest path,
+    even through another net's spacing; then, round by round, the nets in conflict are
+    ripped up and laid again while a conflict grows dearer, now and in memory, until no
+    two nets are too close.  Fixed shapes (straps, gates, rails, Activ) are never
+    crossed."""
+
+    width: int
+    height: int
+    space: Space = field(default_factory=Space)      # fixed shapes: hard
+    edge_keepout: dict = field(default_factory=lambda: {"Metal1": tech.ROW.edge_metal1,
+                                                         "GatPoly": tech.ROW.edge_poly})
+    wires: dict = field(default_factory=dict)        # net -> elements laid
+    rounds: int = 60
+    grow: float = 1.6                                # present-conflict price, times per round
+    history_cost: float = HISTORY_COST
+    all_nets: bool = False                           # reroute every net each round
+    trace: object = None                             # a file for a line per round
+    _soft: dict = field(default_factory=dict)        # (layer, bx, by) -> [(rect, net)]
+    _legal: dict = field(default_factory=dict)
+    _history: dict = field(default_factory=dict)
+    _present: float = 0.6
+
+    # -- shapes ---------------------------------------------------------------------
+    def fixed(self, layer: str, r: tuple[int, int, int, int], net: str | None) -> None:
+        self.space.add(layer, r, net)
+        self._legal.clear()
+
+    def obstacle(self, layer: str, r: tuple[int, int, int, int]) -> None:
+        self.space.add(layer, r, None)
+        self._legal.clear()
+
+    @staticmethod
+    def node_rect(layer: int, i: int, j: int):
+        h = HALF[layer]
+        x, y = i * PITCH, j * PITCH
+        return (x - h, y - h, x + h, y + h)
+
+    @staticmethod
+    def edge_rect(layer: int, a: tuple[int, int], b: tuple[int, int]):
+        h = HALF[layer]
+        (i0, j0), (i1, j1) = sorted([a, b])
+        return (i0 * PITCH - h, j0 * PITCH - h, i1 * PITCH + h, j1 * PITCH + h)
+
+    def element_shapes(self, el):
+        kind = el[0]
+        if kind == "n":
+            _, layer, i, j = el
+            return [(LAYER_NAME[layer], self.node_rect(layer, i, j))]
+        if kind == "e":
+            _, layer, a, b = el
+            return [(LAYER_NAME[layer], self.edge_rect(layer, a, b))]
+        if kind == "p":
+            _, i, j, d = el
+            return pin_via_shapes(i * PITCH, j * PITCH, d)
+        _, i, j = el
+        return via_shapes(i * PITCH, j * PITCH)
+
+    def _shape_ok(self, layer: str, r, net: str) -> bool:
+        """Against the fixed shapes only."""
+        keep = self.edge_keepout.get(layer)
+        if keep is not None and (r[0] < keep or r[2] > self.width - keep):
+            return False
+        if layer == "Cont":
+            for other, _ in self.space.near("Cont", r, SPACE["Cont"]):
+                if other != r and _dist(other, r) < SPACE["Cont"]:
+                    return False
+            for other, _ in self.space.near("Activ", r, R["Cnt.e"]):
+                if _dist(other, r) < R["Cnt.e"]:
+                    return False
+            return True
+        margin = R["M1.e"] if layer == "Metal1" else SPACE[layer]
+        for other, owner in self.space.near(layer, r, margin):
+            if owner == net:
+                continue
+            if _dist(other, r) < _need(layer, other, r):
+                return False
+        if layer == "GatPoly":
+            for other, _ in self.space.near("Activ", r, R["Gat.d"]):
+                if _dist(other, r) < R["Gat.d"]:
+                    return False
+        return True
+
+    def legal(self, el, net: str) -> bool:
+        key = (el, net)
+        ok = self._legal.get(key)
+        if ok is None:
+            ok = all(self._shape_ok(layer, r, net) for layer, r in self.element_shapes(el))
+            self._legal[key] = ok
+        return ok
+
+    def _soft_keys(self, layer, r, margin):
+        for bx in range((r[0] - margin) // BUCKET, (r[2] + margin) // BUCKET + 1):
+            for by in range((r[1] - margin) // BUCKET, (r[3] + margin) // BUCKET + 1):
+                yield (layer, bx, by)
+
+    def _lay(self, net: str, elements) -> None:
+        for el in elements:
+            for layer, r in self.element_shapes(el):
+                for key in self._soft_keys(layer, r, 0):
+                    self._soft.setdefault(key, []).append((r, net))
+        self.wires.setdefault(net, []).extend(elements)
+
+    def _rip(self, net: str) -> None:
+        for key in list(self._soft):
+            self._soft[key] = [item for item in self._soft[key] if item[1] != net]
+        self.wires.pop(net, None)
+
+    def others(self, el, net: str) -> set:
+        """Nets laid so far whose wires are too close to this element."""
+        found = set()
+        for layer, r in self.element_shapes(el):
+            margin = R["M1.e"] if layer == "Metal1" else SPACE.get(layer, 0)
+            seen = set()
+            for key in self._soft_keys(layer, r, margin):
+                for item in self._soft.get(key, ()):
+                    other, owner = item
+                    if owner == net or owner in found or id(item) in seen:
+                        continue
+                    seen.add(id(item))
+                    need = SPACE["Cont"] if layer == "Cont" else _need(layer, other, r)
+                    if _dist(other, r) < need:
+                        found.add(owner)
+        return found
+
+    def commit(self, net: str, elements) -> None:
+        """Lays elements for good: they become fixed shapes of the net."""
+        for el in elements:
+            for layer, r in self.element_shapes(el):
+                self.space.add(layer, r, net)
+        self.wires.setdefault(net, []).extend(elements)
+        self._legal.clear()
+
+    def add_wire(self, net: str, layer: int, a: tuple[int, int], b: tuple[int, int]) -> None:
+        """Lays a straight wire between two grid points for good; refuses one that
+        another net's shapes forbid (two nets asked onto one track)."""
+        (i0, j0), (i1, j1) = a, b
+        if i0 != i1 and j0 != j1:
+            raise ValueError("a wire runs along one grid line")
+        pts = [(i, j) for i in range(min(i0, i1), max(i0, i1) + 1)
+               for j in range(min(j0, j1), max(j0, j1) + 1)]
+        els = [("e", layer, p, q) for p, q in zip(pts, pts[1:])] + [("n", layer, *p) for p in pts]
+        for el in els:
+            if not self.legal(el, net):
+                raise RouteError(net, f"track {LAYER_NAME[layer]} {a}-{b} is taken by another net or its spacing")
+        self.commit(net, els)
+
+    # -- search ---------------------------------------------------------------------
+    def _path(self, net: str, sources: set, targets: set, any_m1: bool, price):
+        imax, jmax = self.width // PITCH, self.height // PITCH
+        dist: dict = {}
+        prev: dict = {}
+        heap = []
+        tick = 0          # ties are broken by insertion order, never by comparing states
+        for s in sorted(sources):
+            dist[(s, None)] = 0
+            heapq.heappush(heap, (0, tick, s, None))
+            tick += 1
+        while heap:
+            d, _, node, came = heapq.heappop(heap)
+            if dist.get((node, came), float("inf")) < d:
+                continue
+            if node not in sources and (node in targets or (any_m1 and came == "pin")):
+                out = []
+                st = (node, came)
+                while st in prev:
+                    pst, el = prev[st]
+                    out.append(("n", *st[0]))
+                    out.append(el)
+                    st = pst
+                return out
+            layer, i, j = node
+            moves = []
+            for di, dj, dr in ((1, 0, "h"), (-1, 0, "h"), (0, 1, "v"), (0, -1, "v")):
+                ni, nj = i + di, j + dj
+                if not (1 <= ni <= imax and 1 <= nj <= jmax):
+                    continue
+                a, b = sorted([(i, j), (ni, nj)])
+                moves.append(((layer, ni, nj), ("e", layer, a, b), dr, STEP_COST[layer]))
+            other = M1 if layer == POLY else POLY
+            via = VIA_COST
+            if any_m1:
+                if layer == POLY:
+                    moves += [((M1, i, j), ("p", i, j, d), "pin", via) for d in "hv"]
+            else:
+                moves.append(((other, i, j), ("v", i, j), None, via))
+            for nxt, el, dr, cost in moves:
+                if not self.legal(el, net) or not self.legal(("n", *nxt), net):
+                    continue
+                c = d + price(el, cost) + price(("n", *nxt), 0)
+                if dr in ("h", "v") and came in ("h", "v") and dr != came:
+                    c += BEND_COST
+                key = (nxt, dr or came)
+                if c < dist.get(key, float("inf")):
+                    dist[key] = c
+                    prev[key] = ((node, came), el)
+                    heapq.heappush(heap, (c, tick, nxt, dr or came))
+                    tick += 1
+        return None
+
+    def _tree(self, net: str, groups: list[set], need_m1: bool) -> list:
+        cache: dict = {}
+
+        def price(el, base):
+            k = cache.get(el)
+            if k is None:
+                k = len(self.others(el, net))
+                cache[el] = k
+            h = self._history_of(el)
+            return (base + h) * (1 + self._present * k) + 400 * self._present * k
+
+        tree = set(groups[0])
+        rest = [g for g in groups[1:]]
+        laid = []
+        while rest:
+            targets = set().union(*rest)
+            path = self._path(net, tree, targets, False, price)
+            if path is None:
+                raise RouteError(net, "no legal path joins its terminals")
+            laid += path
+            end = path[0][1:]
+            for g in [g for g in rest if end in g]:
+                tree |= g
+                rest.remove(g)
+            tree |= {el[1:] for el in path if el[0] == "n"}
+        if need_m1:
+            path = self._path(net, {n for n in tree if n[0] == POLY}, set(), True, price)
+            if path is None:
+                raise RouteError(net, "no legal place for a gate contact to reach Metal1")
+            laid += path
+        return laid
+
+    def route_all(self, nets: list[tuple[str, list[set], bool]]) -> None:
+        """Routes every (net, terminal groups, needs Metal1) until no two nets conflict;
+        raises RouteError naming the net still in conflict after the last round."""
+        for net, groups, _ in nets:
+            if not [g for g in groups if g]:
+                raise RouteError(net, "has no terminal on the grid")
+        todo = [n for n, _, _ in nets]
+        spec = {n: ([set(g) for g in gs if g], m) for n, gs, m in nets}
+        for _ in range(self.rounds):
+            for net in todo:
+                self._rip(net)
+                self._lay(net, self._tree(net, *spec[net]))
+            clash = self._conflicts()
+            if self.trace:
+                print(f"round {_}: {len(clash.get('elements', ()))} elements of "
+                      f"{sorted(clash.get('nets', ()))} in conflict", file=self.trace)
+            if not clash:
+                for net, _, _ in nets:
+                    els = self.wires.pop(net, [])
+                    self.commit(net, els)
+                self._soft.clear()
+                return
+            for el in clash["elements"]:
+                for layer, r in self.element_shapes(el):
+                    for spot in self._spots(layer, r, SPACE[layer] // 2):
+                        self._history[spot] = self._history.get(spot, 0.0) + self.history_cost
+            self._present *= self.grow
+            todo = sorted(clash["nets"] if not self.all_nets else [n for n, _, _ in nets],
+                          key=[n for n, _, _ in nets].index)
+        if self._finish(sorted(clash["nets"]), spec):
+            return
+        worst = max(clash["nets"], key=lambda n: clash["count"].get(n, 0))
+        raise RouteError(worst, f"still too close to another net after {self.rounds} rounds")
+
+    def _finish(self, stuck: list[str], spec: dict, most: int = 4) -> bool:
+        """Last resort for a few nets that negotiation leaves in conflict: lay the rest
+        for good, then these one at a time, each seeing the ones before as fixed, in
+        every order of them."""
+        from itertools import permutations
+
+        if len(stuck) > most:
+            return False
+        for net in list(self.wires):
+            els = self.wires.pop(net)
+            if net not in stuck:
+                self.commit(net, els)
+        self._soft.clear()
+        base = dict(self.space.b)
+        base = {k: list(v) for k, v in base.items()}
+        for order in permutations(stuck):
+            self.space.b = {k: list(v) for k, v in base.items()}
+            self._legal.clear()
+            self._present = 0.0
+            done = []
+            try:
+                for net in order:
+                    els = self._tree(net, *spec[net])
+                    self.commit(net, els)
+                    done.append(net)
+                return True
+            except RouteError:
+                for net in done:
+                    self.wires.pop(net, None)
+                continue
+        return False
+
+    @staticmethod
+    def _spots(layer: str, r, grow: int = 0):
+        """Grid points under a shape (grown by `grow`): where a conflict is remembered,
+        so that a route one grid step aside pays for it too."""
+        for i in range(-(-(r[0] - grow) // PITCH), (r[2] + grow) // PITCH + 1):
+            for j in range(-(-(r[1] - grow) // PITCH), (r[3] + grow) // PITCH + 1):
+                yield (layer, i, j)
+
+    def _history_of(self, el) -> float:
+        if not self._history:
+            return 0.0
+        return max((self._history.get(spot, 0.0) for layer, r in self.element_shapes(el)
+                    for spot in self._spots(layer, r)), default=0.0)
+
+    def _conflicts(self) -> dict:
+        elements, nets, count = set(), set(), {}
+        for net, els in self.wires.items():
+            for el in els:
+                hit = self.others(el, net)
+                if hit:
+                    elements.add(el)
+                    nets.add(net)
+                    nets |= hit
+                    count[net] = count.get(net, 0) + 1
+        return {"elements": elements, "nets": nets, "count": count} if nets else {}
+
+
+def segments(router: Router, net: str) -> list[tuple[str, tuple[int, int, int, int]]]:
+    """A net's laid elements as few rectangles: maximal straight runs, lone nodes and
+    gate contacts."""
+    els = router.wires.get(net, [])
+    out = []
+    for layer in (POLY, M1):
+        runs = {"h": {}, "v": {}}
+        covered = set()
+        for el in els:
+            if el[0] == "e" and el[1] == layer:
+                (i0, j0), (i1, j1) = el[2], el[3]
+                if j0 == j1:
+                    runs["h"].setdefault(j0, set()).add(i0)
+                else:
+                    runs["v"].setdefault(i0, set()).add(j0)
+                covered |= {(i0, j0), (i1, j1)}
+        for d, lines in runs.items():
+            for line, starts in lines.items():
+                ordered = sorted(starts)
+                first = prev = ordered[0]
+                for k in ordered[1:] + [None]:
+                    if k is not None and k == prev + 1:
+                        prev = k
+                        continue
+                    a, b = ((first, line), (prev + 1, line)) if d == "h" else ((line, first), (line, prev + 1))
+                    out.append((LAYER_NAME[layer], router.edge_rect(layer, a, b)))
+                    if k is not None:
+                        first = prev = k
+        for el in els:
+            if el[0] == "n" and el[1] == layer and (el[2], el[3]) not in covered:
+                out.append((LAYER_NAME[layer], router.node_rect(layer, el[2], el[3])))
+    for el in els:
+        if el[0] in "vp":
+            out.extend(router.element_shapes(el))
+    return out
+
+
+def _need(layer: str, a, b) -> int:
+    if layer == "Metal1" and (_wide(a) or _wide(b)):
+        return R["M1.e"]
+    return SPACE[layer]
+
+
+def connectivity(rects: list[Rect]) -> nx.Graph:
+    """Nets as drawn: shapes that touch on one layer, or meet through a Cont, are one node
+    set.  Used to check that what was laid joins what it should and nothing else."""
+    g = nx.Graph()
+    conducting = [r for r in rects if r.layer in ("Metal1", "GatPoly", "Activ", "Cont")]
+    for k, r in enumerate(conducting):
+        g.add_node(k, rect=r)
+    for a in range(len(conducting)):
+        ra = conducting[a]
+        for b in range(a + 1, len(conducting)):
+            rb = conducting[b]
+            if not ra.touches(rb):
+                continue
+            same = ra.layer == rb.layer and ra.layer != "Cont"
+            via = "Cont" in (ra.layer, rb.layer) and ra.layer != rb.layer and ra.overlaps(rb)
+            if same or via:
+                g.add_edge(a, b)
+    return g

@@ -1,0 +1,175 @@
+"""alder.tech against the kit's own files: its KLayout layer map, its layout rules
+document (Rev. 0.4, section 5) and its standard-cell LEF.
+
+Every check reads the kit under $PDK_ROOT; without the kit or pdftotext the tests fail,
+since a table that nobody compares with the kit is how wrong numbers get drawn.
+"""
+
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+import xml.etree.ElementTree as ET
+from dataclasses import fields
+from pathlib import Path
+
+import pytest
+
+from alder import tech
+
+
+def kit_file(relative: str) -> Path:
+    path = tech.kit_root() / relative
+    assert path.is_file(), f"the kit has no {relative} under $PDK_ROOT/{tech.KIT}"
+    return path
+
+
+# ---------------------------------------------------------------- layers
+
+# The kit names each layer by purpose; we name drawing layers by the layer alone.
+KIT_NAME_EXCEPTIONS = {"prBoundary": "prBoundary.boundary"}
+
+
+def kit_layer_name(ours: str) -> str:
+    if ours in KIT_NAME_EXCEPTIONS:
+        return KIT_NAME_EXCEPTIONS[ours]
+    return ours if "." in ours else ours + ".drawing"
+
+
+@pytest.fixture(scope="module")
+def kit_layers() -> dict[str, tuple[int, int]]:
+    root = ET.parse(kit_file("libs.tech/klayout/tech/sg13g2.lyp")).getroot()
+    layers = {}
+    for props in root.iter("properties"):
+        name = (props.findtext("name") or "").strip()
+        m = re.match(r"^(\d+)/(\d+)", (props.findtext("source") or "").strip())
+        if name and m:
+            layers[name] = (int(m.group(1)), int(m.group(2)))
+    assert layers, "sg13g2.lyp gave no named layers"
+    return layers
+
+
+@pytest.mark.parametrize("ours", sorted(tech.LAYERS))
+def test_layer_matches_kit_layer_map(ours, kit_layers):
+    kit_name = kit_layer_name(ours)
+    assert kit_name in kit_layers, f"{kit_name} is not in the kit's sg13g2.lyp"
+    assert tech.LAYERS[ours] == kit_layers[kit_name], (
+        f"{ours}: alder draws {tech.LAYERS[ours]}, the kit's {kit_name} is {kit_layers[kit_name]}")
+
+
+def test_layer_lookup():
+    t = tech.load()
+    assert t.layer("Metal1.pin") == (8, 2)
+    with pytest.raises(KeyError, match="Metal2"):
+        t.layer("Metal2")
+
+
+# ---------------------------------------------------------------- kit names
+
+def test_load_default_kit():
+    t = tech.load()
+    assert t.name == "ihp-sg13g2" == tech.KIT
+    assert t.layers == tech.LAYERS and t.rules == tech.RULES_NM
+    assert t.row == tech.ROW
+
+
+def test_load_unknown_kit():
+    with pytest.raises(tech.UnknownKit, match="'nokit'"):
+        tech.load("nokit")
+    with pytest.raises(tech.UnknownKit, match="'nokit'"):
+        tech.kit_root("nokit")
+
+
+# ---------------------------------------------------------------- rules
+
+# A rule line of the document: name, description, value, in columns.
+RULE_LINE = re.compile(r"^\s*(?P<name>[A-Za-z][A-Za-z0-9]*\.[a-z][a-z0-9]*)\s{2,}"
+                       r"(?P<desc>\S.*?)\s{2,}(?P<value>\d+(?:\.\d+)?)\s*$")
+AREA_RULES = {"M1.d"}  # um2 in the document, nm2 in RULES_NM
+
+
+@pytest.fixture(scope="module")
+def rules_text(tmp_path_factory) -> list[str]:
+    pdf = kit_file("libs.doc/doc/SG13G2_os_layout_rules.pdf")
+    assert shutil.which("pdftotext"), "pdftotext (poppler-utils) is needed to read the rules document"
+    out = tmp_path_factory.mktemp("rules") / "rules.txt"
+    subprocess.run(["pdftotext", "-layout", str(pdf), str(out)], check=True)
+    return out.read_text(errors="replace").splitlines()
+
+
+@pytest.fixture(scope="module")
+def section5(rules_text) -> tuple[int, int]:
+    # Headings appear twice: in the contents with a page number, in the body without.
+    start = [i for i, l in enumerate(rules_text) if re.match(r"^5 Physical Layer Design Rules\s*$", l)]
+    end = [i for i, l in enumerate(rules_text) if re.match(r"^6 Device Layout Rules\s*$", l)]
+    assert start and end, "section 5 headings not found in the rules document"
+    return start[0], end[0]
+
+
+@pytest.fixture(scope="module")
+def document_rules(rules_text) -> dict[str, tuple[int, float, str]]:
+    # Later sections (DigiBnd, LBE) reuse names with other values; the first is section 5's.
+    found: dict[str, tuple[int, float, str]] = {}
+    for i, line in enumerate(rules_text):
+        m = RULE_LINE.match(line)
+        if m and m.group("name") not in found:
+            found[m.group("name")] = (i, float(m.group("value")), m.group("desc"))
+    return found
+
+
+def test_rule_lines_are_read(document_rules):
+    # A guard on the parser itself: values known from the document's section 5 tables.
+    assert document_rules["Act.d"][1] == 0.122
+    assert document_rules["M1.f"][1] == 0.60
+
+
+@pytest.mark.parametrize("name", sorted(tech.RULES_NM))
+def test_rule_matches_document(name, document_rules, section5):
+    assert name in document_rules, f"{name} has no rule line in the SG13G2 layout rules"
+    line, value, desc = document_rules[name]
+    assert section5[0] < line < section5[1], f"{name} first appears outside section 5"
+    scale = 1e6 if name in AREA_RULES else 1e3
+    assert tech.RULES_NM[name] == round(value * scale), (
+        f"{name} ({desc}): document {value}, RULES_NM {tech.RULES_NM[name]}")
+
+
+def test_rule_lookup():
+    t = tech.load()
+    assert t.rule("Gat.a") == tech.DEVICES["sg13_lv_nmos"]["l_nm"]
+    with pytest.raises(KeyError, match="Gat.z"):
+        t.rule("Gat.z")
+
+
+def test_rules_on_grid():
+    t = tech.load()
+    lengths = {k: v for k, v in tech.RULES_NM.items() if k not in AREA_RULES}
+    assert all(t.on_grid(v) for v in lengths.values()), lengths
+
+
+# ---------------------------------------------------------------- row template
+
+def kit_core_site() -> tuple[int, int]:
+    lef_dir = "libs.ref/sg13g2_stdcell/lef/"
+    for name in ("sg13g2_tech.lef", "sg13g2_stdcell.lef"):
+        path = tech.kit_root() / lef_dir / name
+        if not path.is_file():
+            continue
+        m = re.search(r"^\s*SITE\s+CoreSite\b(.*?)^\s*END\s+CoreSite",
+                      path.read_text(), re.S | re.M)
+        if m:
+            size = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", m.group(1))
+            assert size, f"{name}: SITE CoreSite has no SIZE"
+            return round(float(size.group(1)) * 1000), round(float(size.group(2)) * 1000)
+    pytest.fail(f"no SITE CoreSite in the kit's {lef_dir}")
+
+
+def test_row_matches_core_site():
+    assert (tech.ROW.site_w, tech.ROW.height) == (480, 3780)
+    assert (tech.ROW.site_w, tech.ROW.height) == kit_core_site()
+
+
+def test_row_on_grid():
+    t = tech.load()
+    off = {f.name: getattr(t.row, f.name) for f in fields(t.row) if not t.on_grid(getattr(t.row, f.name))}
+    assert not off, off

@@ -1,0 +1,46 @@
+# alder-isle
+
+Standard cells for IHP SG13G2 (`$PDK_ROOT/ihp-sg13g2`) that port the input-isolating
+multiplexer (I2-MUX) of *Novel Low-Overhead Operand Isolation Techniques for Low-Power
+Datapath Synthesis* (Banerjee et al.). In the gated mode (GC = 1) a cell's output is cut
+off from both operands and forced to 0, forced to 1, or held, so that a shared adder or
+comparator behind it stops toggling without the AND/OR gate that `sg13g2_mux2_1` needs.
+The cells sit in the kit's CoreSite rows (0.48 x 3.78 um) and abut the kit's cells.
+
+Each cell has a hand-written CDL (`cells/`), from which the generator (`alder/`, Python)
+places and routes the transistors and writes GDS and LEF.
+
+## Commands
+
+    make          # draw every cell: build/gds/CELL.gds, build/lef/CELL.lef
+    make test     # unit tests, then the project's sign-off
+
+`make views` copies the built LEF into the committed `lef/`. `.ci/run` installs what the
+project uses (apt and pip) and runs the two commands above.
+
+## Sign-off
+
+The project needs the machine's `signoff` command (with KLayout, Magic, Netgen and
+ngspice, and the kit under `$PDK_ROOT`). `make test` runs `signoff run signoff/alder.toml`.
+Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While cells, views
+and benches are still to come it ends `SIGNOFF OPEN`: every item that fails is then a row
+of `signoff/pending`, which says why. The specification is `signoff/alder.limits.toml`,
+locked; the paths that follow the implementation are in `signoff/alder.toml`.
+
+## Cells drawn so far
+
+Sizes from `make` and `signoff run signoff/alder.toml` of 2026-12-19 (issue 2); both
+cells pass the kit's DRC, LVS, the LEF and abutment checks there.
+
+| cell | function | sites | area (um2) | against the kit cells it replaces |
+|---|---|---|---|---|
+| alder_slice2f0_1 | OUT = S0&OP0 \| S1&OP1 (force-0 slice; GC pulls N1 to VSS) | 10 | 18.144 | mux2_1 + and2_1: 15 sites, 27.216 um2 |
+| alder_mux2f0_1 | OUT = !GC & (SIN ? OP1 : OP0), own decoder | 26 | 47.174 | mux2_1 + and2_1: 15 sites, 27.216 um2 |
+
+The own-decoder cell is larger than the pair it replaces, as the architecture expects of
+a cell that carries a whole decoder; the saving is per word, eight slices to a decoder.
+
+## Documents
+
+`docs/review.md` maps the design review's findings to the tests and runs that show each
+fix holds; `signoff/pending` lists what is not built or not met yet.
