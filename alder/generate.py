@@ -275,7 +275,7 @@ def union_area(rects: list[Rect]) -> int:
 def _grow_small(cell: CellLayout, router: Router, layer: str) -> None:
     """Lengthens an island of one net under the layer's least area (M1.d, Gat.e) along
     the grid, in the first direction that stays legal."""
-    least = {"Metal1": R["M1.d"], "GatPoly": 90000}[layer]
+    least = {"Metal1": R["M1.d"], "GatPoly": R["Gat.e"]}[layer]
     code = M1 if layer == "Metal1" else POLY
     for net in sorted({r.net for r in cell.on(layer) if r.net}):
         for island in _islands([r for r in cell.on(layer) if r.net == net]):

@@ -62,7 +62,8 @@ class Label:
 
 @dataclass(frozen=True)
 class DrawnDevice:
-    """One transistor as drawn: what the LEF writer needs for antenna areas."""
+    """One transistor (one finger, if the CDL device has several) as drawn: what the LEF
+    writer needs for antenna areas.  w is this finger's width."""
 
     name: str
     type: str                 # "n" or "p"

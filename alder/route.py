@@ -1,13 +1,16 @@
-"""The small router inside a cell: GatPoly and Metal1 on one grid, joined by Cont.
+"""The small router inside a cell: GatPoly and Metal1 on one 85 nm grid, joined by Cont.
 
-Every wire piece is a rectangle that is checked, as it is laid, against every shape of
+Every wire piece is a rectangle checked, as it is laid, against every fixed shape of
 another net on its layer (M1.b, M1.e, Gat.b), against Activ (Gat.d for poly, Cnt.e for a
 gate contact), against all Cont (Cnt.b) and against the cell's sides, where the kit's
-cells keep their own shapes back.  So what the router lays is clean by construction for
-those rules; the kit's DRC deck judges the rest.  Nets are routed one at a time as
-Steiner trees grown by shortest paths (Dijkstra on the grid, with a cost per bend);
-a net that finds no legal path is ripped up and tried first, a fixed number of times,
-and then reported by name.
+cells keep their own shapes back; those shapes are never crossed.  Nets are Steiner
+trees grown by shortest paths (Dijkstra, with a cost per bend, per grid step and per
+contact).  Between the nets themselves the router negotiates: all nets are laid, even
+too close to each other, and the ones in conflict are laid again, round after round,
+while a conflict costs more now and is remembered where it happened, until no two nets
+are too close.  A net still in conflict after a fixed number of rounds is reported by
+name.  So what the router lays is clean by construction for those rules; the kit's DRC
+deck judges the rest.
 """
 
 from __future__ import annotations
@@ -29,6 +32,7 @@ SPACE = {"GatPoly": R["Gat.b"], "Metal1": R["M1.b"], "Cont": R["Cnt.b"]}
 STEP_COST = {POLY: 4 * PITCH, M1: PITCH}      # poly is resistive: keep it short
 BEND_COST = 120
 VIA_COST = 700
+PRESENT_GROWTH = 1.6          # a conflict with a net laid now gets dearer by this, per round
 HISTORY_COST = 6 * PITCH      # what a conflict adds to an element each round: a poly detour must win
 BUCKET = 400
 
@@ -114,9 +118,6 @@ class Router:
                                                          "GatPoly": tech.ROW.edge_poly})
     wires: dict = field(default_factory=dict)        # net -> elements laid
     rounds: int = 60
-    grow: float = 1.6                                # present-conflict price, times per round
-    history_cost: float = HISTORY_COST
-    all_nets: bool = False                           # reroute every net each round
     trace: object = None                             # a file for a line per round
     _soft: dict = field(default_factory=dict)        # (layer, bx, by) -> [(rect, net)]
     _legal: dict = field(default_factory=dict)
@@ -357,10 +358,9 @@ class Router:
             for el in clash["elements"]:
                 for layer, r in self.element_shapes(el):
                     for spot in self._spots(layer, r, SPACE[layer] // 2):
-                        self._history[spot] = self._history.get(spot, 0.0) + self.history_cost
-            self._present *= self.grow
-            todo = sorted(clash["nets"] if not self.all_nets else [n for n, _, _ in nets],
-                          key=[n for n, _, _ in nets].index)
+                        self._history[spot] = self._history.get(spot, 0.0) + HISTORY_COST
+            self._present *= PRESENT_GROWTH
+            todo = sorted(clash["nets"], key=[n for n, _, _ in nets].index)
         if self._finish(sorted(clash["nets"]), spec):
             return
         worst = max(clash["nets"], key=lambda n: clash["count"].get(n, 0))

@@ -1,9 +1,9 @@
 """IHP SG13G2 as data: layer numbers by the kit's names, rule values by the rules' names.
 
-Rule values are from the SG13G2 layout rules document (Rev. 0.4), sections 5 (NWell,
-Activ, GatPoly, pSD, Cont, Metal1) and 7.4 (pins), in nm.  Row-template values are
-measured on the kit's sg13g2_stdcell cells (design review, 'not taken as faults') so
-that our cells abut the kit's.  Every coordinate of the generator derives from here.
+Rule values are from the SG13G2 layout rules document (Rev. 0.4), section 5 (NWell,
+Activ, GatPoly, pSD, Cont, Metal1), in nm.  Row-template values are measured on the
+kit's sg13g2_stdcell cells, as the design review's closing paragraph records, so that
+our cells abut the kit's.  Every coordinate of the generator derives from here.
 """
 
 from __future__ import annotations
@@ -39,6 +39,7 @@ RULES_NM = {
     "Gat.b": 180,   # GatPoly space or notch
     "Gat.c": 180,   # GatPoly extension over Activ (end cap)
     "Gat.d": 70,    # GatPoly space to Activ
+    "Gat.e": 90000, # GatPoly area, nm2
     "pSD.c": 180,   # pSD enclosure of P+Activ in NWell
     "pSD.i": 300,   # pSD enclosure of PFET gate
     "pSD.j": 300,   # pSD space to NFET gate

@@ -86,7 +86,7 @@ def test_load_unknown_kit():
 # A rule line of the document: name, description, value, in columns.
 RULE_LINE = re.compile(r"^\s*(?P<name>[A-Za-z][A-Za-z0-9]*\.[a-z][a-z0-9]*)\s{2,}"
                        r"(?P<desc>\S.*?)\s{2,}(?P<value>\d+(?:\.\d+)?)\s*$")
-AREA_RULES = {"M1.d"}  # um2 in the document, nm2 in RULES_NM
+AREA_RULES = {"M1.d", "Gat.e"}  # um2 in the document, nm2 in RULES_NM
 
 
 @pytest.fixture(scope="module")
