@@ -8,9 +8,11 @@ trees grown by shortest paths (Dijkstra, with a cost per bend, per grid step and
 contact).  Between the nets themselves the router negotiates: all nets are laid, even
 too close to each other, and the ones in conflict are laid again, round after round,
 while a conflict costs more now and is remembered where it happened, until no two nets
-are too close.  A net still in conflict after a fixed number of rounds is reported by
-name.  So what the router lays is clean by construction for those rules; the kit's DRC
-deck judges the rest.
+are too close.  If a few nets are still in conflict after a fixed number of rounds,
+they are laid one at a time against the rest, in every order of them; a net that
+still finds no room is reported by name.  So the router keeps different nets apart by
+those rules; gaps within one net are filled afterwards (generate.py), and the kit's
+DRC deck judges the whole.
 """
 
 from __future__ import annotations
@@ -118,7 +120,6 @@ class Router:
                                                          "GatPoly": tech.ROW.edge_poly})
     wires: dict = field(default_factory=dict)        # net -> elements laid
     rounds: int = 60
-    trace: object = None                             # a file for a line per round
     _soft: dict = field(default_factory=dict)        # (layer, bx, by) -> [(rect, net)]
     _legal: dict = field(default_factory=dict)
     _history: dict = field(default_factory=dict)
@@ -346,9 +347,6 @@ class Router:
                 self._rip(net)
                 self._lay(net, self._tree(net, *spec[net]))
             clash = self._conflicts()
-            if self.trace:
-                print(f"round {_}: {len(clash.get('elements', ()))} elements of "
-                      f"{sorted(clash.get('nets', ()))} in conflict", file=self.trace)
             if not clash:
                 for net, _, _ in nets:
                     els = self.wires.pop(net, [])
@@ -379,8 +377,7 @@ class Router:
             if net not in stuck:
                 self.commit(net, els)
         self._soft.clear()
-        base = dict(self.space.b)
-        base = {k: list(v) for k, v in base.items()}
+        base = {k: list(v) for k, v in self.space.b.items()}
         for order in permutations(stuck):
             self.space.b = {k: list(v) for k, v in base.items()}
             self._legal.clear()
