@@ -1,0 +1,251 @@
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from . import liberty
+from .liberty import Group
+
+# grid point of every specify delay: input slew index_1[1], load index_2[1]
+SLEW_INDEX = 1
+LOAD_INDEX = 1
+
+PATH_ARROWS = {"positive_unate": "+=>", "negative_unate": "-=>", "non_unate": "=>"}
+SEQUENTIAL_GROUPS = ("ff", "latch", "ff_bank", "latch_bank", "statetable")
+
+
+class VerilogError(ValueError):
+    pass
+
+
+# function: Liberty binds inversion first, then ^, then & and *, then | and +
+_FUNCTION_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|(\d+)|(\S))")
+_OPERATORS = {"|": "|", "+": "|", "&": "&", "*": "&", "^": "^"}
+
+
+def _function_tokens(text: str) -> list[str]:
+    tokens = []
+    for name, number, symbol in _FUNCTION_TOKEN.findall(text.strip()):
+        token = name or number or symbol
+        if number and number not in ("0", "1"):
+            raise VerilogError(f"function {text!r}: constant {number} is neither 0 nor 1")
+        if symbol and symbol not in "!'&*|+^()":
+            raise VerilogError(f"function {text!r}: unknown token {symbol!r}")
+        tokens.append(token)
+    if not tokens:
+        raise VerilogError("function is empty")
+    return tokens
+
+
+class _FunctionParser:
+    def __init__(self, text: str):
+        self.text = text
+        self.tokens = _function_tokens(text)
+        self.at = 0
+
+    def fail(self, message: str):
+        raise VerilogError(f"function {self.text!r}: {message}")
+
+    def peek(self) -> str | None:
+        return self.tokens[self.at] if self.at < len(self.tokens) else None
+
+    def parse(self):
+        node = self.binary(("|", "&", "^"))
+        if self.peek() is not None:
+            self.fail(f"unexpected {self.peek()!r}")
+        return node
+
+    def binary(self, levels: tuple[str, ...]):
+        if not levels:
+            return self.unary()
+        operator = levels[0]
+        operands = [self.binary(levels[1:])]
+        while self.peek() is not None and _OPERATORS.get(self.peek()) == operator:
+            self.at += 1
+            operands.append(self.binary(levels[1:]))
+        return operands[0] if len(operands) == 1 else (operator, operands)
+
+    def unary(self):
+        token = self.peek()
+        if token is None:
+            self.fail("ends where an operand is expected")
+        self.at += 1
+        if token == "!":
+            return ("~", self.unary())
+        if token == "(":
+            node = self.binary(("|", "&", "^"))
+            if self.peek() != ")":
+                self.fail("'(' is not closed")
+            self.at += 1
+        elif token in ("0", "1"):
+            node = ("const", token)
+        elif re.fullmatch(r"[A-Za-z_]\w*", token):
+            node = ("name", token)
+        else:
+            self.fail(f"unexpected {token!r} where an operand is expected")
+        while self.peek() == "'":
+            self.at += 1
+            node = ("~", node)
+        return node
+
+
+def _verilog(node) -> str:
+    kind, body = node
+    if kind == "name":
+        return body
+    if kind == "const":
+        return f"1'b{body}"
+    if kind == "~":
+        inner = _verilog(body)
+        return f"~({inner})" if body[0] in _OPERATORS.values() else f"~{inner}"
+    parts = [f"({_verilog(b)})" if b[0] in _OPERATORS.values() else _verilog(b) for b in body]
+    return f" {kind} ".join(parts)
+
+
+def _names(node) -> set[str]:
+    kind, body = node
+    if kind == "name":
+        return {body}
+    if kind == "const":
+        return set()
+    if kind == "~":
+        return _names(body)
+    return set().union(*(_names(b) for b in body))
+
+
+def verilog_expression(function: str) -> str:
+    return _verilog(_FunctionParser(function).parse())
+
+
+def function_inputs(function: str) -> set[str]:
+    return _names(_FunctionParser(function).parse())
+
+
+def _delay(cell: Group, timing: liberty.Timing, kind: str) -> tuple[float, float, float]:
+    """(delay, slew, load) of one cell_rise or cell_fall table at the grid point."""
+    tables = timing.group.subgroups(kind)
+    if len(tables) != 1:
+        raise VerilogError(f"{timing.group.where()}: {cell.name}: timing group of {timing.related_pin} "
+                           f"has {len(tables)} {kind} tables, needs one")
+    table = liberty.table(tables[0])
+    for axis, index, point in (("index_1", table.index_1, SLEW_INDEX), ("index_2", table.index_2, LOAD_INDEX)):
+        if len(index) <= point:
+            raise VerilogError(f"{tables[0].where()}: {cell.name}: {kind} has {len(index)} entries on "
+                               f"{axis}; the writer reads {axis}[{point}]")
+    return table.values[SLEW_INDEX][LOAD_INDEX], table.index_1[SLEW_INDEX], table.index_2[LOAD_INDEX]
+
+
+def _refuse_unsupported(cell: Group, pins: dict[str, Group]):
+    for group in cell.walk():
+        if group.kind in SEQUENTIAL_GROUPS:
+            raise VerilogError(f"{group.where()}: {cell.name}: has a {group.kind} group; "
+                               f"sequential cells are not written yet")
+    for kind in ("bus", "bundle"):
+        if cell.subgroups(kind):
+            raise VerilogError(f"{cell.where()}: {cell.name}: has a {kind} group; only single pins are written")
+    for name, pin in pins.items():
+        if "three_state" in pin.attributes:
+            raise VerilogError(f"{pin.where()}: {cell.name}: pin {name} is three_state; "
+                               f"three-state cells are not written yet")
+        if liberty.direction(pin) not in ("input", "output"):
+            raise VerilogError(f"{pin.where()}: {cell.name}: pin {name} is {liberty.direction(pin)}; "
+                               f"only input and output pins are written")
+
+
+def _paths(cell: Group, output: str, pin: Group, inputs: list[str]) -> tuple[list[str], set]:
+    # several groups on one related pin (when groups and a default): the slowest state
+    # sets each edge, and a pin whose groups disagree on sense is non_unate
+    merged: dict[str, list] = {}
+    grid = set()
+    for timing in liberty.timings(pin):
+        where = f"{timing.group.where()}: {cell.name}"
+        if timing.related_pin not in inputs:
+            raise VerilogError(f"{where}: timing of {output} is related to {timing.related_pin}, not an input")
+        if timing.timing_type not in (None, "combinational"):
+            raise VerilogError(f"{where}: timing_type {timing.timing_type} of {output} is not written yet")
+        if timing.timing_sense not in PATH_ARROWS:
+            raise VerilogError(f"{where}: timing of {output} from {timing.related_pin} has "
+                               f"timing_sense {timing.timing_sense}")
+        rise, slew, load = _delay(cell, timing, "cell_rise")
+        grid.add((slew, load))
+        fall, slew, load = _delay(cell, timing, "cell_fall")
+        grid.add((slew, load))
+        if timing.related_pin not in merged:
+            merged[timing.related_pin] = [timing.timing_sense, rise, fall]
+            continue
+        path = merged[timing.related_pin]
+        if path[0] != timing.timing_sense:
+            path[0] = "non_unate"
+        path[1] = max(path[1], rise)
+        path[2] = max(path[2], fall)
+
+    lines = []
+    for name in inputs:
+        if name in merged:
+            sense, rise, fall = merged[name]
+            lines.append(f"    ({name} {PATH_ARROWS[sense]} {output}) = ({rise:.4f}, {fall:.4f});")
+    return lines, grid
+
+
+def cell_model(library: Group, name: str, source: str) -> str:
+    """Verilog model of one combinational cell: function as an assign, delays in specify."""
+    found = liberty.cells(library)
+    if name not in found:
+        raise VerilogError(f"{source}: no cell {name}")
+    cell = found[name]
+    pins = liberty.pins(cell)
+    _refuse_unsupported(cell, pins)
+    outputs = [p for p, g in pins.items() if liberty.direction(g) == "output"]
+    inputs = [p for p, g in pins.items() if liberty.direction(g) == "input"]
+    if len(outputs) != 1:
+        raise VerilogError(f"{cell.where()}: {name}: has {len(outputs)} outputs; the writer needs one")
+    output = outputs[0]
+    pin = pins[output]
+
+    function = liberty.function(pin)
+    if function is None:
+        raise VerilogError(f"{pin.where()}: {name}: output {output} has no function")
+    try:
+        expression = verilog_expression(function)
+        unknown = function_inputs(function) - set(inputs)
+    except VerilogError as error:
+        raise VerilogError(f"{pin.where()}: {name}: {error}") from None
+    if unknown:
+        raise VerilogError(f"{pin.where()}: {name}: function of {output} names {', '.join(sorted(unknown))}, "
+                           f"not an input")
+    paths, grid = _paths(cell, output, pin, inputs)
+
+    lines = [f"// generated by python3 -m alder.views verilog from {source}"]
+    if grid:
+        points = "; ".join(f"input slew {slew:g} ns, load {load:g} pF" for slew, load in sorted(grid))
+        lines.append(f"// delays: cell_rise and cell_fall at index_1[{SLEW_INDEX}], index_2[{LOAD_INDEX}]: {points}")
+        lines.append("// an input with several timing groups takes the slowest of them")
+    else:
+        lines.append(f"// no timing groups on {output}: no specify block")
+    lines += [
+        "`timescale 1ns/1ps",
+        "`celldefine",
+        f"module {name} ({', '.join([output] + inputs)});",
+        f"  output {output};",
+    ]
+    lines += [f"  input {p};" for p in inputs]
+    lines += ["", f"  assign {output} = {expression};"]
+    if paths:
+        lines += ["", "  specify"] + paths + ["  endspecify"]
+    lines += ["endmodule", "`endcelldefine"]
+    return "\n".join(lines) + "\n"
+
+
+def write_models(lib: Path, out: Path, names: list[str] | None = None) -> list[Path]:
+    """Write OUT/CELL.v for the named cells (default every cell); nothing is written
+    unless every model is."""
+    library = liberty.read_liberty(lib)
+    names = names or list(liberty.cells(library))
+    models = {name: cell_model(library, name, lib.name) for name in names}
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name, text in models.items():
+        path = out / f"{name}.v"
+        path.write_text(text)
+        written.append(path)
+    return written

@@ -1,0 +1,218 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from alder.views import liberty
+from alder.views.liberty import LibertyError
+from alder.views.verilog import VerilogError, cell_model, verilog_expression, write_models
+
+ROOT = Path(__file__).parents[1]
+CASES = ROOT / "tests" / "cases" / "liberty"
+KIT_LIB = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+           / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib")
+
+
+def model(case: str, cell: str) -> str:
+    return cell_model(liberty.read_liberty(CASES / case), cell, case)
+
+
+def simulate(tmp_path: Path, bench: str, *models: Path) -> str:
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    assert iverilog and vvp, "Icarus Verilog (iverilog, vvp) is not on PATH"
+    (tmp_path / "bench.v").write_text(bench)
+    compiled = subprocess.run([iverilog, "-g2012", "-gspecify", "-o", str(tmp_path / "sim"),
+                               str(tmp_path / "bench.v"), *map(str, models)],
+                              capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    run = subprocess.run([vvp, "-n", str(tmp_path / "sim")], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    return run.stdout
+
+
+def truth_bench(cell: str, output: str, inputs: list[str], expected: str) -> str:
+    """Bench applying every input vector; `expected` is a Verilog expression of the inputs."""
+    width = len(inputs)
+    connections = ", ".join([f".{output}({output})"] + [f".{p}({p})" for p in inputs])
+    return f"""`timescale 1ns/1ps
+module bench;
+  reg {', '.join(inputs)};
+  wire {output};
+  integer vector, errors = 0;
+  {cell} dut ({connections});
+  initial begin
+    for (vector = 0; vector < {2 ** width}; vector = vector + 1) begin
+      {{{', '.join(inputs)}}} = vector;
+      #5;
+      if ({output} !== ({expected})) begin
+        errors = errors + 1;
+        $display("wrong %b: %b", {{{', '.join(inputs)}}}, {output});
+      end
+    end
+    $display("%0d vectors, %0d errors", {2 ** width}, errors);
+    $finish;
+  end
+endmodule
+"""
+
+
+# function translation
+
+@pytest.mark.parametrize("function, expression", [
+    ("!A", "~A"),
+    ("A'", "~A"),
+    ("A & B", "A & B"),
+    ("A * B", "A & B"),
+    ("A | B", "A | B"),
+    ("A + B", "A | B"),
+    ("A ^ B", "A ^ B"),
+    ("0", "1'b0"),
+    ("1", "1'b1"),
+    ("!(A*B)", "~(A & B)"),
+    ("(A+B)'", "~(A | B)"),
+    ("(!S*A0)+(S*A1)", "(~S & A0) | (S & A1)"),
+])
+def test_function_operator_translates(function, expression):
+    assert verilog_expression(function) == expression
+
+
+@pytest.mark.parametrize("function, expression", [
+    ("A ^ B * C", "(A ^ B) & C"),     # Liberty binds ^ before &, Verilog the other way
+    ("A + B * C", "A | (B & C)"),
+    ("!A ^ B", "~A ^ B"),
+])
+def test_function_keeps_liberty_precedence(function, expression):
+    assert verilog_expression(function) == expression
+
+
+@pytest.mark.parametrize("function, why", [
+    ("A ~ B", "unknown token '~'"),
+    ("A # B", "unknown token '#'"),
+    ("A * 2", "constant 2"),
+    ("A B", "unexpected 'B'"),
+    ("(A * B", "not closed"),
+])
+def test_function_with_unknown_token_is_refused(function, why):
+    with pytest.raises(VerilogError, match=why):
+        verilog_expression(function)
+
+
+# reader errors
+
+@pytest.mark.parametrize("case, line, why", [
+    ("missing_brace.lib", 1, "group library \\(alder_test\\) is not closed"),
+    ("extra_brace.lib", 12, "'}' closes no group"),
+    ("bad_line.lib", 5, "expected ':' or '\\(' after 'function'"),
+    ("unterminated_string.lib", 5, "unterminated string"),
+])
+def test_garbled_liberty_fails_naming_the_line(case, line, why):
+    with pytest.raises(LibertyError, match=f"^{case}:{line}: {why}"):
+        liberty.read_liberty(CASES / case)
+
+
+@pytest.mark.parametrize("cell, line, why", [
+    ("alder_test_missing_row", 10, "values have 2 rows, index_1 has 3 entries"),
+    ("alder_test_short_row", 33, "values row 1 has 1 entries, index_2 has 2"),
+])
+def test_table_values_disagreeing_with_indices_fail(cell, line, why):
+    with pytest.raises(LibertyError, match=f"^bad_tables.lib:{line}: cell_rise {why}"):
+        model("bad_tables.lib", cell)
+
+
+def test_table_with_one_load_is_refused():
+    with pytest.raises(VerilogError, match="cell_rise has 1 entries on index_2; the writer reads index_2\\[1\\]"):
+        model("bad_tables.lib", "alder_test_single_load")
+
+
+# model text
+
+def test_model_lists_output_first_then_inputs_in_liberty_order():
+    text = model("made_up.lib", "alder_test_andn2")
+    assert "module alder_test_andn2 (Y, B, A);" in text
+    assert "  assign Y = A & ~B;" in text
+
+
+def test_model_header_names_generator_file_and_grid_point():
+    lines = model("made_up.lib", "alder_test_andn2").splitlines()
+    assert lines[0] == "// generated by python3 -m alder.views verilog from made_up.lib"
+    assert lines[1] == ("// delays: cell_rise and cell_fall at index_1[1], index_2[1]: "
+                        "input slew 0.05 ns, load 0.01 pF")
+    assert lines[3:5] == ["`timescale 1ns/1ps", "`celldefine"]
+    assert lines[-3:] == ["  endspecify", "endmodule", "`endcelldefine"]
+
+
+def test_specify_delay_is_table_entry_1_1():
+    text = model("made_up.lib", "alder_test_andn2")
+    assert "    (B -=> Y) = (0.0630, 0.0370);" in text
+    assert "    (A +=> Y) = (0.0420, 0.0510);" in text
+
+
+@pytest.mark.parametrize("order", ["when_first", "default_first"])
+def test_two_timing_groups_on_one_pin_give_the_larger_delay(order):
+    library = liberty.read_liberty(CASES / "two_groups.lib")
+    pin = liberty.pins(liberty.cells(library)["alder_test_nand2"])["Y"]
+    if order == "default_first":
+        pin.groups.reverse()
+    assert [t.when for t in liberty.timings(pin)] == (["B", None] if order == "when_first" else [None, "B"])
+    text = cell_model(library, "alder_test_nand2", "two_groups.lib")
+    assert "    (A -=> Y) = (0.0900, 0.0600);" in text
+
+
+def test_kit_mux2_select_path_is_non_unate_at_its_slowest_state():
+    assert KIT_LIB.is_file(), f"kit Liberty missing: {KIT_LIB}"
+    text = cell_model(liberty.read_liberty(KIT_LIB), "sg13g2_mux2_1", KIT_LIB.name)
+    # S has positive_unate, non_unate and negative_unate groups; the last has the largest
+    # entries, 0.218209 rise and 0.237997 fall
+    assert "    (S => X) = (0.2182, 0.2380);" in text
+
+
+def test_latch_cell_is_refused_by_name(tmp_path):
+    run = subprocess.run([sys.executable, "-m", "alder.views", "verilog", "--lib", str(CASES / "latch.lib"),
+                          "--out", str(tmp_path / "out")], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "alder_test_latch: has a latch group" in run.stderr
+    assert not (tmp_path / "out").exists()
+
+
+# simulation in Icarus
+
+def test_kit_nand2_and_mux2_models_compute_their_function(tmp_path):
+    assert KIT_LIB.is_file(), f"kit Liberty missing: {KIT_LIB}"
+    written = write_models(KIT_LIB, tmp_path, ["sg13g2_nand2_1", "sg13g2_mux2_1"])
+    nand2 = simulate(tmp_path, truth_bench("sg13g2_nand2_1", "Y", ["A", "B"], "~(A & B)"), written[0])
+    assert "4 vectors, 0 errors" in nand2
+    mux2 = simulate(tmp_path, truth_bench("sg13g2_mux2_1", "X", ["A0", "A1", "S"], "S ? A1 : A0"), written[1])
+    assert "8 vectors, 0 errors" in mux2
+
+
+def test_made_up_cell_model_simulates_function_and_specify_delays(tmp_path):
+    run = subprocess.run([sys.executable, "-m", "alder.views", "verilog", "--lib", str(CASES / "made_up.lib"),
+                          "--out", str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    cell = tmp_path / "alder_test_andn2.v"
+
+    truth = simulate(tmp_path, truth_bench("alder_test_andn2", "Y", ["A", "B"], "A & ~B"), cell)
+    assert "4 vectors, 0 errors" in truth
+
+    # each edge of Y timed from the input edge that causes it
+    edges = simulate(tmp_path, """`timescale 1ns/1ps
+module bench;
+  reg A = 0, B = 0;
+  wire Y;
+  real start, changed;
+  alder_test_andn2 dut (.Y(Y), .B(B), .A(A));
+  always @(Y) changed = $realtime;
+  initial begin
+    #5 A = 1; start = $realtime; #5 $display("A rise Y rise %.4f", changed - start);
+    B = 1; start = $realtime; #5 $display("B rise Y fall %.4f", changed - start);
+    B = 0; start = $realtime; #5 $display("B fall Y rise %.4f", changed - start);
+    A = 0; start = $realtime; #5 $display("A fall Y fall %.4f", changed - start);
+    $finish;
+  end
+endmodule
+""", cell)
+    assert edges.splitlines()[:4] == ["A rise Y rise 0.0420", "B rise Y fall 0.0370",
+                                      "B fall Y rise 0.0630", "A fall Y fall 0.0510"]
