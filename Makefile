@@ -1,37 +1,65 @@
-# alder-isle: standard cells for IHP SG13G2.
-#   make        draw every cell (GDS and LEF under build/)
-#   make test   unit tests, then the project's sign-off
-#   make views  copy the built LEF into the committed lef/
-
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CELLS   ?= $(shell $(PYTHON) -m alder cells)
+CORNERS ?= typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+JOBS    ?= $(shell nproc)
 
-BUILD := build
-GDS   := $(CELLS:%=$(BUILD)/gds/%.gds)
-LEF   := $(CELLS:%=$(BUILD)/lef/%.lef)
-SRC   := $(wildcard alder/*.py alder/cells/*.py)
+BUILD   := build
+LIBRARY := $(shell $(PYTHON) -m alder cells)
+GDS     := $(CELLS:%=$(BUILD)/gds/%.gds)
+LEF     := $(CELLS:%=$(BUILD)/lef/%.lef)
+SRC     := $(wildcard alder/*.py alder/cells/*.py)
+TYPLIB  := lib/alder_typ_1p20V_25C.lib
+KITREF  := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_mux2_1 sg13g2_and2_1
+KITLEF  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 
-.PHONY: all gds lef views test pytest signoff clean
+.PHONY: all gds lef verilog views extract lib kitref test pytest signoff clean
 .DELETE_ON_ERROR:
 
-all: gds lef
+all: gds lef verilog
 
 gds: $(GDS)
 lef: $(LEF)
 
-# One generator run writes both views of a cell.
+# one generator run writes both views of a cell
 $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: cells/%.cdl $(SRC)
 	$(PYTHON) -m alder build --gds $(BUILD)/gds --lef $(BUILD)/lef $*
 
-views: lef
-	mkdir -p lef
+# Verilog models from the committed typical Liberty
+verilog: $(TYPLIB)
+	rm -rf $(BUILD)/verilog
+	$(PYTHON) -m alder.views verilog --lib $(TYPLIB) --out $(BUILD)/verilog
+
+views: lef verilog
+	mkdir -p lef verilog
 	cp $(LEF) lef/
+	cp $(BUILD)/verilog/*.v verilog/
+
+extract: gds
+	$(SIGNOFF) extract signoff/alder.toml $(CELLS)
+
+# characterise CELLS at CORNERS (fragments whose inputs are unchanged are reused), then
+# merge every drawn cell's fragment into lib/alder_CORNER.lib
+lib: extract lef
+	$(PYTHON) -m alder.char --config signoff/alder.toml --cells $(CELLS) \
+	  --library-cells $(LIBRARY) --corners $(CORNERS) --jobs $(JOBS) \
+	  --lef '$(BUILD)/lef/{cell}.lef' --fragments $(BUILD)/lib/alder --work $(BUILD)/char/alder \
+	  --library 'alder_{corner}' --out 'lib/{library}.lib'
+
+# the same characteriser on the kit's own cells, for sign-off's reference check
+kitref:
+	$(SIGNOFF) extract signoff/kitref.toml $(KITREF)
+	$(PYTHON) -m alder.char --config signoff/kitref.toml --cells $(KITREF) \
+	  --library-cells $(KITREF) --corners $(CORNERS) --jobs $(JOBS) --grid fine \
+	  --lef '$(KITLEF)' --fragments $(BUILD)/lib/kitref --work $(BUILD)/char/kitref \
+	  --library 'kitref_{corner}' --out 'lib/kitref/{library}.lib'
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds lef
+# the library's verdict is the last line
+signoff: gds lef verilog
+	$(SIGNOFF) run signoff/kitref.toml
 	$(SIGNOFF) run signoff/alder.toml
 
 test: pytest signoff

@@ -41,15 +41,19 @@ First review
      - medium
      - A ``.spiceinit`` per run folder with absolute OSDI paths under
        ``$PDK_ROOT/ihp-sg13g2`` and ``set num_threads=1``.
-     - Open: the characteriser (issue 3) and its test that a missing model stops it.
+     - ``alder/char/spice.py`` writes that ``.spiceinit`` into every run folder and
+       points HOME at the folder; ``make lib`` of 2026-12-19 ran every deck that way.
+       ``tests/test_char.py`` shows that a missing model file stops the characteriser
+       with the cell, arc and corner named.
    * - R3
      - alder_tbuf_2's GC and GCB are free pins to sign-off's logic check.
      - GC = GCB = 1 with A = 0 drives Z low where Liberty says released.
      - high
      - ``legal = "GC ^ GCB"`` for the tbuf, and GC relations in every slice's
        ``legal``, in the sign-off configuration.
-     - Open: alder_tbuf_2 is not drawn; the slices' ``legal`` comes with their Liberty
-       (issue 3).
+     - alder_slice2f0_1's ``legal`` is in ``signoff/alder.toml``; the characteriser
+       reads it from there, and ``signoff run`` of 2026-12-19 notes that logic ran with
+       it (15 steps agree at each corner). Open: alder_tbuf_2 is not drawn.
    * - R4
      - Under a decoder-consistent ``legal`` sign-off moves only OP0 and OP1 of a slice;
        a slice's storage closes at S0 and S1 falling, not at GC.
@@ -58,7 +62,11 @@ First review
      - high
      - Slice functions on their own pins; select and GC arcs are the project's own test:
        alder_gcdec_1 driving 8 slices in ngspice against OpenSTA.
-     - Open: the word bench needs alder_gcdec_1 (issue 8).
+     - alder_slice2f0_1's Liberty function is written on its own pins. Its S0 and S1
+       arcs move the decoder's outputs together (the least legal group, for example S0,
+       S0B and GC from the gated state), so OpenSTA can time through the selects;
+       sign-off notes them as not simulated. Open: the word bench needs alder_gcdec_1
+       (issue 8).
    * - R5
      - The routed block's one-of-each instances are deleted as dead logic.
      - ORFS's floorplan removes a mux2_1 whose output is open.
@@ -72,15 +80,23 @@ First review
      - Sign-off refuses "committed and built are one file".
      - low
      - The generator writes ``build/lef/``; ``make views`` copies into ``lef/``.
-     - ``signoff run signoff/alder.toml`` of 2026-12-19 (issue 9): ``rebuilt`` passes,
-       2 of 2 LEF files equal. Verilog follows with issue 3.
+     - ``signoff run signoff/alder.toml`` of 2026-12-19 (issue 3): ``rebuilt`` passes,
+       2 LEF and 2 Verilog files equal to the ones just built.
    * - R7
      - ``make lib`` is over its budget and has no per-cell target.
      - A 7 x 7 sweep takes about 75 s on one thread; the library is about 6 CPU hours.
      - medium
      - Per-cell, per-corner fragments, reused while the hash of netlist, bench and grid
        is unchanged.
-     - Open: the characteriser's timed run (issue 3).
+     - ``make lib`` of 2026-12-20 on 8 workers, both drawn cells at three corners from
+       scratch: 4,074 simulations (a DUT copy through one transient), 5,513 CPU s, 14.5
+       min. Per corner alder_slice2f0_1 takes 666 simulations and 384 to 464 CPU s,
+       alder_mux2f0_1 692 and 1,335 to 1,473 CPU s; the longest process, GC of
+       alder_mux2f0_1, runs 7.5 to 8.5 min. Scaled by inputs, side states and devices,
+       the ten cells come to about 11 CPU hours with the hold cells' constraints, about
+       85 min on 8 cores: over the plan's 45 min. A fragment is reused while its inputs are
+       unchanged; ``tests/test_char.py`` shows it on a test inverter. Open: shorter settle windows for
+       the light loads, and fewer slews for the energy of inputs that switch no output.
    * - R8
      - One drive-1 decoder per gating net breaks equal timing.
      - SIN to OUT through decoder and slice, about 0.35 to 0.45 ns, against 0.21 ns for
@@ -95,7 +111,12 @@ First review
      - high
      - OP0 and OP1 capacitance is charge over swing in the selected state, rise and fall
        apart.
-     - Open: the characteriser's pin-capacitance cross-check (issue 3).
+     - The characteriser takes each input's largest charge over swing over its legal
+       moves, rise and fall apart, which for OP0 and OP1 is the selected state.
+       ``signoff run`` of 2026-12-19 finds alder_slice2f0_1's OP0 at 1.30 to 5.57 fF
+       over states at typ_1p20V_25C, and the Liberty's 5.56 fF at the top. The hand sum
+       in *Characteriser cross-checks*, section 2, and ``tests/test_crosschecks.py``
+       hold it to a factor of 1.5.
    * - R10
      - The CI budget did not follow from the plan's own rows.
      - 3 + 5 + 20 min on 8 cores is about 84 min on 2 cores.

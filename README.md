@@ -15,14 +15,32 @@ places and routes the transistors and writes GDS and LEF.
     make          # draw every cell: build/gds/CELL.gds, build/lef/CELL.lef
     make test     # unit tests, then the project's sign-off
 
-`make views` copies the built LEF into the committed `lef/`. `.ci/run` installs what the
-project uses (apt and pip) and runs the two commands above.
+`make` also writes the Verilog models (`build/verilog/CELL.v`) from the committed typical
+Liberty. `make views` copies the built LEF and Verilog into the committed `lef/` and
+`verilog/`. `.ci/run` installs what the project uses (apt and pip) and runs the two
+commands above.
+
+Liberty is made apart from these, before it is committed:
+
+    make lib                  # every drawn cell at every corner: lib/alder_CORNER.lib
+    make lib CELLS=alder_slice2f0_1 CORNERS=typ_1p20V_25C
+    make kitref               # the same characteriser on four kit cells: lib/kitref/
+
+`make lib` extracts each cell with `signoff extract` and characterises that netlist in
+ngspice (`alder/char/`), one process per cell, related pin and corner on `nproc` workers.
+A cell's fragment at a corner (`build/lib/alder/CORNER/CELL.lib`) is reused while its
+netlist, the characteriser's sources, the grid and the function are unchanged; the
+fragments of every drawn cell are merged into `lib/alder_CORNER.lib`. The library uses
+the kit's 7 x 7 index; `make kitref` adds midpoints where a light load meets a slow
+input, since sign-off also checks a kit-cell table halfway between its points.
 
 ## Sign-off
 
 The project needs the machine's `signoff` command (with KLayout, Magic, Netgen and
-ngspice, and the kit under `$PDK_ROOT`), and OpenROAD for the antenna tests. `make test`
-runs `signoff run signoff/alder.toml`.
+ngspice, and the kit under `$PDK_ROOT`), Icarus Verilog for the model tests, and OpenROAD
+for the antenna tests. `make test` runs `signoff run signoff/kitref.toml` (the
+characteriser's tables of four kit cells against the kit's own) and then
+`signoff run signoff/alder.toml`.
 Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While cells, views
 and benches are still to come it ends `SIGNOFF OPEN`: every item that fails is then a row
 of `signoff/pending`, which says why. The specification is `signoff/alder.limits.toml`,
@@ -41,11 +59,18 @@ cells pass the kit's DRC, LVS, the LEF and abutment checks there.
 The own-decoder cell is larger than the pair it replaces, as the architecture expects of
 a cell that carries a whole decoder; the saving is per word, eight slices to a decoder.
 
+Both cells have Liberty at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C
+(`lib/`, from `make lib` of 2026-12-20) and Verilog models (`verilog/`); sign-off's
+logic, liberty and arcs checks pass for both at the three corners. The slice's S0 and S1
+arcs move the decoder's outputs together, as `legal` in `signoff/alder.toml` allows;
+sign-off simulates only its OP0 and OP1 arcs.
+
 ## Documents and tests
 
 `doc/design_review.rst` is the review table: each finding of the design reviews, with its
-failing case, severity, fix and the test or run that covers it. `signoff/pending` lists
-what is not built or not met yet.
+failing case, severity, fix and the test or run that covers it. `doc/crosschecks.md`
+holds three of the characteriser's figures against a hand calculation or a second
+simulation. `signoff/pending` lists what is not built or not met yet.
 
 Test inputs that the project writes itself (planted fault patches, DEF cases) are in
 `tests/cases/`; no test input is taken from elsewhere yet, so there is no `tests/fixtures/`.

@@ -1,0 +1,170 @@
+# Characteriser cross-checks
+
+Three figures of the characteriser's Liberty for alder_slice2f0_1 at typ_1p20V_25C are
+each checked at one point against a value made without the characteriser (alder-isle:
+architecture, section 6): OUT's delay slope against INV2's drive, OP0's capacitance
+against a hand sum, and the internal energy of OP0 → OUT against a second, hand-written
+simulation. `tests/test_crosschecks.py` holds the Liberty to the hand and
+second-simulation values below within a factor of 1.5, so a figure off by a factor of 2
+fails. A swapped edge fails the energy check by size and the delay check by order
+(section 1).
+
+## Runs
+
+| figures | command | date |
+|---|---|---|
+| Liberty alder_typ_1p20V_25C | `make lib` (every drawn cell, three corners) | 2026-12-20 |
+| saturation currents of MI2N, MI2P | `ngspice -b idsat.sp`, deck in section 1 | 2026-12-19 |
+| second-simulation energies | `signoff sim signoff/alder.toml crosscheck_energy --corner typ_1p20V_25C` | 2026-12-19 |
+
+The runs use the kit's typical models (`cornerMOSlv.lib`, section `mos_tt`, which
+leaves TOXO, TOXOVO and the junction values of `sg13g2_moslv_parm.lib` unscaled) at
+1.2 V and 25 C, and the extracted netlist of
+`signoff extract signoff/alder.toml alder_slice2f0_1`. The hand sum of section 2 takes
+its device values from the same model card and its areas, perimeters and wiring
+capacitors from the same netlist.
+
+## 1. Delay slope against INV2's drive
+
+INV2 drives OUT: MI2N 700 nm pulls it down, MI2P 1080 nm pulls it up, L 130 nm. At a
+fast input edge, the extra delay per unit of extra load is INV2's alone, so the slope
+is 0.69·R_eff, with R_eff = (3/4)·VDD/I_dsat. cell_fall is compared with the NMOS and
+cell_rise with the PMOS. The Liberty slope is the delay at 0.3 pF less the delay at
+0.18 pF, over 0.12 pF, at input slew 0.0186 ns.
+
+I_dsat is the drain current at |VGS| = |VDS| = 1.2 V, body at source, from one DC
+operating point. The deck runs in a folder whose `.spiceinit` holds
+`set num_threads=1` and the kit's four OSDI files (psp103, psp103_nqs, r3_cmc, mosvar)
+by absolute path under `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi`; `$PDK_ROOT` is
+written out in the `.lib` line. The instance parameters are those of the extracted
+netlist.
+
+```
+saturation current of INV2's devices at VDD = 1.2 V, 25 C, mos_tt
+.lib '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib' mos_tt
+.temp 25
+vd dn 0 1.2
+vg gn 0 1.2
+xn dn gn 0 0 sg13_lv_nmos w=0.7u l=0.13u ad=0.238p pd=2.08u as=0.14525p ps=1.165u pre_layout=0
+vdp dp 0 0
+vgp gp 0 0
+vs sp 0 1.2
+xp dp gp sp sp sg13_lv_pmos w=1.08u l=0.13u ad=0.3672p pd=2.84u as=0.2236p ps=1.545u pre_layout=0
+.control
+op
+let idsat_n = -i(vd)
+let idsat_p = -i(vs)
+print idsat_n idsat_p
+.endc
+.end
+```
+
+| figure | device | I_dsat (uA) | R_eff (kOhm) | hand 0.69·R_eff (ns/pF) | Liberty (ns/pF) | Liberty / hand |
+|---|---|---|---|---|---|---|
+| cell_fall slope, OP0 → OUT | MI2N, 700 nm | 273.2 | 3.294 | 2.273 | 2.326 | 1.02 |
+| cell_rise slope, OP0 → OUT | MI2P, 1080 nm | 228.4 | 3.941 | 2.719 | 2.852 | 1.05 |
+
+The Liberty slopes come from cell_fall 0.494283 and 0.773406 ns and cell_rise 0.594936
+and 0.937205 ns at 0.18 and 0.3 pF.
+
+The agreement is closer than the method deserves. The factors 3/4 and 0.69 are the usual
+averages for a step input and a linear RC; the estimate ignores the input edge, the
+slope of N1B (INV1 drives INV2 with a finite edge) and the fall of the drain current
+below I_dsat as VDS shrinks. It is good for a factor of 2, not for 5 %.
+
+The two estimates differ by a factor of only 1.20, less than the test's tolerance of
+1.5, so a swapped edge would pass the size check. The test therefore also holds the
+order: the PMOS estimate is the larger, so the Liberty's rise slope must exceed its fall
+slope. In the Liberty it does, by a factor of 1.23.
+
+## 2. OP0 capacitance against a hand sum
+
+In the selected state (S0 = 1, S0B = 0, S1 = 0, S1B = 1, GC = 0) OP0 charges N1 through
+TG0. The Liberty figure is the charge that OP0's source gives over one full edge, divided
+by VDD (alder-isle: architecture, section 1.1), so it counts everything that this
+charge fills: INV1's gates, TG0's channels, the diffusions on OP0 and N1, the overlaps
+to gates that stay put, and the wiring.
+
+Model card values:
+
+| value | sg13_lv_nmos | sg13_lv_pmos |
+|---|---|---|
+| TOXO = TOXOVO (nm) | 2.2404 | 1.9704 |
+| Cox = 3.9·ε0/TOXO (fF/µm²) | 15.41 | 17.52 |
+| LAP, channel length lost per side (nm) | 29.42 | 25.25 |
+| LOV at pre_layout = 0 (nm) | 20.42 | 16.40 |
+| Cov = Cox·LOV (fF per µm of width) | 0.315 | 0.287 |
+| CJORBOT (fF/µm²) | 0.976 | 0.863 |
+| CJORSTI (fF/µm) | 0.0253 | 0.0319 |
+| CJORGAT (fF/µm) | 0.0300 | 0.0275 |
+
+Rules of the sum:
+
+- A channel counts Cox·W·(L − 2·LAP), L 130 nm, over the whole swing.
+- An overlap counts Cov·W per side. INV1's drain sides face N1B, which swings against
+  N1, so they count twice.
+- A junction counts CJORBOT·A + CJORSTI·(P − W) + CJORGAT·W at zero bias, with A and P
+  the AD, PD (or AS, PS) of the extracted netlist. The card's SWJUNCAP = 3 splits the
+  perimeter this way: W along the gate, the rest along the isolation.
+- Wiring counts every extracted capacitor from OP0 or N1 to a third net; the one between
+  OP0 and N1 carries no charge, as both nets move together. Those to N1B count twice.
+
+| term | inputs | fF |
+|---|---|---|
+| INV1 channels | MI1N 420 nm, MI1P 640 nm | 1.352 |
+| INV1 overlaps | both devices, source side once, drain side twice | 0.949 |
+| TG0 channels | MT0N, MT0P, 500 nm each | 1.245 |
+| overlaps to gates that stay put | TG0 both sides; TG1 (500 nm) and MN1 (150 nm) on N1 | 0.951 |
+| TG diffusions on N1 | TG0, TG1: four of A 0.095 µm², P 0.88 µm, W 0.5 µm | 0.450 |
+| MN1's drain | A 0.10875 µm², P 1.45 µm, W 0.15 µm | 0.144 |
+| TG0 diffusions on OP0 | two of A 0.17 µm², P 1.68 µm, W 0.5 µm | 0.409 |
+| wiring on OP0 | 0.223 fF to GC, S0, S0B, VDD, VSS; 0.008 fF to N1B | 0.239 |
+| wiring on N1 | 1.287 fF to GC, OP1, S0, S0B, S1, S1B, VDD, VSS; 0.077 fF to N1B | 1.441 |
+| sum | | 7.18 |
+
+| figure | hand (fF) | Liberty (fF) | Liberty / hand |
+|---|---|---|---|
+| OP0 rise_capacitance | 7.18 | 5.563 | 0.77 |
+| OP0 fall_capacitance | 7.18 | 5.564 | 0.77 |
+
+The agreement is loose, and the sum is high for known reasons. Each channel is taken
+whole over the whole swing, while a TG0 channel conducts only while OP0 is more than a
+threshold from the far rail, and each of INV1's channels only over part of the swing;
+Cox from TOXO leaves out the poly depletion and the inversion layer's depth. The
+junctions are taken at zero bias, while the NMOS junctions go from 0 to 1.2 V reverse
+bias and the PMOS junctions from 1.2 V to 0. Against these, the sum leaves out the
+model's outer fringe capacitance (CFRW). With the hand value at 7.18 fF, a Liberty
+figure twice as large (11.1 fF) or half as large (2.8 fF) lies outside the factor of
+1.5.
+
+## 3. Internal energy against a second simulation
+
+The bench `benches/crosscheck_energy.sp` is a plain deck in the project's bench form,
+run by sign-off on the extracted netlist. It holds one alder_slice2f0_1 selected on OP0
+(S0 = 1, S0B = 0, S1 = 0, S1B = 1, GC = 0, OP1 = 0) with 0.0234 pF on OUT and its own
+VDD source. OP0 rises at 0.5 ns and falls at 3.5 ns, straight ramps of 0.161 ns full
+swing (0.0966 ns from 20 to 80 %). For each edge it integrates the VDD current over
+2 ns from the start of the ramp, subtracts the leakage over those 2 ns, and for OUT
+rising subtracts C·VDD² (33.7 fJ). The leakage is the mean supply current over the last
+0.5 ns of the state that the edge leads to: 69.98 pW with OUT high, 94.33 pW with OUT
+low. OUT is at its rail at the end of each window (100 % of VDD, and below 0.001 %).
+
+| figure | second simulation (fJ) | Liberty, index (1, 1) (fJ) | Liberty / second simulation |
+|---|---|---|---|
+| rise_power, OUT from OP0 | 2.735 | 2.742 | 1.00 |
+| fall_power, OUT from OP0 | 7.251 | 7.247 | 1.00 |
+
+Index (1, 1) is input slew 0.0966 ns and load 0.0234 pF. OUT falling costs more: INV1
+then charges N1B and INV2's gates from VDD, while for OUT rising the supply charge to
+OUT is subtracted and INV1 discharges N1B to VSS. The two differ by a factor of 2.65, so
+a swapped edge fails the check.
+
+The bench shares with the characteriser the netlist, the models, the ramp and the
+definition of internal energy; it differs in everything the characteriser's deck writer
+and arithmetic decide. It is written by hand, its window is 2 ns where the
+characteriser's runs to 6 ns after the ramp, its leakage is a mean over 0.5 ns at the end of the
+state that the edge leads to where the characteriser's is the current before the first
+edge, it holds OP1 at 0 where the
+characteriser averages OP1 = 0 and 1, and it steps at 1 ps where the characteriser
+steps at 5 ps. It therefore catches a wrong sign, unit, window or C·VDD² term, but not
+an error of the netlist or of the definition.
