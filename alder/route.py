@@ -58,15 +58,19 @@ def via_shapes(x: int, y: int) -> list[tuple[str, tuple[int, int, int, int]]]:
 
 PIN_STEPS = 3     # a pin bar runs this many grid steps each side of its contact
 
+# A pin bar is wide enough to hold a Via1 with its side enclosures (V1.a + 2 V1.c), on
+# the 5 nm grid: at M1.a the detailed router found no access point on such pins.
+PIN_HALF = -(-(R["V1.a"] + 2 * R["V1.c"]) // 10) * 5
+
 
 def pin_via_shapes(x: int, y: int, d: str) -> list[tuple[str, tuple[int, int, int, int]]]:
-    """A gate contact whose Metal1 is a pin bar (M1.d and room for a via above)."""
+    """A gate contact whose Metal1 is a pin bar (M1.d and room for a Via1 above)."""
     shapes = via_shapes(x, y)[:2]
-    reach = PIN_STEPS * PITCH + HALF[M1]
+    reach = PIN_STEPS * PITCH + PIN_HALF
     if d == "h":
-        shapes.append(("Metal1", (x - reach, y - HALF[M1], x + reach, y + HALF[M1])))
+        shapes.append(("Metal1", (x - reach, y - PIN_HALF, x + reach, y + PIN_HALF)))
     else:
-        shapes.append(("Metal1", (x - HALF[M1], y - reach, x + HALF[M1], y + reach)))
+        shapes.append(("Metal1", (x - PIN_HALF, y - reach, x + PIN_HALF, y + reach)))
     return shapes
 
 

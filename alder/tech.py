@@ -54,6 +54,9 @@ RULES_NM = {
     "M1.c1": 50,    # Metal1 endcap enclosure of Cont
     "M1.d": 90000,  # Metal1 area, nm2
     "M1.e": 220,    # Metal1 space where one line is wider than 300 nm over a run of 1 um
+    "V1.a": 190,    # Via1 width (min. and max.)
+    "V1.c": 10,     # Metal1 enclosure of Via1
+    "V1.c1": 50,    # Metal1 endcap enclosure of Via1
 }
 
 # Metal1 wider than this takes M1.e spacing.

@@ -8,7 +8,9 @@ supply diffusion.
 
 from ..generate import Family
 
-SLICE2F0 = Family(order=[
+# With the 0.21 um pin bars, spreads under 2 grid steps leave N1 too close to another
+# net; starting at 2 saves the two failing attempts.
+SLICE2F0 = Family(spread=2, order=[
     ("MT1N", "MT1P"),
     ("MT0N", "MT0P"),
     ("MN1", None),

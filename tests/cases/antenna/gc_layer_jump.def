@@ -17,14 +17,14 @@ END COMPONENTS
 
 PINS 1 ;
   - GC + NET GC + DIRECTION INPUT + USE SIGNAL
-    + LAYER Metal2 ( -450 -100 ) ( 100 100 ) + PLACED ( 450 1445 ) N ;
+    + LAYER Metal2 ( -450 -100 ) ( 100 100 ) + PLACED ( 960 1785 ) N ;
 END PINS
 
 NETS 1 ;
   - GC ( PIN GC ) ( slice GC ) + USE SIGNAL
-    + ROUTED Metal2 ( 450 1445 ) ( 78450 * ) Via2_XX
-      NEW Metal3 ( 78450 1445 ) ( 79650 * ) Via2_XX
-      NEW Metal2 ( 79650 1445 ) ( 80450 * ) Via1_YX ;
+    + ROUTED Metal2 ( 960 1785 ) ( 78960 * ) Via2_XX
+      NEW Metal3 ( 78960 1785 ) ( 80160 * ) Via2_XX
+      NEW Metal2 ( 80160 1785 ) ( 80960 * ) Via1_YX ;
 END NETS
 
 END DESIGN
