@@ -14,9 +14,9 @@ TOLERANCE = 1.5
 # hand and second-simulation values, as in the characteriser cross-checks reference
 NMOS_SLOPE_NS_PER_PF = 2.273    # 0.69 * 0.75 * 1.2 V / 273.2 uA (MI2N, 700 nm)
 PMOS_SLOPE_NS_PER_PF = 2.719    # 0.69 * 0.75 * 1.2 V / 228.4 uA (MI2P, 1080 nm)
-OP0_CAPACITANCE_PF = 0.00718
-RISE_ENERGY_PJ = 0.002735
-FALL_ENERGY_PJ = 0.007251
+OP0_CAPACITANCE_PF = 0.00755
+RISE_ENERGY_PJ = 0.002388
+FALL_ENERGY_PJ = 0.007592
 
 
 @lru_cache(maxsize=None)

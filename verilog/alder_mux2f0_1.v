@@ -13,10 +13,10 @@ module alder_mux2f0_1 (OUT, OP0, OP1, SIN, GC);
   assign OUT = ~GC & ((~SIN & OP0) | (SIN & OP1));
 
   specify
-    (OP0 +=> OUT) = (0.2007, 0.1844);
-    (OP1 +=> OUT) = (0.2021, 0.1856);
-    (SIN => OUT) = (0.3488, 0.3178);
-    (GC -=> OUT) = (0.3211, 0.2839);
+    (OP0 +=> OUT) = (0.2016, 0.1851);
+    (OP1 +=> OUT) = (0.2029, 0.1866);
+    (SIN => OUT) = (0.3548, 0.3256);
+    (GC -=> OUT) = (0.3244, 0.2856);
   endspecify
 endmodule
 `endcelldefine

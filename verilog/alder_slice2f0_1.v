@@ -16,10 +16,10 @@ module alder_slice2f0_1 (OUT, OP0, OP1, S0, S0B, S1, S1B, GC);
   assign OUT = (S0 & OP0) | (S1 & OP1);
 
   specify
-    (OP0 +=> OUT) = (0.1804, 0.1634);
-    (OP1 +=> OUT) = (0.1820, 0.1644);
-    (S0 +=> OUT) = (0.1954, 0.2001);
-    (S1 +=> OUT) = (0.1931, 0.1973);
+    (OP0 +=> OUT) = (0.1793, 0.1626);
+    (OP1 +=> OUT) = (0.1808, 0.1634);
+    (S0 +=> OUT) = (0.1922, 0.1958);
+    (S1 +=> OUT) = (0.1918, 0.1955);
   endspecify
 endmodule
 `endcelldefine

@@ -14,8 +14,8 @@ fails. A swapped edge fails the energy check by size and the delay check by orde
 | figures | command | date |
 |---|---|---|
 | Liberty alder_typ_1p20V_25C | `make lib` (every drawn cell, three corners) | 2026-12-20 |
-| saturation currents of MI2N, MI2P | `ngspice -b idsat.sp`, deck in section 1 | 2026-12-19 |
-| second-simulation energies | `signoff sim signoff/alder.toml crosscheck_energy --corner typ_1p20V_25C` | 2026-12-19 |
+| saturation currents of MI2N, MI2P | `ngspice -b idsat.sp`, deck in section 1 | 2026-12-20 |
+| second-simulation energies | `signoff sim signoff/alder.toml crosscheck_energy --corner typ_1p20V_25C` | 2026-12-20 |
 
 The runs use the kit's typical models (`cornerMOSlv.lib`, section `mos_tt`, which
 leaves TOXO, TOXOVO and the junction values of `sg13g2_moslv_parm.lib` unscaled) at
@@ -64,8 +64,8 @@ print idsat_n idsat_p
 | cell_fall slope, OP0 → OUT | MI2N, 700 nm | 273.2 | 3.294 | 2.273 | 2.326 | 1.02 |
 | cell_rise slope, OP0 → OUT | MI2P, 1080 nm | 228.4 | 3.941 | 2.719 | 2.852 | 1.05 |
 
-The Liberty slopes come from cell_fall 0.494283 and 0.773406 ns and cell_rise 0.594936
-and 0.937205 ns at 0.18 and 0.3 pF.
+The Liberty slopes come from cell_fall 0.493378 and 0.772501 ns and cell_rise 0.593504
+and 0.935774 ns at 0.18 and 0.3 pF.
 
 The agreement is closer than the method deserves. The factors 3/4 and 0.69 are the usual
 averages for a step input and a linear RC; the estimate ignores the input edge, the
@@ -118,14 +118,14 @@ Rules of the sum:
 | TG diffusions on N1 | TG0, TG1: four of A 0.095 µm², P 0.88 µm, W 0.5 µm | 0.450 |
 | MN1's drain | A 0.10875 µm², P 1.45 µm, W 0.15 µm | 0.144 |
 | TG0 diffusions on OP0 | two of A 0.17 µm², P 1.68 µm, W 0.5 µm | 0.409 |
-| wiring on OP0 | 0.223 fF to GC, S0, S0B, VDD, VSS; 0.008 fF to N1B | 0.239 |
-| wiring on N1 | 1.287 fF to GC, OP1, S0, S0B, S1, S1B, VDD, VSS; 0.077 fF to N1B | 1.441 |
-| sum | | 7.18 |
+| wiring on OP0 | 0.744 fF to GC, OP1, S0, S0B, VDD, VSS; 0.030 fF to N1B | 0.804 |
+| wiring on N1 | 1.087 fF to GC, OP1, S0, S0B, S1, S1B, VDD, VSS; 0.081 fF to N1B | 1.249 |
+| sum | | 7.55 |
 
 | figure | hand (fF) | Liberty (fF) | Liberty / hand |
 |---|---|---|---|
-| OP0 rise_capacitance | 7.18 | 5.563 | 0.77 |
-| OP0 fall_capacitance | 7.18 | 5.564 | 0.77 |
+| OP0 rise_capacitance | 7.55 | 5.935 | 0.79 |
+| OP0 fall_capacitance | 7.55 | 5.935 | 0.79 |
 
 The agreement is loose, and the sum is high for known reasons. Each channel is taken
 whole over the whole swing, while a TG0 channel conducts only while OP0 is more than a
@@ -133,8 +133,8 @@ threshold from the far rail, and each of INV1's channels only over part of the s
 Cox from TOXO leaves out the poly depletion and the inversion layer's depth. The
 junctions are taken at zero bias, while the NMOS junctions go from 0 to 1.2 V reverse
 bias and the PMOS junctions from 1.2 V to 0. Against these, the sum leaves out the
-model's outer fringe capacitance (CFRW). With the hand value at 7.18 fF, a Liberty
-figure twice as large (11.1 fF) or half as large (2.8 fF) lies outside the factor of
+model's outer fringe capacitance (CFRW). With the hand value at 7.55 fF, a Liberty
+figure twice as large (11.9 fF) or half as large (3.0 fF) lies outside the factor of
 1.5.
 
 ## 3. Internal energy against a second simulation
@@ -151,12 +151,12 @@ low. OUT is at its rail at the end of each window (100 % of VDD, and below 0.001
 
 | figure | second simulation (fJ) | Liberty, index (1, 1) (fJ) | Liberty / second simulation |
 |---|---|---|---|
-| rise_power, OUT from OP0 | 2.735 | 2.742 | 1.00 |
-| fall_power, OUT from OP0 | 7.251 | 7.247 | 1.00 |
+| rise_power, OUT from OP0 | 2.388 | 2.397 | 1.00 |
+| fall_power, OUT from OP0 | 7.592 | 7.587 | 1.00 |
 
 Index (1, 1) is input slew 0.0966 ns and load 0.0234 pF. OUT falling costs more: INV1
 then charges N1B and INV2's gates from VDD, while for OUT rising the supply charge to
-OUT is subtracted and INV1 discharges N1B to VSS. The two differ by a factor of 2.65, so
+OUT is subtracted and INV1 discharges N1B to VSS. The two differ by a factor of 3.18, so
 a swapped edge fails the check.
 
 The bench shares with the characteriser the netlist, the models, the ramp and the
