@@ -8,12 +8,15 @@ BUILD   := build
 LIBRARY := $(shell $(PYTHON) -m alder cells)
 GDS     := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF     := $(CELLS:%=$(BUILD)/lef/%.lef)
-SRC     := $(wildcard alder/*.py alder/cells/*.py)
+SRC     := $(filter-out alder/block.py,$(wildcard alder/*.py alder/cells/*.py))
 TYPLIB  := lib/alder_typ_1p20V_25C.lib
 KITREF  := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_mux2_1 sg13g2_and2_1
 KITLEF  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+BLOCK   := $(BUILD)/block
+FLOWRUN := $(BLOCK)/results/ihp-sg13g2/alder_block/base
+FLOWLOG := $(BLOCK)/logs/ihp-sg13g2/alder_block/base
 
-.PHONY: all gds lef verilog views extract lib kitref test pytest signoff clean
+.PHONY: all gds lef verilog views extract lib kitref block test pytest signoff clean
 .DELETE_ON_ERROR:
 
 all: gds lef verilog
@@ -53,6 +56,16 @@ kitref:
 	  --library-cells $(KITREF) --corners $(CORNERS) --jobs $(JOBS) --grid fine \
 	  --lef '$(KITLEF)' --fragments $(BUILD)/lib/kitref --work $(BUILD)/char/kitref \
 	  --library 'kitref_{corner}' --out 'lib/kitref/{library}.lib'
+
+# the routed block: the flow (ORFS) in build/block, then the check that it uses every
+# drawn cell, with its instances, area, violations and slack; the flow's own steps run
+# one after the other, since its makefile is not safe under -j
+block: gds
+	rm -rf $(BLOCK)
+	$(MAKE) -j1 -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK)
+	cp $(FLOWRUN)/6_final.odb $(FLOWRUN)/6_final.gds $(BLOCK)/
+	$(PYTHON) -m alder.block $(BLOCK)/6_final.odb --cells $(LIBRARY) \
+	  --route-log $(FLOWLOG)/5_2_route.log --metrics $(FLOWLOG)/6_report.json
 
 pytest:
 	$(PYTHON) -m pytest -q tests

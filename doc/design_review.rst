@@ -73,7 +73,11 @@ First review
      - medium
      - Every extra instance on ports of its own; ``make block`` fails unless every
        alder master is in the final database.
-     - Open: the routed block (issue 7).
+     - ``make block`` of 2026-12-20: ``block/rtl/alder_block.v`` feeds every extra
+       instance from ports; the final database holds 8 alder_mux2f0_1 and 8
+       alder_slice2f0_1, and ``python3 -m alder.block`` fails naming any drawn cell
+       that it lacks (``tests/test_block.py``). ``signoff run`` passes ``routed`` for
+       both cells: the kit's DRC finds nothing and LVS matches 2,996 devices.
    * - R6
      - ``[[rebuilt]]`` cannot pass when the generator writes into the committed
        ``lef/``.
@@ -89,12 +93,12 @@ First review
      - Per-cell, per-corner fragments, reused while the hash of netlist, bench and grid
        is unchanged.
      - ``make lib`` of 2026-12-20 on 8 workers, both drawn cells at three corners from
-       scratch: 4,074 simulations (a DUT copy through one transient), 5,513 CPU s, 14.5
-       min. Per corner alder_slice2f0_1 takes 666 simulations and 384 to 464 CPU s,
-       alder_mux2f0_1 692 and 1,335 to 1,473 CPU s; the longest process, GC of
-       alder_mux2f0_1, runs 7.5 to 8.5 min. Scaled by inputs, side states and devices,
-       the ten cells come to about 11 CPU hours with the hold cells' constraints, about
-       85 min on 8 cores: over the plan's 45 min. A fragment is reused while its inputs are
+       scratch: 4,074 simulations (a DUT copy through one transient), 6,021 CPU s,
+       15.3 min of characterisation. Per corner alder_slice2f0_1 takes 666 simulations
+       and 473 to 489 CPU s, alder_mux2f0_1 692 and 1,478 to 1,581 CPU s; the longest
+       process, GC of alder_mux2f0_1, runs 7.7 to 8.9 min. Scaled by inputs, side
+       states and devices, the ten cells come to about 12 CPU hours with the hold
+       cells' constraints, about 90 min on 8 cores: over the plan's 45 min. A fragment is reused while its inputs are
        unchanged; ``tests/test_char.py`` shows it on a test inverter. Open: shorter settle windows for
        the light loads, and fewer slews for the energy of inputs that switch no output.
    * - R8
@@ -191,6 +195,7 @@ far as the parts built so far allow.
        OpenROAD's ``check_antennas`` on ``tests/cases/antenna/``: an 80 um Metal2 run to
        GC is reported on that pin (cumulative ratio 824 against the kit's 200), the same
        run with a Metal3 jump 2 um before the pin is clean, and with the antenna lines
-       taken out of the LEF the long run is not reported. The routed block's own
-       antenna count is listed as ``review2:case3:antenna_in_routed_block`` (issue 7).
+       taken out of the LEF the long run is not reported. ``make block`` of 2026-12-20
+       runs ``check_antennas`` on the routed block's final database: 0 nets in
+       violation.
 

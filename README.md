@@ -18,7 +18,17 @@ places and routes the transistors and writes GDS and LEF.
 `make` also writes the Verilog models (`build/verilog/CELL.v`) from the committed typical
 Liberty. `make views` copies the built LEF and Verilog into the committed `lef/` and
 `verilog/`. `.ci/run` installs what the project uses (apt and pip) and runs the two
-commands above.
+commands above, with `make block` between them.
+
+`make block` places and routes the block in `block/` (ORFS, platform ihp-sg13g2, the
+flow under `$FLOW_HOME`) in `build/block/`: registered operand words, operand A through
+8 alder_mux2f0_1, operand B through 8 alder_slice2f0_1 behind a shared decoder of kit
+cells, and an 8-bit adder. It fails unless every drawn cell is in the final database,
+and prints the instances by master, the core area and utilisation, the detailed
+router's and the antenna check's violations and the worst slack. Sign-off's `routed`
+check runs the kit's DRC and LVS on `build/block/6_final.gds`. In `make block` of
+2026-12-20 the block met its 3.0 ns clock at typ_1p20V_25C with 1.36 ns of slack, on
+7,762 um2 of core at 52.1 % utilisation, with no routing or antenna violation.
 
 Liberty is made apart from these, before it is committed:
 
@@ -48,20 +58,23 @@ locked; the paths that follow the implementation are in `signoff/alder.toml`.
 
 ## Cells drawn so far
 
-Sizes from `make` and `signoff run signoff/alder.toml` of 2026-12-19 (issue 2); both
-cells pass the kit's DRC, LVS, the LEF and abutment checks there.
+Sizes from `make` and `signoff run signoff/alder.toml` of 2026-12-20 (issue 7); both
+cells pass the kit's DRC, LVS, the LEF and abutment checks there. Every pin that only
+reaches gates is a Metal1 bar 0.21 um wide, room for a Via1 with its enclosures: with
+0.16 um bars the detailed router found no access point on alder_mux2f0_1's SIN and
+alder_slice2f0_1's S0 and S0B, and the slice needs one site more for the wider bars.
 
 | cell | function | sites | area (um2) | against the kit cells it replaces |
 |---|---|---|---|---|
-| alder_slice2f0_1 | OUT = S0&OP0 \| S1&OP1 (force-0 slice; GC pulls N1 to VSS) | 10 | 18.144 | mux2_1 + and2_1: 15 sites, 27.216 um2 |
+| alder_slice2f0_1 | OUT = S0&OP0 \| S1&OP1 (force-0 slice; GC pulls N1 to VSS) | 11 | 19.958 | mux2_1 + and2_1: 15 sites, 27.216 um2 |
 | alder_mux2f0_1 | OUT = !GC & (SIN ? OP1 : OP0), own decoder | 26 | 47.174 | mux2_1 + and2_1: 15 sites, 27.216 um2 |
 
 The own-decoder cell is larger than the pair it replaces, as the architecture expects of
 a cell that carries a whole decoder; the saving is per word, eight slices to a decoder.
 
-Both cells have Liberty at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C
-(`lib/`, from `make lib` of 2026-12-20) and Verilog models (`verilog/`); sign-off's
-logic, liberty and arcs checks pass for both at the three corners. The slice's S0 and S1
+Both cells have Liberty at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C (`lib/`,
+from `make lib` of 2026-12-20, after the wider pin bars) and Verilog models (`verilog/`);
+sign-off's logic, liberty and arcs checks pass for both at the three corners. The slice's S0 and S1
 arcs move the decoder's outputs together, as `legal` in `signoff/alder.toml` allows;
 sign-off simulates only its OP0 and OP1 arcs.
 
