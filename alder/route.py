@@ -23,7 +23,7 @@ from dataclasses import dataclass, field
 import networkx as nx
 
 from . import tech
-from .layout import CellLayout, Rect
+from .layout import Rect
 
 R = tech.RULES_NM
 PITCH = 85

@@ -27,10 +27,9 @@ def test_expression_takes_liberty_precedence():
     assert e({"A": True, "B": False, "C": False}) is False     # (A ^ B) & C
     assert Expr("A' + B")({"A": True, "B": False}) is False
     assert Expr("!(A | B)")({"A": False, "B": False}) is True
-    assert Expr("A B")({"A": True, "B": True}) is True
 
 
-@pytest.mark.parametrize("text", ["A &", "A $ B", "(A | B", ""])
+@pytest.mark.parametrize("text", ["A &", "A $ B", "(A | B", "", "A B", "A * 2"])
 def test_garbled_expression_fails(text):
     with pytest.raises(LogicError):
         Expr(text)

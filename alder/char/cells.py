@@ -1,6 +1,5 @@
 from __future__ import annotations
 
-import os
 import re
 import tomllib
 from pathlib import Path
@@ -19,11 +18,6 @@ FUNCTIONS = {
 }
 
 SUPPLIES = ("VDD", "VSS")
-
-
-def _expand(path: str, root: Path) -> Path:
-    text = path.replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "$PDK_ROOT"))
-    return root / text
 
 
 def read_config(config: Path) -> dict:

@@ -4,7 +4,7 @@ import itertools
 import re
 from dataclasses import dataclass
 
-_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
+_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|(\d+)|(\S))")
 
 
 class LogicError(ValueError):
@@ -18,6 +18,8 @@ def _tokens(text: str) -> list[str]:
         tok = name or const or op
         if tok is None:
             continue
+        if const is not None and const not in ("0", "1"):
+            raise LogicError(f"{text!r}: constant {const} is neither 0 nor 1")
         if op is not None and op not in "!&*|+^()'":
             raise LogicError(f"{text!r}: unknown token {op!r}")
         out.append(tok)
@@ -25,7 +27,7 @@ def _tokens(text: str) -> list[str]:
 
 
 class Expr:
-    """A boolean expression in Liberty's syntax (! ' & * | + ^, juxtaposition is AND)."""
+    """A boolean expression in Liberty's syntax (! ' & * | + ^); an AND must be written."""
 
     def __init__(self, text: str):
         self.text = text
@@ -57,13 +59,10 @@ class Expr:
 
     def _and(self):
         node = self._xor()
-        while True:
-            tok = self._peek()
-            if tok in ("&", "*"):
-                self._take()
-            elif tok is None or tok in ("|", "+", "^", ")", "'"):
-                return node
+        while self._peek() in ("&", "*"):
+            self._take()
             node = ("&", node, self._xor())
+        return node
 
     def _xor(self):
         node = self._not()
@@ -86,8 +85,9 @@ class Expr:
         tok = self._take()
         if tok == "(":
             node = self._or()
-            if self._take() != ")":
-                raise LogicError(f"{self.text!r}: missing )")
+            if self._peek() != ")":
+                raise LogicError(f"{self.text!r}: '(' is not closed")
+            self._take()
             return node
         if tok in ("0", "1"):
             return ("const", tok == "1")

@@ -13,7 +13,7 @@ from pathlib import Path
 from . import bench, liberty
 from .bench import KIT_GRID, CellView, Grid
 from .cells import FUNCTIONS
-from .spice import CharError, Corner, kit_root, run, values
+from .spice import Corner, kit_root, run, values
 
 
 @dataclass(frozen=True)

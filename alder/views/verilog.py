@@ -1,8 +1,8 @@
 from __future__ import annotations
 
-import re
 from pathlib import Path
 
+from ..char.logic import Expr, LogicError
 from . import liberty
 from .liberty import Group
 
@@ -18,107 +18,34 @@ class VerilogError(ValueError):
     pass
 
 
-# function: Liberty binds inversion first, then ^, then & and *, then | and +
-_FUNCTION_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|(\d+)|(\S))")
-_OPERATORS = {"|": "|", "+": "|", "&": "&", "*": "&", "^": "^"}
-
-
-def _function_tokens(text: str) -> list[str]:
-    tokens = []
-    for name, number, symbol in _FUNCTION_TOKEN.findall(text.strip()):
-        token = name or number or symbol
-        if number and number not in ("0", "1"):
-            raise VerilogError(f"function {text!r}: constant {number} is neither 0 nor 1")
-        if symbol and symbol not in "!'&*|+^()":
-            raise VerilogError(f"function {text!r}: unknown token {symbol!r}")
-        tokens.append(token)
-    if not tokens:
-        raise VerilogError("function is empty")
-    return tokens
-
-
-class _FunctionParser:
-    def __init__(self, text: str):
-        self.text = text
-        self.tokens = _function_tokens(text)
-        self.at = 0
-
-    def fail(self, message: str):
-        raise VerilogError(f"function {self.text!r}: {message}")
-
-    def peek(self) -> str | None:
-        return self.tokens[self.at] if self.at < len(self.tokens) else None
-
-    def parse(self):
-        node = self.binary(("|", "&", "^"))
-        if self.peek() is not None:
-            self.fail(f"unexpected {self.peek()!r}")
-        return node
-
-    def binary(self, levels: tuple[str, ...]):
-        if not levels:
-            return self.unary()
-        operator = levels[0]
-        operands = [self.binary(levels[1:])]
-        while self.peek() is not None and _OPERATORS.get(self.peek()) == operator:
-            self.at += 1
-            operands.append(self.binary(levels[1:]))
-        return operands[0] if len(operands) == 1 else (operator, operands)
-
-    def unary(self):
-        token = self.peek()
-        if token is None:
-            self.fail("ends where an operand is expected")
-        self.at += 1
-        if token == "!":
-            return ("~", self.unary())
-        if token == "(":
-            node = self.binary(("|", "&", "^"))
-            if self.peek() != ")":
-                self.fail("'(' is not closed")
-            self.at += 1
-        elif token in ("0", "1"):
-            node = ("const", token)
-        elif re.fullmatch(r"[A-Za-z_]\w*", token):
-            node = ("name", token)
-        else:
-            self.fail(f"unexpected {token!r} where an operand is expected")
-        while self.peek() == "'":
-            self.at += 1
-            node = ("~", node)
-        return node
-
-
-def _verilog(node) -> str:
-    kind, body = node
-    if kind == "name":
-        return body
+def _verilog(node, parent: str | None = None) -> str:
+    kind = node[0]
+    if kind == "pin":
+        return node[1]
     if kind == "const":
-        return f"1'b{body}"
-    if kind == "~":
-        inner = _verilog(body)
-        return f"~({inner})" if body[0] in _OPERATORS.values() else f"~{inner}"
-    parts = [f"({_verilog(b)})" if b[0] in _OPERATORS.values() else _verilog(b) for b in body]
-    return f" {kind} ".join(parts)
+        return "1'b1" if node[1] else "1'b0"
+    if kind == "!":
+        inner = _verilog(node[1], "!")
+        return f"~({inner})" if node[1][0] in ("&", "|", "^") else f"~{inner}"
+    # a chain of one operator prints flat; a different operator inside gets parentheses,
+    # since Verilog binds & before ^ where Liberty binds ^ first
+    text = f"{_verilog(node[1], kind)} {kind} {_verilog(node[2], kind)}"
+    return f"({text})" if parent in ("&", "|", "^") and parent != kind else text
 
 
-def _names(node) -> set[str]:
-    kind, body = node
-    if kind == "name":
-        return {body}
-    if kind == "const":
-        return set()
-    if kind == "~":
-        return _names(body)
-    return set().union(*(_names(b) for b in body))
+def _parse(function: str) -> Expr:
+    try:
+        return Expr(function)
+    except LogicError as error:
+        raise VerilogError(f"function {error}") from None
 
 
 def verilog_expression(function: str) -> str:
-    return _verilog(_FunctionParser(function).parse())
+    return _verilog(_parse(function).tree)
 
 
 def function_inputs(function: str) -> set[str]:
-    return _names(_FunctionParser(function).parse())
+    return _parse(function).pins
 
 
 def _delay(cell: Group, timing: liberty.Timing, kind: str) -> tuple[float, float, float]:
