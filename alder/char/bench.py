@@ -285,8 +285,8 @@ def read_arcs(plan: ArcPlan, got: dict[str, float]) -> tuple[list[ArcResult], Pi
                         ds.append(got[f"d{key}"] * 1e9)
                         ts.append(got[f"t{key}"] * 1e9)
                         e = energy(c, edge, s)
-                        rising_outs = [o for o, up in c.switching.items() if (up if edge == 1 else not up)]
-                        e -= sum(grid.loads_pf[load] * vdd * vdd for _ in rising_outs)
+                        rising = sum(1 for up in c.switching.values() if (up if edge == 1 else not up))
+                        e -= rising * grid.loads_pf[load] * vdd * vdd
                         es.append(e / len(c.switching))
                     delay[s][load] = max(ds)
                     slew[s][load] = max(ts)

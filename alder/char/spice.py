@@ -63,7 +63,7 @@ def check_models(models: Path, label: str) -> None:
             raise CharError(f"{label}: model file missing: {path}")
 
 
-def run(deck: str, folder: Path, label: str, models: Path, timeout_steps: int | None = None) -> str:
+def run(deck: str, folder: Path, label: str, models: Path) -> str:
     """Runs one ngspice process in `folder` on `deck`; returns its output or raises naming `label`."""
     if shutil.which("ngspice") is None:
         raise CharError(f"{label}: ngspice is not on PATH")
