@@ -173,6 +173,7 @@ def _build(cdl: Cell, family: Family, spread: int) -> CellLayout:
     _pins(cell, cdl)
     _devices(cell, placement, diff_area)
     check_connectivity(cell, cdl)
+    check_contacts(cell)
     return cell
 
 
@@ -347,6 +348,18 @@ def _devices(cell: CellLayout, placement: Placement, diff_area: dict) -> None:
                 w=f.w, l=device.L_NM, x=p.x,
                 drain_area_nm2=diff_area.get((f.name, p.left), 0),
                 source_area_nm2=diff_area.get((f.name, p.right), 0)))
+
+
+def check_contacts(cell: CellLayout) -> None:
+    """No two Conts, of one net or two, overlap or come closer than Cnt.b: the router
+    keeps apart those of different nets, and this catches two of one net."""
+    conts = sorted(((r.x0, r.y0, r.x1, r.y1) for r in cell.on("Cont")))
+    for k, a in enumerate(conts):
+        for b in conts[k + 1:]:
+            if b[0] - a[2] >= R["Cnt.b"]:
+                break
+            if a != b and route._dist(a, b) < R["Cnt.b"]:
+                raise GenerateError(f"{cell.name}: Conts at {a} and {b} are closer than Cnt.b")
 
 
 def check_connectivity(cell: CellLayout, cdl: Cell) -> None:

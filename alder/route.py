@@ -58,6 +58,10 @@ def via_shapes(x: int, y: int) -> list[tuple[str, tuple[int, int, int, int]]]:
 
 PIN_STEPS = 3     # a pin bar runs this many grid steps each side of its contact
 
+# Grid steps along a path between two of its gate contacts: seven steps put the two
+# at least four apart on one axis, which is Cnt.b between their Conts.
+VIA_GAP = 7
+
 # A pin bar is wide enough to hold a Via1 with its side enclosures (V1.a + 2 V1.c), on
 # the 5 nm grid: at M1.a the detailed router found no access point on such pins.
 PIN_HALF = -(-(R["V1.a"] + 2 * R["V1.c"]) // 10) * 5
@@ -254,23 +258,35 @@ class Router:
         self.commit(net, els)
 
     # -- search ---------------------------------------------------------------------
-    def _path(self, net: str, sources: set, targets: set, any_m1: bool, price):
+    @staticmethod
+    def _via_clear(i: int, j: int, vias: set) -> bool:
+        """A gate contact at (i, j) is the same as, or Cnt.b clear of, each of the net's
+        own contacts in `vias`: the spacing checks between nets do not see these."""
+        here = via_shapes(i * PITCH, j * PITCH)[0][1]
+        for vi, vj in vias:
+            if (vi, vj) == (i, j):
+                continue
+            if _dist(here, via_shapes(vi * PITCH, vj * PITCH)[0][1]) < SPACE["Cont"]:
+                return False
+        return True
+
+    def _path(self, net: str, sources: set, targets: set, any_m1: bool, price, vias: set = frozenset()):
         imax, jmax = self.width // PITCH, self.height // PITCH
         dist: dict = {}
         prev: dict = {}
         heap = []
         tick = 0          # ties are broken by insertion order, never by comparing states
         for s in sorted(sources):
-            dist[(s, None)] = 0
-            heapq.heappush(heap, (0, tick, s, None))
+            dist[(s, None, VIA_GAP)] = 0
+            heapq.heappush(heap, (0, tick, s, None, VIA_GAP))
             tick += 1
         while heap:
-            d, _, node, came = heapq.heappop(heap)
-            if dist.get((node, came), float("inf")) < d:
+            d, _, node, came, since = heapq.heappop(heap)
+            if dist.get((node, came, since), float("inf")) < d:
                 continue
             if node not in sources and (node in targets or (any_m1 and came == "pin")):
                 out = []
-                st = (node, came)
+                st = (node, came, since)
                 while st in prev:
                     pst, el = prev[st]
                     out.append(("n", *st[0]))
@@ -287,22 +303,24 @@ class Router:
                 moves.append(((layer, ni, nj), ("e", layer, a, b), dr, STEP_COST[layer]))
             other = M1 if layer == POLY else POLY
             via = VIA_COST
-            if any_m1:
-                if layer == POLY:
-                    moves += [((M1, i, j), ("p", i, j, d), "pin", via) for d in "hv"]
-            else:
-                moves.append(((other, i, j), ("v", i, j), None, via))
+            if since == VIA_GAP and self._via_clear(i, j, vias):
+                if any_m1:
+                    if layer == POLY:
+                        moves += [((M1, i, j), ("p", i, j, d), "pin", via) for d in "hv"]
+                else:
+                    moves.append(((other, i, j), ("v", i, j), None, via))
             for nxt, el, dr, cost in moves:
                 if not self.legal(el, net) or not self.legal(("n", *nxt), net):
                     continue
                 c = d + price(el, cost) + price(("n", *nxt), 0)
                 if dr in ("h", "v") and came in ("h", "v") and dr != came:
                     c += BEND_COST
-                key = (nxt, dr or came)
+                after = min(since + 1, VIA_GAP) if el[0] == "e" else 0
+                key = (nxt, dr or came, after)
                 if c < dist.get(key, float("inf")):
                     dist[key] = c
-                    prev[key] = ((node, came), el)
-                    heapq.heappush(heap, (c, tick, nxt, dr or came))
+                    prev[key] = ((node, came, since), el)
+                    heapq.heappush(heap, (c, tick, nxt, dr or came, after))
                     tick += 1
         return None
 
@@ -320,9 +338,13 @@ class Router:
         tree = set(groups[0])
         rest = [g for g in groups[1:]]
         laid = []
+
+        def vias():
+            return {el[1:3] for el in laid if el[0] in ("v", "p")}
+
         while rest:
             targets = set().union(*rest)
-            path = self._path(net, tree, targets, False, price)
+            path = self._path(net, tree, targets, False, price, vias())
             if path is None:
                 raise RouteError(net, "no legal path joins its terminals")
             laid += path
@@ -332,7 +354,7 @@ class Router:
                 rest.remove(g)
             tree |= {el[1:] for el in path if el[0] == "n"}
         if need_m1:
-            path = self._path(net, {n for n in tree if n[0] == POLY}, set(), True, price)
+            path = self._path(net, {n for n in tree if n[0] == POLY}, set(), True, price, vias())
             if path is None:
                 raise RouteError(net, "no legal place for a gate contact to reach Metal1")
             laid += path

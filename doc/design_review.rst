@@ -65,8 +65,17 @@ First review
      - alder_slice2f0_1's Liberty function is written on its own pins. Its S0 and S1
        arcs move the decoder's outputs together (the least legal group, for example S0,
        S0B and GC from the gated state), so OpenSTA can time through the selects;
-       sign-off notes them as not simulated. Open: the word bench needs alder_gcdec_1
-       (issue 8).
+       sign-off notes them as not simulated. The word bench (``benches/word.sp``, spec
+       row ``word_gap`` in ``signoff/alder.toml``, ``signoff run`` of 2026-12-20 in
+       issue 8) runs the extracted alder_gcdec_1 into 8 extracted slices on Metal2 and
+       compares the far OUT with OpenSTA on the committed Liberty
+       (``python3 -m alder.word``, ``tests/test_word.py``). SIN to OUT agrees within
+       7.1 to 10.5 %, GC rising to OUT rising within 7.8 to 10.7 %, OpenSTA fast. GC to
+       OUT falling is 23 to 29 % slow in OpenSTA, which times it through the decoder's
+       S1 while MN1 pulls N1 down from GC directly. Open: both gaps, in the pending row
+       ``alder:spec:word_gap``; the rising edges miss because the S1 arc moves S1B with
+       S1 while the decoder's S1B falls 115 ps later (a hand run of the extracted slice
+       at typ: 244 ps from S1 with S1B together, 321 ps with S1B 115 ps late).
    * - R5
      - The routed block's one-of-each instances are deleted as dead logic.
      - ORFS's floorplan removes a mux2_1 whose output is open.
@@ -107,7 +116,12 @@ First review
        mux2_1 S to X plus and2_1.
      - high
      - A SIN-to-OUT budget at 8 slices; one decoder per at most N slices.
-     - Open: alder_gcdec_1's sizing (issue 8) and the study's slack rows.
+     - Not met. alder_gcdec_1 is sized for 8 slices (``cells/alder_gcdec_1.cdl`` gives
+       the reasons); in the word bench of issue 8 SIN to OUT at the far slice takes
+       502 ps rising and 389 ps falling at typ_1p20V_25C, against 240 and 239 ps for
+       sg13g2_mux2_1 S to X into sg13g2_and2_1 at the same 0.0234 pF (796 and 612 ps
+       against 369 and 371 ps at slow_1p08V_125C). Open in the pending row
+       ``review1:R8:word_delay_budget``; N, and the study's slack rows, follow from it.
    * - R9
      - The power study drops N1's charge, which the operand driver supplies through the
        transmission gate.
@@ -169,8 +183,15 @@ far as the parts built so far allow.
        own-decoder cells are swept with OP0 and OP1 held by the weakest kit driver that
        the datasheet allows, and the word bench of alder_gcdec_1 with 8 slices uses the
        same drivers.
-     - Not built yet: the characteriser (issue 3) and the word bench (issue 8). Listed
-       in the pending list as ``review2:case1:select_arcs_real_drivers``.
+     - Built for the slices. The weakest drivers are sg13g2_nor4_1 for an operand at 1
+       and sg13g2_nand4_1 for an operand at 0: 11.8 and 7.9 kOhm, the steepest
+       cell_rise and cell_fall slopes of the kit's drive-1 cells in its typical
+       Liberty (sg13g2_inv_1: 2.8 and 2.3 kOhm). ``make lib`` of 2026-12-20 sweeps
+       alder_slice2f0_1's S0 and S1 arcs with OP0 and OP1 held by them on their own
+       supply (``alder/char/cells.py``, ``tests/test_char.py``), and the word bench
+       holds every slice's operands by the same cells. Open: the own-decoder cells
+       keep ideal operand sources, since sign-off's arcs check re-simulates their SIN
+       and GC arcs with ideal sources; pending row ``review2:case1:own_decoder_arcs``.
    * - 2
      - alder_tbuf_2 has no arcs from GCB, which switches its pull-down.
      - GC falls and the decoder's GCB rises one loaded inverter later: STA reports Z

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from alder.char import bench, run, spice
-from alder.char.bench import CellView, Grid
+from alder.char.bench import CellView, Driver, Grid, Hold
 from alder.char.logic import Expr, LogicError, arcs, moves
 from alder.char.spice import CharError, Corner
 
@@ -206,3 +206,134 @@ def test_netlist_without_the_cell_fails(tmp_path):
         cells.subckt_ports(netlist, "t_inv")
     with pytest.raises(CharError, match="no extracted netlist"):
         cells.subckt_ports(tmp_path / "missing.spice", "t_inv")
+
+
+def held_mux_view(netlist: Path, kit_netlist: Path | None, drivers: Hold | None = None) -> CellView:
+    """A mux whose operands A0, A1 are held by kit cells in the arcs of S, listed first."""
+    from alder.char.cells import WEAKEST
+
+    hold = drivers or WEAKEST
+    return CellView("t_mux", ["X", "S", "A0", "A1", "VDD", "VSS"], ["S", "A0", "A1"],
+                    {"X": Expr("(!S&A0)|(S&A1)")}, None, netlist, 1.0,
+                    drivers={"A0": hold, "A1": hold}, kit_netlist=kit_netlist)
+
+
+def slice_view() -> CellView:
+    from alder.char.cells import DRIVERS
+
+    return CellView("alder_slice2f0_1", SLICE_INPUTS + ["OUT", "VDD", "VSS"], SLICE_INPUTS,
+                    {"OUT": Expr("(S0&OP0)|(S1&OP1)")}, Expr(SLICE_LEGAL), Path("none.spice"), 19.9584,
+                    drivers=DRIVERS["alder_slice2f0_1"], kit_netlist=spice.kit_cells())
+
+
+def test_select_arc_deck_holds_the_operands_by_kit_cells_on_their_own_supply():
+    plan = bench.plan_arc(slice_view(), "S0", TYP, ONE_POINT)
+    deck, _ = bench.arc_deck(plan, Path("/nonexistent"))
+    lines = deck.splitlines()
+    assert ".subckt sg13g2_nor4_1 Y A B C D VDD VSS" in lines
+    assert ".subckt sg13g2_nand4_1 Y A B C D VDD VSS" in lines
+    assert "vdrv drv 0 {vdd}" in lines
+    for c in plan.copies:
+        cell = next(line for line in lines if line.startswith(f"x{c.tag} "))
+        assert cell.split()[1:3] == [f"h{c.tag}_op0", f"h{c.tag}_op1"]
+        for pin in ("OP0", "OP1"):
+            if c.move.start[pin]:
+                expected = f"xh{c.tag}_{pin.lower()} h{c.tag}_{pin.lower()} 0 0 0 0 drv 0 sg13g2_nor4_1"
+            else:
+                expected = f"xh{c.tag}_{pin.lower()} h{c.tag}_{pin.lower()} drv drv drv drv drv 0 sg13g2_nand4_1"
+            assert expected in lines
+
+
+def test_operand_arc_deck_keeps_ideal_sources():
+    deck, _ = bench.arc_deck(bench.plan_arc(slice_view(), "OP0", TYP, ONE_POINT), Path("/nonexistent"))
+    assert "sg13g2_" not in deck and "drv" not in deck
+
+
+def test_missing_kit_netlist_stops_the_run_naming_cell_arc_and_corner(tmp_path, monkeypatch):
+    monkeypatch.setattr(run, "kit_root", lambda: tmp_path / "ngspice")
+    netlist = tmp_path / "t_mux.spice"
+    netlist.write_text("* t_mux\n")
+    view = held_mux_view(netlist, tmp_path / "missing.spice")
+    with pytest.raises(CharError, match="t_mux arc S at typ_1p20V_25C: no kit netlist .*missing.spice"):
+        run.characterise({"t_mux": view}, [TYP], tmp_path / "lib", tmp_path / "work", 1, ONE_POINT)
+
+
+def test_made_up_driver_cell_is_refused(tmp_path, monkeypatch):
+    from alder.char.cells import WEAKEST
+
+    monkeypatch.setattr(run, "kit_root", lambda: tmp_path / "ngspice")
+    netlist = tmp_path / "t_mux.spice"
+    netlist.write_text("* t_mux\n")
+    view = held_mux_view(netlist, spice.kit_cells(), Hold(Driver("nokit_cell", "Y", "VSS"), WEAKEST.low))
+    with pytest.raises(CharError, match="t_mux arc S at typ_1p20V_25C: driver nokit_cell is not a cell"):
+        run.characterise({"t_mux": view}, [TYP], tmp_path / "lib", tmp_path / "work", 1, ONE_POINT)
+
+
+def test_fingerprint_follows_the_drivers_and_their_kit_netlist(tmp_path):
+    from alder.char.cells import WEAKEST
+
+    netlist = tmp_path / "t_mux.spice"
+    netlist.write_text("* t_mux\n")
+    kit = tmp_path / "kit.spice"
+    kit.write_text(spice.kit_cells().read_text())
+    first = run.fingerprint(held_mux_view(netlist, kit), TYP, ONE_POINT)
+    assert run.fingerprint(held_mux_view(netlist, kit), TYP, ONE_POINT) == first
+    inverters = Hold(Driver("sg13g2_inv_1", "Y", "VDD"), Driver("sg13g2_inv_1", "Y", "VSS"))
+    assert run.fingerprint(held_mux_view(netlist, kit, inverters), TYP, ONE_POINT) != first
+    assert run.fingerprint(held_mux_view(netlist, kit, Hold(WEAKEST.high, WEAKEST.high)), TYP, ONE_POINT) != first
+    kit.write_text(kit.read_text().replace("XP3 Y D net1 VDD sg13_lv_pmos w=1.12u", "XP3 Y D net1 VDD sg13_lv_pmos w=2.24u"))
+    assert run.fingerprint(held_mux_view(netlist, kit), TYP, ONE_POINT) != first
+
+
+def test_only_the_slice_has_its_operands_held(tmp_path):
+    from alder.char import cells
+
+    config = cells.read_config(Path(__file__).resolve().parents[1] / "signoff" / "alder.toml")
+    lef = tmp_path / "cells.lef"
+    lef.write_text("".join(f"MACRO {c}\n  SIZE 5.28 BY 3.78 ;\nEND {c}\n"
+                           for c in ("alder_slice2f0_1", "alder_mux2f0_1", "alder_mux2f0_2")))
+    ports = {"alder_slice2f0_1": "OP0 OP1 S0 S0B S1 S1B GC OUT VDD VSS",
+             "alder_mux2f0_1": "OP0 OP1 SIN GC OUT VDD VSS", "alder_mux2f0_2": "OP0 OP1 SIN GC OUT VDD VSS"}
+    views = {}
+    for cell, pins in ports.items():
+        netlist = tmp_path / f"{cell}.spice"
+        netlist.write_text(f".subckt {cell} {pins}\n.ends\n")
+        views[cell] = cells.view(config, cell, netlist, [lef])
+    view = views["alder_slice2f0_1"]
+    assert view.held("S0") == view.held("S1") == ["OP0", "OP1"]
+    assert view.held("OP0") == view.held("OP1") == []
+    assert view.kit_netlist == spice.kit_cells()
+    for cell in ("alder_mux2f0_1", "alder_mux2f0_2"):
+        assert all(views[cell].held(p) == [] for p in views[cell].inputs)
+
+
+def test_decoder_has_an_arc_from_each_input_it_depends_on_to_each_output(tmp_path):
+    from alder.char import cells
+
+    netlist = tmp_path / "alder_gcdec_1.spice"
+    netlist.write_text(".subckt alder_gcdec_1 SIN GC S0 S0B S1 S1B GCB VDD VSS\n.ends\n")
+    lef = tmp_path / "alder_gcdec_1.lef"
+    lef.write_text("MACRO alder_gcdec_1\n  SIZE 5.28 BY 3.78 ;\nEND alder_gcdec_1\n")
+    config = cells.read_config(Path(__file__).resolve().parents[1] / "signoff" / "alder.toml")
+    view = cells.view(config, "alder_gcdec_1", netlist, [lef])
+    assert view.inputs == ["SIN", "GC"]
+    found = {(a.pin, a.output): a.sense for pin in view.arc_pins() for a in view.arcs(pin)}
+    assert found == {("SIN", "S0"): "negative_unate", ("SIN", "S0B"): "positive_unate",
+                     ("SIN", "S1"): "positive_unate", ("SIN", "S1B"): "negative_unate",
+                     ("GC", "S0"): "negative_unate", ("GC", "S0B"): "positive_unate",
+                     ("GC", "S1"): "negative_unate", ("GC", "S1B"): "positive_unate",
+                     ("GC", "GCB"): "negative_unate"}
+
+
+@pytest.mark.parametrize("settle", [bench.SETTLE_NS, 15.0])
+def test_settle_window_sets_both_edges_and_the_stop(settle):
+    view = mux_view()
+    view.settle_ns = settle
+    plan = bench.plan_arc(view, "S", TYP, ONE_POINT)
+    deck, _ = bench.arc_deck(plan, Path("models"))
+    ramp, t1, t2, stop = bench.ramp_times(0.0966, settle)
+    assert t2 - t1 == pytest.approx(ramp + settle)
+    assert stop - t2 == pytest.approx(ramp + settle)
+    assert f"tran {bench.STEP_PS}p {stop:.6g}n" in deck
+    assert f"alterparam t2={t2:.6g}n" in deck
+

@@ -20,11 +20,15 @@ FALL_ENERGY_PJ = 0.007592
 
 
 @lru_cache(maxsize=None)
-def slice_cell() -> Group:
+def library_cell(name: str) -> Group:
     assert LIBERTY.is_file(), f"{LIBERTY} is missing"
     found = cells(read_liberty(LIBERTY))
-    assert CELL in found, f"{LIBERTY.name} has no cell {CELL}"
-    return found[CELL]
+    assert name in found, f"{LIBERTY.name} has no cell {name}"
+    return found[name]
+
+
+def slice_cell() -> Group:
+    return library_cell(CELL)
 
 
 def pin(name: str) -> Group:
@@ -93,3 +97,57 @@ def test_op0_capacitance_matches_hand_sum(attribute):
                                              ("fall_power", FALL_ENERGY_PJ)])
 def test_op0_internal_energy_matches_second_simulation(kind, energy_pj):
     assert within(at(power_table(kind), 0.0966, 0.0234), energy_pj)
+
+
+# decoder S0 rise against its series pull-up, as in the characteriser cross-checks reference
+DECODER = "alder_gcdec_1"
+SLICES = 8
+WIRE_PF = SLICES * 5.28 * 1.69121e-4    # the flow's layer RC for Metal2, one slice pitch each
+DECODER_S0_OWN_PF = 0.00755
+S0_PULLUP_UA = 126.85                   # MS0PA + MS0PB, both halves, S0 held at VSS
+FAST_SLEW_NS = 0.0186
+
+
+def decoder_cell() -> Group:
+    return library_cell(DECODER)
+
+
+def at_load(t: Table, slew: float, load: float) -> float:
+    """Linear in load between the two index points around it, at an index slew."""
+    assert slew in t.index_1, f"no row at {slew} ns"
+    row = t.values[t.index_1.index(slew)]
+    for i in range(len(t.index_2) - 1):
+        low, high = t.index_2[i], t.index_2[i + 1]
+        if low <= load <= high:
+            return row[i] + (row[i + 1] - row[i]) * (load - low) / (high - low)
+    raise AssertionError(f"{load} pF lies outside the table's loads")
+
+
+def select_load_pf() -> float:
+    s0 = pin("S0")
+    assert "rise_capacitance" in s0.attributes, f"{CELL} S0 has no rise_capacitance"
+    return SLICES * float(s0.attributes["rise_capacitance"]) + WIRE_PF
+
+
+def decoder_s0_rise_ns() -> float:
+    found = pins(decoder_cell())
+    assert "S0" in found, f"{DECODER} has no pin S0"
+    arcs = [t.group for t in timings(found["S0"]) if t.related_pin == "GC"]
+    assert len(arcs) == 1, f"{DECODER}: {len(arcs)} timing groups of S0 from GC, expected 1"
+    return at_load(one_table(arcs[0], "cell_rise"), FAST_SLEW_NS, select_load_pf())
+
+
+def series_pullup_rc_ns() -> float:
+    r_kohm = 0.75 * 1.2 / (S0_PULLUP_UA * 1e-3)
+    return 0.69 * r_kohm * (select_load_pf() + DECODER_S0_OWN_PF)
+
+
+def test_load_interpolation_is_linear_and_refuses_points_outside():
+    t = Table([0.0186], [0.001, 0.0234], [[0.1, 0.2]])
+    assert at_load(t, 0.0186, 0.0122) == pytest.approx(0.15)
+    with pytest.raises(AssertionError):
+        at_load(t, 0.0186, 0.03)
+
+
+def test_decoder_s0_rise_matches_series_pullup_rc():
+    assert within(decoder_s0_rise_ns(), series_pullup_rc_ns())

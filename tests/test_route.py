@@ -1,6 +1,3 @@
-"""alder.route: a net with no legal path is reported by name, one track takes one net,
-routed nets keep M1.b from each other, and connectivity reads touching shapes as one."""
-
 from __future__ import annotations
 
 import re
@@ -9,7 +6,8 @@ import networkx as nx
 import pytest
 
 from alder import route, tech
-from alder.layout import Rect
+from alder.generate import GenerateError, check_contacts
+from alder.layout import CellLayout, Rect
 from alder.route import M1, RouteError, Router
 
 R = tech.RULES_NM
@@ -150,3 +148,23 @@ def test_metal1_10_nm_apart_is_two():
 def test_metal1_over_gatpoly_without_cont_is_two():
     assert components([Rect("Metal1", 0, 0, 160, 1000, "A"),
                        Rect("GatPoly", 0, 0, 130, 1000, "A")]) == 2
+
+
+@pytest.mark.parametrize("di, dj, clear", [
+    (0, 0, True), (3, 0, False), (4, 0, True), (0, 3, False), (0, 4, True),
+    (3, 3, False), (4, 3, True), (3, 4, True),
+])
+def test_gate_contacts_of_one_net_keep_cnt_b(di, dj, clear):
+    assert Router._via_clear(10 + di, 10 + dj, {(10, 10)}) is clear
+
+
+@pytest.mark.parametrize("space, ok", [(R["Cnt.b"], True), (R["Cnt.b"] - 5, False), (-40, False)])
+def test_drawn_conts_of_one_net_keep_cnt_b(space, ok):
+    cell = CellLayout("contacts", WIDTH, HEIGHT, [], {})
+    cell.add("Cont", 500, 500, 660, 660, "A")
+    cell.add("Cont", 660 + space, 500, 820 + space, 660, "A")
+    if ok:
+        check_contacts(cell)
+    else:
+        with pytest.raises(GenerateError, match="Cnt.b"):
+            check_contacts(cell)

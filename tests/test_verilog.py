@@ -33,24 +33,26 @@ def simulate(tmp_path: Path, bench: str, *models: Path) -> str:
     return run.stdout
 
 
-def truth_bench(cell: str, output: str, inputs: list[str], expected: str) -> str:
-    """Bench applying every input vector; `expected` is a Verilog expression of the inputs."""
+def truth_bench(cell: str, outputs: dict[str, str], inputs: list[str]) -> str:
+    """Bench applying every input vector; `outputs` maps each output to a Verilog expression
+    of the inputs."""
     width = len(inputs)
-    connections = ", ".join([f".{output}({output})"] + [f".{p}({p})" for p in inputs])
+    connections = ", ".join([f".{o}({o})" for o in outputs] + [f".{p}({p})" for p in inputs])
+    checks = "\n".join(f"""      if ({o} !== ({expected})) begin
+        errors = errors + 1;
+        $display("wrong {o} at %b: %b", {{{', '.join(inputs)}}}, {o});
+      end""" for o, expected in outputs.items())
     return f"""`timescale 1ns/1ps
 module bench;
   reg {', '.join(inputs)};
-  wire {output};
+  wire {', '.join(outputs)};
   integer vector, errors = 0;
   {cell} dut ({connections});
   initial begin
     for (vector = 0; vector < {2 ** width}; vector = vector + 1) begin
       {{{', '.join(inputs)}}} = vector;
       #5;
-      if ({output} !== ({expected})) begin
-        errors = errors + 1;
-        $display("wrong %b: %b", {{{', '.join(inputs)}}}, {output});
-      end
+{checks}
     end
     $display("%0d vectors, %0d errors", {2 ** width}, errors);
     $finish;
@@ -169,6 +171,24 @@ def test_kit_mux2_select_path_is_non_unate_at_its_slowest_state():
     assert "    (S => X) = (0.2182, 0.2380);" in text
 
 
+def test_two_output_model_lists_outputs_first_each_with_its_assign_and_paths():
+    text = model("two_outputs.lib", "alder_test_ha")
+    assert "module alder_test_ha (S, CO, B, A);" in text
+    assert "  output S;\n  output CO;\n  input B;\n  input A;\n" in text
+    assert "  assign S = A ^ B;\n  assign CO = A & B;\n" in text
+    assert text.split("  specify\n")[1].split("  endspecify")[0].splitlines() == [
+        "    (B => S) = (0.0830, 0.0640);",
+        "    (A => S) = (0.0710, 0.0520);",
+        "    (B +=> CO) = (0.0470, 0.0380);",
+        "    (A +=> CO) = (0.0450, 0.0360);",
+    ]
+
+
+def test_cell_with_no_output_is_refused():
+    with pytest.raises(VerilogError, match="alder_test_inputs_only: has no output"):
+        model("no_output.lib", "alder_test_inputs_only")
+
+
 def test_latch_cell_is_refused_by_name(tmp_path):
     run = subprocess.run([sys.executable, "-m", "alder.views", "verilog", "--lib", str(CASES / "latch.lib"),
                           "--out", str(tmp_path / "out")], cwd=ROOT, capture_output=True, text=True)
@@ -182,9 +202,9 @@ def test_latch_cell_is_refused_by_name(tmp_path):
 def test_kit_nand2_and_mux2_models_compute_their_function(tmp_path):
     assert KIT_LIB.is_file(), f"kit Liberty missing: {KIT_LIB}"
     written = write_models(KIT_LIB, tmp_path, ["sg13g2_nand2_1", "sg13g2_mux2_1"])
-    nand2 = simulate(tmp_path, truth_bench("sg13g2_nand2_1", "Y", ["A", "B"], "~(A & B)"), written[0])
+    nand2 = simulate(tmp_path, truth_bench("sg13g2_nand2_1", {"Y": "~(A & B)"}, ["A", "B"]), written[0])
     assert "4 vectors, 0 errors" in nand2
-    mux2 = simulate(tmp_path, truth_bench("sg13g2_mux2_1", "X", ["A0", "A1", "S"], "S ? A1 : A0"), written[1])
+    mux2 = simulate(tmp_path, truth_bench("sg13g2_mux2_1", {"X": "S ? A1 : A0"}, ["A0", "A1", "S"]), written[1])
     assert "8 vectors, 0 errors" in mux2
 
 
@@ -194,7 +214,7 @@ def test_made_up_cell_model_simulates_function_and_specify_delays(tmp_path):
     assert run.returncode == 0, run.stderr
     cell = tmp_path / "alder_test_andn2.v"
 
-    truth = simulate(tmp_path, truth_bench("alder_test_andn2", "Y", ["A", "B"], "A & ~B"), cell)
+    truth = simulate(tmp_path, truth_bench("alder_test_andn2", {"Y": "A & ~B"}, ["A", "B"]), cell)
     assert "4 vectors, 0 errors" in truth
 
     # each edge of Y timed from the input edge that causes it
@@ -216,3 +236,36 @@ endmodule
 """, cell)
     assert edges.splitlines()[:4] == ["A rise Y rise 0.0420", "B rise Y fall 0.0370",
                                       "B fall Y rise 0.0630", "A fall Y fall 0.0510"]
+
+
+def test_two_output_model_simulates_both_functions_and_their_delays(tmp_path):
+    run = subprocess.run([sys.executable, "-m", "alder.views", "verilog", "--lib", str(CASES / "two_outputs.lib"),
+                          "--out", str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    cell = tmp_path / "alder_test_ha.v"
+
+    truth = simulate(tmp_path, truth_bench("alder_test_ha", {"S": "A ^ B", "CO": "A & B"}, ["A", "B"]), cell)
+    assert "4 vectors, 0 errors" in truth
+
+    # each output's edges timed from the input edge that causes them
+    edges = simulate(tmp_path, """`timescale 1ns/1ps
+module bench;
+  reg A = 0, B = 0;
+  wire S, CO;
+  real start, s_changed, co_changed;
+  alder_test_ha dut (.S(S), .CO(CO), .B(B), .A(A));
+  always @(S) s_changed = $realtime;
+  always @(CO) co_changed = $realtime;
+  initial begin
+    #5 A = 1; start = $realtime; #5 $display("A rise S rise %.4f", s_changed - start);
+    B = 1; start = $realtime;
+    #5 $display("B rise S fall %.4f CO rise %.4f", s_changed - start, co_changed - start);
+    A = 0; start = $realtime;
+    #5 $display("A fall S rise %.4f CO fall %.4f", s_changed - start, co_changed - start);
+    B = 0; start = $realtime; #5 $display("B fall S fall %.4f", s_changed - start);
+    $finish;
+  end
+endmodule
+""", cell)
+    assert edges.splitlines()[:4] == ["A rise S rise 0.0710", "B rise S fall 0.0640 CO rise 0.0470",
+                                      "A fall S rise 0.0710 CO fall 0.0360", "B fall S fall 0.0640"]

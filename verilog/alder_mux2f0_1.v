@@ -13,10 +13,10 @@ module alder_mux2f0_1 (OUT, OP0, OP1, SIN, GC);
   assign OUT = ~GC & ((~SIN & OP0) | (SIN & OP1));
 
   specify
-    (OP0 +=> OUT) = (0.2016, 0.1851);
-    (OP1 +=> OUT) = (0.2029, 0.1866);
-    (SIN => OUT) = (0.3548, 0.3256);
-    (GC -=> OUT) = (0.3244, 0.2856);
+    (OP0 +=> OUT) = (0.2019, 0.1850);
+    (OP1 +=> OUT) = (0.2028, 0.1871);
+    (SIN => OUT) = (0.3501, 0.3221);
+    (GC -=> OUT) = (0.3210, 0.2848);
   endspecify
 endmodule
 `endcelldefine

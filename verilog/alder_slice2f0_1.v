@@ -18,8 +18,8 @@ module alder_slice2f0_1 (OUT, OP0, OP1, S0, S0B, S1, S1B, GC);
   specify
     (OP0 +=> OUT) = (0.1793, 0.1626);
     (OP1 +=> OUT) = (0.1808, 0.1634);
-    (S0 +=> OUT) = (0.1922, 0.1958);
-    (S1 +=> OUT) = (0.1918, 0.1955);
+    (S0 +=> OUT) = (0.2321, 0.2009);
+    (S1 +=> OUT) = (0.2337, 0.1977);
   endspecify
 endmodule
 `endcelldefine

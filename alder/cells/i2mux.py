@@ -1,15 +1,12 @@
-"""The 2-to-1 I2-MUX family: slices and own-decoder muxes (architecture, section 1.1).
-
-Only the column order is given here: which NMOS and PMOS share a poly column.  In the
-slice the transmission gates sit side by side so that N1 is one shared diffusion, MN1
-sits between them and INV1 so that N1 stays short, and the output inverters share their
-supply diffusion.
-"""
-
 from ..generate import Family
 
-# With the 0.21 um pin bars, spreads under 2 grid steps leave N1 too close to another
-# net; starting at 2 saves the two failing attempts.
+# Each family gives its column order: which NMOS and PMOS share a poly column.
+#
+# In the slice the transmission gates sit side by side so that N1 is one shared
+# diffusion, MN1 sits between them and INV1 so that N1 stays short, and the output
+# inverters share their supply diffusion.  With the 0.21 um pin bars, spreads under 2
+# grid steps leave N1 too close to another net; starting at 2 saves the two failing
+# attempts.
 SLICE2F0 = Family(spread=2, order=[
     ("MT1N", "MT1P"),
     ("MT0N", "MT0P"),
@@ -39,7 +36,31 @@ MUX2F0 = Family(spread=3, order=[
     ("MI2NB", "MI2PB"),
 ])
 
+# Drive 2: the same order, INV1 and INV2 in fingers.
+MUX2F0_2 = Family(spread=3, order=MUX2F0.order[:-2] + [("MI2N", "MI2P")])
+
+# The shared decoder: each NOR2 one diffusion, GC outside and SIN or SINB inside, the
+# SIN inverter between the two, the select inverters at the ends and the GCB inverter
+# at the left end.  In the run of issue 8 this order routed at spread 2 only; with the
+# GCB inverter at the right end or beside the SIN inverter it did not route at 1 to 3.
+GCDEC = Family(spread=2, order=[
+    ("MGN", "MGP"),
+    ("MB0N", "MB0P"),
+    ("MS0NB1", "MS0PA1"),
+    ("MS0NA1", "MS0PB1"),
+    ("MS0NA2", "MS0PB2"),
+    ("MS0NB2", "MS0PA2"),
+    ("MDIN", "MDIP"),
+    ("MS1NB1", "MS1PA1"),
+    ("MS1NA1", "MS1PB1"),
+    ("MS1NA2", "MS1PB2"),
+    ("MS1NB2", "MS1PA2"),
+    ("MB1N", "MB1P"),
+])
+
 FAMILIES = {
     "alder_slice2f0_1": SLICE2F0,
     "alder_mux2f0_1": MUX2F0,
+    "alder_mux2f0_2": MUX2F0_2,
+    "alder_gcdec_1": GCDEC,
 }

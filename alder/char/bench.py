@@ -38,6 +38,21 @@ FINE_GRID = Grid((0.0186, 0.0576, 0.0966, 0.174, 0.2517, 0.3294, 0.4851, 0.6408,
 GRIDS = {"kit": KIT_GRID, "fine": FINE_GRID}
 
 
+@dataclass(frozen=True)
+class Driver:
+    """A kit cell holding an input at one level, with its own inputs tied to `tie`."""
+
+    cell: str
+    output: str
+    tie: str
+
+
+@dataclass(frozen=True)
+class Hold:
+    high: Driver
+    low: Driver
+
+
 @dataclass
 class CellView:
     name: str
@@ -48,6 +63,18 @@ class CellView:
     netlist: Path
     area_um2: float
     supplies: dict[str, str] = field(default_factory=lambda: {"VDD": "vdd", "VSS": "0"})
+    drivers: dict[str, Hold] = field(default_factory=dict)
+    kit_netlist: Path | None = None
+    settle_ns: float = SETTLE_NS
+
+    def held(self, pin: str) -> list[str]:
+        """Inputs held by kit cells in the arcs of `pin`; a driven input's own arcs hold none."""
+        if pin in self.drivers:
+            return []
+        return [p for p in self.inputs if p in self.drivers]
+
+    def driver_cells(self) -> list[str]:
+        return sorted({d.cell for h in self.drivers.values() for d in (h.high, h.low)})
 
     def arcs(self, pin: str):
         return [a for out, f in self.outputs.items()
@@ -60,22 +87,62 @@ class CellView:
         return [p for p in self.inputs if p in pins]
 
 
-def ramp_times(slew_ns: float) -> tuple[float, float, float, float]:
+def ramp_times(slew_ns: float, settle_ns: float = SETTLE_NS) -> tuple[float, float, float, float]:
     ramp = slew_ns / (SLEW_HIGH - SLEW_LOW)
     t1 = START_NS
-    t2 = t1 + ramp + SETTLE_NS
-    stop = t2 + ramp + SETTLE_NS
+    t2 = t1 + ramp + settle_ns
+    stop = t2 + ramp + settle_ns
     return ramp, t1, t2, stop
 
 
-def _connect(cell: CellView, move: Move, tag: str, moving: dict[str, str]) -> list[str]:
+def kit_subckt(netlist: Path | None, cell: str) -> tuple[list[str], str]:
+    """Ports and text of one .subckt of the kit's netlist."""
+    if netlist is None:
+        raise CharError("no kit netlist given")
+    if not netlist.is_file():
+        raise CharError(f"no kit netlist {netlist}")
+    lines = netlist.read_text().splitlines()
+    for k, line in enumerate(lines):
+        words = line.split()
+        if len(words) < 2 or words[0].lower() != ".subckt" or words[1] != cell:
+            continue
+        ports = words[2:]
+        for more in lines[k + 1:]:
+            if not more.startswith("+"):
+                break
+            ports += more[1:].split()
+        for end in range(k + 1, len(lines)):
+            if lines[end].strip().lower().startswith(".ends"):
+                return [p for p in ports if "=" not in p], "\n".join(lines[k:end + 1])
+        raise CharError(f"{netlist}: .subckt {cell} has no .ends")
+    raise CharError(f"driver {cell} is not a cell of the kit netlist {netlist}")
+
+
+def _driver(driver: Driver, ports: list[str], node: str) -> list[str]:
+    for port in (driver.output, "VDD", "VSS"):
+        if port not in ports:
+            raise CharError(f"driver {driver.cell} has no port {port}")
+    if driver.tie not in ("VDD", "VSS"):
+        raise CharError(f"driver {driver.cell}: inputs tied to {driver.tie}, neither VDD nor VSS")
+    tie = "drv" if driver.tie == "VDD" else "0"
+    return [node if p == driver.output else "drv" if p == "VDD" else "0" if p == "VSS" else tie
+            for p in ports]
+
+
+def _connect(cell: CellView, move: Move, tag: str, moving: dict[str, str],
+             held: dict[str, str] | None = None) -> list[str]:
     nodes = []
     start = move.start
+    held = held or {}
     for port in cell.ports:
         if port in cell.supplies:
             nodes.append(f"d{tag}" if cell.supplies[port] == "vdd" else "0")
         elif port in cell.outputs:
             nodes.append(f"o{tag}_{port}".lower())
+        elif port in held:
+            if port in move.group:
+                raise CharError(f"{cell.name}: {port} is held by a driver but moves with {move.pin}")
+            nodes.append(held[port])
         elif port in move.group:
             nodes.append(moving[port])
         elif port in start:
@@ -142,7 +209,7 @@ def plan_arc(cell: CellView, pin: str, corner: Corner, grid: Grid) -> ArcPlan:
 
 def _measures(plan: ArcPlan, s: int) -> tuple[list[str], list[str]]:
     vdd = plan.corner.vdd
-    ramp, t1, t2, stop = ramp_times(plan.grid.slews_ns[s])
+    ramp, t1, t2, stop = ramp_times(plan.grid.slews_ns[s], plan.cell.settle_ns)
     lines, names = [], []
     edge_windows = ((1, t1, t2), (2, t2, stop))
     for c in plan.copies:
@@ -177,18 +244,40 @@ def _measures(plan: ArcPlan, s: int) -> tuple[list[str], list[str]]:
 
 def arc_deck(plan: ArcPlan, models: Path) -> tuple[str, list[str]]:
     cell, corner, grid = plan.cell, plan.corner, plan.grid
-    ramp, t1, t2, stop = ramp_times(grid.slews_ns[0])
+    ramp, t1, t2, stop = ramp_times(grid.slews_ns[0], cell.settle_ns)
     out = [header(f"{cell.name}: arcs of {plan.pin} at {corner.name}", corner, cell.netlist, models)]
     out.append(f".param ramp={ramp:.6g}n t1={t1:.6g}n t2={t2:.6g}n")
     out.append("vhi hi 0 {vdd}")
     out.append("* the related pin and the pins that move with it: rise at t1, fall at t2")
     out.append("vup up 0 pwl(0 0 {t1} 0 {t1+ramp} {vdd} {t2} {vdd} {t2+ramp} 0)")
     out.append("vdn dn 0 pwl(0 {vdd} {t1} {vdd} {t1+ramp} 0 {t2} 0 {t2+ramp} {vdd})")
+    held = cell.held(plan.pin)
+    drivers = {}
+    if held:
+        try:
+            for name in cell.driver_cells():
+                drivers[name] = kit_subckt(cell.kit_netlist, name)
+        except CharError as e:
+            raise CharError(f"{plan.label()}: {e}") from None
+        # the drivers get their own supply so that the cell's leakage and energy stay its
+        # own: a driver's charge into the cell (N1 of a slice) is input energy, as it was
+        # from an ideal source
+        out.append(f"* {', '.join(held)} held by kit cells ({cell.kit_netlist}) on their own supply")
+        out += [text for _, text in drivers.values()]
+        out.append("vdrv drv 0 {vdd}")
     for c in plan.copies:
         moving = {p: ("up" if not c.move.start[p] else "dn") for p in c.move.group}
-        nodes = _connect(cell, c.move, c.tag, moving)
+        nodes = _connect(cell, c.move, c.tag, moving, {p: f"h{c.tag}_{p}".lower() for p in held})
         out.append(f"* {c.move.pin} rises from {_state(c.move.start)}")
         out.append(f"x{c.tag} {' '.join(nodes)} {cell.name}")
+        for p in held:
+            hold = cell.drivers[p]
+            driver = hold.high if c.move.start[p] else hold.low
+            try:
+                pins = _driver(driver, drivers[driver.cell][0], f"h{c.tag}_{p}".lower())
+            except CharError as e:
+                raise CharError(f"{plan.label()}: {e}") from None
+            out.append(f"xh{c.tag}_{p.lower()} {' '.join(pins)} {driver.cell}")
         out.append(f"vd{c.tag} d{c.tag} 0 {{vdd}}")
         load = grid.loads_pf[c.load if c.load is not None else 0]
         for o in cell.outputs:
@@ -196,7 +285,7 @@ def arc_deck(plan: ArcPlan, models: Path) -> tuple[str, list[str]]:
     out.append(".control")
     names = []
     for s, slew in enumerate(grid.slews_ns):
-        ramp, t1, t2, stop = ramp_times(slew)
+        ramp, t1, t2, stop = ramp_times(slew, cell.settle_ns)
         out.append(f"alterparam ramp={ramp:.6g}n")
         out.append(f"alterparam t2={t2:.6g}n")
         out.append("reset")
@@ -255,11 +344,11 @@ def read_arcs(plan: ArcPlan, got: dict[str, float]) -> tuple[list[ArcResult], Pi
             v = got[f"v{edge}_{s}_{c.tag}_{out}".lower()]
             target = vdd if rises else 0.0
             if abs(v - target) > SETTLED * vdd:
-                raise CharError(f"{label}: {out} did not settle ({v:.3f} V) within {SETTLE_NS} ns "
+                raise CharError(f"{label}: {out} did not settle ({v:.3f} V) within {cell.settle_ns} ns "
                                 f"of the ramp, slew {grid.slews_ns[s]} ns, {c.move.pin} from {_state(c.move.start)}")
 
     def energy(c: Copy, edge: int, s: int) -> float:
-        ramp, t1, t2, stop = ramp_times(grid.slews_ns[s])
+        ramp, t1, t2, stop = ramp_times(grid.slews_ns[s], cell.settle_ns)
         span = (t2 - t1) if edge == 1 else (stop - t2)
         charge = got[f"e{edge}_{s}_{c.tag}"]
         leak = got[f"i0_{s}_{c.tag}"]
@@ -336,7 +425,7 @@ def plan_static(cell: CellView, corner: Corner, grid: Grid) -> StaticPlan:
 
 def static_deck(plan: StaticPlan, models: Path) -> tuple[str, list[str]]:
     cell, corner, grid = plan.cell, plan.corner, plan.grid
-    ramp, t1, t2, stop = ramp_times(CAP_SLEW_NS)
+    ramp, t1, t2, stop = ramp_times(CAP_SLEW_NS, cell.settle_ns)
     out = [header(f"{cell.name}: leakage and pin capacitance at {corner.name}", corner, cell.netlist, models)]
     out.append("vhi hi 0 {vdd}")
     # leakage counts the input sources too: a transmission gate leaks from its operand

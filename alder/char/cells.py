@@ -4,13 +4,16 @@ import re
 import tomllib
 from pathlib import Path
 
-from .bench import CellView
+from .bench import SETTLE_NS, CellView, Driver, Hold
 from .logic import Expr
-from .spice import CharError, Corner
+from .spice import CharError, Corner, kit_cells
 
 FUNCTIONS = {
     "alder_slice2f0_1": {"OUT": "(S0&OP0)|(S1&OP1)"},
+    "alder_gcdec_1": {"S0": "!(SIN|GC)", "S0B": "SIN|GC", "S1": "!(!SIN|GC)", "S1B": "!SIN|GC",
+                      "GCB": "!GC"},
     "alder_mux2f0_1": {"OUT": "!GC&((!SIN&OP0)|(SIN&OP1))"},
+    "alder_mux2f0_2": {"OUT": "!GC&((!SIN&OP0)|(SIN&OP1))"},
     "sg13g2_inv_1": {"Y": "!A"},
     "sg13g2_nand2_1": {"Y": "!(A&B)"},
     "sg13g2_and2_1": {"X": "A&B"},
@@ -18,6 +21,24 @@ FUNCTIONS = {
 }
 
 SUPPLIES = ("VDD", "VSS")
+
+# an operand at 1 held by the kit's weakest drive-1 pull-up, at 0 by its weakest pull-down:
+# 11.8 and 7.9 kOhm, the cell_rise and cell_fall slopes between 0.0234 and 0.108 pF at
+# 0.0966 ns in the kit's typical Liberty (sg13g2_inv_1: 2.8 and 2.3 kOhm)
+WEAKEST = Hold(Driver("sg13g2_nor4_1", "Y", "VSS"), Driver("sg13g2_nand4_1", "Y", "VDD"))
+
+# inputs held by kit cells in the arcs of every other pin; their own arcs, and every arc of
+# the cells with their own decoder, keep ideal sources, as sign-off re-simulates them
+DRIVERS = {
+    "alder_slice2f0_1": {"OP0": WEAKEST, "OP1": WEAKEST},
+}
+
+# Settle windows longer than SETTLE_NS.  The decoder's S0B and S1B follow S0 and S1, which
+# carry the same load: at slow_1p08V_125C with 0.3 pF on each, S1B had not crossed within
+# 6 ns of the input ramp in the first run of issue 8.
+SETTLE = {
+    "alder_gcdec_1": 15.0,
+}
 
 
 def read_config(config: Path) -> dict:
@@ -99,5 +120,13 @@ def view(config: dict, cell: str, netlist: Path, lefs: list[Path]) -> CellView:
         unknown = f.pins - set(inputs)
         if unknown:
             raise CharError(f"{cell}: function names {', '.join(sorted(unknown))}, not an input")
-    return CellView(cell, ports, inputs, outputs, legal(config, cell), netlist.resolve(),
-                    lef_area(cell, lefs))
+    allowed = legal(config, cell)
+    drivers = DRIVERS.get(cell, {})
+    for pin in drivers:
+        if pin not in inputs:
+            raise CharError(f"{cell}: driven pin {pin} is not an input of {netlist}")
+        if allowed is not None and pin in allowed.pins:
+            raise CharError(f"{cell}: driven pin {pin} is in the legal expression, so it moves")
+    return CellView(cell, ports, inputs, outputs, allowed, netlist.resolve(), lef_area(cell, lefs),
+                    drivers=drivers, kit_netlist=kit_cells() if drivers else None,
+                    settle_ns=SETTLE.get(cell, SETTLE_NS))

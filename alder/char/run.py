@@ -12,7 +12,7 @@ from pathlib import Path
 from . import bench, liberty
 from .bench import KIT_GRID, CellView, Grid
 from .cells import FUNCTIONS
-from .spice import Corner, kit_root, run, values
+from .spice import CharError, Corner, kit_root, run, values
 
 
 @dataclass(frozen=True)
@@ -52,7 +52,13 @@ def fingerprint(cell: CellView, corner: Corner, grid: Grid) -> str:
         h.update(source.name.encode())
         h.update(source.read_bytes())
     h.update(repr((grid, corner, FUNCTIONS.get(cell.name), cell.legal.text if cell.legal else None,
-                   cell.ports, cell.area_um2)).encode())
+                   cell.ports, cell.area_um2, sorted(cell.drivers.items()))).encode())
+    for name in cell.driver_cells():
+        # a driver that cannot be read stops its arc's run, which names the arc
+        try:
+            h.update(bench.kit_subckt(cell.kit_netlist, name)[1].encode())
+        except CharError as e:
+            h.update(str(e).encode())
     return h.hexdigest()
 
 

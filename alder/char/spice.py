@@ -34,6 +34,10 @@ def kit_root() -> Path:
     return Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 
+def kit_cells() -> Path:
+    return kit_root().parents[1] / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+
+
 def spiceinit(models: Path) -> str:
     # absolute OSDI paths: the kit's own .spiceinit goes through $PDK, which names another kit here
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]

@@ -22,25 +22,25 @@ module alder_block (
         gc_q  <= gc;
     end
 
-    // operand A: own-decoder force-0 muxes
+    // operand A: own-decoder force-0 muxes, the low half at drive 1 and the high half
+    // at drive 2, so that the block places and routes both drives
     wire [7:0] a;
 
     genvar i;
     generate
-        for (i = 0; i < 8; i = i + 1) begin : isolate_a
+        for (i = 0; i < 4; i = i + 1) begin : isolate_a
             alder_mux2f0_1 mux (.OP0(a0_q[i]), .OP1(a1_q[i]), .SIN(sin_q), .GC(gc_q), .OUT(a[i]));
+        end
+        for (i = 4; i < 8; i = i + 1) begin : isolate_a_drive2
+            alder_mux2f0_2 mux (.OP0(a0_q[i]), .OP1(a1_q[i]), .SIN(sin_q), .GC(gc_q), .OUT(a[i]));
         end
     endgenerate
 
-    // shared decoder of kit cells until alder_gcdec_1 is drawn:
-    // S0 = NOR(SIN, GC), S1 = NOR(!SIN, GC), S0B and S1B their complements
-    wire sin_b, s0, s1, s0_b, s1_b;
+    // the shared decoder of operand B's word; GCB is for force-1 and hold slices
+    wire s0, s1, s0_b, s1_b, gc_b;
 
-    sg13g2_inv_1  decode_sin_b (.A(sin_q), .Y(sin_b));
-    sg13g2_nor2_1 decode_s0    (.A(sin_q), .B(gc_q), .Y(s0));
-    sg13g2_nor2_1 decode_s1    (.A(sin_b), .B(gc_q), .Y(s1));
-    sg13g2_inv_1  decode_s0_b  (.A(s0), .Y(s0_b));
-    sg13g2_inv_1  decode_s1_b  (.A(s1), .Y(s1_b));
+    alder_gcdec_1 decode (.SIN(sin_q), .GC(gc_q), .S0(s0), .S0B(s0_b), .S1(s1), .S1B(s1_b),
+                          .GCB(gc_b));
 
     // operand B: force-0 slices behind the shared decoder
     wire [7:0] b;

@@ -22,13 +22,14 @@ commands above, with `make block` between them.
 
 `make block` places and routes the block in `block/` (ORFS, platform ihp-sg13g2, the
 flow under `$FLOW_HOME`) in `build/block/`: registered operand words, operand A through
-8 alder_mux2f0_1, operand B through 8 alder_slice2f0_1 behind a shared decoder of kit
-cells, and an 8-bit adder. It fails unless every drawn cell is in the final database,
-and prints the instances by master, the core area and utilisation, the detailed
-router's and the antenna check's violations and the worst slack. Sign-off's `routed`
-check runs the kit's DRC and LVS on `build/block/6_final.gds`. In `make block` of
-2026-12-20 the block met its 3.0 ns clock at typ_1p20V_25C with 1.36 ns of slack, on
-7,762 um2 of core at 52.1 % utilisation, with no routing or antenna violation.
+4 alder_mux2f0_1 and 4 alder_mux2f0_2, operand B through 8 alder_slice2f0_1 behind one
+alder_gcdec_1, and an 8-bit adder. It fails unless every drawn cell is in the final
+database, and prints the instances by master, the core area and utilisation, the
+detailed router's and the antenna check's violations and the worst slack. Sign-off's
+`routed` check runs the kit's DRC and LVS on `build/block/6_final.gds`. In `make block` of
+2026-12-20 (issue 8) the block met its 3.0 ns clock at typ_1p20V_25C with 1.305 ns of
+slack, on 7,803.7 um2 of core at 52.1 % utilisation, with no routing or antenna
+violation.
 
 Liberty is made apart from these, before it is committed:
 
@@ -39,7 +40,8 @@ Liberty is made apart from these, before it is committed:
 `make lib` extracts each cell with `signoff extract` and characterises that netlist in
 ngspice (`alder/char/`), one process per cell, related pin and corner on `nproc` workers.
 A cell's fragment at a corner (`build/lib/alder/CORNER/CELL.lib`) is reused while its
-netlist, the characteriser's sources, the grid and the function are unchanged; the
+netlist, the characteriser's sources, the grid, the function and the kit cells that hold
+its operands are unchanged; the
 fragments of every drawn cell are merged into `lib/alder_CORNER.lib`. The library uses
 the kit's 7 x 7 index; `make kitref` adds midpoints where a light load meets a slow
 input, since sign-off also checks a kit-cell table halfway between its points.
@@ -58,7 +60,7 @@ locked; the paths that follow the implementation are in `signoff/alder.toml`.
 
 ## Cells drawn so far
 
-Sizes from `make` and `signoff run signoff/alder.toml` of 2026-12-20 (issue 7); both
+Sizes from `make` and `signoff run signoff/alder.toml` of 2026-12-20 (issue 8); the four
 cells pass the kit's DRC, LVS, the LEF and abutment checks there. Every pin that only
 reaches gates is a Metal1 bar 0.21 um wide, room for a Via1 with its enclosures: with
 0.16 um bars the detailed router found no access point on alder_mux2f0_1's SIN and
@@ -67,16 +69,42 @@ alder_slice2f0_1's S0 and S0B, and the slice needs one site more for the wider b
 | cell | function | sites | area (um2) | against the kit cells it replaces |
 |---|---|---|---|---|
 | alder_slice2f0_1 | OUT = S0&OP0 \| S1&OP1 (force-0 slice; GC pulls N1 to VSS) | 11 | 19.958 | mux2_1 + and2_1: 15 sites, 27.216 um2 |
+| alder_gcdec_1 | S0 = !(SIN\|GC), S1 = !(!SIN\|GC), S0B, S1B their complements, GCB = !GC | 19 | 34.474 | inv_1 + 2 nor2_1 + 3 inv_1: 20 sites, 36.288 um2 |
 | alder_mux2f0_1 | OUT = !GC & (SIN ? OP1 : OP0), own decoder | 26 | 47.174 | mux2_1 + and2_1: 15 sites, 27.216 um2 |
+| alder_mux2f0_2 | as alder_mux2f0_1, drive 2 | 30 | 54.432 | mux2_2 + and2_2: 17 sites, 30.845 um2 |
 
-The own-decoder cell is larger than the pair it replaces, as the architecture expects of
-a cell that carries a whole decoder; the saving is per word, eight slices to a decoder.
+The own-decoder cells are larger than the pairs they replace, as the architecture expects
+of a cell that carries a whole decoder; the saving is per word. A word of 8 slices and
+one decoder takes 194.1 um2 against 223.2 um2 for 8 mux2_1 + and2_1 and the inverter
+for GCB.
 
-Both cells have Liberty at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C (`lib/`,
-from `make lib` of 2026-12-20, after the wider pin bars) and Verilog models (`verilog/`);
-sign-off's logic, liberty and arcs checks pass for both at the three corners. The slice's S0 and S1
-arcs move the decoder's outputs together, as `legal` in `signoff/alder.toml` allows;
-sign-off simulates only its OP0 and OP1 arcs.
+The four cells have Liberty at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C
+(`lib/`, from `make lib` of 2026-12-20, issue 8) and Verilog models (`verilog/`);
+sign-off's logic, liberty and arcs checks pass for all four at the three corners. The
+slice's S0 and S1 arcs move the decoder's outputs together, as `legal` in
+`signoff/alder.toml` allows, with OP0 and OP1 held by sg13g2_nor4_1 (at 1) and
+sg13g2_nand4_1 (at 0), the kit's weakest drive-1 pull-up and pull-down; sign-off
+simulates only its OP0 and OP1 arcs. The decoder's select inverters follow S0 and S1,
+which carry the same load, so its runs settle for 15 ns after each edge where the
+others take 6 ns.
+
+Two benches run on the extracted netlists at every corner. `benches/forced.sp` raises
+GC while the selected operand is 1 and then toggles OP0 and OP1 out of phase at
+500 MHz for 20 cycles (spec row forced0). `benches/word.sp` runs alder_gcdec_1 into
+8 slices on Metal2 against OpenSTA's path through the committed Liberty (spec row
+word_gap, in `signoff/alder.toml`; `python3 -m alder.word` reads the two). In `make test`
+of 2026-12-20 (issue 8) OUT's largest excursion from VSS in the forced-level bench, in %
+of VDD, was:
+
+| cell | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
+|---|---|---|---|
+| alder_mux2f0_1 | 0.185 | 0.283 | 0.134 |
+| alder_mux2f0_2 | 0.034 | 0.051 | 0.025 |
+| alder_slice2f0_1 behind alder_gcdec_1 | 0.033 | 0.049 | 0.027 |
+
+The word's gaps between OpenSTA and ngspice, and the word's delay against the kit's
+mux2_1 and and2_1, are in the review table (R4, R8): both are over their bounds and in
+`signoff/pending`.
 
 ## Documents and tests
 

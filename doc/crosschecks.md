@@ -7,7 +7,8 @@ against a hand sum, and the internal energy of OP0 → OUT against a second, han
 simulation. `tests/test_crosschecks.py` holds the Liberty to the hand and
 second-simulation values below within a factor of 1.5, so a figure off by a factor of 2
 fails. A swapped edge fails the energy check by size and the delay check by order
-(section 1).
+(section 1). A fourth check holds alder_gcdec_1's S0 rise from GC, into the select load of
+a word of 8 slices, to the RC of its series pull-up (section 4).
 
 ## Runs
 
@@ -16,6 +17,7 @@ fails. A swapped edge fails the energy check by size and the delay check by orde
 | Liberty alder_typ_1p20V_25C | `make lib` (every drawn cell, three corners) | 2026-12-20 |
 | saturation currents of MI2N, MI2P | `ngspice -b idsat.sp`, deck in section 1 | 2026-12-20 |
 | second-simulation energies | `signoff sim signoff/alder.toml crosscheck_energy --corner typ_1p20V_25C` | 2026-12-20 |
+| current of alder_gcdec_1's S0 pull-up | `ngspice -b idsat_s0.sp`, deck in section 4 | 2026-12-20 |
 
 The runs use the kit's typical models (`cornerMOSlv.lib`, section `mos_tt`, which
 leaves TOXO, TOXOVO and the junction values of `sg13g2_moslv_parm.lib` unscaled) at
@@ -168,3 +170,78 @@ edge, it holds OP1 at 0 where the
 characteriser averages OP1 = 0 and 1, and it steps at 1 ps where the characteriser
 steps at 5 ps. It therefore catches a wrong sign, unit, window or C·VDD² term, but not
 an error of the netlist or of the definition.
+
+## 4. Decoder S0 rise against its series pull-up
+
+alder_gcdec_1 raises S0 when GC falls while SIN = 0. The pull-up is two parallel halves,
+each a series pair: MS0PA (gate GC) at VDD and MS0PB (gate SIN) at S0, 640 nm each,
+L 130 nm, so 1280 nm per device in all. In a word, S0 drives the S0 pins of 8
+alder_slice2f0_1 and the Metal2 wire across them. The check compares the Liberty's
+cell_rise of S0 from GC at that load with 0.69·R·C.
+
+R is (3/4)·VDD/I, where I is the current of the whole pull-up into S0 held at VSS, with SIN
+and GC at VSS, from one DC operating point of the extracted decoder. The deck runs as in
+section 1, with `$PDK_ROOT` and the project's root written out.
+
+```
+current of alder_gcdec_1's S0 pull-up at VDD = 1.2 V, 25 C, mos_tt
+.lib '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib' mos_tt
+.include '$ROOT/build/extracted/alder_gcdec_1.spice'
+.temp 25
+vdd VDD 0 1.2
+vss VSS 0 0
+vsin SIN 0 0
+vgc GC 0 0
+vs0 S0 0 0
+xdec SIN GC S0 S0B S1 S1B GCB VDD VSS alder_gcdec_1
+.control
+op
+let i_pullup = i(vs0)
+print i_pullup
+.endc
+.end
+```
+
+I is 126.85 uA, so R is 7.095 kOhm.
+
+C has three parts. The Liberty table is read at the first two, the load outside the cell;
+the third lies inside the cell, where the table's delays already hold it, but an RC
+estimate must count it.
+
+| term | inputs | fF |
+|---|---|---|
+| slices' S0 pins | 8 × alder_slice2f0_1 S0 rise_capacitance, 1.41497 fF (Liberty, typ_1p20V_25C) | 11.320 |
+| Metal2 wire | 8 × 5.28 µm × 1.69121e-4 pF/µm, the flow's layer RC for Metal2 | 7.144 |
+| the decoder's own S0 | hand sum below | 7.55 |
+| sum | | 26.01 |
+
+The decoder's own S0 capacitance follows the rules of section 2, with its model values,
+the device sizes, areas and perimeters of the extracted netlist, and its capacitors. GC
+and S0B swing against S0, so overlaps and wiring to them count twice.
+
+| term | inputs | fF |
+|---|---|---|
+| select inverter channels | MB0N 2 × 300 nm, MB0P 2 × 500 nm | 2.051 |
+| select inverter overlaps | source side once, S0B side twice | 1.428 |
+| NOR2 junctions on S0 | four NMOS halves of 300 nm, A 0.057 µm², P 0.68 µm; two MS0PB halves of 640 nm, A 0.1216 µm², P 1.02 µm | 0.566 |
+| NOR2 overlaps on S0 | NMOS with gate SIN once, with gate GC twice; MS0PB once | 0.934 |
+| wiring on S0 | 1.955 fF to GC, S0B, SIN, SINB, VDD, VSS and the inner nodes; the 0.328 fF to GC and 0.288 fF to S0B again | 2.571 |
+| sum | | 7.55 |
+
+MS0PB's channels and the two inner nodes (X0A and X0B in the schematic) are left out:
+they lie inside the pull-up, charged from VDD through MS0PA.
+
+The Liberty figure is alder_gcdec_1's S0 cell_rise from GC at input slew 0.0186 ns, the
+table's fastest edge, as in section 1, interpolated linearly in load between 0.001 and
+0.0234 pF to the 18.46 fF outside the cell.
+
+| figure | R (kOhm) | C (fF) | hand 0.69·R·C (ns) | Liberty (ns) | Liberty / hand |
+|---|---|---|---|---|---|
+| S0 cell_rise from GC | 7.095 | 26.01 | 0.1273 | 0.1398 | 1.10 |
+
+The decoder's own capacitance is more than a quarter of C. Without it the estimate would be
+0.0904 ns, and the Liberty 1.55 times that, outside the test's tolerance for a correct
+table. The estimate has no term for the input edge, so the check reads the fastest edge;
+at the word's 0.0966 ns the table gives 0.1654 ns, 1.30 times the estimate. A Liberty
+figure twice as large (0.280 ns) or half as large (0.070 ns) lies outside the factor of
+1.5.
