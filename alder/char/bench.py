@@ -95,12 +95,8 @@ def ramp_times(slew_ns: float, settle_ns: float = SETTLE_NS) -> tuple[float, flo
     return ramp, t1, t2, stop
 
 
-def kit_subckt(netlist: Path | None, cell: str) -> tuple[list[str], str]:
-    """Ports and text of one .subckt of the kit's netlist."""
-    if netlist is None:
-        raise CharError("no kit netlist given")
-    if not netlist.is_file():
-        raise CharError(f"no kit netlist {netlist}")
+def subckt(netlist: Path, cell: str) -> tuple[list[str], str] | None:
+    """Ports and text of one .subckt of a netlist, or None where it has none."""
     lines = netlist.read_text().splitlines()
     for k, line in enumerate(lines):
         words = line.split()
@@ -115,7 +111,18 @@ def kit_subckt(netlist: Path | None, cell: str) -> tuple[list[str], str]:
             if lines[end].strip().lower().startswith(".ends"):
                 return [p for p in ports if "=" not in p], "\n".join(lines[k:end + 1])
         raise CharError(f"{netlist}: .subckt {cell} has no .ends")
-    raise CharError(f"driver {cell} is not a cell of the kit netlist {netlist}")
+    return None
+
+
+def kit_subckt(netlist: Path | None, cell: str) -> tuple[list[str], str]:
+    if netlist is None:
+        raise CharError("no kit netlist given")
+    if not netlist.is_file():
+        raise CharError(f"no kit netlist {netlist}")
+    found = subckt(netlist, cell)
+    if found is None:
+        raise CharError(f"driver {cell} is not a cell of the kit netlist {netlist}")
+    return found
 
 
 def _driver(driver: Driver, ports: list[str], node: str) -> list[str]:

@@ -4,7 +4,7 @@ import re
 import tomllib
 from pathlib import Path
 
-from .bench import SETTLE_NS, CellView, Driver, Hold
+from .bench import SETTLE_NS, CellView, Driver, Hold, subckt
 from .logic import Expr
 from .spice import CharError, Corner, kit_cells
 
@@ -86,11 +86,10 @@ def legal(config: dict, cell: str) -> Expr | None:
 def subckt_ports(netlist: Path, cell: str) -> list[str]:
     if not netlist.is_file():
         raise CharError(f"{cell}: no extracted netlist {netlist} (run `signoff extract`)")
-    for line in netlist.read_text().splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return words[2:]
-    raise CharError(f"{cell}: {netlist} has no .subckt {cell}")
+    found = subckt(netlist, cell)
+    if found is None:
+        raise CharError(f"{cell}: {netlist} has no .subckt {cell}")
+    return found[0]
 
 
 def lef_area(cell: str, lefs: list[Path]) -> float:
