@@ -26,6 +26,11 @@
 * at the far slice and 115 ps more is S1B, which N1 waits for to pass a full 1.
 .SUBCKT alder_gcdec_1 SIN GC S0 S0B S1 S1B GCB VDD VSS
 *.PININFO SIN:I GC:I S0:O S0B:O S1:O S1B:O GCB:O VDD:B VSS:B
+*.FUNCTION S0 = !(SIN|GC)
+*.FUNCTION S0B = SIN|GC
+*.FUNCTION S1 = !(!SIN|GC)
+*.FUNCTION S1B = !SIN|GC
+*.FUNCTION GCB = !GC
 MDIN SINB SIN VSS VSS sg13_lv_nmos w=420n l=130n
 MDIP SINB SIN VDD VDD sg13_lv_pmos w=640n l=130n
 MS0NA1 S0 SIN VSS VSS sg13_lv_nmos w=300n l=130n

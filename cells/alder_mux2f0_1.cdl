@@ -16,6 +16,7 @@
 *    the decoder's extra nets.
 .SUBCKT alder_mux2f0_1 OP0 OP1 SIN GC OUT VDD VSS
 *.PININFO OP0:I OP1:I SIN:I GC:I OUT:O VDD:B VSS:B
+*.FUNCTION OUT = !GC&((!SIN&OP0)|(SIN&OP1))
 MDIN SINB SIN VSS VSS sg13_lv_nmos w=300n l=130n
 MDIP SINB SIN VDD VDD sg13_lv_pmos w=420n l=130n
 MS0NA S0 SIN VSS VSS sg13_lv_nmos w=300n l=130n

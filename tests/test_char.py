@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 import pytest
@@ -78,15 +79,16 @@ def test_missing_and_doubled_values_fail():
         spice.values("d1_0 = 1e-10\nd1_0 = 2e-10\n", ["d1_0"], "label")
 
 
-def filled(plan: bench.ArcPlan) -> dict[str, float]:
-    """Every measure of a one-point run, settled outputs, 10 ps delays and slews."""
-    _, names = bench.arc_deck(plan, Path("/nonexistent"))
+def filled(plan: bench.ArcPlan, points=None) -> dict[str, float]:
+    """Every measure of a run, settled outputs, 10 ps delays and slews."""
+    _, names = bench.arc_deck(plan, Path("/nonexistent"), points or plan.points())
     got = {}
     for name in names:
         kind = name[0]
         if kind == "v":
-            c = next(c for c in plan.copies if f"_{c.tag}_" in name[2:] + "_")
-            out = name.rsplit("_", 1)[1].upper()
+            _, _, _, tag, out = name.split("_")
+            c = next(c for c in plan.copies if c.tag == tag)
+            out = out.upper()
             edge = int(name[1])
             up = c.switching[out]
             got[name] = plan.corner.vdd if (up if edge == 1 else not up) else 0.0
@@ -98,8 +100,8 @@ def filled(plan: bench.ArcPlan) -> dict[str, float]:
 
 
 def delay_name(plan, start_a1: bool, edge: int) -> str:
-    c = next(c for c in plan.copies if c.load == 0 and c.move.start["A1"] == start_a1)
-    return f"d{edge}_0_{c.tag}_x"
+    c = next(c for c in plan.copies if c.move.start["A1"] == start_a1)
+    return f"d{edge}_0_0_{c.tag}_x"
 
 
 @pytest.mark.parametrize("slow_side", [False, True])
@@ -108,18 +110,63 @@ def test_worst_side_state_is_taken_in_either_order(slow_side):
     got = filled(plan)
     got[delay_name(plan, slow_side, 1)] = 30e-12
     got[delay_name(plan, not slow_side, 1)] = 20e-12
-    (arc,), _ = bench.read_arcs(plan, got)
-    assert arc.cell_rise[0][0] == pytest.approx(0.030)
-    assert arc.cell_fall[0][0] == pytest.approx(0.010)
+    (arc,) = bench.read_arcs(plan, got, plan.points())
+    assert arc.tables["cell_rise"][0][0] == pytest.approx(0.030)
+    assert arc.tables["cell_fall"][0][0] == pytest.approx(0.010)
+    assert arc.slowest("cell_rise", bench.Point(0, 0)) == ("A1&!S" if slow_side else "!A1&!S")
 
 
-def test_output_that_did_not_settle_fails():
+def test_output_that_did_not_settle_is_named():
     plan = bench.plan_arc(mux_view(), "A0", TYP, ONE_POINT)
     got = filled(plan)
+    assert bench.unsettled(plan, bench.Point(0, 0), got) is None
     name = next(n for n in got if n.startswith("v1_"))
-    got[name] = 0.5 * TYP.vdd
-    with pytest.raises(CharError, match="t_mux arc A0 at typ_1p20V_25C: X did not settle"):
-        bench.read_arcs(plan, got)
+    got[name] = (1 - 1.5 * bench.SETTLED) * TYP.vdd
+    assert bench.unsettled(plan, bench.Point(0, 0), got).startswith("X at 1.1910 V, slew 0.0966 ns")
+    got[name] = (1 - 0.5 * bench.SETTLED) * TYP.vdd
+    assert bench.unsettled(plan, bench.Point(0, 0), got) is None
+
+
+def fake_ngspice(monkeypatch, settles_on_try: int):
+    """Runs no ngspice: every measure as `filled` gives it, the outputs short of their rail
+    until the window has been doubled `settles_on_try` times; returns the decks."""
+    decks = []
+
+    def fake_run(deck, folder, label, models):
+        decks.append(deck)
+        return deck
+
+    def fake_values(text, names, label):
+        plan = bench.plan_arc(mux_view(), "A0", TYP, ONE_POINT)
+        got = filled(plan)
+        if len(decks) <= settles_on_try:
+            for name in got:
+                if name.startswith("v2_"):
+                    got[name] = 0.02 * TYP.vdd
+        return got
+
+    monkeypatch.setattr(run, "run", fake_run)
+    monkeypatch.setattr(run, "values", fake_values)
+    return decks
+
+
+def test_a_point_that_did_not_settle_runs_again_with_a_doubled_window(monkeypatch):
+    decks = fake_ngspice(monkeypatch, settles_on_try=2)
+    job = run.Job(mux_view(), TYP, ONE_POINT, "A0", Path("/nonexistent"), Path("/nonexistent"))
+    got, points, sims = run._sweep(job, bench.plan_arc(mux_view(), "A0", TYP, ONE_POINT))
+    assert points == [bench.Point(0, 0)] and len(decks) == 3 and sims == 3 * 2
+    windows = [float(re.search(r"alterparam t2=([\d.]+)n", d).group(1)) for d in decks]
+    settle = [w - bench.START_NS - 0.0966 / 0.6 for w in windows]
+    assert settle[1] == pytest.approx(2 * settle[0]) and settle[2] == pytest.approx(4 * settle[0])
+
+
+def test_an_output_that_never_settles_stops_the_run_naming_the_point(monkeypatch):
+    decks = fake_ngspice(monkeypatch, settles_on_try=bench.SETTLE_TRIES)
+    job = run.Job(mux_view(), TYP, ONE_POINT, "A0", Path("/nonexistent"), Path("/nonexistent"))
+    with pytest.raises(CharError, match="t_mux arc A0 at typ_1p20V_25C: an output did not settle within 4 "
+                                        "windows: X at 0.0240 V, slew 0.0966 ns, load 0.0234 pF"):
+        run._sweep(job, bench.plan_arc(mux_view(), "A0", TYP, ONE_POINT))
+    assert len(decks) == bench.SETTLE_TRIES
 
 
 def test_pin_that_takes_no_charge_fails():
@@ -165,14 +212,11 @@ def test_inverter_in_ngspice_and_its_fragment_reused(tmp_path):
 def test_merge_refuses_a_missing_fragment(tmp_path, capsys):
     from alder.char.__main__ import main
 
-    config = Path(__file__).resolve().parents[1] / "signoff" / "alder.toml"
-    code = main(["--config", str(config), "--library-cells", "alder_slice2f0_1",
-                 "--corners", "typ_1p20V_25C", "--lef", "lef/{cell}.lef",
-                 "--fragments", str(tmp_path / "frag"), "--work", str(tmp_path / "work"),
-                 "--library", "alder_{corner}", "--out", str(tmp_path / "{library}.lib")])
-    assert code == 1
-    assert "no fragment" in capsys.readouterr().err
-    assert not (tmp_path / "alder_typ_1p20V_25C.lib").exists()
+    argv, root = stale_case(tmp_path)
+    (root / "frag" / TYP.name / "alder_gcdec_1.lib").unlink()
+    assert main(argv) == 1
+    assert "alder_gcdec_1 at typ_1p20V_25C: no fragment" in capsys.readouterr().err
+    assert not (root / "alder_typ_1p20V_25C.lib").exists()
 
 
 def test_unknown_corner_is_refused(tmp_path, capsys):
@@ -228,7 +272,7 @@ def slice_view() -> CellView:
 
 def test_select_arc_deck_holds_the_operands_by_kit_cells_on_their_own_supply():
     plan = bench.plan_arc(slice_view(), "S0", TYP, ONE_POINT)
-    deck, _ = bench.arc_deck(plan, Path("/nonexistent"))
+    deck, _ = bench.arc_deck(plan, Path("/nonexistent"), plan.points())
     lines = deck.splitlines()
     assert ".subckt sg13g2_nor4_1 Y A B C D VDD VSS" in lines
     assert ".subckt sg13g2_nand4_1 Y A B C D VDD VSS" in lines
@@ -245,7 +289,8 @@ def test_select_arc_deck_holds_the_operands_by_kit_cells_on_their_own_supply():
 
 
 def test_operand_arc_deck_keeps_ideal_sources():
-    deck, _ = bench.arc_deck(bench.plan_arc(slice_view(), "OP0", TYP, ONE_POINT), Path("/nonexistent"))
+    plan = bench.plan_arc(slice_view(), "OP0", TYP, ONE_POINT)
+    deck, _ = bench.arc_deck(plan, Path("/nonexistent"), plan.points())
     assert "sg13g2_" not in deck and "drv" not in deck
 
 
@@ -325,15 +370,153 @@ def test_decoder_has_an_arc_from_each_input_it_depends_on_to_each_output(tmp_pat
                      ("GC", "GCB"): "negative_unate"}
 
 
-@pytest.mark.parametrize("settle", [bench.SETTLE_NS, 15.0])
-def test_settle_window_sets_both_edges_and_the_stop(settle):
-    view = mux_view()
-    view.settle_ns = settle
-    plan = bench.plan_arc(view, "S", TYP, ONE_POINT)
-    deck, _ = bench.arc_deck(plan, Path("models"))
-    ramp, t1, t2, stop = bench.ramp_times(0.0966, settle)
-    assert t2 - t1 == pytest.approx(ramp + settle)
-    assert stop - t2 == pytest.approx(ramp + settle)
-    assert f"tran {bench.STEP_PS}p {stop:.6g}n" in deck
-    assert f"alterparam t2={t2:.6g}n" in deck
+def test_window_grows_with_the_load_and_sets_both_edges_and_the_stop():
+    plan = bench.plan_arc(mux_view(), "S", TYP, TWO_POINTS)
+    deck, _ = bench.arc_deck(plan, Path("models"), plan.points())
+    settles = []
+    for point in plan.points():
+        ramp, t1, t2, stop = bench.window(plan, point)
+        load = TWO_POINTS.loads_pf[point.load]
+        assert t2 - t1 == pytest.approx(ramp + bench.settle_ns(load))
+        assert stop - t2 == pytest.approx(ramp + bench.settle_ns(load))
+        assert (f"alterparam t2={t2:.6g}n\nalterparam cload={load:g}p\nreset\n"
+                f"tran {bench.STEP_PS}p {stop:.6g}n 0 {bench.MAX_STEP_PS}p") in deck
+        settles.append(bench.settle_ns(load))
+    assert settles[0] < settles[1]
+    assert bench.settle_ns(0.3, tries=1) == pytest.approx(2 * bench.settle_ns(0.3))
 
+
+def test_a_point_alone_is_the_same_deck_block_as_in_the_whole_grid():
+    plan = bench.plan_arc(mux_view(), "S", TYP, TWO_POINTS)
+    whole, names = bench.arc_deck(plan, Path("models"), plan.points())
+    alone, alone_names = bench.arc_deck(plan, Path("models"), plan.middle())
+    assert plan.middle() == [bench.Point(1, 1)]
+    head = alone.split(".control")[0]
+    assert whole.split(".control")[0] == head
+    block = alone.split(".control\n")[1].split(".endc")[0]
+    assert block in whole
+    assert set(alone_names) <= set(names)
+
+
+def test_a_point_alone_gives_the_values_of_the_whole_grid_in_ngspice(tmp_path):
+    models = spice.kit_root() / "models"
+    whole = run.Job(inverter(), TYP, TWO_POINTS, "A", tmp_path / "whole", models)
+    alone = run.Job(inverter(), TYP, TWO_POINTS, "A", tmp_path / "alone", models, sample=True)
+    _, (full,), _, _, _ = run._work(whole)
+    _, (sampled,), _, _, _ = run._work(alone)
+    for table in bench.TABLES:
+        assert sampled.tables[table][1][1] == full.tables[table][1][1]
+        assert sampled.tables[table][0][0] is None
+    # a delay in ps where ns belong, or zero, would not come this close to the point's
+    # own RC: sg13g2_inv_1-sized t_inv into 0.0234 pF is some tens of ps
+    assert 0.01 < full.tables["cell_fall"][1][1] < 0.2
+    assert full.tables["cell_fall"][0][0] < full.tables["cell_fall"][0][1]
+
+
+def test_cdl_function_lines_are_read_from_the_cell_alone(tmp_path):
+    from alder.char import cells
+
+    cdl = tmp_path / "t.cdl"
+    cdl.write_text(".SUBCKT other A Y VDD VSS\n*.FUNCTION Y = A\n.ENDS\n"
+                   ".SUBCKT t_inv A Y VDD VSS\n*.PININFO A:I Y:O\n*.FUNCTION Y = !A\n.ENDS\n")
+    assert cells.cdl_functions(cdl, "t_inv") == {"Y": "!A"}
+    cdl.write_text(".SUBCKT t_inv A Y VDD VSS\n.ENDS\n")
+    with pytest.raises(CharError, match="has no \\*.FUNCTION line"):
+        cells.cdl_functions(cdl, "t_inv")
+    cdl.write_text(".SUBCKT t_inv A Y VDD VSS\n*.FUNCTION Y = !A\n*.FUNCTION Y = A\n.ENDS\n")
+    with pytest.raises(CharError, match="function of Y twice"):
+        cells.cdl_functions(cdl, "t_inv")
+    cdl.write_text(".SUBCKT t_inv A Y VDD VSS\n*.FUNCTION Y !A\n.ENDS\n")
+    with pytest.raises(CharError, match="cannot read"):
+        cells.cdl_functions(cdl, "t_inv")
+    with pytest.raises(CharError, match="no schematic"):
+        cells.cdl_functions(tmp_path / "missing.cdl", "t_inv")
+
+
+def test_every_drawn_cell_states_its_function_beside_its_cdl():
+    from alder.char import cells
+
+    root = Path(__file__).resolve().parents[1]
+    config = cells.read_config(root / "signoff" / "alder.toml")
+    for cdl in sorted((root / "cells").glob("*.cdl")):
+        found = cells.functions(config, cdl.stem)
+        assert found and all(Expr(f) for f in found.values())
+    assert cells.functions(config, "alder_mux2f0_1") == {"OUT": "!GC&((!SIN&OP0)|(SIN&OP1))"}
+
+
+def test_kit_cell_function_comes_from_the_kit_liberty():
+    from alder.char import cells
+
+    config = cells.read_config(Path(__file__).resolve().parents[1] / "signoff" / "kitref.toml")
+    assert cells.functions(config, "sg13g2_nor3_1") == {"Y": "!(A+B+C)"}
+    with pytest.raises(CharError, match="nokit_cell is not a cell of the kit's Liberty"):
+        cells.functions(config, "nokit_cell")
+
+
+def stale_case(tmp_path) -> tuple[list[str], Path]:
+    """A copy of the project's CDLs with netlists of their ports and up-to-date fragments of
+    every drawn cell at typ, as `make lib` leaves them; returns main's arguments."""
+    from alder.char import cells, run
+
+    root = Path(__file__).resolve().parents[1]
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "alder.toml").write_text((root / "signoff" / "alder.toml").read_text())
+    (tmp_path / "signoff" / "alder.limits.toml").write_text((root / "signoff" / "alder.limits.toml").read_text())
+    (tmp_path / "cells").mkdir()
+    names = sorted(p.stem for p in (root / "cells").glob("*.cdl"))
+    config = cells.read_config(tmp_path / "signoff" / "alder.toml")
+    for cell in names:
+        cdl = (root / "cells" / f"{cell}.cdl").read_text()
+        (tmp_path / "cells" / f"{cell}.cdl").write_text(cdl)
+        ports = next(line.split()[2:] for line in cdl.splitlines() if line.upper().startswith(".SUBCKT"))
+        (tmp_path / f"{cell}.spice").write_text(f".subckt {cell} {' '.join(ports)}\n* today's layout\n.ends\n")
+        (tmp_path / f"{cell}.lef").write_text(f"MACRO {cell}\n  SIZE 5.28 BY 3.78 ;\nEND {cell}\n")
+    corner = cells.corners(config)[TYP.name]
+    for cell in names:
+        view = cells.view(config, cell, tmp_path / f"{cell}.spice", [tmp_path / f"{cell}.lef"])
+        folder = tmp_path / "frag" / TYP.name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{cell}.lib").write_text(f"  cell ({cell}) {{\n  }}\n")
+        (folder / f"{cell}.json").write_text(
+            f'{{"fingerprint": "{run.fingerprint(view, corner, bench.KIT_GRID)}"}}\n')
+    argv = ["--config", str(tmp_path / "signoff" / "alder.toml"), "--cells", "alder_slice2f0_1",
+            "--library-cells", *names, "--corners", TYP.name,
+            "--netlist", str(tmp_path / "{cell}.spice"), "--lef", str(tmp_path / "{cell}.lef"),
+            "--fragments", str(tmp_path / "frag"), "--work", str(tmp_path / "work"),
+            "--library", "alder_{corner}", "--out", str(tmp_path / "{library}.lib")]
+    return argv, tmp_path
+
+
+def test_merge_of_fragments_made_from_todays_netlists_writes_the_library(tmp_path):
+    from alder.char.__main__ import main
+
+    argv, root = stale_case(tmp_path)
+    assert main(argv) == 0
+    assert "cell (alder_mux2f0_1)" in (root / "alder_typ_1p20V_25C.lib").read_text()
+
+
+def test_merge_stops_on_the_stale_fragment_of_a_cell_whose_cdl_was_edited(tmp_path, capsys):
+    from alder.char.__main__ import main
+
+    # make lib CELLS=alder_slice2f0_1 after an edit of cells/alder_mux2f0_1.cdl: the mux is
+    # drawn and extracted anew, and its netlist is no longer the one its fragment was made from
+    argv, root = stale_case(tmp_path)
+    cdl = root / "cells" / "alder_mux2f0_1.cdl"
+    cdl.write_text(cdl.read_text().replace("MN1 N1 GC VSS VSS sg13_lv_nmos w=150n", "MN1 N1 GC VSS VSS sg13_lv_nmos w=300n"))
+    netlist = root / "alder_mux2f0_1.spice"
+    netlist.write_text(netlist.read_text().replace("* today's layout", "* MN1 at 300 nm"))
+    assert main(argv) == 1
+    err = capsys.readouterr().err
+    assert "alder_mux2f0_1 at typ_1p20V_25C: the fragment" in err and "make lib CELLS=alder_mux2f0_1" in err
+    assert not (root / "alder_typ_1p20V_25C.lib").exists()
+
+
+def test_merge_stops_on_a_fragment_made_before_the_function_changed(tmp_path, capsys):
+    from alder.char.__main__ import main
+
+    argv, root = stale_case(tmp_path)
+    cdl = root / "cells" / "alder_mux2f0_1.cdl"
+    cdl.write_text(cdl.read_text().replace("*.FUNCTION OUT = !GC&((!SIN&OP0)|(SIN&OP1))",
+                                           "*.FUNCTION OUT = !GC&((SIN&OP0)|(!SIN&OP1))"))
+    assert main(argv) == 1
+    assert "alder_mux2f0_1 at typ_1p20V_25C: the fragment" in capsys.readouterr().err

@@ -3,18 +3,35 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .logic import Expr, Move, arcs, moves, quiet_moves, vectors
+from .logic import Expr, Move, arcs, moves, quiet_moves, vectors, when
 from .spice import CharError, Corner, header
 
 # thresholds of the kit's Liberty: delay at 50 %, slew from 20 % to 80 %
 DELAY_AT = 0.5
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
-SETTLE_NS = 6.0     # after the input ramp, per edge; each run checks that the outputs got there
 START_NS = 0.1
-STEP_PS = 5
-SETTLED = 0.1       # an output within 10 % of its rail has settled
 CAP_SLEW_NS = 0.0966    # input edge and load of the pin-capacitance runs
 CAP_LOAD_PF = 0.0234
+CAP_SETTLE_NS = 6.0
+
+# Each point's window after the input ramp grows with its load, and is doubled where an
+# output had not settled, at most SETTLE_TRIES times.  An output within SETTLED of its
+# rail has settled: the next edge starts from there, and 1 % short of the rail would
+# already move the next delay by about 1.5 %.
+SETTLE_BASE_NS = 0.5
+SETTLE_NS_PER_PF = 25.0
+SETTLE_TRIES = 4
+SETTLED = 0.005
+
+# The transient's step follows the local truncation error up to MAX_STEP_PS.  The kit's
+# PSP devices (OSDI) leave the step control to the netlist's capacitors, whose fF
+# charges lie under ngspice's default chgtol of 1e-14 C: at that default a 200 ps step
+# jumps over an edge and a delay comes out 10 to 45 % off.  At 1e-17 C and trtol 1 the
+# slice's OP0 tables agree with a 1 ps fixed step within 0.3 % (delay) and 2.2 % (slew)
+# at about a seventh of the time of the former 5 ps fixed step.
+STEP_PS = 10
+MAX_STEP_PS = 200
+OPTIONS = ".option chgtol=1e-17 trtol=1 reltol=1e-4"
 
 
 @dataclass(frozen=True)
@@ -65,7 +82,6 @@ class CellView:
     supplies: dict[str, str] = field(default_factory=lambda: {"VDD": "vdd", "VSS": "0"})
     drivers: dict[str, Hold] = field(default_factory=dict)
     kit_netlist: Path | None = None
-    settle_ns: float = SETTLE_NS
 
     def held(self, pin: str) -> list[str]:
         """Inputs held by kit cells in the arcs of `pin`; a driven input's own arcs hold none."""
@@ -87,11 +103,29 @@ class CellView:
         return [p for p in self.inputs if p in pins]
 
 
-def ramp_times(slew_ns: float, settle_ns: float = SETTLE_NS) -> tuple[float, float, float, float]:
+@dataclass(frozen=True)
+class Point:
+    """One grid point of a run, by slew and load index, and how often its window was doubled."""
+
+    slew: int
+    load: int
+    tries: int = 0
+
+
+def settle_ns(load_pf: float, tries: int = 0) -> float:
+    return (SETTLE_BASE_NS + SETTLE_NS_PER_PF * load_pf) * 2 ** tries
+
+
+def middle(grid: Grid) -> Point:
+    """The point that `make libcheck` re-runs: the middle slew and the middle load."""
+    return Point(len(grid.slews_ns) // 2, len(grid.loads_pf) // 2)
+
+
+def ramp_times(slew_ns: float, settle: float) -> tuple[float, float, float, float]:
     ramp = slew_ns / (SLEW_HIGH - SLEW_LOW)
     t1 = START_NS
-    t2 = t1 + ramp + settle_ns
-    stop = t2 + ramp + settle_ns
+    t2 = t1 + ramp + settle
+    stop = t2 + ramp + settle
     return ramp, t1, t2, stop
 
 
@@ -163,22 +197,35 @@ def _connect(cell: CellView, move: Move, tag: str, moving: dict[str, str],
 class Copy:
     tag: str
     move: Move
-    load: int | None          # index into the grid's loads; None: quiet, smallest load
     switching: dict[str, bool]  # output -> rises on the first edge
 
 
 @dataclass
 class ArcPlan:
+    """Copies of the cell for one related pin, one per rising move.  An arc plan holds the
+    moves that switch an output and runs at every load; a quiet plan holds those that
+    switch none (the pin's own energy) and runs at the smallest load.  The second edge of
+    each copy is the reverse move."""
+
     cell: CellView
     pin: str
     corner: Corner
     grid: Grid
     copies: list[Copy]
     arcs: list
-    quiet: list[Move]
+    quiet: bool = False
 
     def label(self) -> str:
-        return f"{self.cell.name} arc {self.pin} at {self.corner.name}"
+        what = "quiet moves of" if self.quiet else "arc"
+        return f"{self.cell.name} {what} {self.pin} at {self.corner.name}"
+
+    def points(self) -> list[Point]:
+        loads = [0] if self.quiet else range(len(self.grid.loads_pf))
+        return [Point(s, load) for s in range(len(self.grid.slews_ns)) for load in loads]
+
+    def middle(self) -> list[Point]:
+        point = middle(self.grid)
+        return [Point(point.slew, 0 if self.quiet else point.load)]
 
 
 def reverse(move: Move) -> Move:
@@ -186,9 +233,6 @@ def reverse(move: Move) -> Move:
 
 
 def plan_arc(cell: CellView, pin: str, corner: Corner, grid: Grid) -> ArcPlan:
-    """Copies of the cell for one related pin: every rising move that switches an output, at
-    every load, and every rising move that switches none, at the smallest load. The second
-    edge of each copy is the reverse move."""
     found = cell.arcs(pin)
     legal_moves = moves(pin, cell.inputs, cell.legal)
     rising: list[Move] = []
@@ -200,27 +244,40 @@ def plan_arc(cell: CellView, pin: str, corner: Corner, grid: Grid) -> ArcPlan:
                                 f"has no legal rising reverse")
             if forward not in rising:
                 rising.append(forward)
-    quiet = [m for m in quiet_moves(pin, cell.outputs, cell.inputs, cell.legal) if m.rise]
     copies = []
     for j, move in enumerate(rising):
         switching = {}
         for out, f in cell.outputs.items():
             if f(move.start) != f(move.end):
                 switching[out] = f(move.end)
-        for load in range(len(grid.loads_pf)):
-            copies.append(Copy(f"{j}_{load}", move, load, switching))
-    for j, move in enumerate(quiet):
-        copies.append(Copy(f"q{j}", move, None, {}))
-    return ArcPlan(cell, pin, corner, grid, copies, found, quiet)
+        copies.append(Copy(str(j), move, switching))
+    return ArcPlan(cell, pin, corner, grid, copies, found)
 
 
-def _measures(plan: ArcPlan, s: int) -> tuple[list[str], list[str]]:
+def plan_quiet(cell: CellView, pin: str, corner: Corner, grid: Grid) -> ArcPlan | None:
+    quiet = [m for m in quiet_moves(pin, cell.outputs, cell.inputs, cell.legal) if m.rise]
+    if not quiet:
+        return None
+    copies = [Copy(f"q{j}", move, {}) for j, move in enumerate(quiet)]
+    return ArcPlan(cell, pin, corner, grid, copies, [], quiet=True)
+
+
+def window(plan: ArcPlan, point: Point) -> tuple[float, float, float, float]:
+    load = plan.grid.loads_pf[point.load]
+    return ramp_times(plan.grid.slews_ns[point.slew], settle_ns(load, point.tries))
+
+
+def key(point: Point, c: Copy) -> str:
+    return f"{point.slew}_{point.load}_{c.tag}"
+
+
+def _measures(plan: ArcPlan, point: Point) -> tuple[list[str], list[str]]:
     vdd = plan.corner.vdd
-    ramp, t1, t2, stop = ramp_times(plan.grid.slews_ns[s], plan.cell.settle_ns)
+    ramp, t1, t2, stop = window(plan, point)
     lines, names = [], []
     edge_windows = ((1, t1, t2), (2, t2, stop))
     for c in plan.copies:
-        key = f"{s}_{c.tag}"
+        k = key(point, c)
         for edge, start, end in edge_windows:
             trig_dir = "rise" if edge == 1 else "fall"
             for out, up in c.switching.items():
@@ -228,32 +285,39 @@ def _measures(plan: ArcPlan, s: int) -> tuple[list[str], list[str]]:
                 d = "rise" if rises else "fall"
                 lo, hi = (SLEW_LOW, SLEW_HIGH) if rises else (SLEW_HIGH, SLEW_LOW)
                 node = f"o{c.tag}_{out}".lower()
-                name = f"d{edge}_{key}_{out}".lower()
+                name = f"d{edge}_{k}_{out}".lower()
                 lines.append(f"meas tran {name} trig v(up) val={DELAY_AT * vdd:.6g} {trig_dir}=1 td={start:.6g}n "
                              f"targ v({node}) val={DELAY_AT * vdd:.6g} {d}=1 td={start:.6g}n")
                 names.append(name)
-                name = f"t{edge}_{key}_{out}".lower()
+                name = f"t{edge}_{k}_{out}".lower()
                 lines.append(f"meas tran {name} trig v({node}) val={lo * vdd:.6g} {d}=1 td={start:.6g}n "
                              f"targ v({node}) val={hi * vdd:.6g} {d}=1 td={start:.6g}n")
                 names.append(name)
-                name = f"v{edge}_{key}_{out}".lower()
+                name = f"v{edge}_{k}_{out}".lower()
                 lines.append(f"meas tran {name} find v({node}) at={end - 0.001:.6g}n")
                 names.append(name)
-            name = f"e{edge}_{key}"
+                name = f"q{edge}_{k}_{out}".lower()
+                lines.append(f"meas tran {name} integ i(vl{c.tag}_{out.lower()}) from={start:.6g}n to={end:.6g}n")
+                names.append(name)
+            name = f"e{edge}_{k}"
             lines.append(f"meas tran {name} integ i(vd{c.tag}) from={start:.6g}n to={end:.6g}n")
             names.append(name)
         # leakage from the settled start; at a window's end a large load still draws charge
-        name = f"i0_{key}"
+        name = f"i0_{k}"
         lines.append(f"meas tran {name} find i(vd{c.tag}) at={t1 - 0.001:.6g}n")
         names.append(name)
     return lines, names
 
 
-def arc_deck(plan: ArcPlan, models: Path) -> tuple[str, list[str]]:
+def arc_deck(plan: ArcPlan, models: Path, points: list[Point]) -> tuple[str, list[str]]:
+    """One transient per point, each after `reset` with every parameter set anew, so that a
+    point comes out the same in a deck of one point as in the whole grid's."""
     cell, corner, grid = plan.cell, plan.corner, plan.grid
-    ramp, t1, t2, stop = ramp_times(grid.slews_ns[0], cell.settle_ns)
-    out = [header(f"{cell.name}: arcs of {plan.pin} at {corner.name}", corner, cell.netlist, models)]
-    out.append(f".param ramp={ramp:.6g}n t1={t1:.6g}n t2={t2:.6g}n")
+    ramp, t1, t2, stop = window(plan, Point(0, 0))
+    out = [header(f"{cell.name}: {'quiet moves' if plan.quiet else 'arcs'} of {plan.pin} at {corner.name}",
+                  corner, cell.netlist, models)]
+    out.append(OPTIONS)
+    out.append(f".param ramp={ramp:.6g}n t1={t1:.6g}n t2={t2:.6g}n cload={grid.loads_pf[0]:g}p")
     out.append("vhi hi 0 {vdd}")
     out.append("* the related pin and the pins that move with it: rise at t1, fall at t2")
     out.append("vup up 0 pwl(0 0 {t1} 0 {t1+ramp} {vdd} {t2} {vdd} {t2+ramp} 0)")
@@ -286,18 +350,21 @@ def arc_deck(plan: ArcPlan, models: Path) -> tuple[str, list[str]]:
                 raise CharError(f"{plan.label()}: {e}") from None
             out.append(f"xh{c.tag}_{p.lower()} {' '.join(pins)} {driver.cell}")
         out.append(f"vd{c.tag} d{c.tag} 0 {{vdd}}")
-        load = grid.loads_pf[c.load if c.load is not None else 0]
+        # each load behind a 0 V source, whose charge is integrated on the same time points
+        # as the supply's
         for o in cell.outputs:
-            out.append(f"c{c.tag}_{o} o{c.tag}_{o} 0 {load:g}p".lower())
+            out.append(f"vl{c.tag}_{o} o{c.tag}_{o} l{c.tag}_{o} 0".lower())
+            out.append(f"c{c.tag}_{o} l{c.tag}_{o} 0 {{cload}}".lower())
     out.append(".control")
     names = []
-    for s, slew in enumerate(grid.slews_ns):
-        ramp, t1, t2, stop = ramp_times(slew, cell.settle_ns)
+    for point in points:
+        ramp, t1, t2, stop = window(plan, point)
         out.append(f"alterparam ramp={ramp:.6g}n")
         out.append(f"alterparam t2={t2:.6g}n")
+        out.append(f"alterparam cload={grid.loads_pf[point.load]:g}p")
         out.append("reset")
-        out.append(f"tran {STEP_PS}p {stop:.6g}n")
-        lines, got = _measures(plan, s)
+        out.append(f"tran {STEP_PS}p {stop:.6g}n 0 {MAX_STEP_PS}p")
+        lines, got = _measures(plan, point)
         out.extend(lines)
         names.extend(got)
         out.append("destroy all")
@@ -310,101 +377,111 @@ def _state(state: dict[str, bool]) -> str:
     return " ".join(f"{p}={int(v)}" for p, v in state.items())
 
 
+def unsettled(plan: ArcPlan, point: Point, got: dict[str, float]) -> str | None:
+    """Why the point's outputs had not settled at the end of a window, or None."""
+    vdd = plan.corner.vdd
+    for c in plan.copies:
+        for edge in (1, 2):
+            for out, up in c.switching.items():
+                rises = up if edge == 1 else not up
+                v = got[f"v{edge}_{key(point, c)}_{out}".lower()]
+                if abs(v - (vdd if rises else 0.0)) > SETTLED * vdd:
+                    return (f"{out} at {v:.4f} V, slew {plan.grid.slews_ns[point.slew]} ns, load "
+                            f"{plan.grid.loads_pf[point.load]} pF, {c.move.pin} from {_state(c.move.start)}")
+    return None
+
+
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")
+
+
 @dataclass
 class ArcResult:
+    """Tables of one arc at the points that were run (None elsewhere), and, for the delay
+    and slew tables, each side state's own value at each point."""
+
     output: str
     pin: str
     sense: str
-    cell_rise: list[list[float]]
-    cell_fall: list[list[float]]
-    rise_transition: list[list[float]]
-    fall_transition: list[list[float]]
-    rise_energy: list[list[float]]
-    fall_energy: list[list[float]]
+    tables: dict[str, list[list[float | None]]]
+    sides: dict[str, dict[tuple[int, int], dict[str, float]]]
+
+    def slowest(self, table: str, point: Point) -> str:
+        found = self.sides[table][(point.slew, point.load)]
+        return max(found, key=lambda side: found[side])
 
 
 @dataclass
 class PinEnergy:
     pin: str
-    rise: list[float]
-    fall: list[float]
+    rise: list[float | None]
+    fall: list[float | None]
 
 
-def read_arcs(plan: ArcPlan, got: dict[str, float]) -> tuple[list[ArcResult], PinEnergy | None]:
-    """Tables from one arc run: the slowest move at each point for delay and slew, the mean
-    of the moves for energy (each shared by the outputs that switch together)."""
-    cell, corner, grid = plan.cell, plan.corner, plan.grid
-    vdd = corner.vdd
+def _energy(plan: ArcPlan, point: Point, c: Copy, edge: int, got: dict[str, float]) -> float:
+    """The supply's energy over one edge's window in pJ, less leakage and less the charge
+    that went on into the load of each rising output.  At a large load the cell's own
+    energy is under 1 % of the load's C·V², so the two charges are integrated over the
+    same time points, where their sampling errors cancel."""
+    vdd = plan.corner.vdd
+    ramp, t1, t2, stop = window(plan, point)
+    span = (t2 - t1) if edge == 1 else (stop - t2)
+    k = key(point, c)
+    charge = got[f"e{edge}_{k}"]
+    leak = got[f"i0_{k}"]
+    for out, up in c.switching.items():
+        if (up if edge == 1 else not up):
+            charge += got[f"q{edge}_{k}_{out}".lower()]
+    return -vdd * (charge - leak * span * 1e-9) * 1e12
+
+
+def read_arcs(plan: ArcPlan, got: dict[str, float], points: list[Point]) -> list[ArcResult]:
+    """Tables from one arc plan's runs: at each point the slowest move for delay and slew,
+    the mean of the moves for energy (each move's shared by the outputs it switches)."""
+    cell, grid = plan.cell, plan.grid
     label = plan.label()
-    tag_of = {}
-    for c in plan.copies:
-        tag_of[(c.move, c.load)] = c
+    copy_of = {c.move: c for c in plan.copies}
 
-    def edge_of(move: Move, load: int | None) -> tuple[Copy, int]:
+    def edge_of(move: Move) -> tuple[Copy, int]:
         if move.rise:
-            return tag_of[(move, load)], 1
-        return tag_of[(reverse(move), load)], 2
-
-    def settled(c: Copy, edge: int, s: int) -> None:
-        for out, up in c.switching.items():
-            rises = up if edge == 1 else not up
-            v = got[f"v{edge}_{s}_{c.tag}_{out}".lower()]
-            target = vdd if rises else 0.0
-            if abs(v - target) > SETTLED * vdd:
-                raise CharError(f"{label}: {out} did not settle ({v:.3f} V) within {cell.settle_ns} ns "
-                                f"of the ramp, slew {grid.slews_ns[s]} ns, {c.move.pin} from {_state(c.move.start)}")
-
-    def energy(c: Copy, edge: int, s: int) -> float:
-        ramp, t1, t2, stop = ramp_times(grid.slews_ns[s], cell.settle_ns)
-        span = (t2 - t1) if edge == 1 else (stop - t2)
-        charge = got[f"e{edge}_{s}_{c.tag}"]
-        leak = got[f"i0_{s}_{c.tag}"]
-        # supply energy less leakage, in pJ
-        return -vdd * (charge - leak * span * 1e-9) * 1e12
+            return copy_of[move], 1
+        return copy_of[reverse(move)], 2
 
     results = []
     for arc in plan.arcs:
-        tables = {}
-        for name, pick in (("rise", arc.rise_moves()), ("fall", arc.fall_moves())):
+        tables = {name: [[None] * len(grid.loads_pf) for _ in grid.slews_ns] for name in TABLES}
+        sides: dict[str, dict] = {name: {} for name in TABLES[:4]}
+        for edge_name, pick in (("rise", arc.rise_moves()), ("fall", arc.fall_moves())):
             if not pick:
-                raise CharError(f"{label}: no move makes {arc.output} {name} from {arc.pin}")
-            delay = [[0.0] * len(grid.loads_pf) for _ in grid.slews_ns]
-            slew = [[0.0] * len(grid.loads_pf) for _ in grid.slews_ns]
-            power = [[0.0] * len(grid.loads_pf) for _ in grid.slews_ns]
-            for s in range(len(grid.slews_ns)):
-                for load in range(len(grid.loads_pf)):
-                    ds, ts, es = [], [], []
-                    for move in pick:
-                        c, edge = edge_of(move, load)
-                        settled(c, edge, s)
-                        key = f"{edge}_{s}_{c.tag}_{arc.output}".lower()
-                        ds.append(got[f"d{key}"] * 1e9)
-                        ts.append(got[f"t{key}"] * 1e9)
-                        e = energy(c, edge, s)
-                        rising = sum(1 for up in c.switching.values() if (up if edge == 1 else not up))
-                        e -= rising * grid.loads_pf[load] * vdd * vdd
-                        es.append(e / len(c.switching))
-                    delay[s][load] = max(ds)
-                    slew[s][load] = max(ts)
-                    power[s][load] = sum(es) / len(es)
-            tables[name] = (delay, slew, power)
-        results.append(ArcResult(arc.output, arc.pin, arc.sense,
-                                 tables["rise"][0], tables["fall"][0],
-                                 tables["rise"][1], tables["fall"][1],
-                                 tables["rise"][2], tables["fall"][2]))
-    pin_energy = None
-    if plan.quiet:
-        rise, fall = [], []
-        for s in range(len(grid.slews_ns)):
-            ups, downs = [], []
-            for move in plan.quiet:
-                c = tag_of[(move, None)]
-                ups.append(energy(c, 1, s))
-                downs.append(energy(c, 2, s))
-            rise.append(sum(ups) / len(ups))
-            fall.append(sum(downs) / len(downs))
-        pin_energy = PinEnergy(plan.pin, rise, fall)
-    return results, pin_energy
+                raise CharError(f"{label}: no move makes {arc.output} {edge_name} from {arc.pin}")
+            delay_table, slew_table = ("cell_rise", "rise_transition") if edge_name == "rise" \
+                else ("cell_fall", "fall_transition")
+            for point in points:
+                delays, slews, energies = {}, {}, []
+                for move in pick:
+                    c, edge = edge_of(move)
+                    k = f"{edge}_{key(point, c)}_{arc.output}".lower()
+                    side = when(move.side())
+                    delays[side] = got[f"d{k}"] * 1e9
+                    slews[side] = got[f"t{k}"] * 1e9
+                    energies.append(_energy(plan, point, c, edge, got) / len(c.switching))
+                at = (point.slew, point.load)
+                sides[delay_table][at] = delays
+                sides[slew_table][at] = slews
+                tables[delay_table][point.slew][point.load] = max(delays.values())
+                tables[slew_table][point.slew][point.load] = max(slews.values())
+                tables[f"{edge_name}_power"][point.slew][point.load] = sum(energies) / len(energies)
+        results.append(ArcResult(arc.output, arc.pin, arc.sense, tables, sides))
+    return results
+
+
+def read_quiet(plan: ArcPlan, got: dict[str, float], points: list[Point]) -> PinEnergy:
+    """The pin's own energy at each slew: the mean over the moves that switch no output."""
+    rise: list[float | None] = [None] * len(plan.grid.slews_ns)
+    fall: list[float | None] = [None] * len(plan.grid.slews_ns)
+    for point in points:
+        rise[point.slew] = sum(_energy(plan, point, c, 1, got) for c in plan.copies) / len(plan.copies)
+        fall[point.slew] = sum(_energy(plan, point, c, 2, got) for c in plan.copies) / len(plan.copies)
+    return PinEnergy(plan.pin, rise, fall)
 
 
 @dataclass
@@ -432,8 +509,9 @@ def plan_static(cell: CellView, corner: Corner, grid: Grid) -> StaticPlan:
 
 def static_deck(plan: StaticPlan, models: Path) -> tuple[str, list[str]]:
     cell, corner, grid = plan.cell, plan.corner, plan.grid
-    ramp, t1, t2, stop = ramp_times(CAP_SLEW_NS, cell.settle_ns)
+    ramp, t1, t2, stop = ramp_times(CAP_SLEW_NS, CAP_SETTLE_NS)
     out = [header(f"{cell.name}: leakage and pin capacitance at {corner.name}", corner, cell.netlist, models)]
+    out.append(OPTIONS)
     out.append("vhi hi 0 {vdd}")
     # leakage counts the input sources too: a transmission gate leaks from its operand
     out.append("* leakage: one copy per legal state, outputs open")
@@ -469,7 +547,7 @@ def static_deck(plan: StaticPlan, models: Path) -> tuple[str, list[str]]:
         out.append(f"let leak{k} = -(i(vdl{k}) + i(vhl{k})) * {corner.vdd:g}")
         out.append(f"print leak{k}")
         names.append(f"leak{k}")
-    out.append(f"tran {STEP_PS}p {stop:.6g}n")
+    out.append(f"tran {STEP_PS}p {stop:.6g}n 0 {MAX_STEP_PS}p")
     for k, (pin, move) in enumerate(plan.caps):
         node = f"vpc{k}_{pin}".lower()
         out.append(f"meas tran qr{k} integ i({node}) from={t1:.6g}n to={t2:.6g}n")

@@ -2,23 +2,12 @@ from __future__ import annotations
 
 import re
 import tomllib
+from functools import lru_cache
 from pathlib import Path
 
-from .bench import SETTLE_NS, CellView, Driver, Hold, subckt
+from .bench import CellView, Driver, Hold, subckt
 from .logic import Expr
 from .spice import CharError, Corner, kit_cells
-
-FUNCTIONS = {
-    "alder_slice2f0_1": {"OUT": "(S0&OP0)|(S1&OP1)"},
-    "alder_gcdec_1": {"S0": "!(SIN|GC)", "S0B": "SIN|GC", "S1": "!(!SIN|GC)", "S1B": "!SIN|GC",
-                      "GCB": "!GC"},
-    "alder_mux2f0_1": {"OUT": "!GC&((!SIN&OP0)|(SIN&OP1))"},
-    "alder_mux2f0_2": {"OUT": "!GC&((!SIN&OP0)|(SIN&OP1))"},
-    "sg13g2_inv_1": {"Y": "!A"},
-    "sg13g2_nand2_1": {"Y": "!(A&B)"},
-    "sg13g2_and2_1": {"X": "A&B"},
-    "sg13g2_mux2_1": {"X": "(!S&A0)|(S&A1)"},
-}
 
 SUPPLIES = ("VDD", "VSS")
 
@@ -32,14 +21,6 @@ WEAKEST = Hold(Driver("sg13g2_nor4_1", "Y", "VSS"), Driver("sg13g2_nand4_1", "Y"
 DRIVERS = {
     "alder_slice2f0_1": {"OP0": WEAKEST, "OP1": WEAKEST},
 }
-
-# Settle windows longer than SETTLE_NS.  The decoder's S0B and S1B follow S0 and S1, which
-# carry the same load: at slow_1p08V_125C with 0.3 pF on each, S1B had not crossed within
-# 6 ns of the input ramp in the first run of issue 8.
-SETTLE = {
-    "alder_gcdec_1": 15.0,
-}
-
 
 def read_config(config: Path) -> dict:
     """The sign-off configuration with its included specification merged in."""
@@ -103,11 +84,78 @@ def lef_area(cell: str, lefs: list[Path]) -> float:
     raise CharError(f"{cell}: no LEF MACRO with a SIZE in {', '.join(str(p) for p in lefs)}")
 
 
+_FUNCTION = re.compile(r"^\*\.FUNCTION\s+(\S+)\s*=\s*(\S.*?)\s*$")
+
+
+def cdl_functions(cdl: Path, cell: str) -> dict[str, str]:
+    """The `*.FUNCTION OUTPUT = EXPRESSION` lines of the cell's .SUBCKT in its CDL."""
+    if not cdl.is_file():
+        raise CharError(f"{cell}: no schematic {cdl}")
+    found: dict[str, str] = {}
+    inside = False
+    for line in cdl.read_text().splitlines():
+        words = line.split()
+        if words and words[0].upper() == ".SUBCKT":
+            inside = len(words) > 1 and words[1] == cell
+        elif words and words[0].upper() == ".ENDS":
+            inside = False
+        elif inside and line.upper().startswith("*.FUNCTION"):
+            m = _FUNCTION.match(line)
+            if not m:
+                raise CharError(f"{cell}: cannot read {line.strip()!r} in {cdl}")
+            if m.group(1) in found:
+                raise CharError(f"{cell}: {cdl} gives the function of {m.group(1)} twice")
+            found[m.group(1)] = m.group(2)
+    if not found:
+        raise CharError(f"{cell}: {cdl} has no *.FUNCTION line in .SUBCKT {cell}")
+    return found
+
+
+def kit_liberty() -> Path:
+    return kit_cells().parents[1] / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+
+
+@lru_cache(maxsize=None)
+def _kit_library(path: Path):
+    from liberty.parser import parse_liberty
+
+    if not path.is_file():
+        raise CharError(f"no kit Liberty {path}")
+    return parse_liberty(path.read_text())
+
+
+def kit_functions(cell: str, lib: Path | None = None) -> dict[str, str]:
+    """The function of each output of a kit cell, as the kit's typical Liberty states it."""
+    library = _kit_library(lib or kit_liberty())
+    for group in library.get_groups("cell"):
+        if str(group.args[0]).strip('"') != cell:
+            continue
+        found = {}
+        for pin in group.get_groups("pin"):
+            if str(pin["direction"]).strip('"') == "output" and pin["function"] is not None:
+                found[str(pin.args[0]).strip('"')] = str(pin["function"]).strip('"')
+        if not found:
+            raise CharError(f"{cell}: the kit's Liberty gives no output function")
+        return found
+    raise CharError(f"{cell} is not a cell of the kit's Liberty {lib or kit_liberty()}")
+
+
+def functions(config: dict, cell: str) -> dict[str, str]:
+    """A cell's function: beside its CDL for the project's cells, from the kit's Liberty for
+    cells that the configuration gives no schematic."""
+    schematic = None
+    for entry in config.get("cell", []):
+        if entry.get("name") == cell and "schematic" in entry:
+            schematic = entry["schematic"]
+    schematic = schematic or config.get("library", {}).get("schematic")
+    if schematic:
+        return cdl_functions(Path(config["_root"]) / schematic.format(cell=cell), cell)
+    return kit_functions(cell)
+
+
 def view(config: dict, cell: str, netlist: Path, lefs: list[Path]) -> CellView:
-    if cell not in FUNCTIONS:
-        raise CharError(f"{cell}: no function written for the characteriser")
     ports = subckt_ports(netlist, cell)
-    outputs = {o: Expr(f) for o, f in FUNCTIONS[cell].items()}
+    outputs = {o: Expr(f) for o, f in functions(config, cell).items()}
     for o in outputs:
         if o not in ports:
             raise CharError(f"{cell}: output {o} is not a port of {netlist}")
@@ -127,5 +175,4 @@ def view(config: dict, cell: str, netlist: Path, lefs: list[Path]) -> CellView:
         if allowed is not None and pin in allowed.pins:
             raise CharError(f"{cell}: driven pin {pin} is in the legal expression, so it moves")
     return CellView(cell, ports, inputs, outputs, allowed, netlist.resolve(), lef_area(cell, lefs),
-                    drivers=drivers, kit_netlist=kit_cells() if drivers else None,
-                    settle_ns=SETTLE.get(cell, SETTLE_NS))
+                    drivers=drivers, kit_netlist=kit_cells() if drivers else None)

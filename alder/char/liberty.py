@@ -2,9 +2,14 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from .bench import KIT_GRID, ArcResult, CellView, Grid, PinEnergy, StaticResult
+from .bench import KIT_GRID, ArcResult, CellView, Grid, PinEnergy, StaticResult, middle
 from .logic import when
-from .spice import Corner
+from .spice import CharError, Corner
+
+# the side state that was slowest at the middle point of each delay and slew table, which
+# `make libcheck` re-runs: a clean clone has no fragments to read it from
+SLOWEST = {table: f"alder_slowest_{table}"
+           for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
 
 def templates(grid: Grid) -> tuple[str, str, str]:
     """Table template names: the kit's own for its grid, else named by the grid's size."""
@@ -24,6 +29,8 @@ def _index(values) -> str:
 
 
 def _table(kind: str, template: str, grid: Grid, rows, indent: str) -> list[str]:
+    if any(v is None for v in (rows if not isinstance(rows[0], list) else [v for r in rows for v in r])):
+        raise CharError(f"{kind}: the table has points that were not run")
     out = [f"{indent}{kind} ({template}) {{",
            f"{indent}  index_1 ({_index(grid.slews_ns)});"]
     if isinstance(rows[0], list):
@@ -54,14 +61,15 @@ def cell_group(cell: CellView, grid: Grid, static: StaticResult,
         for a in (a for a in arcs if a.output == name):
             out += ["      timing () {", f'        related_pin : "{a.pin}";',
                     f"        timing_sense : {a.sense};", "        timing_type : combinational;"]
-            for kind, rows in (("cell_rise", a.cell_rise), ("rise_transition", a.rise_transition),
-                               ("cell_fall", a.cell_fall), ("fall_transition", a.fall_transition)):
-                out += _table(kind, delay_template, grid, rows, "        ")
+            for kind, attribute in SLOWEST.items():
+                out.append(f'        {attribute} : "{a.slowest(kind, middle(grid))}";')
+            for kind in SLOWEST:
+                out += _table(kind, delay_template, grid, a.tables[kind], "        ")
             out.append("      }")
         for a in (a for a in arcs if a.output == name):
             out += ["      internal_power () {", f'        related_pin : "{a.pin}";']
-            out += _table("rise_power", power_template, grid, a.rise_energy, "        ")
-            out += _table("fall_power", power_template, grid, a.fall_energy, "        ")
+            out += _table("rise_power", power_template, grid, a.tables["rise_power"], "        ")
+            out += _table("fall_power", power_template, grid, a.tables["fall_power"], "        ")
             out.append("      }")
         out.append("    }")
     energies = {e.pin: e for e in pin_energy}
@@ -118,6 +126,7 @@ def header(library: str, corner: Corner, grid: Grid, note: str) -> str:
         f"    voltage : {_num(corner.vdd)};",
         "  }",
         f"  default_operating_conditions : {corner.name};",
+        *[f"  define ({attribute}, timing, string);" for attribute in SLOWEST.values()],
         f"  lu_table_template ({delay_template}) {{",
         "    variable_1 : input_net_transition;",
         "    variable_2 : total_output_net_capacitance;",

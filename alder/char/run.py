@@ -6,12 +6,11 @@ import resource
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import bench, liberty
-from .bench import KIT_GRID, CellView, Grid
-from .cells import FUNCTIONS
+from .bench import KIT_GRID, SETTLE_TRIES, CellView, Grid, Point
 from .spice import CharError, Corner, kit_root, run, values
 
 
@@ -23,6 +22,43 @@ class Job:
     pin: str | None        # None: leakage and pin capacitance
     folder: Path
     models: Path
+    quiet: bool = False    # the pin's moves that switch no output
+    sample: bool = False   # the middle point alone (`make libcheck`)
+
+
+def _plan(job: Job):
+    if job.quiet:
+        return bench.plan_quiet(job.cell, job.pin, job.corner, job.grid)
+    return bench.plan_arc(job.cell, job.pin, job.corner, job.grid)
+
+
+def _sweep(job: Job, plan) -> tuple[dict[str, float], list[Point], int]:
+    """Runs the plan's points, and again with a doubled window those whose outputs had not
+    settled, at most SETTLE_TRIES times; returns the values, the points and the number
+    of simulations (a DUT copy through one transient)."""
+    points = plan.middle() if job.sample else plan.points()
+    got: dict[str, float] = {}
+    done: list[Point] = []
+    sims = 0
+    for tries in range(SETTLE_TRIES):
+        if not points:
+            break
+        deck, names = bench.arc_deck(plan, job.models, points)
+        text = run(deck, job.folder / f"try{tries}", plan.label(), job.models)
+        found = values(text, names, plan.label())
+        sims += len(plan.copies) * len(points)
+        again = []
+        for point in points:
+            if bench.unsettled(plan, point, found) is None:
+                done.append(point)
+            elif tries + 1 < SETTLE_TRIES:
+                again.append(replace(point, tries=tries + 1))
+            else:
+                raise CharError(f"{plan.label()}: an output did not settle within "
+                                f"{SETTLE_TRIES} windows: {bench.unsettled(plan, point, found)}")
+        got.update(found)
+        points = again
+    return got, [Point(p.slew, p.load) for p in done], sims
 
 
 def _work(job: Job):
@@ -35,14 +71,47 @@ def _work(job: Job):
         result = bench.read_static(plan, values(text, names, plan.label()))
         sims = len(plan.states) + len(plan.caps)
     else:
-        plan = bench.plan_arc(job.cell, job.pin, job.corner, job.grid)
-        deck, names = bench.arc_deck(plan, job.models)
-        text = run(deck, job.folder, plan.label(), job.models)
-        result = bench.read_arcs(plan, values(text, names, plan.label()))
-        sims = len(plan.copies) * len(job.grid.slews_ns)
+        plan = _plan(job)
+        got, points, sims = _sweep(job, plan)
+        if job.quiet:
+            result = bench.read_quiet(plan, got, points)
+        else:
+            result = bench.read_arcs(plan, got, points)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (used.ru_utime - start_cpu.ru_utime) + (used.ru_stime - start_cpu.ru_stime)
-    return job.cell.name, job.corner.name, job.pin, result, sims, cpu, time.monotonic() - start
+    return job, result, sims, cpu, time.monotonic() - start
+
+
+def jobs_of(cell: CellView, corner: Corner, grid: Grid, base: Path, models: Path,
+            sample: bool = False, static: bool = True) -> list[Job]:
+    jobs = []
+    for pin in cell.arc_pins():
+        jobs.append(Job(cell, corner, grid, pin, base / pin, models, sample=sample))
+        if bench.plan_quiet(cell, pin, corner, grid) is not None:
+            jobs.append(Job(cell, corner, grid, pin, base / f"{pin}_quiet", models, quiet=True, sample=sample))
+    if static:
+        jobs.append(Job(cell, corner, grid, None, base / "static", models, sample=sample))
+    return jobs
+
+
+def run_jobs(jobs: list[Job], workers: int, log=sys.stderr) -> dict:
+    """Results by (cell, corner) and then by (pin, quiet): (result, simulations, CPU s, wall s)."""
+    results: dict = {}
+    if not jobs:
+        return results
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(_work, job) for job in jobs]
+        for f in futures:
+            try:
+                job, result, sims, cpu, wall = f.result()
+            except Exception:
+                pool.shutdown(wait=True, cancel_futures=True)
+                raise
+            what = "static" if job.pin is None else job.pin + (" quiet" if job.quiet else "")
+            results.setdefault((job.cell.name, job.corner.name), {})[(job.pin, job.quiet)] = (result, sims, cpu, wall)
+            print(f"{job.cell.name} {job.corner.name} {what}: {sims} simulations, "
+                  f"{cpu:.0f} CPU s, {wall:.0f} s", file=log)
+    return results
 
 
 def fingerprint(cell: CellView, corner: Corner, grid: Grid) -> str:
@@ -51,7 +120,8 @@ def fingerprint(cell: CellView, corner: Corner, grid: Grid) -> str:
     for source in sorted(Path(__file__).parent.glob("*.py")):
         h.update(source.name.encode())
         h.update(source.read_bytes())
-    h.update(repr((grid, corner, FUNCTIONS.get(cell.name), cell.legal.text if cell.legal else None,
+    h.update(repr((grid, corner, {o: f.text for o, f in cell.outputs.items()},
+                   cell.legal.text if cell.legal else None,
                    cell.ports, cell.area_um2, sorted(cell.drivers.items()))).encode())
     for name in cell.driver_cells():
         # a driver that cannot be read stops its arc's run, which names the arc
@@ -62,48 +132,45 @@ def fingerprint(cell: CellView, corner: Corner, grid: Grid) -> str:
     return h.hexdigest()
 
 
+def stale(cell: CellView, corner: Corner, grid: Grid, out: Path) -> str | None:
+    """Why the cell's fragment at the corner cannot be merged as it is, or None."""
+    frag = out / corner.name / f"{cell.name}.lib"
+    stamp = out / corner.name / f"{cell.name}.json"
+    if not frag.is_file() or not stamp.is_file():
+        return f"no fragment {frag}"
+    try:
+        made = json.loads(stamp.read_text()).get("fingerprint")
+    except json.JSONDecodeError:
+        return f"{stamp} cannot be read"
+    if made != fingerprint(cell, corner, grid):
+        return (f"the fragment {frag} was made from another netlist, function, grid or "
+                f"characteriser than today's")
+    return None
+
+
 def characterise(views: dict[str, CellView], corners: list[Corner], out: Path, work: Path,
                  workers: int, grid: Grid = KIT_GRID, log=sys.stderr) -> dict:
     """Writes out/CORNER/CELL.lib fragments, re-running only those whose fingerprint changed."""
     models = kit_root() / "models"
-    jobs, stale = [], {}
+    jobs, keys = [], {}
     for corner in corners:
         for name, cell in views.items():
-            frag = out / corner.name / f"{name}.lib"
-            stamp = out / corner.name / f"{name}.json"
-            key = fingerprint(cell, corner, grid)
-            if frag.is_file() and stamp.is_file() and json.loads(stamp.read_text()).get("fingerprint") == key:
+            if stale(cell, corner, grid, out) is None:
                 print(f"{name} {corner.name}: fragment up to date", file=log)
                 continue
-            stale[(name, corner.name)] = key
-            base = work / corner.name / name
-            for pin in cell.arc_pins():
-                jobs.append(Job(cell, corner, grid, pin, base / pin, models))
-            jobs.append(Job(cell, corner, grid, None, base / "static", models))
-    results: dict = {}
-    if jobs:
-        with ProcessPoolExecutor(max_workers=workers) as pool:
-            futures = [pool.submit(_work, job) for job in jobs]
-            for f in futures:
-                try:
-                    name, corner_name, pin, result, sims, cpu, wall = f.result()
-                except Exception:
-                    pool.shutdown(wait=True, cancel_futures=True)
-                    raise
-                results.setdefault((name, corner_name), {})[pin] = (result, sims, cpu, wall)
-                print(f"{name} {corner_name} {pin or 'static'}: {sims} simulations, "
-                      f"{cpu:.0f} CPU s, {wall:.0f} s", file=log)
+            keys[(name, corner.name)] = fingerprint(cell, corner, grid)
+            jobs += jobs_of(cell, corner, grid, work / corner.name / name, models)
+    results = run_jobs(jobs, workers, log)
     summary = {}
-    for (name, corner_name), key in stale.items():
+    for (name, corner_name), key in keys.items():
         got = results[(name, corner_name)]
         cell = views[name]
-        static = got[None][0]
+        static = got[(None, False)][0]
         arcs, energies = [], []
         for pin in cell.arc_pins():
-            found, energy = got[pin][0]
-            arcs += found
-            if energy is not None:
-                energies.append(energy)
+            arcs += got[(pin, False)][0]
+            if (pin, True) in got:
+                energies.append(got[(pin, True)][0])
         text = liberty.cell_group(cell, grid, static, arcs, energies)
         folder = out / corner_name
         folder.mkdir(parents=True, exist_ok=True)
