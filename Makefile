@@ -8,15 +8,19 @@ BUILD   := build
 LIBRARY := $(shell $(PYTHON) -m alder cells)
 GDS     := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF     := $(CELLS:%=$(BUILD)/lef/%.lef)
+LIBGDS  := $(LIBRARY:%=$(BUILD)/gds/%.gds)
+LIBLEF  := $(LIBRARY:%=$(BUILD)/lef/%.lef)
 SRC     := $(filter-out alder/block.py,$(wildcard alder/*.py alder/cells/*.py))
+CHAR    := $(wildcard alder/char/*.py)
 TYPLIB  := lib/alder_typ_1p20V_25C.lib
-KITREF  := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_mux2_1 sg13g2_and2_1
+CHECKED := $(CORNERS:%=$(BUILD)/lib/alder_%.lib)
+KITREF  := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 sg13g2_mux2_1 sg13g2_and2_1
 KITLEF  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 BLOCK   := $(BUILD)/block
 FLOWRUN := $(BLOCK)/results/ihp-sg13g2/alder_block/base
 FLOWLOG := $(BLOCK)/logs/ihp-sg13g2/alder_block/base
 
-.PHONY: all gds lef verilog views extract lib kitref block test pytest signoff clean
+.PHONY: all gds lef verilog views extract lib libcheck kitref block test pytest signoff clean
 .DELETE_ON_ERROR:
 
 all: gds lef verilog
@@ -38,16 +42,27 @@ views: lef verilog
 	cp $(LEF) lef/
 	cp $(BUILD)/verilog/*.v verilog/
 
-extract: gds
-	$(SIGNOFF) extract signoff/alder.toml $(CELLS)
+# every drawn cell, so that a merge sees each fragment against today's netlist
+extract: $(LIBGDS)
+	$(SIGNOFF) extract signoff/alder.toml $(LIBRARY)
 
 # characterise CELLS at CORNERS (fragments whose inputs are unchanged are reused), then
 # merge every drawn cell's fragment into lib/alder_CORNER.lib
-lib: extract lef
+lib: extract $(LIBLEF)
 	$(PYTHON) -m alder.char --config signoff/alder.toml --cells $(CELLS) \
 	  --library-cells $(LIBRARY) --corners $(CORNERS) --jobs $(JOBS) \
 	  --lef '$(BUILD)/lef/{cell}.lef' --fragments $(BUILD)/lib/alder --work $(BUILD)/char/alder \
 	  --library 'alder_{corner}' --out 'lib/{library}.lib'
+
+# the committed Liberty with one point of every table, and the typical pin capacitances
+# and leakage, re-made on the layouts just built: sign-off's rebuilt check compares the two
+libcheck: $(CHECKED)
+
+$(CHECKED) &: $(LIBGDS) $(LIBLEF) $(CORNERS:%=lib/alder_%.lib) $(CHAR) $(wildcard cells/*.cdl)
+	$(SIGNOFF) extract signoff/alder.toml $(LIBRARY)
+	$(PYTHON) -m alder.char.libcheck --config signoff/alder.toml --cells $(LIBRARY) \
+	  --corners $(CORNERS) --jobs $(JOBS) --lef '$(BUILD)/lef/{cell}.lef' \
+	  --work $(BUILD)/char/libcheck --out '$(BUILD)/lib/alder_{corner}.lib'
 
 # the same characteriser on the kit's own cells, for sign-off's reference check
 kitref:
@@ -71,7 +86,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # the library's verdict is the last line
-signoff: gds lef verilog
+signoff: gds lef verilog $(CHECKED)
 	$(SIGNOFF) run signoff/kitref.toml
 	$(SIGNOFF) run signoff/alder.toml
 

@@ -1,0 +1,270 @@
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+from liberty.types import EscapedString, Group
+
+from . import cells
+from .bench import KIT_GRID, ArcResult, Grid, PinEnergy, StaticResult, middle
+from .liberty import SLOWEST, _num
+from .logic import LogicError, when
+from .run import jobs_of, run_jobs
+from .spice import CharError, kit_root
+
+DELAY_TABLES = tuple(SLOWEST)
+POWER_TABLES = ("rise_power", "fall_power")
+
+
+@dataclass
+class Fresh:
+    """One cell's runs at the middle point: its arcs, its pins' own energy, and at the
+    typical corner its leakage and pin capacitance."""
+
+    arcs: list[ArcResult]
+    energies: dict[str, PinEnergy]
+    static: StaticResult | None
+
+
+def _text(value) -> str:
+    return str(value).strip().strip('"')
+
+
+def _floats(group: Group, attribute: str, where: str) -> list[list[float]]:
+    value = group.get_attributes(attribute)
+    if len(value) != 1 or not isinstance(value[0], list):
+        raise CharError(f"{where}: no single {attribute}")
+    try:
+        return [[float(x) for x in _text(row).split(",")] for row in value[0]]
+    except ValueError:
+        raise CharError(f"{where}: {attribute} cannot be read") from None
+
+
+def _replace(group: Group, row: int, column: int, value: float, where: str) -> None:
+    rows = group.get_attributes("values")[0]
+    numbers = [x.strip() for x in _text(rows[row]).split(",")]
+    numbers[column] = _num(value)
+    rows[row] = EscapedString(", ".join(numbers))
+
+
+def _table(parent: Group, kind: str, grid: Grid, where: str, two: bool = True) -> Group:
+    found = parent.get_groups(kind)
+    if len(found) != 1:
+        raise CharError(f"{where}: {len(found)} {kind} tables, not one")
+    table = found[0]
+    where = f"{where} {kind}"
+    index = _floats(table, "index_1", where)
+    if index != [list(grid.slews_ns)]:
+        raise CharError(f"{where}: index_1 is not the grid's slews")
+    values = _floats(table, "values", where)
+    if two:
+        if _floats(table, "index_2", where) != [list(grid.loads_pf)]:
+            raise CharError(f"{where}: index_2 is not the grid's loads")
+        shape = [len(grid.loads_pf)] * len(grid.slews_ns)
+    else:
+        shape = [len(grid.slews_ns)]
+    if [len(r) for r in values] != shape:
+        raise CharError(f"{where}: values are not {len(grid.slews_ns)} by {shape[0]}")
+    return table
+
+
+def _related(group: Group, where: str) -> str:
+    pin = group.get("related_pin")
+    if pin is None:
+        raise CharError(f"{where}: no related_pin")
+    return _text(pin)
+
+
+def _arcs(cell: str, pin: Group, output: str, arcs: dict, grid: Grid) -> None:
+    point = middle(grid)
+    for timing in pin.get_groups("timing"):
+        where = f"{cell} {output}"
+        related = _related(timing, where)
+        where = f"{cell} {output} from {related}"
+        arc = arcs.get(related)
+        if arc is None:
+            raise CharError(f"{where}: the committed arc is not made by the fresh run")
+        for kind in DELAY_TABLES:
+            table = _table(timing, kind, grid, where)
+            side = timing.get(SLOWEST[kind])
+            if side is None:
+                raise CharError(f"{where}: no {SLOWEST[kind]} records the slowest side state")
+            side = _text(side)
+            found = arc.sides[kind][(point.slew, point.load)]
+            if side not in found:
+                raise CharError(f"{where}: the recorded side state {side!r} of {kind} is no move of "
+                                f"the fresh run ({', '.join(sorted(found))})")
+            _replace(table, point.slew, point.load, found[side], where)
+    for power in pin.get_groups("internal_power"):
+        related = _related(power, f"{cell} {output} internal_power")
+        where = f"{cell} {output} internal_power from {related}"
+        arc = arcs.get(related)
+        if arc is None:
+            raise CharError(f"{where}: the committed arc is not made by the fresh run")
+        for kind in POWER_TABLES:
+            table = _table(power, kind, grid, where)
+            _replace(table, point.slew, point.load, arc.tables[kind][point.slew][point.load], where)
+
+
+def _input(cell: str, pin: Group, name: str, fresh: Fresh, grid: Grid) -> None:
+    point = middle(grid)
+    powers = pin.get_groups("internal_power")
+    energy = fresh.energies.get(name)
+    where = f"{cell} {name}"
+    if bool(powers) != (energy is not None):
+        made = "makes" if energy is not None else "makes no"
+        raise CharError(f"{where}: the committed pin energy and the fresh run disagree: the run {made} "
+                        f"a move of {name} that switches no output")
+    for power in powers:
+        for kind, values in (("rise_power", energy.rise), ("fall_power", energy.fall)):
+            table = _table(power, kind, grid, f"{where} internal_power", two=False)
+            _replace(table, 0, point.slew, values[point.slew], where)
+    if fresh.static is not None:
+        rise, fall = fresh.static.rise_cap_pf[name], fresh.static.fall_cap_pf[name]
+        for attribute, value in (("capacitance", (rise + fall) / 2), ("rise_capacitance", rise),
+                                 ("fall_capacitance", fall)):
+            if attribute not in pin:
+                raise CharError(f"{where}: no {attribute}")
+            pin[attribute] = _num(value)
+
+
+def _leakage(cell: str, group: Group, static: StaticResult) -> None:
+    fresh = {when(state): value for state, value in static.leakage_pw}
+    committed = {}
+    for leak in group.get_groups("leakage_power"):
+        state = leak.get("when")
+        if state is None or "value" not in leak:
+            raise CharError(f"{cell}: a leakage_power group without when and value")
+        committed[_text(state)] = leak
+    if set(committed) != set(fresh):
+        raise CharError(f"{cell}: the committed leakage states are not the fresh run's")
+    for state, leak in committed.items():
+        leak["value"] = _num(fresh[state])
+    values = [value for _, value in static.leakage_pw]
+    if "cell_leakage_power" not in group:
+        raise CharError(f"{cell}: no cell_leakage_power")
+    group["cell_leakage_power"] = _num(sum(values) / len(values))
+
+
+def rewrite(committed: str, fresh: dict[str, Fresh], grid: Grid, source: str = "the committed Liberty") -> Group:
+    """The committed library with the middle point of every table, and where the fresh run
+    has them, pin capacitances and leakage, replaced by the fresh values."""
+    try:
+        library = parse_liberty(committed)
+    except Exception as e:
+        raise CharError(f"{source} cannot be read: {str(e).splitlines()[0][:200]}") from None
+    groups = {_text(g.args[0]): g for g in library.get_groups("cell")}
+    for name in fresh:
+        if name not in groups:
+            raise CharError(f"{source} has no cell {name}")
+    for name, group in groups.items():
+        if name not in fresh:
+            raise CharError(f"{source} has cell {name}, which is not characterised here")
+        cell = fresh[name]
+        arcs: dict[str, dict[str, ArcResult]] = {}
+        for arc in cell.arcs:
+            arcs.setdefault(arc.output, {})[arc.pin] = arc
+        pins = {_text(p.args[0]): p for p in group.get_groups("pin")}
+        committed_arcs = set()
+        for pin_name, pin in pins.items():
+            direction = _text(pin.get("direction", ""))
+            if direction == "output":
+                _arcs(name, pin, pin_name, arcs.get(pin_name, {}), grid)
+                committed_arcs |= {(pin_name, _related(t, name)) for t in pin.get_groups("timing")}
+            elif direction == "input":
+                _input(name, pin, pin_name, cell, grid)
+            else:
+                raise CharError(f"{name} {pin_name}: direction {direction!r}")
+        missing = sorted(f"{o} from {p}" for o, p in {(a.output, a.pin) for a in cell.arcs} - committed_arcs)
+        if missing:
+            raise CharError(f"{source}: {name} has no arc {', '.join(missing)}, which the fresh run makes")
+        if cell.static is not None:
+            _leakage(name, group, cell.static)
+    return library
+
+
+def fresh_of(results: dict, name: str, corner: str, view) -> Fresh:
+    got = results[(name, corner)]
+    arcs: list[ArcResult] = []
+    energies = {}
+    for pin in view.arc_pins():
+        arcs += got[(pin, False)][0]
+        if (pin, True) in got:
+            energies[pin] = got[(pin, True)][0]
+    static = got[(None, False)][0] if (None, False) in got else None
+    return Fresh(arcs, energies, static)
+
+
+def note(corner: str, grid: Grid, static: bool) -> str:
+    point = middle(grid)
+    extra = ", and every pin capacitance and leakage state," if static else ""
+    return (f"Made by `make libcheck` (python3 -m alder.char.libcheck): lib/alder_{corner}.lib with "
+            f"the middle point (slew {grid.slews_ns[point.slew]} ns, load {grid.loads_pf[point.load]} pF) "
+            f"of every delay, slew and energy table{extra} re-made in ngspice on the netlists extracted "
+            f"from the layouts just built; every other figure is the committed one.")
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m alder.char.libcheck",
+                                 description="re-make one point of every table of the committed Liberty")
+    ap.add_argument("--config", type=Path, required=True)
+    ap.add_argument("--cells", nargs="+", required=True, help="every drawn cell")
+    ap.add_argument("--corners", nargs="*", help="default: every corner of the configuration")
+    ap.add_argument("--static-corner", default="typ_1p20V_25C",
+                    help="the corner whose pin capacitances and leakage are re-made")
+    ap.add_argument("--netlist", default="build/extracted/{cell}.spice")
+    ap.add_argument("--lef", nargs="+", required=True)
+    ap.add_argument("--committed", default="lib/alder_{corner}.lib")
+    ap.add_argument("--out", default="build/lib/alder_{corner}.lib")
+    ap.add_argument("--work", type=Path, required=True)
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    args = ap.parse_args(argv)
+
+    try:
+        config = cells.read_config(args.config)
+        known = cells.corners(config)
+        names = args.corners or list(known)
+        unknown = [c for c in names + [args.static_corner] if c not in known]
+        if unknown:
+            raise CharError(f"no corner {', '.join(unknown)} in {args.config}")
+        for corner in names:
+            committed = Path(args.committed.format(corner=corner))
+            if not committed.is_file():
+                raise CharError(f"no committed Liberty {committed}")
+        views = {}
+        for cell in args.cells:
+            netlist = Path(args.netlist.format(cell=cell))
+            lefs = [Path(os.path.expandvars(p.format(cell=cell))) for p in args.lef]
+            views[cell] = cells.view(config, cell, netlist, lefs)
+        models = kit_root() / "models"
+        jobs = []
+        for corner in names:
+            for cell, view in views.items():
+                jobs += jobs_of(view, known[corner], KIT_GRID, args.work / corner / cell, models,
+                                sample=True, static=corner == args.static_corner)
+        start = time.monotonic()
+        results = run_jobs(jobs, args.jobs)
+        cpu = sum(v[2] for got in results.values() for v in got.values())
+        print(f"sampled {len(jobs)} runs in {time.monotonic() - start:.0f} s, {cpu:.0f} CPU s, "
+              f"on {args.jobs} workers")
+        for corner in names:
+            committed = Path(args.committed.format(corner=corner))
+            fresh = {cell: fresh_of(results, cell, corner, view) for cell, view in views.items()}
+            library = rewrite(committed.read_text(), fresh, KIT_GRID, str(committed))
+            out = Path(args.out.format(corner=corner))
+            out.parent.mkdir(parents=True, exist_ok=True)
+            out.write_text(f"/* {note(corner, KIT_GRID, corner == args.static_corner)} */\n{library}\n")
+            print(f"wrote {out}")
+    except (CharError, LogicError) as e:
+        print(f"alder.char.libcheck: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
