@@ -15,8 +15,8 @@ module alder_mux2f0_1 (OUT, OP0, OP1, SIN, GC);
   specify
     (OP0 +=> OUT) = (0.2019, 0.1850);
     (OP1 +=> OUT) = (0.2028, 0.1871);
-    (SIN => OUT) = (0.3501, 0.3221);
-    (GC -=> OUT) = (0.3210, 0.2848);
+    (SIN => OUT) = (0.3500, 0.3220);
+    (GC -=> OUT) = (0.3205, 0.2847);
   endspecify
 endmodule
 `endcelldefine

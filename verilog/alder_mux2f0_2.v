@@ -14,9 +14,9 @@ module alder_mux2f0_2 (OUT, OP0, OP1, SIN, GC);
 
   specify
     (OP0 +=> OUT) = (0.1811, 0.1665);
-    (OP1 +=> OUT) = (0.1808, 0.1677);
-    (SIN => OUT) = (0.3285, 0.3044);
-    (GC -=> OUT) = (0.2994, 0.2692);
+    (OP1 +=> OUT) = (0.1807, 0.1677);
+    (SIN => OUT) = (0.3284, 0.3043);
+    (GC -=> OUT) = (0.2989, 0.2691);
   endspecify
 endmodule
 `endcelldefine
