@@ -14,7 +14,7 @@ a word of 8 slices, to the RC of its series pull-up (section 4).
 
 | figures | command | date |
 |---|---|---|
-| Liberty alder_typ_1p20V_25C | `make lib` (every drawn cell, three corners) | 2026-12-20 |
+| Liberty alder_typ_1p20V_25C | `make lib` (every drawn cell, three corners; issue 14) | 2026-12-20 |
 | saturation currents of MI2N, MI2P | `ngspice -b idsat.sp`, deck in section 1 | 2026-12-20 |
 | second-simulation energies | `signoff sim signoff/alder.toml crosscheck_energy --corner typ_1p20V_25C` | 2026-12-20 |
 | current of alder_gcdec_1's S0 pull-up | `ngspice -b idsat_s0.sp`, deck in section 4 | 2026-12-20 |
@@ -63,11 +63,11 @@ print idsat_n idsat_p
 
 | figure | device | I_dsat (uA) | R_eff (kOhm) | hand 0.69·R_eff (ns/pF) | Liberty (ns/pF) | Liberty / hand |
 |---|---|---|---|---|---|---|
-| cell_fall slope, OP0 → OUT | MI2N, 700 nm | 273.2 | 3.294 | 2.273 | 2.326 | 1.02 |
-| cell_rise slope, OP0 → OUT | MI2P, 1080 nm | 228.4 | 3.941 | 2.719 | 2.852 | 1.05 |
+| cell_fall slope, OP0 → OUT | MI2N, 700 nm | 273.2 | 3.294 | 2.273 | 2.333 | 1.03 |
+| cell_rise slope, OP0 → OUT | MI2P, 1080 nm | 228.4 | 3.941 | 2.719 | 2.855 | 1.05 |
 
-The Liberty slopes come from cell_fall 0.493378 and 0.772501 ns and cell_rise 0.593504
-and 0.935774 ns at 0.18 and 0.3 pF.
+The Liberty slopes come from cell_fall 0.494626 and 0.774582 ns and cell_rise 0.594541
+and 0.937128 ns at 0.18 and 0.3 pF.
 
 The agreement is closer than the method deserves. The factors 3/4 and 0.69 are the usual
 averages for a step input and a linear RC; the estimate ignores the input edge, the
@@ -77,7 +77,7 @@ below I_dsat as VDS shrinks. It is good for a factor of 2, not for 5 %.
 The two estimates differ by a factor of only 1.20, less than the test's tolerance of
 1.5, so a swapped edge would pass the size check. The test therefore also holds the
 order: the PMOS estimate is the larger, so the Liberty's rise slope must exceed its fall
-slope. In the Liberty it does, by a factor of 1.23.
+slope. In the Liberty it does, by a factor of 1.22.
 
 ## 2. OP0 capacitance against a hand sum
 
@@ -126,8 +126,8 @@ Rules of the sum:
 
 | figure | hand (fF) | Liberty (fF) | Liberty / hand |
 |---|---|---|---|
-| OP0 rise_capacitance | 7.55 | 5.935 | 0.79 |
-| OP0 fall_capacitance | 7.55 | 5.935 | 0.79 |
+| OP0 rise_capacitance | 7.55 | 5.941 | 0.79 |
+| OP0 fall_capacitance | 7.55 | 5.941 | 0.79 |
 
 The agreement is loose, and the sum is high for known reasons. Each channel is taken
 whole over the whole swing, while a TG0 channel conducts only while OP0 is more than a
@@ -153,8 +153,8 @@ low. OUT is at its rail at the end of each window (100 % of VDD, and below 0.001
 
 | figure | second simulation (fJ) | Liberty, index (1, 1) (fJ) | Liberty / second simulation |
 |---|---|---|---|
-| rise_power, OUT from OP0 | 2.388 | 2.397 | 1.00 |
-| fall_power, OUT from OP0 | 7.592 | 7.587 | 1.00 |
+| rise_power, OUT from OP0 | 2.388 | 2.388 | 1.00 |
+| fall_power, OUT from OP0 | 7.592 | 7.594 | 1.00 |
 
 Index (1, 1) is input slew 0.0966 ns and load 0.0234 pF. OUT falling costs more: INV1
 then charges N1B and INV2's gates from VDD, while for OUT rising the supply charge to
@@ -164,12 +164,13 @@ a swapped edge fails the check.
 The bench shares with the characteriser the netlist, the models, the ramp and the
 definition of internal energy; it differs in everything the characteriser's deck writer
 and arithmetic decide. It is written by hand, its window is 2 ns where the
-characteriser's runs to 6 ns after the ramp, its leakage is a mean over 0.5 ns at the end of the
-state that the edge leads to where the characteriser's is the current before the first
-edge, it holds OP1 at 0 where the
-characteriser averages OP1 = 0 and 1, and it steps at 1 ps where the characteriser
-steps at 5 ps. It therefore catches a wrong sign, unit, window or C·VDD² term, but not
-an error of the netlist or of the definition.
+characteriser's runs to 1.085 ns after the ramp at this load, its leakage is a mean over
+0.5 ns at the end of the state that the edge leads to where the characteriser's is the
+current before the first edge, it subtracts C·VDD² where the characteriser subtracts the
+load's charge integrated beside the supply's, it holds OP1 at 0 where the characteriser
+averages OP1 = 0 and 1, and it steps at 1 ps where the characteriser's step follows the
+truncation error up to 200 ps. It therefore catches a wrong sign, unit, window or load
+term, but not an error of the netlist or of the definition.
 
 ## 4. Decoder S0 rise against its series pull-up
 
@@ -210,10 +211,10 @@ estimate must count it.
 
 | term | inputs | fF |
 |---|---|---|
-| slices' S0 pins | 8 × alder_slice2f0_1 S0 rise_capacitance, 1.41497 fF (Liberty, typ_1p20V_25C) | 11.320 |
+| slices' S0 pins | 8 × alder_slice2f0_1 S0 rise_capacitance, 1.41628 fF (Liberty, typ_1p20V_25C) | 11.330 |
 | Metal2 wire | 8 × 5.28 µm × 1.69121e-4 pF/µm, the flow's layer RC for Metal2 | 7.144 |
 | the decoder's own S0 | hand sum below | 7.55 |
-| sum | | 26.01 |
+| sum | | 26.02 |
 
 The decoder's own S0 capacitance follows the rules of section 2, with its model values,
 the device sizes, areas and perimeters of the extracted netlist, and its capacitors. GC
@@ -233,15 +234,15 @@ they lie inside the pull-up, charged from VDD through MS0PA.
 
 The Liberty figure is alder_gcdec_1's S0 cell_rise from GC at input slew 0.0186 ns, the
 table's fastest edge, as in section 1, interpolated linearly in load between 0.001 and
-0.0234 pF to the 18.46 fF outside the cell.
+0.0234 pF to the 18.47 fF outside the cell.
 
 | figure | R (kOhm) | C (fF) | hand 0.69·R·C (ns) | Liberty (ns) | Liberty / hand |
 |---|---|---|---|---|---|
-| S0 cell_rise from GC | 7.095 | 26.01 | 0.1273 | 0.1398 | 1.10 |
+| S0 cell_rise from GC | 7.095 | 26.02 | 0.1274 | 0.1395 | 1.09 |
 
 The decoder's own capacitance is more than a quarter of C. Without it the estimate would be
-0.0904 ns, and the Liberty 1.55 times that, outside the test's tolerance for a correct
+0.0904 ns, and the Liberty 1.54 times that, outside the test's tolerance for a correct
 table. The estimate has no term for the input edge, so the check reads the fastest edge;
-at the word's 0.0966 ns the table gives 0.1654 ns, 1.30 times the estimate. A Liberty
+at the word's 0.0966 ns the table gives 0.1647 ns, 1.29 times the estimate. A Liberty
 figure twice as large (0.280 ns) or half as large (0.070 ns) lies outside the factor of
 1.5.
