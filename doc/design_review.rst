@@ -220,3 +220,74 @@ far as the parts built so far allow.
        runs ``check_antennas`` on the routed block's final database: 0 nets in
        violation.
 
+
+Review at the second project review
+-----------------------------------
+
+The reviewer read the requirements, the plan and the diff of that review's changes; each
+finding was checked against the plan and the measured figures before the plan was
+changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 22 6 22 25
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R12
+     - With NAND-made complements a select and its complement are still one gate stage
+       apart, while the slices' Liberty moves them together, so OpenSTA can stay
+       optimistic.
+     - GC rises: S0 falls one stage later and S0B rises two stages later (GCB, then the
+       NAND); TG0's PMOS holds N1 at the operand's 1 while MN1 pulls it down.
+     - high
+     - The word's gap row (at most 10 %) holds the slices' select and GC arcs to the
+       decoder as it drives them; where it is missed, those arcs are characterised with
+       the complements offset by the decoder's measured delay.
+     - Open: issue 16 (decoder with parallel complements) builds the NAND decoder and
+       the offset arcs. The gap is measured by ``benches/word.sp`` and stays in the
+       pending row ``alder:spec:word_gap``.
+   * - R13
+     - SIN changing while GC rises makes S1B (or S0B) dip below VDD, which inverted
+       complements could not do.
+     - Hold word, 0 stored, OP1 = 1: GC rises at 0 and SIN at 20 ps; S1B = NAND(SIN,
+       GCB) falls until GCB falls 60 to 110 ps later, and TG1's PMOS drives 1 into N1.
+     - high
+     - The decoder's Liberty carries SIN's setup and hold to GC rising, the hold cells'
+       latch groups carry them too, the study's SDC applies them, and a bench moves SIN
+       a set time after GC.
+     - Open: issue 16, item 4 (the decoder's constraint and its bench); the hold cells
+       follow in the hold-family issue.
+   * - R14
+     - CI at ten cells overruns the specification's 60 minutes if ``make libcheck``
+       re-runs a 3 x 3 corner of every table.
+     - 1,300 CPU s per cell and corner x 9/49 x 30 is 7,160 CPU s, 60 min on 2 cores,
+       before sign-off's own growth.
+     - medium
+     - ``make libcheck`` re-runs one point of every table: the middle slew and load, at
+       the side state that the committed table records as slowest there. The make and
+       block budgets are stated for 2 cores.
+     - See the budget table in the README (section *CI budget*).
+   * - R15
+     - A ``make libcheck`` that compares Liberty within 1 % or 0.5 ps judges what
+       sign-off's ``rebuilt`` judges.
+     - ``signoff help project``: ``rebuilt`` compares Liberty figures within 1 % or
+       0.5 ps.
+     - low
+     - ``make libcheck`` only simulates: it writes ``build/lib/alder_CORNER.lib``, the
+       committed Liberty with the sampled points fresh, and a ``[[rebuilt]]`` entry
+       pairs ``lib/`` with ``build/lib/``.
+     - ``alder/char/libcheck.py`` writes the file and compares nothing;
+       ``tests/test_libcheck.py`` shows that exactly the sampled values are replaced.
+   * - R16
+     - The delay budget drove SIN and GC with ideal ramps, though the kit word and the
+       alder word load them differently.
+     - Kit word: GC drives one inv_1 (2.87 fF), about 47 ps behind an inv_1; alder word:
+       GC drives the decoder's inputs (14 to 27 fF), 100 to 145 ps behind an inv_1.
+     - medium
+     - SIN and GC are driven by sg13g2_inv_1 in both words.
+     - Open: issue 16, item 3 (the word bench with inv_1 drivers and the kit's GC path).

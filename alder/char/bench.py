@@ -24,11 +24,9 @@ SETTLE_TRIES = 4
 SETTLED = 0.005
 
 # The transient's step follows the local truncation error up to MAX_STEP_PS.  The kit's
-# PSP devices (OSDI) leave the step control to the netlist's capacitors, whose fF
-# charges lie under ngspice's default chgtol of 1e-14 C: at that default a 200 ps step
-# jumps over an edge and a delay comes out 10 to 45 % off.  At 1e-17 C and trtol 1 the
-# slice's OP0 tables agree with a 1 ps fixed step within 0.3 % (delay) and 2.2 % (slew)
-# at about a seventh of the time of the former 5 ps fixed step.
+# PSP devices (OSDI) leave that control to the netlist's capacitors, whose fF charges lie
+# under ngspice's default chgtol of 1e-14 C: at that default a 200 ps step jumped over
+# output edges in a trial on alder_slice2f0_1.
 STEP_PS = 10
 MAX_STEP_PS = 200
 OPTIONS = ".option chgtol=1e-17 trtol=1 reltol=1e-4"

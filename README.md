@@ -17,8 +17,10 @@ places and routes the transistors and writes GDS and LEF.
 
 `make` also writes the Verilog models (`build/verilog/CELL.v`) from the committed typical
 Liberty. `make views` copies the built LEF and Verilog into the committed `lef/` and
-`verilog/`. `.ci/run` installs what the project uses (apt and pip) and runs the two
-commands above, with `make block` between them.
+`verilog/`. `make test` runs `make libcheck` first where its output is older than the
+layouts or the committed Liberty (section *Characterisation in CI*). `.ci/run` installs
+what the project uses (apt and pip) and runs `make`, `make libcheck`, `make block` and
+`make test`, printing each step's time.
 
 `make block` places and routes the block in `block/` (ORFS, platform ihp-sg13g2, the
 flow under `$FLOW_HOME`) in `build/block/`: registered operand words, operand A through
@@ -35,28 +37,98 @@ Liberty is made apart from these, before it is committed:
 
     make lib                  # every drawn cell at every corner: lib/alder_CORNER.lib
     make lib CELLS=alder_slice2f0_1 CORNERS=typ_1p20V_25C
-    make kitref               # the same characteriser on four kit cells: lib/kitref/
+    make kitref               # the same characteriser on five kit cells: lib/kitref/
 
-`make lib` extracts each cell with `signoff extract` and characterises that netlist in
-ngspice (`alder/char/`), one process per cell, related pin and corner on `nproc` workers.
-A cell's fragment at a corner (`build/lib/alder/CORNER/CELL.lib`) is reused while its
-netlist, the characteriser's sources, the grid, the function and the kit cells that hold
-its operands are unchanged; the
-fragments of every drawn cell are merged into `lib/alder_CORNER.lib`. The library uses
-the kit's 7 x 7 index; `make kitref` adds midpoints where a light load meets a slow
-input, since sign-off also checks a kit-cell table halfway between its points.
+`make lib` draws and extracts every drawn cell with `signoff extract`, characterises the
+netlists of CELLS in ngspice (`alder/char/`), one process per cell, related pin and
+corner (and one more per pin for its moves that switch no output), on `nproc` workers,
+and merges the fragments of every drawn cell into `lib/alder_CORNER.lib`. A fragment
+(`build/lib/alder/CORNER/CELL.lib`) is reused while its netlist, the characteriser's
+sources, the grid, the cell's function and the kit cells that hold its operands are
+unchanged. The merge checks each fragment against today's netlist in the same way, and
+stops naming a cell whose fragment is stale, so an edit of one cell's CDL cannot leave
+its old tables in a library made for another cell.
+
+A cell's function is written once, beside its devices: a `*.FUNCTION OUTPUT = EXPRESSION`
+line in its CDL, in Liberty's syntax. The kit cells of `make kitref` take theirs from
+the kit's typical Liberty.
+
+Each grid point is one transient in its own window after the input ramp: 0.5 ns plus
+25 ns per pF of load, doubled (at most four times) where an output has not come within
+0.5 % of VDD of its rail, so an output that rises through a series stack at the largest
+load and slowest slew gets the time it needs. The transient's step follows the local
+truncation error up to 200 ps (`chgtol` 1e-17 C, `trtol` 1, `reltol` 1e-4: at ngspice's
+default `chgtol` of 1e-14 C, above the charge of a femtofarad node, a 200 ps step jumped
+over output edges in a trial on alder_slice2f0_1). Energy
+is the supply's charge less leakage and less the charge that went into the load of each
+rising output, both integrated over the same time points. The library uses the kit's
+7 x 7 index; `make kitref` adds midpoints where a light load meets a slow input, since
+sign-off also checks a kit-cell table halfway between its points. The kit reference
+holds sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_1 (whose output rises through three
+series PMOS), sg13g2_mux2_1 and sg13g2_and2_1.
+
+`make lib` of 2026-12-20 (issue 14), from scratch, on 5 workers, took 9.3 min (556 s of
+characterisation):
+
+| cell | corner | simulations | CPU s | longest process (s) |
+|---|---|---|---|---|
+| alder_gcdec_1 | typ_1p20V_25C | 190 | 81 | 53 |
+| alder_gcdec_1 | slow_1p08V_125C | 253 | 89 | 55 |
+| alder_gcdec_1 | fast_1p32V_m40C | 162 | 71 | 42 |
+| alder_mux2f0_1 | typ_1p20V_25C | 692 | 295 | 95 |
+| alder_mux2f0_1 | slow_1p08V_125C | 692 | 286 | 98 |
+| alder_mux2f0_1 | fast_1p32V_m40C | 692 | 266 | 90 |
+| alder_mux2f0_2 | typ_1p20V_25C | 692 | 358 | 123 |
+| alder_mux2f0_2 | slow_1p08V_125C | 692 | 396 | 133 |
+| alder_mux2f0_2 | fast_1p32V_m40C | 692 | 317 | 111 |
+| alder_slice2f0_1 | typ_1p20V_25C | 666 | 156 | 55 |
+| alder_slice2f0_1 | slow_1p08V_125C | 666 | 169 | 59 |
+| alder_slice2f0_1 | fast_1p32V_m40C | 666 | 158 | 58 |
+
+A simulation is one copy of the cell through one transient. The twelve fragments took
+7,165 simulations and 2,642 CPU s, 220 CPU s per cell and corner, within the plan's 400.
+The decoder's count differs between corners because its windows were doubled where its
+outputs had not settled.
+
+### Characterisation in CI
+
+The full grid stays in `make lib`, outside CI: re-characterising every table of ten
+cells would not fit the specification's 60 minutes on two cores. CI runs `make
+libcheck` instead. It extracts every drawn cell from the layout just built and re-runs,
+with the same characteriser, one point of every table of every arc of every drawn cell
+at every corner: the middle slew and the middle load (0.3294 ns, 0.0648 pF), with the
+pins' own energy at the middle slew, and every pin capacitance and leakage state at
+typ_1p20V_25C. A delay or slew table's value at that point is taken at the side state
+that was slowest there when the committed table was made, which the committed Liberty
+records in each timing group (`alder_slowest_cell_rise` and its three siblings, declared
+by `define` in the header). Each point runs in the same deck, with the same window, as
+in `make lib`, so on an unchanged layout the fresh values equal the committed ones.
+
+`make libcheck` writes `build/lib/alder_CORNER.lib`: the committed Liberty with exactly
+those values replaced, its first line saying so. It compares nothing itself; a
+`[[rebuilt]]` entry in `signoff/alder.toml` pairs `lib/alder_*.lib` with
+`build/lib/alder_*.lib`, and sign-off's `rebuilt` check holds the two within 1 % or
+0.5 ps. A drawn cell missing from the committed Liberty, a run that cannot give its
+figures, a committed table that cannot be read, an arc that one side has and the other
+lacks, and a recorded side state that is no move of the fresh run each stop it.
 
 ## Sign-off
 
 The project needs the machine's `signoff` command (with KLayout, Magic, Netgen and
 ngspice, and the kit under `$PDK_ROOT`), Icarus Verilog for the model tests, and OpenROAD
 for the antenna tests. `make test` runs `signoff run signoff/kitref.toml` (the
-characteriser's tables of four kit cells against the kit's own) and then
+characteriser's tables of five kit cells against the kit's own) and then
 `signoff run signoff/alder.toml`.
 Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While cells, views
 and benches are still to come it ends `SIGNOFF OPEN`: every item that fails is then a row
 of `signoff/pending`, which says why. The specification is `signoff/alder.limits.toml`,
 locked; the paths that follow the implementation are in `signoff/alder.toml`.
+
+Sign-off plants each fault of the specification (patches in `tests/cases/faults/`) in a
+copy of the project and its build, and builds it with `make gds CELLS=CELL`, CELL being
+the cell that the patch damages. That redraws CELL where the patch touches the generator
+or CELL's CDL, and leaves the other cells' layouts as the copy holds them
+(`tests/test_make.py` runs it dry on such a copy).
 
 ## Cells drawn so far
 
