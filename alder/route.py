@@ -37,6 +37,11 @@ VIA_COST = 700
 PRESENT_GROWTH = 1.6          # a conflict with a net laid now gets dearer by this, per round
 HISTORY_COST = 6 * PITCH      # what a conflict adds to an element each round: a poly detour must win
 BUCKET = 400
+INF = float("inf")
+
+# how a search state arrived: along a row, along a column, up a pin bar (or from nowhere)
+H, V, PIN = 1, 2, 3
+TURN = (0, V, H, 0)           # per arrival, the step that makes a bend
 
 
 class RouteError(RuntimeError):
@@ -61,6 +66,12 @@ PIN_STEPS = 3     # a pin bar runs this many grid steps each side of its contact
 # Grid steps along a path between two of its gate contacts: seven steps put the two
 # at least four apart on one axis, which is Cnt.b between their Conts.
 VIA_GAP = 7
+
+# A search state is one int: node number, arrival (two bits), steps since the last gate
+# contact (SINCE bits).
+SINCE = VIA_GAP.bit_length()
+SINCE_MASK = (1 << SINCE) - 1
+ARRIVAL = SINCE + 2
 
 # A pin bar is wide enough to hold a Via1 with its side enclosures (V1.a + 2 V1.c), on
 # the 5 nm grid: at M1.a the detailed router found no access point on such pins.
@@ -128,10 +139,18 @@ class Router:
                                                          "GatPoly": tech.ROW.edge_poly})
     wires: dict = field(default_factory=dict)        # net -> elements laid
     rounds: int = 60
-    _soft: dict = field(default_factory=dict)        # (layer, bx, by) -> [(rect, net)]
+    _soft: dict = field(default_factory=dict)        # (layer, bx, by) -> [(rect, net, wide)]
     _legal: dict = field(default_factory=dict)
     _history: dict = field(default_factory=dict)
     _present: float = 0.6
+    _grid: Grid = field(init=False, repr=False)
+    _shapes: dict = field(default_factory=dict, repr=False)    # element -> its shapes
+    _probes: dict = field(default_factory=dict, repr=False)    # element -> its spacing probes
+    _spots_of: dict = field(default_factory=dict, repr=False)  # element -> grid points under it
+    _recalled: dict = field(default_factory=dict, repr=False)  # element -> history, until it grows
+
+    def __post_init__(self):
+        self._grid = Grid(self.width // PITCH, self.height // PITCH)
 
     # -- shapes ---------------------------------------------------------------------
     def fixed(self, layer: str, r: tuple[int, int, int, int], net: str | None) -> None:
@@ -154,7 +173,13 @@ class Router:
         (i0, j0), (i1, j1) = sorted([a, b])
         return (i0 * PITCH - h, j0 * PITCH - h, i1 * PITCH + h, j1 * PITCH + h)
 
-    def element_shapes(self, el):
+    def element_shapes(self, el) -> tuple:
+        shapes = self._shapes.get(el)
+        if shapes is None:
+            shapes = self._shapes[el] = tuple(self._draw(el))
+        return shapes
+
+    def _draw(self, el):
         kind = el[0]
         if kind == "n":
             _, layer, i, j = el
@@ -209,8 +234,9 @@ class Router:
     def _lay(self, net: str, elements) -> None:
         for el in elements:
             for layer, r in self.element_shapes(el):
+                item = (r, net, _wide(r))
                 for key in self._soft_keys(layer, r, 0):
-                    self._soft.setdefault(key, []).append((r, net))
+                    self._soft.setdefault(key, []).append(item)
         self.wires.setdefault(net, []).extend(elements)
 
     def _rip(self, net: str) -> None:
@@ -218,20 +244,37 @@ class Router:
             self._soft[key] = [item for item in self._soft[key] if item[1] != net]
         self.wires.pop(net, None)
 
+    def _probe(self, el) -> tuple:
+        """Per shape of the element: the rectangle, the buckets that may hold a shape too
+        close to it, and the squared spacing to a narrow and to a wide shape."""
+        probes = self._probes.get(el)
+        if probes is None:
+            out = []
+            for layer, r in self.element_shapes(el):
+                margin = R["M1.e"] if layer == "Metal1" else SPACE.get(layer, 0)
+                if layer == "Cont":
+                    narrow = wide = SPACE["Cont"]
+                elif layer == "Metal1":
+                    narrow, wide = (R["M1.e"] if _wide(r) else SPACE[layer]), R["M1.e"]
+                else:
+                    narrow = wide = SPACE[layer]
+                out.append((r, tuple(self._soft_keys(layer, r, margin)), narrow * narrow, wide * wide))
+            probes = self._probes[el] = tuple(out)
+        return probes
+
     def others(self, el, net: str) -> set:
         """Nets laid so far whose wires are too close to this element."""
         found = set()
-        for layer, r in self.element_shapes(el):
-            margin = R["M1.e"] if layer == "Metal1" else SPACE.get(layer, 0)
-            seen = set()
-            for key in self._soft_keys(layer, r, margin):
-                for item in self._soft.get(key, ()):
-                    other, owner = item
-                    if owner == net or owner in found or id(item) in seen:
+        soft = self._soft
+        for r, keys, narrow, wide in self._probe(el):
+            x0, y0, x1, y1 = r
+            for key in keys:
+                for other, owner, other_wide in soft.get(key, ()):
+                    if owner == net or owner in found:
                         continue
-                    seen.add(id(item))
-                    need = SPACE["Cont"] if layer == "Cont" else _need(layer, other, r)
-                    if _dist(other, r) < need:
+                    dx = max(other[0] - x1, x0 - other[2], 0)
+                    dy = max(other[1] - y1, y0 - other[3], 0)
+                    if dx * dx + dy * dy < (wide if other_wide else narrow):
                         found.add(owner)
         return found
 
@@ -270,71 +313,112 @@ class Router:
                 return False
         return True
 
-    def _path(self, net: str, sources: set, targets: set, any_m1: bool, price, vias: set = frozenset()):
-        imax, jmax = self.width // PITCH, self.height // PITCH
+    def _price(self, number: int, net: str) -> float:
+        """What laying one element costs this net now, or -1 where the fixed shapes
+        forbid it."""
+        el = self._grid.elements[number]
+        if not self.legal(el, net):
+            return -1.0
+        k = len(self.others(el, net))
+        h = self._history_of(el)
+        base = self._grid.bases[number]
+        return (base + h) * (1 + self._present * k) + 400 * self._present * k
+
+    def _path(self, net: str, sources: set, targets: set, any_m1: bool, prices: dict, vias: set = frozenset()):
+        """Dijkstra over states (node, arrival, grid steps since the last gate contact),
+        ties broken by insertion order.  `prices` holds each element's price for this
+        net, filled in as the search first meets it."""
+        grid = self._grid
+        number = grid.node
+        price = self._price
+        steps = grid.steps
+        sources_n = {number(s) for s in sources}
+        targets_n = {number(t) for t in targets}
+        clear: dict = {}
         dist: dict = {}
         prev: dict = {}
         heap = []
-        tick = 0          # ties are broken by insertion order, never by comparing states
+        tick = 0
         for s in sorted(sources):
-            dist[(s, None, VIA_GAP)] = 0
-            heapq.heappush(heap, (0, tick, s, None, VIA_GAP))
+            state = number(s) << ARRIVAL | VIA_GAP
+            dist[state] = 0
+            heapq.heappush(heap, (0, tick, state))
             tick += 1
         while heap:
-            d, _, node, came, since = heapq.heappop(heap)
-            if dist.get((node, came, since), float("inf")) < d:
+            d, _, state = heapq.heappop(heap)
+            if dist[state] < d:
                 continue
-            if node not in sources and (node in targets or (any_m1 and came == "pin")):
+            node = state >> ARRIVAL
+            came = state >> SINCE & 3
+            since = state & SINCE_MASK
+            if node not in sources_n and (node in targets_n or (any_m1 and came == PIN)):
                 out = []
-                st = (node, came, since)
-                while st in prev:
-                    pst, el = prev[st]
-                    out.append(("n", *st[0]))
-                    out.append(el)
-                    st = pst
+                while state in prev:
+                    parent, el = prev[state]
+                    out.append(grid.elements[grid.node_element[state >> ARRIVAL]])
+                    out.append(grid.elements[el])
+                    state = parent
                 return out
-            layer, i, j = node
-            moves = []
-            for di, dj, dr in ((1, 0, "h"), (-1, 0, "h"), (0, 1, "v"), (0, -1, "v")):
-                ni, nj = i + di, j + dj
-                if not (1 <= ni <= imax and 1 <= nj <= jmax):
+            moves = steps[node]
+            if moves is None:
+                moves = grid.steps_of(node)
+            after = since + 1 if since < VIA_GAP else VIA_GAP
+            turn = TURN[came]
+            for nxt, nxt_el, el, dr in moves:
+                pe = prices.get(el)
+                if pe is None:
+                    pe = prices[el] = price(el, net)
+                if pe < 0:
                     continue
-                a, b = sorted([(i, j), (ni, nj)])
-                moves.append(((layer, ni, nj), ("e", layer, a, b), dr, STEP_COST[layer]))
-            other = M1 if layer == POLY else POLY
-            via = VIA_COST
-            if since == VIA_GAP and self._via_clear(i, j, vias):
-                if any_m1:
-                    if layer == POLY:
-                        moves += [((M1, i, j), ("p", i, j, d), "pin", via) for d in "hv"]
-                else:
-                    moves.append(((other, i, j), ("v", i, j), None, via))
-            for nxt, el, dr, cost in moves:
-                if not self.legal(el, net) or not self.legal(("n", *nxt), net):
+                pn = prices.get(nxt_el)
+                if pn is None:
+                    pn = prices[nxt_el] = price(nxt_el, net)
+                if pn < 0:
                     continue
-                c = d + price(el, cost) + price(("n", *nxt), 0)
-                if dr in ("h", "v") and came in ("h", "v") and dr != came:
+                c = d + pe + pn
+                if dr == turn:
                     c += BEND_COST
-                after = min(since + 1, VIA_GAP) if el[0] == "e" else 0
-                key = (nxt, dr or came, after)
-                if c < dist.get(key, float("inf")):
+                key = nxt << ARRIVAL | dr << SINCE | after
+                if c < dist.get(key, INF):
                     dist[key] = c
-                    prev[key] = ((node, came, since), el)
-                    heapq.heappush(heap, (c, tick, nxt, dr or came, after))
+                    prev[key] = (state, el)
+                    heapq.heappush(heap, (c, tick, key))
+                    tick += 1
+            if since != VIA_GAP:
+                continue
+            ok = clear.get(node)
+            if ok is None:
+                layer, i, j = grid.nodes[node]
+                ok = clear[node] = self._via_clear(i, j, vias)
+            if not ok:
+                continue
+            pins, via = grid.jumps_of(node)
+            if any_m1:
+                moves, arrive = pins, PIN
+            else:
+                moves, arrive = via, came
+            for nxt, nxt_el, el in moves:
+                pe = prices.get(el)
+                if pe is None:
+                    pe = prices[el] = price(el, net)
+                if pe < 0:
+                    continue
+                pn = prices.get(nxt_el)
+                if pn is None:
+                    pn = prices[nxt_el] = price(nxt_el, net)
+                if pn < 0:
+                    continue
+                c = d + pe + pn
+                key = nxt << ARRIVAL | arrive << SINCE
+                if c < dist.get(key, INF):
+                    dist[key] = c
+                    prev[key] = (state, el)
+                    heapq.heappush(heap, (c, tick, key))
                     tick += 1
         return None
 
     def _tree(self, net: str, groups: list[set], need_m1: bool) -> list:
-        cache: dict = {}
-
-        def price(el, base):
-            k = cache.get(el)
-            if k is None:
-                k = len(self.others(el, net))
-                cache[el] = k
-            h = self._history_of(el)
-            return (base + h) * (1 + self._present * k) + 400 * self._present * k
-
+        prices: dict = {}
         tree = set(groups[0])
         rest = [g for g in groups[1:]]
         laid = []
@@ -344,7 +428,7 @@ class Router:
 
         while rest:
             targets = set().union(*rest)
-            path = self._path(net, tree, targets, False, price, vias())
+            path = self._path(net, tree, targets, False, prices, vias())
             if path is None:
                 raise RouteError(net, "no legal path joins its terminals")
             laid += path
@@ -354,7 +438,7 @@ class Router:
                 rest.remove(g)
             tree |= {el[1:] for el in path if el[0] == "n"}
         if need_m1:
-            path = self._path(net, {n for n in tree if n[0] == POLY}, set(), True, price, vias())
+            path = self._path(net, {n for n in tree if n[0] == POLY}, set(), True, prices, vias())
             if path is None:
                 raise RouteError(net, "no legal place for a gate contact to reach Metal1")
             laid += path
@@ -379,10 +463,7 @@ class Router:
                     self.commit(net, els)
                 self._soft.clear()
                 return
-            for el in clash["elements"]:
-                for layer, r in self.element_shapes(el):
-                    for spot in self._spots(layer, r, SPACE[layer] // 2):
-                        self._history[spot] = self._history.get(spot, 0.0) + HISTORY_COST
+            self._remember(clash["elements"])
             self._present *= PRESENT_GROWTH
             todo = sorted(clash["nets"], key=[n for n, _, _ in nets].index)
         if self._finish(sorted(clash["nets"]), spec):
@@ -429,11 +510,26 @@ class Router:
             for j in range(-(-(r[1] - grow) // PITCH), (r[3] + grow) // PITCH + 1):
                 yield (layer, i, j)
 
+    def _remember(self, elements) -> None:
+        """Adds a round's conflicts to the history, under each element and half a
+        spacing round it."""
+        for el in elements:
+            for layer, r in self.element_shapes(el):
+                for spot in self._spots(layer, r, SPACE[layer] // 2):
+                    self._history[spot] = self._history.get(spot, 0.0) + HISTORY_COST
+        self._recalled.clear()
+
     def _history_of(self, el) -> float:
         if not self._history:
             return 0.0
-        return max((self._history.get(spot, 0.0) for layer, r in self.element_shapes(el)
-                    for spot in self._spots(layer, r)), default=0.0)
+        h = self._recalled.get(el)
+        if h is None:
+            spots = self._spots_of.get(el)
+            if spots is None:
+                spots = self._spots_of[el] = tuple(spot for layer, r in self.element_shapes(el)
+                                                   for spot in self._spots(layer, r))
+            h = self._recalled[el] = max((self._history.get(spot, 0.0) for spot in spots), default=0.0)
+        return h
 
     def _conflicts(self) -> dict:
         elements, nets, count = set(), set(), {}
@@ -446,6 +542,70 @@ class Router:
                     nets |= hit
                     count[net] = count.get(net, 0) + 1
         return {"elements": elements, "nets": nets, "count": count} if nets else {}
+
+
+class Grid:
+    """The routing grid's nodes and elements, numbered as the search first meets them,
+    with each node's steps and gate contacts."""
+
+    def __init__(self, imax: int, jmax: int):
+        self.imax, self.jmax = imax, jmax
+        self.numbers: dict = {}          # node -> number
+        self.nodes: list = []            # number -> (layer, i, j)
+        self.node_element: list = []     # node number -> element number of ("n", ...)
+        self.steps: list = []            # node number -> steps, once asked for
+        self.jumps: list = []            # node number -> (pin moves, via move)
+        self.element_numbers: dict = {}
+        self.elements: list = []
+        self.bases: list = []            # element number -> cost before conflicts
+
+    def node(self, node) -> int:
+        n = self.numbers.get(node)
+        if n is None:
+            n = self.numbers[node] = len(self.nodes)
+            self.nodes.append(node)
+            self.node_element.append(self.element(("n", *node), 0))
+            self.steps.append(None)
+            self.jumps.append(None)
+        return n
+
+    def element(self, el, base: int) -> int:
+        k = self.element_numbers.get(el)
+        if k is None:
+            k = self.element_numbers[el] = len(self.elements)
+            self.elements.append(el)
+            self.bases.append(base)
+        return k
+
+    def steps_of(self, n: int) -> tuple:
+        """(next node, its element, the edge, H or V) in the search's order: right, left,
+        up, down, within the grid."""
+        layer, i, j = self.nodes[n]
+        out = []
+        for di, dj, dr in ((1, 0, H), (-1, 0, H), (0, 1, V), (0, -1, V)):
+            ni, nj = i + di, j + dj
+            if not (1 <= ni <= self.imax and 1 <= nj <= self.jmax):
+                continue
+            a, b = sorted([(i, j), (ni, nj)])
+            nxt = self.node((layer, ni, nj))
+            out.append((nxt, self.node_element[nxt], self.element(("e", layer, a, b), STEP_COST[layer]), dr))
+        self.steps[n] = tuple(out)
+        return self.steps[n]
+
+    def jumps_of(self, n: int) -> tuple:
+        """(next node, its element, the contact): the two pin bars up from a GatPoly
+        node (none from Metal1), and the gate contact to the other layer."""
+        jumps = self.jumps[n]
+        if jumps is None:
+            layer, i, j = self.nodes[n]
+            pins = ()
+            if layer == POLY:
+                up = self.node((M1, i, j))
+                pins = tuple((up, self.node_element[up], self.element(("p", i, j, d), VIA_COST)) for d in "hv")
+            other = self.node((M1 if layer == POLY else POLY, i, j))
+            via = ((other, self.node_element[other], self.element(("v", i, j), VIA_COST)),)
+            jumps = self.jumps[n] = (pins, via)
+        return jumps
 
 
 def segments(router: Router, net: str) -> list[tuple[str, tuple[int, int, int, int]]]:
