@@ -140,6 +140,10 @@ class Router:
     wires: dict = field(default_factory=dict)        # net -> elements laid
     rounds: int = 60
     _soft: dict = field(default_factory=dict)        # (layer, bx, by) -> [(rect, net, wide)]
+    _soft_of: dict = field(default_factory=dict, repr=False)   # net -> its part of _soft
+    _touched: dict = field(default_factory=dict, repr=False)   # (layer, bx, by) -> epoch changed
+    _epoch: int = 0
+    _crowds: dict = field(default_factory=dict, repr=False)    # element -> (nets near, epoch)
     _legal: dict = field(default_factory=dict)
     _history: dict = field(default_factory=dict)
     _present: float = 0.6
@@ -231,25 +235,42 @@ class Router:
             for by in range((r[1] - margin) // BUCKET, (r[3] + margin) // BUCKET + 1):
                 yield (layer, bx, by)
 
-    def _lay(self, net: str, elements) -> None:
+    def _relay(self, net: str, elements) -> None:
+        """Lays a net's elements in place of what it had laid.  A bucket whose shapes of
+        the net change is stamped, so that the nets near an element are looked up again
+        there and only there."""
+        new: dict = {}
         for el in elements:
             for layer, r in self.element_shapes(el):
                 item = (r, net, _wide(r))
                 for key in self._soft_keys(layer, r, 0):
-                    self._soft.setdefault(key, []).append(item)
-        self.wires.setdefault(net, []).extend(elements)
-
-    def _rip(self, net: str) -> None:
-        for key in list(self._soft):
-            self._soft[key] = [item for item in self._soft[key] if item[1] != net]
+                    new.setdefault(key, []).append(item)
+        old = self._soft_of.get(net, {})
+        self._epoch += 1
+        for key in old.keys() | new.keys():
+            mine = new.get(key, [])
+            if sorted(old.get(key, ())) == sorted(mine):
+                continue
+            self._soft[key] = [item for item in self._soft.get(key, ()) if item[1] != net] + mine
+            self._touched[key] = self._epoch
+        self._soft_of[net] = new
         self.wires.pop(net, None)
+        self.wires[net] = list(elements)
+
+    def _clear_soft(self) -> None:
+        self._soft.clear()
+        self._soft_of.clear()
+        self._touched.clear()
+        self._crowds.clear()
 
     def _probe(self, el) -> tuple:
         """Per shape of the element: the rectangle, the buckets that may hold a shape too
-        close to it, and the squared spacing to a narrow and to a wide shape."""
+        close to it, and the squared spacing to a narrow and to a wide shape; then all
+        those buckets."""
         probes = self._probes.get(el)
         if probes is None:
             out = []
+            keys = set()
             for layer, r in self.element_shapes(el):
                 margin = R["M1.e"] if layer == "Metal1" else SPACE.get(layer, 0)
                 if layer == "Cont":
@@ -258,25 +279,43 @@ class Router:
                     narrow, wide = (R["M1.e"] if _wide(r) else SPACE[layer]), R["M1.e"]
                 else:
                     narrow = wide = SPACE[layer]
-                out.append((r, tuple(self._soft_keys(layer, r, margin)), narrow * narrow, wide * wide))
-            probes = self._probes[el] = tuple(out)
+                near = tuple(self._soft_keys(layer, r, margin))
+                keys.update(near)
+                out.append((r, near, narrow * narrow, wide * wide))
+            probes = self._probes[el] = (tuple(out), tuple(keys))
         return probes
 
-    def others(self, el, net: str) -> set:
-        """Nets laid so far whose wires are too close to this element."""
+    def _crowd(self, el) -> set:
+        """Every net laid so far whose wires are too close to this element, its own
+        included; kept until a bucket it looked in changes."""
+        shapes, keys = self._probe(el)
+        entry = self._crowds.get(el)
+        if entry is not None:
+            found, epoch = entry
+            touched = self._touched
+            for key in keys:
+                if touched.get(key, 0) > epoch:
+                    break
+            else:
+                return found
         found = set()
         soft = self._soft
-        for r, keys, narrow, wide in self._probe(el):
+        for r, near, narrow, wide in shapes:
             x0, y0, x1, y1 = r
-            for key in keys:
+            for key in near:
                 for other, owner, other_wide in soft.get(key, ()):
-                    if owner == net or owner in found:
+                    if owner in found:
                         continue
                     dx = max(other[0] - x1, x0 - other[2], 0)
                     dy = max(other[1] - y1, y0 - other[3], 0)
                     if dx * dx + dy * dy < (wide if other_wide else narrow):
                         found.add(owner)
+        self._crowds[el] = (found, self._epoch)
         return found
+
+    def others(self, el, net: str) -> set:
+        """Nets laid so far whose wires are too close to this element."""
+        return self._crowd(el) - {net}
 
     def commit(self, net: str, elements) -> None:
         """Lays elements for good: they become fixed shapes of the net."""
@@ -315,13 +354,24 @@ class Router:
 
     def _price(self, number: int, net: str) -> float:
         """What laying one element costs this net now, or -1 where the fixed shapes
-        forbid it."""
-        el = self._grid.elements[number]
-        if not self.legal(el, net):
-            return -1.0
-        k = len(self.others(el, net))
-        h = self._history_of(el)
-        base = self._grid.bases[number]
+        forbid it.  An edge's shape is its two nodes' shapes together (a wire is wider
+        than the pitch), so it is judged by theirs."""
+        grid = self._grid
+        ends = grid.ends[number]
+        if ends is None:
+            el = grid.elements[number]
+            if not self.legal(el, net):
+                return -1.0
+            crowd = self._crowd(el)
+            h = self._history_of(el)
+        else:
+            a, b = ends
+            if not (self.legal(a, net) and self.legal(b, net)):
+                return -1.0
+            crowd = self._crowd(a) | self._crowd(b)
+            h = max(self._history_of(a), self._history_of(b))
+        k = len(crowd) - (net in crowd)
+        base = grid.bases[number]
         return (base + h) * (1 + self._present * k) + 400 * self._present * k
 
     def _path(self, net: str, sources: set, targets: set, any_m1: bool, prices: dict, vias: set = frozenset()):
@@ -335,6 +385,7 @@ class Router:
         sources_n = {number(s) for s in sources}
         targets_n = {number(t) for t in targets}
         clear: dict = {}
+        expanded: dict = {}
         dist: dict = {}
         prev: dict = {}
         heap = []
@@ -359,6 +410,22 @@ class Router:
                     out.append(grid.elements[el])
                     state = parent
                 return out
+            # Skip a state that one already expanded at this node beats, with as many
+            # steps since its contact, by more than the one bend it may still pay:
+            # every way on costs more from here, so the path found is the same.  The
+            # margin keeps float rounding out of near ties.
+            left = expanded.get(node)
+            if left is None:
+                left = expanded[node] = []
+            bound = d - d * 1e-9
+            beaten = False
+            for d0, came0, since0 in left:
+                if since0 >= since and (d0 + BEND_COST if TURN[came0] and came0 != came else d0) < bound:
+                    beaten = True
+                    break
+            if beaten:
+                continue
+            left.append((d, came, since))
             moves = steps[node]
             if moves is None:
                 moves = grid.steps_of(node)
@@ -454,14 +521,13 @@ class Router:
         spec = {n: ([set(g) for g in gs if g], m) for n, gs, m in nets}
         for _ in range(self.rounds):
             for net in todo:
-                self._rip(net)
-                self._lay(net, self._tree(net, *spec[net]))
+                self._relay(net, self._tree(net, *spec[net]))
             clash = self._conflicts()
             if not clash:
                 for net, _, _ in nets:
                     els = self.wires.pop(net, [])
                     self.commit(net, els)
-                self._soft.clear()
+                self._clear_soft()
                 return
             self._remember(clash["elements"])
             self._present *= PRESENT_GROWTH
@@ -483,7 +549,7 @@ class Router:
             els = self.wires.pop(net)
             if net not in stuck:
                 self.commit(net, els)
-        self._soft.clear()
+        self._clear_soft()
         base = {k: list(v) for k, v in self.space.b.items()}
         for order in permutations(stuck):
             self.space.b = {k: list(v) for k, v in base.items()}
@@ -558,6 +624,7 @@ class Grid:
         self.element_numbers: dict = {}
         self.elements: list = []
         self.bases: list = []            # element number -> cost before conflicts
+        self.ends: list = []             # element number -> an edge's two node elements
 
     def node(self, node) -> int:
         n = self.numbers.get(node)
@@ -569,12 +636,13 @@ class Grid:
             self.jumps.append(None)
         return n
 
-    def element(self, el, base: int) -> int:
+    def element(self, el, base: int, ends: tuple | None = None) -> int:
         k = self.element_numbers.get(el)
         if k is None:
             k = self.element_numbers[el] = len(self.elements)
             self.elements.append(el)
             self.bases.append(base)
+            self.ends.append(ends)
         return k
 
     def steps_of(self, n: int) -> tuple:
@@ -588,7 +656,8 @@ class Grid:
                 continue
             a, b = sorted([(i, j), (ni, nj)])
             nxt = self.node((layer, ni, nj))
-            out.append((nxt, self.node_element[nxt], self.element(("e", layer, a, b), STEP_COST[layer]), dr))
+            edge = self.element(("e", layer, a, b), STEP_COST[layer], (("n", layer, *a), ("n", layer, *b)))
+            out.append((nxt, self.node_element[nxt], edge, dr))
         self.steps[n] = tuple(out)
         return self.steps[n]
 

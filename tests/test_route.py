@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import heapq
 import re
 
 import networkx as nx
@@ -8,7 +9,7 @@ import pytest
 from alder import route, tech
 from alder.generate import GenerateError, check_contacts
 from alder.layout import CellLayout, Rect
-from alder.route import M1, RouteError, Router
+from alder.route import M1, POLY, RouteError, Router
 
 R = tech.RULES_NM
 WIDTH, HEIGHT = 2400, 3780
@@ -127,6 +128,128 @@ def test_routed_metal1_keeps_off_the_cell_sides(crossing):
         for layer, r in route.segments(crossing, net):
             if layer == "Metal1":
                 assert keep <= r[0] and r[2] <= WIDTH - keep, (net, r)
+
+
+# ---------------------------------------------------------------- search and its caches
+
+def plain_path(router: Router, net: str, sources: set, targets: set, any_m1: bool, vias=frozenset()):
+    """The search as first written, every price worked out afresh: the router's own
+    must find the same path, bend for bend."""
+    def price(el, base):
+        k = len(router.others(el, net))
+        h = router._history_of(el)
+        return (base + h) * (1 + router._present * k) + 400 * router._present * k
+
+    imax, jmax = router.width // route.PITCH, router.height // route.PITCH
+    dist, prev, heap, tick = {}, {}, [], 0
+    for s in sorted(sources):
+        dist[(s, None, route.VIA_GAP)] = 0
+        heapq.heappush(heap, (0, tick, s, None, route.VIA_GAP))
+        tick += 1
+    while heap:
+        d, _, node, came, since = heapq.heappop(heap)
+        if dist.get((node, came, since), float("inf")) < d:
+            continue
+        if node not in sources and (node in targets or (any_m1 and came == "pin")):
+            out, st = [], (node, came, since)
+            while st in prev:
+                pst, el = prev[st]
+                out += [("n", *st[0]), el]
+                st = pst
+            return out
+        layer, i, j = node
+        moves = []
+        for di, dj, dr in ((1, 0, "h"), (-1, 0, "h"), (0, 1, "v"), (0, -1, "v")):
+            ni, nj = i + di, j + dj
+            if 1 <= ni <= imax and 1 <= nj <= jmax:
+                a, b = sorted([(i, j), (ni, nj)])
+                moves.append(((layer, ni, nj), ("e", layer, a, b), dr, route.STEP_COST[layer]))
+        if since == route.VIA_GAP and Router._via_clear(i, j, vias):
+            if any_m1 and layer == POLY:
+                moves += [((M1, i, j), ("p", i, j, dd), "pin", route.VIA_COST) for dd in "hv"]
+            elif not any_m1:
+                moves.append(((M1 if layer == POLY else POLY, i, j), ("v", i, j), None, route.VIA_COST))
+        for nxt, el, dr, cost in moves:
+            if not router.legal(el, net) or not router.legal(("n", *nxt), net):
+                continue
+            c = d + price(el, cost) + price(("n", *nxt), 0)
+            if dr in ("h", "v") and came in ("h", "v") and dr != came:
+                c += route.BEND_COST
+            key = (nxt, dr or came, min(since + 1, route.VIA_GAP) if el[0] == "e" else 0)
+            if c < dist.get(key, float("inf")):
+                dist[key] = c
+                prev[key] = ((node, came, since), el)
+                heapq.heappush(heap, (c, tick, *key))
+                tick += 1
+    return None
+
+
+@pytest.fixture(scope="module")
+def crowded():
+    # B laid across A's way in both layers, a Metal1 wall of C, conflicts remembered
+    # round B, prices raised as after a few rounds
+    router = Router(WIDTH, HEIGHT)
+    ring(router, "Metal1", RING, R["M1.a"], "C")
+    wire = [("n", M1, i, 22) for i in range(4, 24)] + [("e", M1, (i, 22), (i + 1, 22)) for i in range(4, 23)]
+    wire += [("n", POLY, 17, j) for j in range(10, 35)] + [("v", 17, 22)]
+    router._relay("B", wire)
+    router._remember([el for el in wire if el[0] == "n"][::3])
+    router._present = 0.6 * route.PRESENT_GROWTH ** 3
+    return router
+
+
+@pytest.mark.parametrize("sources, targets, any_m1, vias", [
+    ({(M1, 8, 10), (M1, 8, 11)}, {(M1, 20, 35)}, False, frozenset()),
+    ({(M1, 3, 30)}, {(M1, 25, 12), (POLY, 25, 14)}, False, frozenset()),
+    ({(POLY, 10, 30)}, {(M1, 26, 40)}, False, frozenset({(12, 30)})),
+    ({(POLY, 20, j) for j in range(5, 12)}, set(), True, frozenset()),
+])
+def test_search_finds_the_plain_searchs_path(crowded, sources, targets, any_m1, vias):
+    want = plain_path(crowded, "A", sources, targets, any_m1, vias)
+    assert want
+    assert crowded._path("A", sources, targets, any_m1, {}, vias) == want
+
+
+def test_dearer_arrival_without_a_bend_is_kept():
+    # the straight run up from (13, 16) reaches (13, 20) 85 later than the run from
+    # (10, 20), but needs no bend on to the target: it must win
+    router = Router(WIDTH, HEIGHT)
+    sources, targets = {(M1, 10, 20), (M1, 13, 16)}, {(M1, 13, 26)}
+    path = router._path("A", sources, targets, False, {})
+    assert path == plain_path(router, "A", sources, targets, False)
+    assert {el[2] for el in path if el[0] == "n"} == {13}
+
+
+def test_nets_near_an_element_follow_each_relay():
+    router = Router(WIDTH, HEIGHT)
+    el = ("n", M1, 10, 20)
+    assert router.others(el, "A") == set()
+    router._relay("B", [("n", M1, 13, 20)])        # 95 nm apart, under M1.b
+    assert router.others(el, "A") == {"B"}
+    router._relay("B", [("n", M1, 14, 20)])        # 180 nm apart
+    assert router.others(el, "A") == set()
+    router._relay("B", [("n", M1, 13, 20)])
+    router._relay("C", [("n", M1, 30, 20)])
+    assert router.others(el, "A") == {"B"}
+
+
+def test_remembered_conflict_raises_a_recalled_price():
+    router = Router(WIDTH, HEIGHT)
+    el = ("e", M1, (10, 20), (11, 20))
+    router._remember([("n", M1, 30, 5)])
+    before = router._history_of(el)
+    router._remember([("n", M1, 11, 20)])
+    assert router._history_of(el) == before + route.HISTORY_COST
+
+
+@pytest.mark.parametrize("layer", [POLY, M1])
+def test_edge_is_its_two_nodes(layer):
+    # the router prices an edge by its nodes: the wire must cover the pitch between them
+    for a, b in (((10, 20), (11, 20)), ((10, 20), (10, 21))):
+        edge = Router.edge_rect(layer, a, b)
+        na, nb = Router.node_rect(layer, *a), Router.node_rect(layer, *b)
+        assert edge == (na[0], na[1], nb[2], nb[3])
+        assert na[2] >= nb[0] and na[3] >= nb[1]
 
 
 # ---------------------------------------------------------------- connectivity
