@@ -17,6 +17,7 @@ DRC deck judges the whole.
 
 from __future__ import annotations
 
+import functools
 import heapq
 from dataclasses import dataclass, field
 
@@ -114,6 +115,15 @@ class Space:
                 yield item
 
 
+@functools.lru_cache(maxsize=None)
+def _close_conts() -> frozenset:
+    """Grid offsets at which two gate contacts' Conts are closer than Cnt.b."""
+    here = via_shapes(0, 0)[0][1]
+    reach = (R["Cnt.a"] + SPACE["Cont"]) // PITCH + 1
+    return frozenset((di, dj) for di in range(-reach, reach + 1) for dj in range(-reach, reach + 1)
+                     if _dist(here, via_shapes(di * PITCH, dj * PITCH)[0][1]) < SPACE["Cont"])
+
+
 def _dist(a, b) -> float:
     dx = max(b[0] - a[2], a[0] - b[2], 0)
     dy = max(b[1] - a[3], a[1] - b[3], 0)
@@ -141,9 +151,8 @@ class Router:
     rounds: int = 60
     _soft: dict = field(default_factory=dict)        # (layer, bx, by) -> [(rect, net, wide)]
     _soft_of: dict = field(default_factory=dict, repr=False)   # net -> its part of _soft
-    _touched: dict = field(default_factory=dict, repr=False)   # (layer, bx, by) -> epoch changed
-    _epoch: int = 0
-    _crowds: dict = field(default_factory=dict, repr=False)    # element -> (nets near, epoch)
+    _crowds: dict = field(default_factory=dict, repr=False)    # element -> nets near it
+    _watch: dict = field(default_factory=dict, repr=False)     # (layer, bx, by) -> elements in _crowds
     _legal: dict = field(default_factory=dict)
     _history: dict = field(default_factory=dict)
     _present: float = 0.6
@@ -236,9 +245,8 @@ class Router:
                 yield (layer, bx, by)
 
     def _relay(self, net: str, elements) -> None:
-        """Lays a net's elements in place of what it had laid.  A bucket whose shapes of
-        the net change is stamped, so that the nets near an element are looked up again
-        there and only there."""
+        """Lays a net's elements in place of what it had laid.  Where a bucket's shapes
+        of the net change, the nets near each element that looked in it are forgotten."""
         new: dict = {}
         for el in elements:
             for layer, r in self.element_shapes(el):
@@ -246,13 +254,13 @@ class Router:
                 for key in self._soft_keys(layer, r, 0):
                     new.setdefault(key, []).append(item)
         old = self._soft_of.get(net, {})
-        self._epoch += 1
         for key in old.keys() | new.keys():
             mine = new.get(key, [])
             if sorted(old.get(key, ())) == sorted(mine):
                 continue
             self._soft[key] = [item for item in self._soft.get(key, ()) if item[1] != net] + mine
-            self._touched[key] = self._epoch
+            for el in self._watch.pop(key, ()):
+                self._crowds.pop(el, None)
         self._soft_of[net] = new
         self.wires.pop(net, None)
         self.wires[net] = list(elements)
@@ -260,8 +268,8 @@ class Router:
     def _clear_soft(self) -> None:
         self._soft.clear()
         self._soft_of.clear()
-        self._touched.clear()
         self._crowds.clear()
+        self._watch.clear()
 
     def _probe(self, el) -> tuple:
         """Per shape of the element: the rectangle, the buckets that may hold a shape too
@@ -288,16 +296,10 @@ class Router:
     def _crowd(self, el) -> set:
         """Every net laid so far whose wires are too close to this element, its own
         included; kept until a bucket it looked in changes."""
+        found = self._crowds.get(el)
+        if found is not None:
+            return found
         shapes, keys = self._probe(el)
-        entry = self._crowds.get(el)
-        if entry is not None:
-            found, epoch = entry
-            touched = self._touched
-            for key in keys:
-                if touched.get(key, 0) > epoch:
-                    break
-            else:
-                return found
         found = set()
         soft = self._soft
         for r, near, narrow, wide in shapes:
@@ -306,11 +308,14 @@ class Router:
                 for other, owner, other_wide in soft.get(key, ()):
                     if owner in found:
                         continue
-                    dx = max(other[0] - x1, x0 - other[2], 0)
-                    dy = max(other[1] - y1, y0 - other[3], 0)
+                    ox0, oy0, ox1, oy1 = other
+                    dx = ox0 - x1 if ox0 > x1 else x0 - ox1 if x0 > ox1 else 0
+                    dy = oy0 - y1 if oy0 > y1 else y0 - oy1 if y0 > oy1 else 0
                     if dx * dx + dy * dy < (wide if other_wide else narrow):
                         found.add(owner)
-        self._crowds[el] = (found, self._epoch)
+        self._crowds[el] = found
+        for key in keys:
+            self._watch.setdefault(key, []).append(el)
         return found
 
     def others(self, el, net: str) -> set:
@@ -344,48 +349,36 @@ class Router:
     def _via_clear(i: int, j: int, vias: set) -> bool:
         """A gate contact at (i, j) is the same as, or Cnt.b clear of, each of the net's
         own contacts in `vias`: the spacing checks between nets do not see these."""
-        here = via_shapes(i * PITCH, j * PITCH)[0][1]
+        close = _close_conts()
         for vi, vj in vias:
-            if (vi, vj) == (i, j):
-                continue
-            if _dist(here, via_shapes(vi * PITCH, vj * PITCH)[0][1]) < SPACE["Cont"]:
+            if (vi - i, vj - j) in close and (vi, vj) != (i, j):
                 return False
         return True
 
-    def _price(self, number: int, net: str) -> float:
-        """What laying one element costs this net now, or -1 where the fixed shapes
-        forbid it.  An edge's shape is its two nodes' shapes together (a wire is wider
-        than the pitch), so it is judged by theirs."""
-        grid = self._grid
-        ends = grid.ends[number]
-        if ends is None:
-            el = grid.elements[number]
-            if not self.legal(el, net):
-                return -1.0
-            crowd = self._crowd(el)
-            h = self._history_of(el)
-        else:
-            a, b = ends
-            if not (self.legal(a, net) and self.legal(b, net)):
-                return -1.0
-            crowd = self._crowd(a) | self._crowd(b)
-            h = max(self._history_of(a), self._history_of(b))
-        k = len(crowd) - (net in crowd)
-        base = grid.bases[number]
-        return (base + h) * (1 + self._present * k) + 400 * self._present * k
-
-    def _path(self, net: str, sources: set, targets: set, any_m1: bool, prices: dict, vias: set = frozenset()):
+    def _path(self, net: str, sources: set, targets: set, any_m1: bool, prices: Prices | None = None,
+              vias: set = frozenset()):
         """Dijkstra over states (node, arrival, grid steps since the last gate contact),
-        ties broken by insertion order.  `prices` holds each element's price for this
-        net, filled in as the search first meets it."""
+        ties broken by insertion order; `prices` are this net's, kept for a tree."""
         grid = self._grid
         number = grid.node
-        price = self._price
+        prices = prices if prices is not None else Prices(self, net)
         steps = grid.steps
         sources_n = {number(s) for s in sources}
         targets_n = {number(t) for t in targets}
         clear: dict = {}
-        expanded: dict = {}
+        expanded: dict = {}         # node -> (cost, arrival, steps since a contact) expanded
+
+        # A state that one expanded at its node beats, with as many steps since its
+        # contact, by more than the one bend it may still pay is neither queued nor
+        # expanded: every way on costs more from it, so the path found is the same.
+        # The margin keeps float rounding out of near ties.
+        def beaten(left, d, came, since):
+            bound = d - d * 1e-9
+            for d0, came0, since0 in left:
+                if since0 >= since and (d0 + BEND_COST if TURN[came0] and came0 != came else d0) < bound:
+                    return True
+            return False
+
         dist: dict = {}
         prev: dict = {}
         heap = []
@@ -410,20 +403,10 @@ class Router:
                     out.append(grid.elements[el])
                     state = parent
                 return out
-            # Skip a state that one already expanded at this node beats, with as many
-            # steps since its contact, by more than the one bend it may still pay:
-            # every way on costs more from here, so the path found is the same.  The
-            # margin keeps float rounding out of near ties.
             left = expanded.get(node)
             if left is None:
                 left = expanded[node] = []
-            bound = d - d * 1e-9
-            beaten = False
-            for d0, came0, since0 in left:
-                if since0 >= since and (d0 + BEND_COST if TURN[came0] and came0 != came else d0) < bound:
-                    beaten = True
-                    break
-            if beaten:
+            elif beaten(left, d, came, since):
                 continue
             left.append((d, came, since))
             moves = steps[node]
@@ -432,14 +415,10 @@ class Router:
             after = since + 1 if since < VIA_GAP else VIA_GAP
             turn = TURN[came]
             for nxt, nxt_el, el, dr in moves:
-                pe = prices.get(el)
-                if pe is None:
-                    pe = prices[el] = price(el, net)
+                pe = prices[el]
                 if pe < 0:
                     continue
-                pn = prices.get(nxt_el)
-                if pn is None:
-                    pn = prices[nxt_el] = price(nxt_el, net)
+                pn = prices[nxt_el]
                 if pn < 0:
                     continue
                 c = d + pe + pn
@@ -447,32 +426,32 @@ class Router:
                     c += BEND_COST
                 key = nxt << ARRIVAL | dr << SINCE | after
                 if c < dist.get(key, INF):
+                    left = expanded.get(nxt)
+                    if left and beaten(left, c, dr, after):
+                        continue
                     dist[key] = c
                     prev[key] = (state, el)
                     heapq.heappush(heap, (c, tick, key))
                     tick += 1
             if since != VIA_GAP:
                 continue
-            ok = clear.get(node)
-            if ok is None:
-                layer, i, j = grid.nodes[node]
-                ok = clear[node] = self._via_clear(i, j, vias)
-            if not ok:
-                continue
+            if vias:
+                ok = clear.get(node)
+                if ok is None:
+                    layer, i, j = grid.nodes[node]
+                    ok = clear[node] = self._via_clear(i, j, vias)
+                if not ok:
+                    continue
             pins, via = grid.jumps_of(node)
             if any_m1:
                 moves, arrive = pins, PIN
             else:
                 moves, arrive = via, came
             for nxt, nxt_el, el in moves:
-                pe = prices.get(el)
-                if pe is None:
-                    pe = prices[el] = price(el, net)
+                pe = prices[el]
                 if pe < 0:
                     continue
-                pn = prices.get(nxt_el)
-                if pn is None:
-                    pn = prices[nxt_el] = price(nxt_el, net)
+                pn = prices[nxt_el]
                 if pn < 0:
                     continue
                 c = d + pe + pn
@@ -485,7 +464,7 @@ class Router:
         return None
 
     def _tree(self, net: str, groups: list[set], need_m1: bool) -> list:
-        prices: dict = {}
+        prices = Prices(self, net)
         tree = set(groups[0])
         rest = [g for g in groups[1:]]
         laid = []
@@ -610,6 +589,60 @@ class Router:
         return {"elements": elements, "nets": nets, "count": count} if nets else {}
 
 
+class Prices(dict):
+    """One net's price for each element number, worked out when first asked for and
+    kept while nothing it depends on changes (one tree): -1 where the fixed shapes
+    forbid the element."""
+
+    def __init__(self, router: Router, net: str):
+        super().__init__()
+        self.router, self.net = router, net
+        self.facts: dict = {}       # node element number -> (nets near, history), None if forbidden
+
+    def _fact(self, number: int):
+        fact = self.facts.get(number, False)
+        if fact is False:
+            router = self.router
+            el = router._grid.elements[number]
+            fact = None
+            if router.legal(el, self.net):
+                fact = (router._crowd(el), router._history_of(el))
+            self.facts[number] = fact
+        return fact
+
+    def __missing__(self, number: int) -> float:
+        # An edge's shape is its two nodes' shapes together (a wire is wider than the
+        # pitch), so it is judged by theirs.
+        router = self.router
+        grid = router._grid
+        ends = grid.ends[number]
+        if ends is None:
+            el = grid.elements[number]
+            if el[0] == "n":
+                fact = self._fact(number)
+                if fact is None:
+                    self[number] = -1.0
+                    return -1.0
+                crowd, h = fact
+            else:
+                if not router.legal(el, self.net):
+                    self[number] = -1.0
+                    return -1.0
+                crowd, h = router._crowd(el), router._history_of(el)
+        else:
+            a, b = self._fact(ends[0]), self._fact(ends[1])
+            if a is None or b is None:
+                self[number] = -1.0
+                return -1.0
+            crowd = a[0] | b[0]
+            h = max(a[1], b[1])
+        k = len(crowd) - (self.net in crowd)
+        present = router._present
+        price = (grid.bases[number] + h) * (1 + present * k) + 400 * present * k
+        self[number] = price
+        return price
+
+
 class Grid:
     """The routing grid's nodes and elements, numbered as the search first meets them,
     with each node's steps and gate contacts."""
@@ -624,7 +657,7 @@ class Grid:
         self.element_numbers: dict = {}
         self.elements: list = []
         self.bases: list = []            # element number -> cost before conflicts
-        self.ends: list = []             # element number -> an edge's two node elements
+        self.ends: list = []             # element number -> an edge's two node element numbers
 
     def node(self, node) -> int:
         n = self.numbers.get(node)
@@ -656,7 +689,8 @@ class Grid:
                 continue
             a, b = sorted([(i, j), (ni, nj)])
             nxt = self.node((layer, ni, nj))
-            edge = self.element(("e", layer, a, b), STEP_COST[layer], (("n", layer, *a), ("n", layer, *b)))
+            ends = (self.node((layer, *a)), self.node((layer, *b)))
+            edge = self.element(("e", layer, a, b), STEP_COST[layer], (self.node_element[ends[0]], self.node_element[ends[1]]))
             out.append((nxt, self.node_element[nxt], edge, dr))
         self.steps[n] = tuple(out)
         return self.steps[n]

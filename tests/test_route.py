@@ -207,7 +207,7 @@ def crowded():
 def test_search_finds_the_plain_searchs_path(crowded, sources, targets, any_m1, vias):
     want = plain_path(crowded, "A", sources, targets, any_m1, vias)
     assert want
-    assert crowded._path("A", sources, targets, any_m1, {}, vias) == want
+    assert crowded._path("A", sources, targets, any_m1, None, vias) == want
 
 
 def test_dearer_arrival_without_a_bend_is_kept():
@@ -215,7 +215,7 @@ def test_dearer_arrival_without_a_bend_is_kept():
     # (10, 20), but needs no bend on to the target: it must win
     router = Router(WIDTH, HEIGHT)
     sources, targets = {(M1, 10, 20), (M1, 13, 16)}, {(M1, 13, 26)}
-    path = router._path("A", sources, targets, False, {})
+    path = router._path("A", sources, targets, False)
     assert path == plain_path(router, "A", sources, targets, False)
     assert {el[2] for el in path if el[0] == "n"} == {13}
 
