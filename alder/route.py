@@ -124,6 +124,21 @@ def _close_conts() -> frozenset:
                      if _dist(here, via_shapes(di * PITCH, dj * PITCH)[0][1]) < SPACE["Cont"])
 
 
+def _too_close(shapes, soft: dict) -> bool:
+    """Whether a shape in the buckets comes closer to one of the probe shapes than
+    its spacing."""
+    for r, near, narrow, wide in shapes:
+        x0, y0, x1, y1 = r
+        for key in near:
+            for other, _, other_wide in soft.get(key, ()):
+                ox0, oy0, ox1, oy1 = other
+                dx = ox0 - x1 if ox0 > x1 else x0 - ox1 if x0 > ox1 else 0
+                dy = oy0 - y1 if oy0 > y1 else y0 - oy1 if y0 > oy1 else 0
+                if dx * dx + dy * dy < (wide if other_wide else narrow):
+                    return True
+    return False
+
+
 def _dist(a, b) -> float:
     dx = max(b[0] - a[2], a[0] - b[2], 0)
     dy = max(b[1] - a[3], a[1] - b[3], 0)
@@ -153,6 +168,7 @@ class Router:
     _soft_of: dict = field(default_factory=dict, repr=False)   # net -> its part of _soft
     _crowds: dict = field(default_factory=dict, repr=False)    # element -> nets near it
     _watch: dict = field(default_factory=dict, repr=False)     # (layer, bx, by) -> elements in _crowds
+    _stale: dict = field(default_factory=dict, repr=False)     # element -> nets relaid near it since
     _legal: dict = field(default_factory=dict)
     _history: dict = field(default_factory=dict)
     _present: float = 0.6
@@ -246,7 +262,7 @@ class Router:
 
     def _relay(self, net: str, elements) -> None:
         """Lays a net's elements in place of what it had laid.  Where a bucket's shapes
-        of the net change, the nets near each element that looked in it are forgotten."""
+        of the net change, each element that looks in it must look for this net again."""
         new: dict = {}
         for el in elements:
             for layer, r in self.element_shapes(el):
@@ -259,8 +275,8 @@ class Router:
             if sorted(old.get(key, ())) == sorted(mine):
                 continue
             self._soft[key] = [item for item in self._soft.get(key, ()) if item[1] != net] + mine
-            for el in self._watch.pop(key, ()):
-                self._crowds.pop(el, None)
+            for el in self._watch.get(key, ()):
+                self._stale.setdefault(el, set()).add(net)
         self._soft_of[net] = new
         self.wires.pop(net, None)
         self.wires[net] = list(elements)
@@ -270,6 +286,7 @@ class Router:
         self._soft_of.clear()
         self._crowds.clear()
         self._watch.clear()
+        self._stale.clear()
 
     def _probe(self, el) -> tuple:
         """Per shape of the element: the rectangle, the buckets that may hold a shape too
@@ -295,9 +312,19 @@ class Router:
 
     def _crowd(self, el) -> set:
         """Every net laid so far whose wires are too close to this element, its own
-        included; kept until a bucket it looked in changes."""
+        included; once found, only the nets relaid near it are looked for again."""
         found = self._crowds.get(el)
         if found is not None:
+            stale = self._stale.pop(el, None)
+            if stale is None:
+                return found
+            shapes, _ = self._probe(el)
+            found = set(found)
+            for net in stale:
+                found.discard(net)
+                if _too_close(shapes, self._soft_of.get(net, {})):
+                    found.add(net)
+            self._crowds[el] = found
             return found
         shapes, keys = self._probe(el)
         found = set()
@@ -382,14 +409,15 @@ class Router:
         dist: dict = {}
         prev: dict = {}
         heap = []
+        push, pop = heapq.heappush, heapq.heappop
         tick = 0
         for s in sorted(sources):
             state = number(s) << ARRIVAL | VIA_GAP
             dist[state] = 0
-            heapq.heappush(heap, (0, tick, state))
+            push(heap, (0, tick, state))
             tick += 1
         while heap:
-            d, _, state = heapq.heappop(heap)
+            d, _, state = pop(heap)
             if dist[state] < d:
                 continue
             node = state >> ARRIVAL
@@ -414,7 +442,7 @@ class Router:
                 moves = grid.steps_of(node)
             after = since + 1 if since < VIA_GAP else VIA_GAP
             turn = TURN[came]
-            for nxt, nxt_el, el, dr in moves:
+            for nxt, nxt_el, el, dr, arrival in moves:
                 pe = prices[el]
                 if pe < 0:
                     continue
@@ -424,14 +452,14 @@ class Router:
                 c = d + pe + pn
                 if dr == turn:
                     c += BEND_COST
-                key = nxt << ARRIVAL | dr << SINCE | after
+                key = arrival | after
                 if c < dist.get(key, INF):
                     left = expanded.get(nxt)
                     if left and beaten(left, c, dr, after):
                         continue
                     dist[key] = c
                     prev[key] = (state, el)
-                    heapq.heappush(heap, (c, tick, key))
+                    push(heap, (c, tick, key))
                     tick += 1
             if since != VIA_GAP:
                 continue
@@ -459,7 +487,7 @@ class Router:
                 if c < dist.get(key, INF):
                     dist[key] = c
                     prev[key] = (state, el)
-                    heapq.heappush(heap, (c, tick, key))
+                    push(heap, (c, tick, key))
                     tick += 1
         return None
 
@@ -597,47 +625,63 @@ class Prices(dict):
     def __init__(self, router: Router, net: str):
         super().__init__()
         self.router, self.net = router, net
-        self.facts: dict = {}       # node element number -> (nets near, history), None if forbidden
+        self.grid = router._grid
+        self.present = router._present
+        self.facts: dict = {}       # node element number -> (nets near, history, other nets near)
 
-    def _fact(self, number: int):
-        fact = self.facts.get(number, False)
-        if fact is False:
-            router = self.router
-            el = router._grid.elements[number]
-            fact = None
-            if router.legal(el, self.net):
-                fact = (router._crowd(el), router._history_of(el))
-            self.facts[number] = fact
+    def fact(self, number: int):
+        """What a node's price and its edges' are made of; None where it is forbidden."""
+        router = self.router
+        el = self.grid.elements[number]
+        fact = None
+        if router.legal(el, self.net):
+            crowd = router._crowd(el)
+            fact = (crowd, router._history_of(el), len(crowd) - (self.net in crowd))
+        self.facts[number] = fact
         return fact
 
     def __missing__(self, number: int) -> float:
         # An edge's shape is its two nodes' shapes together (a wire is wider than the
         # pitch), so it is judged by theirs.
-        router = self.router
-        grid = router._grid
+        grid = self.grid
         ends = grid.ends[number]
         if ends is None:
             el = grid.elements[number]
             if el[0] == "n":
-                fact = self._fact(number)
+                fact = self.facts.get(number, False)
+                if fact is False:
+                    fact = self.fact(number)
                 if fact is None:
                     self[number] = -1.0
                     return -1.0
-                crowd, h = fact
+                _, h, k = fact
             else:
+                router = self.router
                 if not router.legal(el, self.net):
                     self[number] = -1.0
                     return -1.0
-                crowd, h = router._crowd(el), router._history_of(el)
+                crowd = router._crowd(el)
+                h, k = router._history_of(el), len(crowd) - (self.net in crowd)
         else:
-            a, b = self._fact(ends[0]), self._fact(ends[1])
+            facts = self.facts
+            a = facts.get(ends[0], False)
+            if a is False:
+                a = self.fact(ends[0])
+            b = facts.get(ends[1], False)
+            if b is False:
+                b = self.fact(ends[1])
             if a is None or b is None:
                 self[number] = -1.0
                 return -1.0
-            crowd = a[0] | b[0]
-            h = max(a[1], b[1])
-        k = len(crowd) - (self.net in crowd)
-        present = router._present
+            if not b[0]:
+                k = a[2]
+            elif not a[0]:
+                k = b[2]
+            else:
+                both = a[0] | b[0]
+                k = len(both) - (self.net in both)
+            h = a[1] if a[1] >= b[1] else b[1]
+        present = self.present
         price = (grid.bases[number] + h) * (1 + present * k) + 400 * present * k
         self[number] = price
         return price
@@ -679,8 +723,8 @@ class Grid:
         return k
 
     def steps_of(self, n: int) -> tuple:
-        """(next node, its element, the edge, H or V) in the search's order: right, left,
-        up, down, within the grid."""
+        """(next node, its element, the edge, H or V, the next state less its steps
+        since a contact) in the search's order: right, left, up, down, within the grid."""
         layer, i, j = self.nodes[n]
         out = []
         for di, dj, dr in ((1, 0, H), (-1, 0, H), (0, 1, V), (0, -1, V)):
@@ -691,7 +735,7 @@ class Grid:
             nxt = self.node((layer, ni, nj))
             ends = (self.node((layer, *a)), self.node((layer, *b)))
             edge = self.element(("e", layer, a, b), STEP_COST[layer], (self.node_element[ends[0]], self.node_element[ends[1]]))
-            out.append((nxt, self.node_element[nxt], edge, dr))
+            out.append((nxt, self.node_element[nxt], edge, dr, nxt << ARRIVAL | dr << SINCE))
         self.steps[n] = tuple(out)
         return self.steps[n]
 
