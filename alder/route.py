@@ -39,6 +39,7 @@ PRESENT_GROWTH = 1.6          # a conflict with a net laid now gets dearer by th
 HISTORY_COST = 6 * PITCH      # what a conflict adds to an element each round: a poly detour must win
 BUCKET = 400
 INF = float("inf")
+EVERY = object()              # a blocker that no net may pass
 
 # how a search state arrived: along a row, along a column, up a pin bar (or from nowhere)
 H, V, PIN = 1, 2, 3
@@ -169,7 +170,7 @@ class Router:
     _crowds: dict = field(default_factory=dict, repr=False)    # element -> nets near it
     _watch: dict = field(default_factory=dict, repr=False)     # (layer, bx, by) -> elements in _crowds
     _stale: dict = field(default_factory=dict, repr=False)     # element -> nets relaid near it since
-    _legal: dict = field(default_factory=dict)
+    _legal: dict = field(default_factory=dict)      # element -> nets whose fixed shapes forbid it
     _history: dict = field(default_factory=dict)
     _present: float = 0.6
     _grid: Grid = field(init=False, repr=False)
@@ -222,38 +223,43 @@ class Router:
         _, i, j = el
         return via_shapes(i * PITCH, j * PITCH)
 
-    def _shape_ok(self, layer: str, r, net: str) -> bool:
-        """Against the fixed shapes only."""
+    def _blockers(self, layer: str, r) -> set:
+        """The nets whose fixed shapes come too close to a shape on the layer (None for
+        a shape of no net), or EVERY where no net may draw it."""
         keep = self.edge_keepout.get(layer)
         if keep is not None and (r[0] < keep or r[2] > self.width - keep):
-            return False
+            return {EVERY}
         if layer == "Cont":
             for other, _ in self.space.near("Cont", r, SPACE["Cont"]):
                 if other != r and _dist(other, r) < SPACE["Cont"]:
-                    return False
+                    return {EVERY}
             for other, _ in self.space.near("Activ", r, R["Cnt.e"]):
                 if _dist(other, r) < R["Cnt.e"]:
-                    return False
-            return True
-        margin = R["M1.e"] if layer == "Metal1" else SPACE[layer]
-        for other, owner in self.space.near(layer, r, margin):
-            if owner == net:
-                continue
-            if _dist(other, r) < _need(layer, other, r):
-                return False
+                    return {EVERY}
+            return set()
         if layer == "GatPoly":
             for other, _ in self.space.near("Activ", r, R["Gat.d"]):
                 if _dist(other, r) < R["Gat.d"]:
-                    return False
-        return True
+                    return {EVERY}
+        found = set()
+        margin = R["M1.e"] if layer == "Metal1" else SPACE[layer]
+        for other, owner in self.space.near(layer, r, margin):
+            if owner not in found and _dist(other, r) < _need(layer, other, r):
+                found.add(owner)
+        return found
+
+    def _shape_ok(self, layer: str, r, net: str) -> bool:
+        """Against the fixed shapes only."""
+        return self._blockers(layer, r) <= {net}
 
     def legal(self, el, net: str) -> bool:
-        key = (el, net)
-        ok = self._legal.get(key)
-        if ok is None:
-            ok = all(self._shape_ok(layer, r, net) for layer, r in self.element_shapes(el))
-            self._legal[key] = ok
-        return ok
+        blockers = self._legal.get(el)
+        if blockers is None:
+            blockers = set()
+            for layer, r in self.element_shapes(el):
+                blockers |= self._blockers(layer, r)
+            self._legal[el] = blockers
+        return not blockers or (len(blockers) == 1 and net in blockers)
 
     def _soft_keys(self, layer, r, margin):
         for bx in range((r[0] - margin) // BUCKET, (r[2] + margin) // BUCKET + 1):

@@ -92,6 +92,17 @@ def test_neighbour_track(steps, ok):
         assert err.value.net == "B"
 
 
+def test_legality_kept_for_one_net_holds_for_no_other():
+    # legality is worked out once per element, for every net: asking for A first must
+    # not clear the way for B, nor the reverse
+    for first, second in (("A", "B"), ("B", "A")):
+        router = Router(WIDTH, HEIGHT)
+        router.fixed("Metal1", Router.node_rect(M1, 10, 20), "A")
+        near = ("n", M1, 12, 20)
+        ok = {net: router.legal(near, net) for net in (first, second)}
+        assert ok == {"A": True, "B": False}
+
+
 def test_one_net_may_lay_its_track_twice():
     router = Router(WIDTH, HEIGHT)
     router.add_wire("A", M1, (5, 20), (15, 20))
