@@ -397,7 +397,7 @@ class Router:
         prices = prices if prices is not None else Prices(self, net)
         steps = grid.steps
         sources_n = {number(s) for s in sources}
-        targets_n = {number(t) for t in targets}
+        ends = {number(t) for t in targets} - sources_n
         clear: dict = {}
         expanded: dict = {}         # node -> (cost, arrival, steps since a contact) expanded
 
@@ -429,7 +429,7 @@ class Router:
             node = state >> ARRIVAL
             came = state >> SINCE & 3
             since = state & SINCE_MASK
-            if node not in sources_n and (node in targets_n or (any_m1 and came == PIN)):
+            if node in ends or (any_m1 and came == PIN and node not in sources_n):
                 out = []
                 while state in prev:
                     parent, el = prev[state]
