@@ -416,7 +416,7 @@ class Router:
         prev: dict = {}
         heap = []
         push, pop = heapq.heappush, heapq.heappop
-        tick = 0
+        tick = 0          # ties are broken by insertion order, never by comparing states
         for s in sorted(sources):
             state = number(s) << ARRIVAL | VIA_GAP
             dist[state] = 0
@@ -739,8 +739,9 @@ class Grid:
                 continue
             a, b = sorted([(i, j), (ni, nj)])
             nxt = self.node((layer, ni, nj))
-            ends = (self.node((layer, *a)), self.node((layer, *b)))
-            edge = self.element(("e", layer, a, b), STEP_COST[layer], (self.node_element[ends[0]], self.node_element[ends[1]]))
+            first, second = self.node((layer, *a)), self.node((layer, *b))
+            edge = self.element(("e", layer, a, b), STEP_COST[layer],
+                                (self.node_element[first], self.node_element[second]))
             out.append((nxt, self.node_element[nxt], edge, dr, nxt << ARRIVAL | dr << SINCE))
         self.steps[n] = tuple(out)
         return self.steps[n]
