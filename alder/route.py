@@ -390,12 +390,79 @@ class Router:
 
     def _path(self, net: str, sources: set, targets: set, any_m1: bool, prices: Prices | None = None,
               vias: set = frozenset()):
-        """Dijkstra over states (node, arrival, grid steps since the last gate contact),
-        ties broken by insertion order; `prices` are this net's, kept for a tree."""
+        """The cheapest path by Dijkstra over states (node, arrival, grid steps since the
+        last gate contact), ties broken by insertion order; `prices` are this net's,
+        kept for a tree.
+
+        Towards targets the search runs twice under a guide (a lower bound of the cost
+        still to go): as A*, for the cheapest path's cost; then as Dijkstra over only
+        the states that a path of that cost can pass.  No other state ends or leads to
+        a path of that cost, so Dijkstra finds the same path as over all states."""
+        prices = prices if prices is not None else Prices(self, net)
+        if any_m1:
+            return self._search(net, sources, targets, True, prices, vias, ({}, 0), INF, False)
+        guide = self._guide(prices, targets, sources)
+        if guide[1] == INF:
+            return None
+        cost = self._search(net, sources, targets, False, prices, vias, guide, INF, True)
+        if cost is None:
+            return None
+        return self._search(net, sources, targets, False, prices, vias, guide, cost + cost * 1e-9, False)
+
+    def _guide(self, prices: Prices, targets: set, sources: set) -> tuple[dict, float]:
+        """Per node number, a lower bound of the cost from the node to the nearest
+        target: the cheapest way there at this net's prices, without the bends, the
+        steps between gate contacts and their clearance that the search pays or keeps
+        as well.  It is worked out backwards from the targets (Dijkstra over nodes)
+        until it reaches the nearest source; the cost there, the floor, bounds every
+        node not reached by then.  No move costs less than the bound drops across it,
+        so A* under it finds the cheapest path."""
+        grid = self._grid
+        sources = {grid.node(s) for s in sources}
+        reached: dict = {}
+        best: dict = {}
+        heap = [(0.0, n) for n in sorted({grid.node(t) for t in targets} - sources)]
+        push, pop = heapq.heappush, heapq.heappop
+        while heap:
+            c, node = pop(heap)
+            if node in reached:
+                continue
+            reached[node] = c
+            if node in sources:
+                return reached, c
+
+            # each move into this node, from its other end
+            pn = prices[grid.node_element[node]]
+            if pn < 0:
+                continue
+            moves = grid.steps[node]
+            if moves is None:
+                moves = grid.steps_of(node)
+            for nxt, _, el, _, _ in moves:
+                pe = prices[el]
+                if pe >= 0:
+                    v = c + pe + pn
+                    if v < best.get(nxt, INF):
+                        best[nxt] = v
+                        push(heap, (v, nxt))
+            for nxt, _, el in grid.jumps_of(node)[1]:
+                pe = prices[el]
+                if pe >= 0:
+                    v = c + pe + pn
+                    if v < best.get(nxt, INF):
+                        best[nxt] = v
+                        push(heap, (v, nxt))
+        return reached, INF
+
+    def _search(self, net, sources, targets, any_m1, prices, vias, guide, bound, ahead):
+        """One run of the search.  Ahead: A* under the guide, returning the cheapest
+        path's cost.  Otherwise Dijkstra, returning the path, over the states whose
+        cost plus guide stays within the bound."""
         grid = self._grid
         number = grid.node
-        prices = prices if prices is not None else Prices(self, net)
         steps = grid.steps
+        below = guide[0].get
+        floor = guide[1]
         sources_n = {number(s) for s in sources}
         ends = {number(t) for t in targets} - sources_n
         clear: dict = {}
@@ -420,16 +487,18 @@ class Router:
         for s in sorted(sources):
             state = number(s) << ARRIVAL | VIA_GAP
             dist[state] = 0
-            push(heap, (0, tick, state))
+            push(heap, (0, tick, state, 0))
             tick += 1
         while heap:
-            d, _, state = pop(heap)
+            _, _, state, d = pop(heap)
             if dist[state] < d:
                 continue
             node = state >> ARRIVAL
             came = state >> SINCE & 3
             since = state & SINCE_MASK
             if node in ends or (any_m1 and came == PIN and node not in sources_n):
+                if ahead:
+                    return d
                 out = []
                 while state in prev:
                     parent, el = prev[state]
@@ -458,6 +527,9 @@ class Router:
                 c = d + pe + pn
                 if dr == turn:
                     c += BEND_COST
+                f = c + below(nxt, floor)
+                if f > bound:
+                    continue
                 key = arrival | after
                 if c < dist.get(key, INF):
                     left = expanded.get(nxt)
@@ -465,7 +537,7 @@ class Router:
                         continue
                     dist[key] = c
                     prev[key] = (state, el)
-                    push(heap, (c, tick, key))
+                    push(heap, (f if ahead else c, tick, key, c))
                     tick += 1
             if since != VIA_GAP:
                 continue
@@ -489,11 +561,14 @@ class Router:
                 if pn < 0:
                     continue
                 c = d + pe + pn
+                f = c + below(nxt, floor)
+                if f > bound:
+                    continue
                 key = nxt << ARRIVAL | arrive << SINCE
                 if c < dist.get(key, INF):
                     dist[key] = c
                     prev[key] = (state, el)
-                    push(heap, (c, tick, key))
+                    push(heap, (f if ahead else c, tick, key, c))
                     tick += 1
         return None
 

@@ -221,6 +221,22 @@ def test_search_finds_the_plain_searchs_path(crowded, sources, targets, any_m1, 
     assert crowded._path("A", sources, targets, any_m1, None, vias) == want
 
 
+def test_guide_never_drops_by_more_than_a_move_costs(crowded):
+    # what makes A* under the guide find the cheapest path: at a target it is 0, and
+    # across every legal step or gate contact it drops by no more than the move costs
+    sources, targets = {(M1, 8, 10), (M1, 8, 11)}, {(M1, 20, 35), (POLY, 25, 14)}
+    prices = route.Prices(crowded, "A")
+    reached, floor = crowded._guide(prices, targets, sources)
+    grid = crowded._grid
+    assert floor < float("inf") and len(reached) > 100
+    assert all(reached[grid.node(t)] == 0 for t in targets)
+    for node, h in reached.items():
+        moves = [(nxt, nxt_el, el) for nxt, nxt_el, el, _, _ in grid.steps_of(node)]
+        for nxt, nxt_el, el in moves + list(grid.jumps_of(node)[1]):
+            if prices[el] >= 0 and prices[nxt_el] >= 0:
+                assert h <= prices[el] + prices[nxt_el] + reached.get(nxt, floor) + 1e-6, (node, nxt)
+
+
 def test_dearer_arrival_without_a_bend_is_kept():
     # the straight run up from (13, 16) reaches (13, 20) 85 later than the run from
     # (10, 20), but needs no bend on to the target: it must win
