@@ -176,8 +176,8 @@ class Router:
     _grid: Grid = field(init=False, repr=False)
     _shapes: dict = field(default_factory=dict, repr=False)    # element -> its shapes
     _probes: dict = field(default_factory=dict, repr=False)    # element -> its spacing probes
-    _spots_of: dict = field(default_factory=dict, repr=False)  # element -> grid points under it
-    _recalled: dict = field(default_factory=dict, repr=False)  # element -> history, until it grows
+    _recalled: dict = field(default_factory=dict, repr=False)  # element -> history under it
+    _over: dict = field(default_factory=dict, repr=False)      # grid point -> elements in _recalled
 
     def __post_init__(self):
         self._grid = Grid(self.width // PITCH, self.height // PITCH)
@@ -666,23 +666,28 @@ class Router:
 
     def _remember(self, elements) -> None:
         """Adds a round's conflicts to the history, under each element and half a
-        spacing round it."""
+        spacing round it, and to what the elements over those grid points recall."""
+        history, recalled = self._history, self._recalled
         for el in elements:
             for layer, r in self.element_shapes(el):
                 for spot in self._spots(layer, r, SPACE[layer] // 2):
-                    self._history[spot] = self._history.get(spot, 0.0) + HISTORY_COST
-        self._recalled.clear()
+                    h = history[spot] = history.get(spot, 0.0) + HISTORY_COST
+                    for other in self._over.get(spot, ()):
+                        if recalled[other] < h:
+                            recalled[other] = h
 
     def _history_of(self, el) -> float:
+        """The most history under the element."""
         if not self._history:
             return 0.0
         h = self._recalled.get(el)
         if h is None:
-            spots = self._spots_of.get(el)
-            if spots is None:
-                spots = self._spots_of[el] = tuple(spot for layer, r in self.element_shapes(el)
-                                                   for spot in self._spots(layer, r))
-            h = self._recalled[el] = max((self._history.get(spot, 0.0) for spot in spots), default=0.0)
+            h = 0.0
+            for layer, r in self.element_shapes(el):
+                for spot in self._spots(layer, r):
+                    h = max(h, self._history.get(spot, 0.0))
+                    self._over.setdefault(spot, []).append(el)
+            self._recalled[el] = h
         return h
 
     def _conflicts(self) -> dict:
