@@ -439,6 +439,8 @@ class Router:
             if moves is None:
                 moves = grid.steps_of(node)
             for nxt, _, el, _, _ in moves:
+                if nxt in reached:
+                    continue
                 pe = prices[el]
                 if pe >= 0:
                     v = c + pe + pn
@@ -446,6 +448,8 @@ class Router:
                         best[nxt] = v
                         push(heap, (v, nxt))
             for nxt, _, el in grid.jumps_of(node)[1]:
+                if nxt in reached:
+                    continue
                 pe = prices[el]
                 if pe >= 0:
                     v = c + pe + pn
