@@ -44,6 +44,7 @@ EVERY = object()              # a blocker that no net may pass
 # how a search state arrived: along a row, along a column, up a pin bar (or from nowhere)
 H, V, PIN = 1, 2, 3
 TURN = (0, V, H, 0)           # per arrival, the step that makes a bend
+NO_GUIDE = ({}, 0)            # a guide that bounds nothing: plain Dijkstra
 
 
 class RouteError(RuntimeError):
@@ -396,11 +397,12 @@ class Router:
 
         Towards targets the search runs twice under a guide (a lower bound of the cost
         still to go): as A*, for the cheapest path's cost; then as Dijkstra over only
-        the states that a path of that cost can pass.  No other state ends or leads to
-        a path of that cost, so Dijkstra finds the same path as over all states."""
+        the states whose cost and guide add up to no more than that.  Every other state
+        lies on no path of that cost, so Dijkstra finds the same path as over all
+        states."""
         prices = prices if prices is not None else Prices(self, net)
         if any_m1:
-            return self._search(net, sources, targets, True, prices, vias, ({}, 0), INF, False)
+            return self._search(net, sources, targets, True, prices, vias, NO_GUIDE, INF, False)
         guide = self._guide(prices, targets, sources)
         if guide[1] == INF:
             return None
@@ -458,10 +460,11 @@ class Router:
                         push(heap, (v, nxt))
         return reached, INF
 
-    def _search(self, net, sources, targets, any_m1, prices, vias, guide, bound, ahead):
+    def _search(self, net: str, sources: set, targets: set, any_m1: bool, prices: Prices, vias: set,
+                guide: tuple[dict, float], bound: float, ahead: bool):
         """One run of the search.  Ahead: A* under the guide, returning the cheapest
         path's cost.  Otherwise Dijkstra, returning the path, over the states whose
-        cost plus guide stays within the bound."""
+        cost and guide add up to no more than the bound."""
         grid = self._grid
         number = grid.node
         steps = grid.steps
