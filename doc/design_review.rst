@@ -101,15 +101,17 @@ First review
      - medium
      - Per-cell, per-corner fragments, reused while the hash of netlist, bench and grid
        is unchanged.
-     - ``make lib`` of 2026-12-20 on 8 workers, both drawn cells at three corners from
-       scratch: 4,074 simulations (a DUT copy through one transient), 6,021 CPU s,
-       15.3 min of characterisation. Per corner alder_slice2f0_1 takes 666 simulations
-       and 473 to 489 CPU s, alder_mux2f0_1 692 and 1,478 to 1,581 CPU s; the longest
-       process, GC of alder_mux2f0_1, runs 7.7 to 8.9 min. Scaled by inputs, side
-       states and devices, the ten cells come to about 12 CPU hours with the hold
-       cells' constraints, about 90 min on 8 cores: over the plan's 45 min. A fragment is reused while its inputs are
-       unchanged; ``tests/test_char.py`` shows it on a test inverter. Open: shorter settle windows for
-       the light loads, and fewer slews for the energy of inputs that switch no output.
+     - ``make lib`` of 2026-12-20 in issue 14, the four drawn cells at three corners from
+       scratch on 5 workers: 7,165 simulations (a DUT copy through one transient),
+       2,642 CPU s, 9.3 min in all; 220 CPU s per cell and corner on average, within the
+       plan's 400, and 396 CPU s for the largest, alder_mux2f0_2 at slow_1p08V_125C
+       (table in the README). The characteriser of issue 8 took 15,972 CPU s for the
+       same twelve fragments. The levers were a window per point that grows with the
+       load (and doubles where an output has not settled) in place of a fixed 6 ns,
+       and a step under truncation-error control up to 200 ps in place of a fixed 5 ps.
+       At the same mean the ten cells come to about 6,600 CPU s, about 14 min on 8
+       workers, before the hold cells' constraints. A fragment is reused while its
+       inputs are unchanged, and a merge refuses a stale one (``tests/test_char.py``).
    * - R8
      - One drive-1 decoder per gating net breaks equal timing.
      - SIN to OUT through decoder and slice, about 0.35 to 0.45 ns, against 0.21 ns for
