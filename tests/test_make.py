@@ -7,11 +7,18 @@ import subprocess
 import time
 from pathlib import Path
 
+import tomllib
+
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "cases" / "faults"
 DRAWN = sorted(p.stem for p in (ROOT / "cells").glob("*.cdl"))
+
+# the specification's faults that are built so far, each with the cell its build redraws
+BUILT = sorted({(Path(f["patch"]).name, f["build"].split("CELLS=")[1])
+                for f in tomllib.loads((ROOT / "signoff" / "alder.limits.toml").read_text())["fault"]
+                if (ROOT / f["patch"]).is_file()})
 
 
 @pytest.fixture
@@ -56,10 +63,14 @@ def test_a_built_copy_draws_nothing_again(built):
     assert make(built, "gds") == []
 
 
-@pytest.mark.parametrize("fault", sorted(p.name for p in FAULTS.glob("*.patch")))
-def test_a_fault_build_draws_the_damaged_cell_alone(built, fault):
+def test_every_fault_of_the_specification_that_is_built_is_tried():
+    assert len(BUILT) == 3
+
+
+@pytest.mark.parametrize("fault, cell", BUILT)
+def test_a_fault_build_draws_the_damaged_cell_alone(built, fault, cell):
     patch(built, fault)
-    assert make(built, "gds", "CELLS=alder_mux2f0_1") == ["alder_mux2f0_1"]
+    assert make(built, "gds", f"CELLS={cell}") == [cell]
 
 
 def test_an_edit_of_another_cell_leaves_the_fault_build_alone(built):

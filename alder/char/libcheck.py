@@ -80,15 +80,19 @@ def _related(group: Group, where: str) -> str:
     return _text(pin)
 
 
+def _fresh_arc(group: Group, arcs: dict, where: str) -> tuple[ArcResult, str]:
+    related = _related(group, where)
+    where = f"{where} from {related}"
+    arc = arcs.get(related)
+    if arc is None:
+        raise CharError(f"{where}: the committed arc is not made by the fresh run")
+    return arc, where
+
+
 def _arcs(cell: str, pin: Group, output: str, arcs: dict, grid: Grid) -> None:
     point = middle(grid)
     for timing in pin.get_groups("timing"):
-        where = f"{cell} {output}"
-        related = _related(timing, where)
-        where = f"{cell} {output} from {related}"
-        arc = arcs.get(related)
-        if arc is None:
-            raise CharError(f"{where}: the committed arc is not made by the fresh run")
+        arc, where = _fresh_arc(timing, arcs, f"{cell} {output}")
         for kind in DELAY_TABLES:
             table = _table(timing, kind, grid, where)
             side = timing.get(SLOWEST[kind])
@@ -101,11 +105,7 @@ def _arcs(cell: str, pin: Group, output: str, arcs: dict, grid: Grid) -> None:
                                 f"the fresh run ({', '.join(sorted(found))})")
             _replace(table, point.slew, point.load, found[side], where)
     for power in pin.get_groups("internal_power"):
-        related = _related(power, f"{cell} {output} internal_power")
-        where = f"{cell} {output} internal_power from {related}"
-        arc = arcs.get(related)
-        if arc is None:
-            raise CharError(f"{where}: the committed arc is not made by the fresh run")
+        arc, where = _fresh_arc(power, arcs, f"{cell} {output} internal_power")
         for kind in POWER_TABLES:
             table = _table(power, kind, grid, where)
             _replace(table, point.slew, point.load, arc.tables[kind][point.slew][point.load], where)
