@@ -143,8 +143,9 @@ First review
      - low
      - CI within 60 min on 2 cores (the specification's limit), each step's time
        printed.
-     - ``.ci/run`` prints each step's wall time; the budget holds while the steps stay
-       small and is set again from timed runs as they grow.
+     - ``.ci/run`` prints each step's wall time. Its clean-clone run of 2026-12-20 at
+       2cade0f (issue 14; two cores, empty HOME, CI=true) passed in 918 s; the README's
+       section *CI budget* gives each step and projects ten cells to about 35 min.
    * - R11
      - The transistor counts left out the GCB inverter.
      - Decoder 16, not 14; mux2h 28, not 26.
@@ -273,7 +274,13 @@ changed.
      - ``make libcheck`` re-runs one point of every table: the middle slew and load, at
        the side state that the committed table records as slowest there. The make and
        block budgets are stated for 2 cores.
-     - See the budget table in the README (section *CI budget*).
+     - Issue 14. In the clean-clone ``.ci/run`` of 2026-12-20 at 2cade0f on two cores,
+       ``make libcheck`` took 105 s for the four drawn cells (85 runs at three corners,
+       with extraction), within the 3 min that this review set for them; the README's
+       section *CI budget* projects about 305 s for ten cells and 35 min for the whole
+       run. A clean clone has no fragments, so the committed Liberty records the slowest
+       side state of each delay and slew table at the middle point
+       (``alder_slowest_cell_rise`` and its siblings).
    * - R15
      - A ``make libcheck`` that compares Liberty within 1 % or 0.5 ps judges what
        sign-off's ``rebuilt`` judges.
@@ -283,8 +290,13 @@ changed.
      - ``make libcheck`` only simulates: it writes ``build/lib/alder_CORNER.lib``, the
        committed Liberty with the sampled points fresh, and a ``[[rebuilt]]`` entry
        pairs ``lib/`` with ``build/lib/``.
-     - ``alder/char/libcheck.py`` writes the file and compares nothing;
-       ``tests/test_libcheck.py`` shows that exactly the sampled values are replaced.
+     - Issue 14. ``alder/char/libcheck.py`` writes the file and compares nothing;
+       ``tests/test_libcheck.py`` shows that exactly the sampled values are replaced,
+       that a committed value at a sampled point comes out as the fresh one, and that a
+       missing arc or a garbled table stops it. In the clean-clone ``.ci/run`` of
+       2026-12-20 at 2cade0f, sign-off's ``rebuilt`` passed 11 of 11 items, the three
+       Liberty files among them; on the layouts of that commit the fresh values equal
+       the committed ones to the last digit.
    * - R16
      - The delay budget drove SIN and GC with ideal ramps, though the kit word and the
        alder word load them differently.

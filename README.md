@@ -112,6 +112,39 @@ those values replaced, its first line saying so. It compares nothing itself; a
 figures, a committed table that cannot be read, an arc that one side has and the other
 lacks, and a recorded side state that is no move of the fresh run each stop it.
 
+### CI budget
+
+The specification gives CI 60 minutes on two cores. A clean clone of main at 2cade0f,
+run on 2026-12-20 with `.ci/run` pinned to two cores (`taskset -c 0,1`), an empty HOME
+and CI=true, passed in 918 s. The ten-cell column scales each step by what grows with
+the library; it is a projection, not a run.
+
+| step | four cells (s) | grows with | ten cells, projected (s) |
+|---|---|---|---|
+| apt, tools | 0 | nothing | 0 |
+| pip | 36 | nothing | 36 |
+| make | 33 | generation time per cell, x 2.5 | 85 |
+| make libcheck | 105 | related pins, 14 to about 41, x 2.9 | 305 |
+| make block | 197 | one more instance of each new cell, x 1.5 | 300 |
+| make test: pytest | 50 | tests per cell, x 2 | 100 |
+| make test: kit reference | 40 | nothing | 40 |
+| make test: sign-off of the library | 471 | see below | 1,250 |
+| in all | 918 | | 2,120 (35 min) |
+
+Inside the library's sign-off the checks run side by side; their own times added up to
+1,385 s in 471 s of wall time. Projected one by one: drc x 2.5 (280 s); abutment x 3.7,
+from 84 junctions to 312 for ten cells and the three kit cells (500 s); lvs, pex, lef,
+original, liberty and rebuilt x 2.5 (43 s); routed x 1.3 (160 s); logic and arcs x 3,
+as alder_mux4f0_1 has seven inputs (800 and 850 s); spec x 2.5 for the force-1,
+retention, mismatch and release rows (650 s); faults x 2 for eight faults instead of
+four (400 s). That is 3,683 s of checks, 1,250 s of wall time at the same overlap.
+Each fault now redraws only the cell that it damages, so the faults check took 186 s,
+against 1,075 s at 2b7ee60 when each fault redrew every cell. The fault
+`liberty_middle_point` came after that run; it runs `make libcheck` once more in its
+copy. `make -j1 -B gds` draws
+the four cells in 28.8 s on one core (2026-12-20): alder_gcdec_1 5.0 s, alder_mux2f0_1
+8.7 s, alder_mux2f0_2 9.1 s, alder_slice2f0_1 2.1 s.
+
 ## Sign-off
 
 The project needs the machine's `signoff` command (with KLayout, Magic, Netgen and
@@ -128,7 +161,11 @@ Sign-off plants each fault of the specification (patches in `tests/cases/faults/
 copy of the project and its build, and builds it with `make gds CELLS=CELL`, CELL being
 the cell that the patch damages. That redraws CELL where the patch touches the generator
 or CELL's CDL, and leaves the other cells' layouts as the copy holds them
-(`tests/test_make.py` runs it dry on such a copy).
+(`tests/test_make.py` runs it dry on such a copy). One more fault, in
+`signoff/alder.toml`, edits the middle point of a committed delay table and builds with
+`make libcheck`; sign-off's `rebuilt` check must then find the committed and the fresh
+Liberty apart. In `signoff run signoff/alder.toml --only faults` of 2026-12-20 (issue
+14) it was caught: 0.417 against 0.379079 ns.
 
 ## Cells drawn so far
 
