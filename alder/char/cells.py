@@ -22,6 +22,7 @@ DRIVERS = {
     "alder_slice2f0_1": {"OP0": WEAKEST, "OP1": WEAKEST},
 }
 
+
 def read_config(config: Path) -> dict:
     """The sign-off configuration with its included specification merged in."""
     root = config.parent.parent if config.parent.name == "signoff" else config.parent

@@ -11,13 +11,14 @@ from .spice import CharError, Corner
 SLOWEST = {table: f"alder_slowest_{table}"
            for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
 
+MAX_TRANSITION = 2.5074
+
+
 def templates(grid: Grid) -> tuple[str, str, str]:
     """Table template names: the kit's own for its grid, else named by the grid's size."""
     n, m = len(grid.slews_ns), len(grid.loads_pf)
     suffix = "ds1" if grid == KIT_GRID else ""
     return (f"TIMING_DELAY_{n}x{m}{suffix}", f"POWER_{n}x{m}{suffix}", f"passive_POWER_{n}x1{suffix}")
-
-MAX_TRANSITION = 2.5074
 
 
 def _num(x: float) -> str:
