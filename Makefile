@@ -14,6 +14,7 @@ SRC     := $(filter-out alder/block.py,$(wildcard alder/*.py alder/cells/*.py))
 CHAR    := $(wildcard alder/char/*.py)
 TYPLIB  := lib/alder_typ_1p20V_25C.lib
 CHECKED := $(CORNERS:%=$(BUILD)/lib/alder_%.lib)
+EXTRACT := $(SIGNOFF) extract signoff/alder.toml $(LIBRARY)
 KITREF  := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 sg13g2_mux2_1 sg13g2_and2_1
 KITLEF  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 BLOCK   := $(BUILD)/block
@@ -44,7 +45,7 @@ views: lef verilog
 
 # every drawn cell, so that a merge sees each fragment against today's netlist
 extract: $(LIBGDS)
-	$(SIGNOFF) extract signoff/alder.toml $(LIBRARY)
+	$(EXTRACT)
 
 # characterise CELLS at CORNERS (fragments whose inputs are unchanged are reused), then
 # merge every drawn cell's fragment into lib/alder_CORNER.lib
@@ -59,7 +60,7 @@ lib: extract $(LIBLEF)
 libcheck: $(CHECKED)
 
 $(CHECKED) &: $(LIBGDS) $(LIBLEF) $(CORNERS:%=lib/alder_%.lib) $(CHAR) $(wildcard cells/*.cdl)
-	$(SIGNOFF) extract signoff/alder.toml $(LIBRARY)
+	$(EXTRACT)
 	$(PYTHON) -m alder.char.libcheck --config signoff/alder.toml --cells $(LIBRARY) \
 	  --corners $(CORNERS) --jobs $(JOBS) --lef '$(BUILD)/lef/{cell}.lef' \
 	  --work $(BUILD)/char/libcheck --out '$(BUILD)/lib/alder_{corner}.lib'

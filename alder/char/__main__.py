@@ -33,17 +33,8 @@ def main(argv: list[str] | None = None) -> int:
 
     try:
         config = cells.read_config(args.config)
-        known = cells.corners(config)
-        names = args.corners or list(known)
-        unknown = [c for c in names if c not in known]
-        if unknown:
-            raise CharError(f"no corner {', '.join(unknown)} in {args.config}")
-        corners = [known[c] for c in names]
-        views = {}
-        for cell in dict.fromkeys(args.cells + args.library_cells):
-            netlist = Path(args.netlist.format(cell=cell))
-            lefs = [Path(os.path.expandvars(p.format(cell=cell))) for p in args.lef]
-            views[cell] = cells.view(config, cell, netlist, lefs)
+        corners = cells.chosen_corners(config, args.corners, args.config)
+        views = cells.views(config, dict.fromkeys(args.cells + args.library_cells), args.netlist, args.lef)
         start = time.monotonic()
         summary = characterise({c: views[c] for c in args.cells}, corners, args.fragments, args.work,
                                args.jobs, GRIDS[args.grid])

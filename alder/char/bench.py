@@ -389,7 +389,9 @@ def unsettled(plan: ArcPlan, point: Point, got: dict[str, float]) -> str | None:
     return None
 
 
-TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")
+DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
+TABLES = DELAY_TABLES + POWER_TABLES
 
 
 @dataclass
@@ -435,7 +437,7 @@ def _energy(plan: ArcPlan, point: Point, c: Copy, edge: int, got: dict[str, floa
 def read_arcs(plan: ArcPlan, got: dict[str, float], points: list[Point]) -> list[ArcResult]:
     """Tables from one arc plan's runs: at each point the slowest move for delay and slew,
     the mean of the moves for energy (each move's shared by the outputs it switches)."""
-    cell, grid = plan.cell, plan.grid
+    grid = plan.grid
     label = plan.label()
     copy_of = {c.move: c for c in plan.copies}
 
@@ -447,7 +449,7 @@ def read_arcs(plan: ArcPlan, got: dict[str, float], points: list[Point]) -> list
     results = []
     for arc in plan.arcs:
         tables = {name: [[None] * len(grid.loads_pf) for _ in grid.slews_ns] for name in TABLES}
-        sides: dict[str, dict] = {name: {} for name in TABLES[:4]}
+        sides: dict[str, dict] = {name: {} for name in DELAY_TABLES}
         for edge_name, pick in (("rise", arc.rise_moves()), ("fall", arc.fall_moves())):
             if not pick:
                 raise CharError(f"{label}: no move makes {arc.output} {edge_name} from {arc.pin}")

@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import os
 import re
 import tomllib
 from functools import lru_cache
@@ -152,6 +153,23 @@ def functions(config: dict, cell: str) -> dict[str, str]:
     if schematic:
         return cdl_functions(Path(config["_root"]) / schematic.format(cell=cell), cell)
     return kit_functions(cell)
+
+
+def chosen_corners(config: dict, names: list[str] | None, source: Path) -> list[Corner]:
+    """The named corners of the configuration, or all of them; an unknown name is refused."""
+    known = corners(config)
+    names = names or list(known)
+    unknown = [c for c in names if c not in known]
+    if unknown:
+        raise CharError(f"no corner {', '.join(unknown)} in {source}")
+    return [known[c] for c in names]
+
+
+def views(config: dict, names, netlist: str, lefs: list[str]) -> dict[str, CellView]:
+    """A view of each cell from the netlist and LEF patterns, {cell} in each."""
+    return {cell: view(config, cell, Path(netlist.format(cell=cell)),
+                       [Path(os.path.expandvars(p.format(cell=cell))) for p in lefs])
+            for cell in names}
 
 
 def view(config: dict, cell: str, netlist: Path, lefs: list[Path]) -> CellView:

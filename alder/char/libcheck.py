@@ -11,14 +11,11 @@ from liberty.parser import parse_liberty
 from liberty.types import EscapedString, Group
 
 from . import cells
-from .bench import KIT_GRID, ArcResult, Grid, PinEnergy, StaticResult, middle
+from .bench import DELAY_TABLES, KIT_GRID, POWER_TABLES, ArcResult, Grid, PinEnergy, StaticResult, middle
 from .liberty import SLOWEST, _num
 from .logic import LogicError, when
-from .run import jobs_of, run_jobs
+from .run import gather, jobs_of, run_jobs
 from .spice import CharError, kit_root
-
-DELAY_TABLES = tuple(SLOWEST)
-POWER_TABLES = ("rise_power", "fall_power")
 
 
 @dataclass
@@ -189,15 +186,8 @@ def rewrite(committed: str, fresh: dict[str, Fresh], grid: Grid, source: str = "
 
 
 def fresh_of(results: dict, name: str, corner: str, view) -> Fresh:
-    got = results[(name, corner)]
-    arcs: list[ArcResult] = []
-    energies = {}
-    for pin in view.arc_pins():
-        arcs += got[(pin, False)][0]
-        if (pin, True) in got:
-            energies[pin] = got[(pin, True)][0]
-    static = got[(None, False)][0] if (None, False) in got else None
-    return Fresh(arcs, energies, static)
+    arcs, energies, static = gather(view, results[(name, corner)])
+    return Fresh(arcs, {e.pin: e for e in energies}, static)
 
 
 def note(corner: str, grid: Grid, static: bool) -> str:
@@ -227,26 +217,20 @@ def main(argv: list[str] | None = None) -> int:
 
     try:
         config = cells.read_config(args.config)
-        known = cells.corners(config)
-        names = args.corners or list(known)
-        unknown = [c for c in names + [args.static_corner] if c not in known]
-        if unknown:
-            raise CharError(f"no corner {', '.join(unknown)} in {args.config}")
+        cells.chosen_corners(config, [args.static_corner], args.config)
+        corners = cells.chosen_corners(config, args.corners, args.config)
+        names = [corner.name for corner in corners]
         for corner in names:
             committed = Path(args.committed.format(corner=corner))
             if not committed.is_file():
                 raise CharError(f"no committed Liberty {committed}")
-        views = {}
-        for cell in args.cells:
-            netlist = Path(args.netlist.format(cell=cell))
-            lefs = [Path(os.path.expandvars(p.format(cell=cell))) for p in args.lef]
-            views[cell] = cells.view(config, cell, netlist, lefs)
+        views = cells.views(config, args.cells, args.netlist, args.lef)
         models = kit_root() / "models"
         jobs = []
-        for corner in names:
+        for corner in corners:
             for cell, view in views.items():
-                jobs += jobs_of(view, known[corner], KIT_GRID, args.work / corner / cell, models,
-                                sample=True, static=corner == args.static_corner)
+                jobs += jobs_of(view, corner, KIT_GRID, args.work / corner.name / cell, models,
+                                sample=True, static=corner.name == args.static_corner)
         start = time.monotonic()
         results = run_jobs(jobs, args.jobs)
         cpu = sum(v[2] for got in results.values() for v in got.values())

@@ -2,14 +2,13 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from .bench import KIT_GRID, ArcResult, CellView, Grid, PinEnergy, StaticResult, middle
+from .bench import DELAY_TABLES, KIT_GRID, ArcResult, CellView, Grid, PinEnergy, StaticResult, middle
 from .logic import when
 from .spice import CharError, Corner
 
 # the side state that was slowest at the middle point of each delay and slew table, which
 # `make libcheck` re-runs: a clean clone has no fragments to read it from
-SLOWEST = {table: f"alder_slowest_{table}"
-           for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+SLOWEST = {table: f"alder_slowest_{table}" for table in DELAY_TABLES}
 
 MAX_TRANSITION = 2.5074
 
@@ -30,7 +29,8 @@ def _index(values) -> str:
 
 
 def _table(kind: str, template: str, grid: Grid, rows, indent: str) -> list[str]:
-    if any(v is None for v in (rows if not isinstance(rows[0], list) else [v for r in rows for v in r])):
+    flat = [v for r in rows for v in r] if isinstance(rows[0], list) else rows
+    if None in flat:
         raise CharError(f"{kind}: the table has points that were not run")
     out = [f"{indent}{kind} ({template}) {{",
            f"{indent}  index_1 ({_index(grid.slews_ns)});"]

@@ -49,13 +49,13 @@ def _sweep(job: Job, plan) -> tuple[dict[str, float], list[Point], int]:
         sims += len(plan.copies) * len(points)
         again = []
         for point in points:
-            if bench.unsettled(plan, point, found) is None:
+            why = bench.unsettled(plan, point, found)
+            if why is None:
                 done.append(point)
             elif tries + 1 < SETTLE_TRIES:
                 again.append(replace(point, tries=tries + 1))
             else:
-                raise CharError(f"{plan.label()}: an output did not settle within "
-                                f"{SETTLE_TRIES} windows: {bench.unsettled(plan, point, found)}")
+                raise CharError(f"{plan.label()}: an output did not settle within {SETTLE_TRIES} windows: {why}")
         got.update(found)
         points = again
     return got, [Point(p.slew, p.load) for p in done], sims
@@ -114,6 +114,18 @@ def run_jobs(jobs: list[Job], workers: int, log=sys.stderr) -> dict:
     return results
 
 
+def gather(cell: CellView, got: dict):
+    """A cell's arcs, its pins' own energies and its static figures (None where no static
+    job ran) from run_jobs' results for one corner."""
+    arcs, energies = [], []
+    for pin in cell.arc_pins():
+        arcs += got[(pin, False)][0]
+        if (pin, True) in got:
+            energies.append(got[(pin, True)][0])
+    static = got[(None, False)][0] if (None, False) in got else None
+    return arcs, energies, static
+
+
 def fingerprint(cell: CellView, corner: Corner, grid: Grid) -> str:
     h = hashlib.sha256()
     h.update(Path(cell.netlist).read_bytes())
@@ -165,12 +177,7 @@ def characterise(views: dict[str, CellView], corners: list[Corner], out: Path, w
     for (name, corner_name), key in keys.items():
         got = results[(name, corner_name)]
         cell = views[name]
-        static = got[(None, False)][0]
-        arcs, energies = [], []
-        for pin in cell.arc_pins():
-            arcs += got[(pin, False)][0]
-            if (pin, True) in got:
-                energies.append(got[(pin, True)][0])
+        arcs, energies, static = gather(cell, got)
         text = liberty.cell_group(cell, grid, static, arcs, energies)
         folder = out / corner_name
         folder.mkdir(parents=True, exist_ok=True)
