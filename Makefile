@@ -1,16 +1,16 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
-CELLS   ?= $(shell $(PYTHON) -m alder cells)
+CELLS   ?= $(shell $(PYTHON) -m alder.draw cells)
 CORNERS ?= typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 JOBS    ?= $(shell nproc)
 
 BUILD   := build
-LIBRARY := $(shell $(PYTHON) -m alder cells)
+LIBRARY := $(shell $(PYTHON) -m alder.draw cells)
 GDS     := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF     := $(CELLS:%=$(BUILD)/lef/%.lef)
 LIBGDS  := $(LIBRARY:%=$(BUILD)/gds/%.gds)
 LIBLEF  := $(LIBRARY:%=$(BUILD)/lef/%.lef)
-SRC     := $(filter-out alder/block.py,$(wildcard alder/*.py alder/cells/*.py))
+DRAW    := $(wildcard alder/draw/*.py alder/draw/cells/*.py)
 CHAR    := $(wildcard alder/char/*.py)
 TYPLIB  := lib/alder_typ_1p20V_25C.lib
 CHECKED := $(CORNERS:%=$(BUILD)/lib/alder_%.lib)
@@ -30,8 +30,8 @@ gds: $(GDS)
 lef: $(LEF)
 
 # one generator run writes both views of a cell
-$(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: cells/%.cdl $(SRC)
-	$(PYTHON) -m alder build --gds $(BUILD)/gds --lef $(BUILD)/lef $*
+$(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: cells/%.cdl $(DRAW)
+	$(PYTHON) -m alder.draw build --gds $(BUILD)/gds --lef $(BUILD)/lef $*
 
 # Verilog models from the committed typical Liberty
 verilog: $(TYPLIB)

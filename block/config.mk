@@ -10,7 +10,7 @@ export SDC_FILE      = $(ALDER_ROOT)/block/constraint.sdc
 
 # the library: LEF and GDS of every drawn cell, the typical Liberty; synthesis may not
 # pick an alder cell on its own, only keep those the RTL instantiates
-export ALDER_CELLS         := $(shell cd $(ALDER_ROOT) && python3 -m alder cells)
+export ALDER_CELLS         := $(shell cd $(ALDER_ROOT) && python3 -m alder.draw cells)
 export ADDITIONAL_LEFS     += $(foreach cell,$(ALDER_CELLS),$(ALDER_ROOT)/lef/$(cell).lef)
 export ADDITIONAL_GDS      += $(foreach cell,$(ALDER_CELLS),$(ALDER_ROOT)/build/gds/$(cell).gds)
 export ADDITIONAL_LIBS     += $(ALDER_ROOT)/lib/alder_typ_1p20V_25C.lib

@@ -212,7 +212,7 @@ far as the parts built so far allow.
      - A long Metal2 net to alder_slice2f0_1's GC, whose only gate is the minimum-size
        MN1, is not reported and no diode or layer jump is added.
      - high
-     - ``alder/lef.py`` writes ANTENNAGATEAREA and ANTENNADIFFAREA for every pin from
+     - ``alder/draw/lef.py`` writes ANTENNAGATEAREA and ANTENNADIFFAREA for every pin from
        the drawn devices.
      - Fixed for the LEF. ``tests/test_lef.py`` and ``tests/test_lef_cells.py`` check
        the areas against hand sums and the CDL. ``tests/test_antenna.py`` runs

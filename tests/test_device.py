@@ -8,9 +8,9 @@ import re
 
 import pytest
 
-from alder import device, layout, netlist, place, tech
-from alder.device import Band, DeviceError
-from alder.template import BANDS
+from alder.draw import device, layout, netlist, place, tech
+from alder.draw.device import Band, DeviceError
+from alder.draw.template import BANDS
 
 R = tech.RULES_NM
 L = 130

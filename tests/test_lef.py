@@ -2,8 +2,8 @@
 
 import pytest
 
-from alder.layout import CellLayout, DrawnDevice
-from alder.lef import LefError, lef_text, write_lef
+from alder.draw.layout import CellLayout, DrawnDevice
+from alder.draw.lef import LefError, lef_text, write_lef
 from lef_reader import read_macro, um
 
 

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from alder import netlist
-from alder.lef import lef_text
+from alder.draw import netlist
+from alder.draw.lef import lef_text
 from lef_reader import read_macro, um
 
 CELLS = Path(__file__).resolve().parents[1] / "cells"
@@ -21,7 +21,7 @@ def _on(x, y, r) -> bool:
 
 @pytest.mark.parametrize("name", ["alder_slice2f0_1"])
 def test_generated_cell_pins_are_labelled_metal1(name):
-    from alder.cells import build
+    from alder.draw.cells import build
 
     cell = build(name)
     macro = read_macro(lef_text(cell))

@@ -50,7 +50,7 @@ def make(copy: Path, *args: str) -> list[str]:
     env = {**os.environ, "PYTHONPATH": str(copy)}
     done = subprocess.run(["make", "-n", *args], cwd=copy, env=env, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
-    return sorted(m.group(1) for m in re.finditer(r"-m alder build .* (\S+)$", done.stdout, re.M))
+    return sorted(m.group(1) for m in re.finditer(r"-m alder.draw build .* (\S+)$", done.stdout, re.M))
 
 
 def patch(copy: Path, name: str) -> None:
@@ -88,6 +88,6 @@ def test_lib_of_one_cell_draws_and_extracts_an_edited_other_cell(built):
     done = subprocess.run(["make", "-n", "lib", "CELLS=alder_slice2f0_1"], cwd=built, env=env,
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
-    assert "-m alder build --gds build/gds --lef build/lef alder_mux2f0_1" in done.stdout
+    assert "-m alder.draw build --gds build/gds --lef build/lef alder_mux2f0_1" in done.stdout
     extract = next(line for line in done.stdout.splitlines() if " extract " in line)
     assert sorted(extract.split()[3:]) == DRAWN

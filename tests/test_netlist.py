@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from alder import netlist, tech
+from alder.draw import netlist, tech
 
 CELLS = Path(__file__).resolve().parents[1] / "cells"
 

@@ -6,10 +6,10 @@ import re
 import networkx as nx
 import pytest
 
-from alder import route, tech
-from alder.generate import GenerateError, check_contacts
-from alder.layout import CellLayout, Rect
-from alder.route import M1, POLY, RouteError, Router
+from alder.draw import route, tech
+from alder.draw.generate import GenerateError, check_contacts
+from alder.draw.layout import CellLayout, Rect
+from alder.draw.route import M1, POLY, RouteError, Router
 
 R = tech.RULES_NM
 WIDTH, HEIGHT = 2400, 3780

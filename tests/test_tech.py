@@ -16,7 +16,7 @@ from pathlib import Path
 
 import pytest
 
-from alder import tech
+from alder.draw import tech
 
 
 def kit_file(relative: str) -> Path:

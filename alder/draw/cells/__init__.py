@@ -9,7 +9,7 @@ from ..layout import CellLayout
 from ..netlist import read_cell
 from . import i2mux
 
-ROOT = Path(__file__).resolve().parents[2]
+ROOT = Path(__file__).resolve().parents[3]
 CDL_DIR = ROOT / "cells"
 
 FAMILIES = {**i2mux.FAMILIES}

@@ -1,4 +1,4 @@
-"""Command line: python3 -m alder build [--gds DIR] [--lef DIR] CELL..."""
+"""Command line: python3 -m alder.draw build [--gds DIR] [--lef DIR] CELL..."""
 
 from __future__ import annotations
 
@@ -9,7 +9,7 @@ from pathlib import Path
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(prog="alder", description="alder-isle cell generator")
+    ap = argparse.ArgumentParser(prog="python3 -m alder.draw", description="alder-isle cell generator")
     sub = ap.add_subparsers(dest="cmd", required=True)
     b = sub.add_parser("build", help="draw cells: GDS and LEF")
     b.add_argument("cells", nargs="*", help="cell names (default: every cell with a family)")

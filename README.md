@@ -7,7 +7,7 @@ off from both operands and forced to 0, forced to 1, or held, so that a shared a
 comparator behind it stops toggling without the AND/OR gate that `sg13g2_mux2_1` needs.
 The cells sit in the kit's CoreSite rows (0.48 x 3.78 um) and abut the kit's cells.
 
-Each cell has a hand-written CDL (`cells/`), from which the generator (`alder/`, Python)
+Each cell has a hand-written CDL (`cells/`), from which the generator (`alder/draw/`, Python)
 places and routes the transistors and writes GDS and LEF.
 
 ## Commands
