@@ -17,6 +17,8 @@ _CORE = re.compile(r"^core_um2 (\d+(?:\.\d+)?)$")
 _UTIL = re.compile(r"^utilisation (\d+(?:\.\d+)?)$")
 _ANTENNA = re.compile(r"^\[INFO ANT-0002\] Found (\d+) net violations\.$")
 _DRT = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.$")
+SETUP = "finish__timing__setup__ws"
+HOLD = "finish__timing__hold__ws"
 
 
 class BlockError(RuntimeError):
@@ -52,11 +54,6 @@ def read_report(text: str) -> dict:
     return {"masters": masters, **found}
 
 
-def missing_cells(masters: dict[str, int], cells: list[str]) -> list[str]:
-    """The library's cells that no instance uses; only an exact master name counts."""
-    return [c for c in cells if masters.get(c, 0) < 1]
-
-
 def route_violations(log: Path) -> int:
     if not log.is_file():
         raise BlockError(f"no detailed-route log {log}")
@@ -66,13 +63,33 @@ def route_violations(log: Path) -> int:
     return counts[-1]
 
 
-def worst_slack(metrics: Path) -> float:
+def worst_slack(metrics: Path, key: str = SETUP) -> float:
     if not metrics.is_file():
         raise BlockError(f"no final metrics {metrics}")
-    data = json.loads(metrics.read_text())
-    if "finish__timing__setup__ws" not in data:
-        raise BlockError(f"{metrics} has no finish__timing__setup__ws")
-    return float(data["finish__timing__setup__ws"])
+    try:
+        data = json.loads(metrics.read_text())
+    except json.JSONDecodeError as e:
+        raise BlockError(f"cannot read {metrics}: {e}") from None
+    if key not in data:
+        raise BlockError(f"{metrics} has no {key}")
+    value = data[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise BlockError(f"{metrics}: {key} is {value!r}, not a number")
+    return float(value)
+
+
+def failures(violations: int, antenna_nets: int, setup: float, hold: float) -> list[str]:
+    """What keeps the block from being clean: any routing or antenna violation, negative slack."""
+    found = []
+    if violations > 0:
+        found.append(f"{violations} detailed-route violations")
+    if antenna_nets > 0:
+        found.append(f"{antenna_nets} nets with antenna violations")
+    if setup < 0:
+        found.append(f"worst setup slack {setup:.3f} ns")
+    if hold < 0:
+        found.append(f"worst hold slack {hold:.3f} ns")
+    return found
 
 
 def run_report(db: Path, lefs: list[Path] = ()) -> dict:
@@ -90,16 +107,16 @@ def run_report(db: Path, lefs: list[Path] = ()) -> dict:
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m alder.block",
-                                 description="report a routed block and check that it uses every cell")
+                                 description="report a routed block; fail on violations or negative slack")
     ap.add_argument("db", type=Path, help="final odb")
-    ap.add_argument("--cells", nargs="+", required=True, help="cells the block must use")
     ap.add_argument("--route-log", type=Path, required=True, help="the detailed router's log")
     ap.add_argument("--metrics", type=Path, required=True, help="the flow's final metrics (json)")
     args = ap.parse_args(argv)
     try:
         report = run_report(args.db)
         violations = route_violations(args.route_log)
-        slack = worst_slack(args.metrics)
+        setup = worst_slack(args.metrics, SETUP)
+        hold = worst_slack(args.metrics, HOLD)
     except BlockError as e:
         print(f"alder.block: {e}", file=sys.stderr)
         return 1
@@ -110,12 +127,12 @@ def main(argv: list[str] | None = None) -> int:
     print(f"core area: {report['core_um2']:.1f} um2, utilisation {100 * report['utilisation']:.1f} %")
     print(f"detailed route violations: {violations}")
     print(f"antenna violations (nets): {report['antenna_nets']}")
-    print(f"worst setup slack: {slack:.3f} ns")
-    missing = missing_cells(report["masters"], args.cells)
-    if missing:
-        print(f"alder.block: the block does not use {', '.join(missing)}", file=sys.stderr)
-        return 1
-    return 0
+    print(f"worst setup slack: {setup:.3f} ns")
+    print(f"worst hold slack: {hold:.3f} ns")
+    found = failures(violations, report["antenna_nets"], setup, hold)
+    for failure in found:
+        print(f"alder.block: {failure}", file=sys.stderr)
+    return 1 if found else 0
 
 
 if __name__ == "__main__":

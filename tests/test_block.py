@@ -11,7 +11,6 @@ from alder.block import BlockError
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_LEF = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef"
-CELLS = ["alder_mux2f0_1", "alder_slice2f0_1"]
 
 REPORT = """\
 master sg13g2_mux2_1 3
@@ -21,17 +20,6 @@ core_um2 7762.003
 utilisation 0.5220
 [INFO ANT-0002] Found 0 net violations.
 """
-
-
-def test_block_lacking_a_listed_master_fails_naming_it():
-    report = block.read_report(REPORT)
-    assert block.missing_cells(report["masters"], CELLS) == ["alder_mux2f0_1"]
-
-
-def test_kit_master_and_lookalike_do_not_count_as_the_alder_cell():
-    masters = {"sg13g2_mux2_1": 5, "alder_mux2f0_1x": 2, "alder_slice2f0_1": 1}
-    assert block.missing_cells(masters, CELLS) == ["alder_mux2f0_1"]
-    assert block.missing_cells({**masters, "alder_mux2f0_1": 1}, CELLS) == []
 
 
 @pytest.mark.parametrize("cut", ["core_um2", "utilisation", "ANT-0002"])
@@ -52,11 +40,10 @@ def test_missing_database_fails(tmp_path):
 
 
 def test_openroad_lists_the_masters_of_a_placed_design():
-    # the antenna case: one alder_slice2f0_1 on a long Metal2 run, no alder_mux2f0_1
+    # the antenna case: one alder_slice2f0_1 on a long Metal2 run
     lefs = [KIT_LEF / "sg13g2_tech.lef", KIT_LEF / "sg13g2_stdcell.lef", ROOT / "lef" / "alder_slice2f0_1.lef"]
     report = block.run_report(ROOT / "tests" / "cases" / "antenna" / "gc_long_metal2.def", lefs)
     assert report["masters"] == {"alder_slice2f0_1": 1}
-    assert block.missing_cells(report["masters"], CELLS) == ["alder_mux2f0_1"]
     assert report["antenna_nets"] == 1
 
 
@@ -73,22 +60,68 @@ def test_route_log_gives_the_last_violation_count(tmp_path):
         block.route_violations(tmp_path / "missing.log")
 
 
-def test_metrics_without_slack_fail(tmp_path):
+def test_metrics_give_each_slack_and_fail_without_it(tmp_path):
     metrics = tmp_path / "6_report.json"
-    metrics.write_text(json.dumps({"finish__timing__setup__ws": 1.25}))
-    assert block.worst_slack(metrics) == 1.25
-    metrics.write_text(json.dumps({"finish__design__core__area": 7762}))
-    with pytest.raises(BlockError, match="no finish__timing__setup__ws"):
-        block.worst_slack(metrics)
+    metrics.write_text(json.dumps({block.SETUP: 1.25, block.HOLD: 0.08}))
+    assert block.worst_slack(metrics, block.SETUP) == 1.25
+    assert block.worst_slack(metrics, block.HOLD) == 0.08
+    metrics.write_text(json.dumps({block.SETUP: 1.25}))
+    with pytest.raises(BlockError, match=f"no {block.HOLD}"):
+        block.worst_slack(metrics, block.HOLD)
 
 
-def test_make_block_check_exits_non_zero_naming_the_unused_cell(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(block, "run_report", lambda db: block.read_report(REPORT))
+@pytest.mark.parametrize("text", ['{"finish__timing__setup__ws": "N/A"}', '{"finish__timing__setup__ws": null}',
+                                  '{"finish__timing__setup__ws": 1.2', ""])
+def test_unreadable_slack_fails(tmp_path, text):
+    metrics = tmp_path / "6_report.json"
+    metrics.write_text(text)
+    with pytest.raises(BlockError, match="cannot read|not a number"):
+        block.worst_slack(metrics, block.SETUP)
+
+
+def test_a_clean_block_has_no_failure():
+    assert block.failures(0, 0, 0.0, 0.0) == []
+    assert block.failures(0, 0, 1.305, 0.05) == []
+
+
+@pytest.mark.parametrize("figures, named", [
+    ((1, 0, 1.0, 1.0), "1 detailed-route violations"),
+    ((0, 1, 1.0, 1.0), "1 nets with antenna violations"),
+    ((0, 0, -0.001, 1.0), "worst setup slack -0.001 ns"),
+    ((0, 0, 1.0, -0.001), "worst hold slack -0.001 ns"),
+])
+def test_one_violation_or_slack_just_below_zero_fails(figures, named):
+    assert block.failures(*figures) == [named]
+
+
+def write_run(tmp_path: Path, violations: int, setup: float, hold: float) -> list[str]:
     log = tmp_path / "5_2_route.log"
-    log.write_text("[INFO DRT-0199]   Number of violations = 0.\n")
+    log.write_text(f"[INFO DRT-0199]   Number of violations = {violations}.\n")
     metrics = tmp_path / "6_report.json"
-    metrics.write_text(json.dumps({"finish__timing__setup__ws": 1.25}))
-    code = block.main([str(tmp_path / "6_final.odb"), "--cells", *CELLS,
-                       "--route-log", str(log), "--metrics", str(metrics)])
-    assert code == 1
-    assert "does not use alder_mux2f0_1" in capsys.readouterr().err
+    metrics.write_text(json.dumps({block.SETUP: setup, block.HOLD: hold}))
+    return [str(tmp_path / "6_final.odb"), "--route-log", str(log), "--metrics", str(metrics)]
+
+
+def test_make_block_fails_on_violations_antennas_and_negative_slack(tmp_path, monkeypatch, capsys):
+    report = REPORT.replace("Found 0 net violations", "Found 7 net violations")
+    monkeypatch.setattr(block, "run_report", lambda db: block.read_report(report))
+    assert block.main(write_run(tmp_path, 42, -0.9, 0.05)) == 1
+    err = capsys.readouterr().err
+    assert "42 detailed-route violations" in err
+    assert "7 nets with antenna violations" in err
+    assert "worst setup slack -0.900 ns" in err
+
+
+def test_make_block_passes_a_clean_block_and_prints_its_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(block, "run_report", lambda db: block.read_report(REPORT))
+    assert block.main(write_run(tmp_path, 0, 1.25, 0.05)) == 0
+    out = capsys.readouterr().out
+    assert "alder_slice2f0_1" in out and "worst setup slack: 1.250 ns" in out
+
+
+def test_make_block_fails_when_the_hold_slack_is_missing(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(block, "run_report", lambda db: block.read_report(REPORT))
+    args = write_run(tmp_path, 0, 1.25, 0.05)
+    (tmp_path / "6_report.json").write_text(json.dumps({block.SETUP: 1.25}))
+    assert block.main(args) == 1
+    assert f"no {block.HOLD}" in capsys.readouterr().err
