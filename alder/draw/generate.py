@@ -1,9 +1,5 @@
-"""From a CDL and a family's column order to a drawn CellLayout.
-
-CDL -> place -> draw devices in the row frame -> route every signal net -> close
-same-net gaps and small islands -> pins and labels.  The layout is then checked for
-connectivity against the CDL's nets before anyone writes it.
-"""
+"""From a CDL and a family's column order to a drawn CellLayout, checked for
+connectivity against the CDL's nets before anyone writes it."""
 
 from __future__ import annotations
 

@@ -1,18 +1,8 @@
 """The small router inside a cell: GatPoly and Metal1 on one 85 nm grid, joined by Cont.
 
-Every wire piece is a rectangle checked, as it is laid, against every fixed shape of
-another net on its layer (M1.b, M1.e, Gat.b), against Activ (Gat.d for poly, Cnt.e for a
-gate contact), against all Cont (Cnt.b) and against the cell's sides, where the kit's
-cells keep their own shapes back; those shapes are never crossed.  Nets are Steiner
-trees grown by shortest paths (Dijkstra, with a cost per bend, per grid step and per
-contact).  Between the nets themselves the router negotiates: all nets are laid, even
-too close to each other, and the ones in conflict are laid again, round after round,
-while a conflict costs more now and is remembered where it happened, until no two nets
-are too close.  If a few nets are still in conflict after a fixed number of rounds,
-they are laid one at a time against the rest, in every order of them; a net that
-still finds no room is reported by name.  So the router keeps different nets apart by
-those rules; gaps within one net are filled afterwards (generate.py), and the kit's
-DRC deck judges the whole.
+Nets in conflict are laid again, round after round, at a rising price where they met;
+a few left after the last round are laid one at a time in every order. Gaps within one
+net are left to generate.py, and the kit's DRC deck judges the whole.
 """
 
 from __future__ import annotations
