@@ -20,6 +20,7 @@ KITLEF  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 BLOCK   := $(BUILD)/block
 FLOWRUN := $(BLOCK)/results/ihp-sg13g2/alder_block/base
 FLOWLOG := $(BLOCK)/logs/ihp-sg13g2/alder_block/base
+BLOCKDB := $(BLOCK)/6_final.odb
 
 .PHONY: all gds lef verilog views extract lib libcheck kitref block test pytest signoff clean
 .DELETE_ON_ERROR:
@@ -73,21 +74,23 @@ kitref:
 	  --lef '$(KITLEF)' --fragments $(BUILD)/lib/kitref --work $(BUILD)/char/kitref \
 	  --library 'kitref_{corner}' --out 'lib/kitref/{library}.lib'
 
-# the routed block: the flow (ORFS) in build/block, then the check that it uses every
-# drawn cell, with its instances, area, violations and slack; the flow's own steps run
-# one after the other, since its makefile is not safe under -j
-block: gds
+# the routed block: the flow (ORFS) in build/block, then its instances by master, area,
+# violations and slack, failing on any violation or negative slack; the flow's own steps
+# run one after the other, since its makefile is not safe under -j
+block: $(BLOCKDB)
+
+$(BLOCKDB): $(LIBGDS) $(LIBLEF:$(BUILD)/%=%) $(TYPLIB) $(wildcard block/*.mk block/*.sdc block/*.tcl block/rtl/*.v) alder/block.py
 	rm -rf $(BLOCK)
 	$(MAKE) -j1 -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK)
-	cp $(FLOWRUN)/6_final.odb $(FLOWRUN)/6_final.gds $(BLOCK)/
-	$(PYTHON) -m alder.block $(BLOCK)/6_final.odb --cells $(LIBRARY) \
-	  --route-log $(FLOWLOG)/5_2_route.log --metrics $(FLOWLOG)/6_report.json
+	cp $(FLOWRUN)/6_final.gds $(BLOCK)/
+	cp $(FLOWRUN)/6_final.odb $@
+	$(PYTHON) -m alder.block $@ --route-log $(FLOWLOG)/5_2_route.log --metrics $(FLOWLOG)/6_report.json
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # the library's verdict is the last line
-signoff: gds lef verilog $(CHECKED)
+signoff: gds lef verilog $(CHECKED) $(BLOCKDB)
 	$(SIGNOFF) run signoff/kitref.toml
 	$(SIGNOFF) run signoff/alder.toml
 

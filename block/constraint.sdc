@@ -2,7 +2,6 @@ current_design alder_block
 
 set clk_name core_clock
 set clk_port_name clk
-# met at typ_1p20V_25C with 1.36 ns of setup slack to spare (make block, 2026-12-20)
 set clk_period 3.0
 set clk_io_pct 0.2
 

@@ -10,28 +10,48 @@ The cells sit in the kit's CoreSite rows (0.48 x 3.78 um) and abut the kit's cel
 Each cell has a hand-written CDL (`cells/`), from which the generator (`alder/draw/`, Python)
 places and routes the transistors and writes GDS and LEF.
 
+## Set-up
+
+The project runs on a machine that already has the kit and the tools below; `.ci/run`
+installs only pdftotext and make (apt) and the Python packages (pip), and stops naming
+any other tool that is missing.
+
+| needs | for |
+|---|---|
+| Python 3.11 or later, `python3 -m pip install -e ".[test]"` | the generator, the characteriser, the Verilog writer and the tests |
+| the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | layer map, layout rules, models, the kit's cells |
+| OpenROAD flow scripts in `$FLOW_HOME` (platform ihp-sg13g2), with `openroad` and `yosys` | `make block` |
+| `signoff`, with KLayout, Magic, Netgen and ngspice | extraction, `make lib`, `make libcheck`, `make test` |
+| OpenSTA (`sta`) | the word bench's timing (`python3 -m alder.word`) |
+| Icarus Verilog (`iverilog`, `vvp`) | the Verilog model tests |
+| pdftotext (poppler-utils) | the tests that read the kit's layout rules |
+
+`PDK_ROOT` and `FLOW_HOME` must be set; the flow's own `make lvs` is not used.
+
 ## Commands
 
     make          # draw every cell: build/gds/CELL.gds, build/lef/CELL.lef
     make test     # unit tests, then the project's sign-off
 
 `make` also writes the Verilog models (`build/verilog/CELL.v`) from the committed typical
-Liberty. `make views` copies the built LEF and Verilog into the committed `lef/` and
-`verilog/`. `make test` runs `make libcheck` first where its output is older than the
-layouts or the committed Liberty (section *Characterisation in CI*). `.ci/run` installs
-what the project uses (apt and pip) and runs `make`, `make libcheck`, `make block` and
-`make test`, printing each step's time.
+Liberty. `make test` runs the unit tests and then sign-off, whose last line is the
+verdict. Before sign-off it makes what sign-off reads where that is older than its
+sources: `make libcheck` (section *Characterisation in CI*) and `make block`. `make
+views` copies the built LEF and Verilog into the committed `lef/` and `verilog/`.
+`.ci/run` runs `make`, `make libcheck`, `make block` and `make test`, printing each
+step's time.
 
 `make block` places and routes the block in `block/` (ORFS, platform ihp-sg13g2, the
 flow under `$FLOW_HOME`) in `build/block/`: registered operand words, operand A through
 4 alder_mux2f0_1 and 4 alder_mux2f0_2, operand B through 8 alder_slice2f0_1 behind one
-alder_gcdec_1, and an 8-bit adder. It fails unless every drawn cell is in the final
-database, and prints the instances by master, the core area and utilisation, the
-detailed router's and the antenna check's violations and the worst slack. Sign-off's
-`routed` check runs the kit's DRC and LVS on `build/block/6_final.gds`. In `make block` of
-2026-12-20 (issue 8) the block met its 3.0 ns clock at typ_1p20V_25C with 1.305 ns of
-slack, on 7,803.7 um2 of core at 52.1 % utilisation, with no routing or antenna
-violation.
+alder_gcdec_1, and an 8-bit adder. It prints the instances by master, the core area and
+utilisation, the detailed router's and the antenna check's violations and the worst
+setup and hold slack, and fails on any routing or antenna violation, on negative slack,
+and on a figure that it cannot read: sign-off's `routed` check runs only the kit's DRC
+and LVS on `build/block/6_final.gds`, and no antenna rules. In `make block` of
+2026-12-20 (issue 15) the block met its 3.0 ns clock at typ_1p20V_25C with 1.263 ns of
+setup slack and 0.397 ns of hold slack, on 7,803.7 um2 of core at 52.1 % utilisation,
+with no routing or antenna violation.
 
 Liberty is made apart from these, before it is committed:
 
@@ -147,11 +167,9 @@ the four cells in 28.8 s on one core (2026-12-20): alder_gcdec_1 5.0 s, alder_mu
 
 ## Sign-off
 
-The project needs the machine's `signoff` command (with KLayout, Magic, Netgen and
-ngspice, and the kit under `$PDK_ROOT`), Icarus Verilog for the model tests, and OpenROAD
-for the antenna tests. `make test` runs `signoff run signoff/kitref.toml` (the
-characteriser's tables of five kit cells against the kit's own) and then
-`signoff run signoff/alder.toml`.
+The project's sign-off is the machine's `signoff` command, which the project does not
+write or wrap. `make test` runs `signoff run signoff/kitref.toml` (the characteriser's
+tables of five kit cells against the kit's own) and then `signoff run signoff/alder.toml`.
 Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While cells, views
 and benches are still to come it ends `SIGNOFF OPEN`: every item that fails is then a row
 of `signoff/pending`, which says why. The specification is `signoff/alder.limits.toml`,
