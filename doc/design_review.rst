@@ -74,19 +74,22 @@ First review
        OUT falling is 23 to 29 % slow in OpenSTA, which times it through the decoder's
        S1 while MN1 pulls N1 down from GC directly. Open: both gaps, in the pending row
        ``alder:spec:word_gap``; the rising edges miss because the S1 arc moves S1B with
-       S1 while the decoder's S1B falls 115 ps later (a hand run of the extracted slice
-       at typ: 244 ps from S1 with S1B together, 321 ps with S1B 115 ps late).
+       S1 while the decoder's S1B falls 115 ps later. ``signoff sim signoff/alder.toml
+       select_skew --corner typ_1p20V_25C`` of 2026-12-20 (issue 15; bench
+       ``benches/select_skew.sp``, extracted slice, edges of 0.0966 ns and 0.0234 pF on
+       OUT) gives 191.7 ps from S1 to OUT rising with S1B together and 281.3 ps with
+       S1B 115 ps late.
    * - R5
      - The routed block's one-of-each instances are deleted as dead logic.
      - ORFS's floorplan removes a mux2_1 whose output is open.
      - medium
-     - Every extra instance on ports of its own; ``make block`` fails unless every
-       alder master is in the final database.
-     - ``make block`` of 2026-12-20: ``block/rtl/alder_block.v`` feeds every extra
-       instance from ports; the final database holds 8 alder_mux2f0_1 and 8
-       alder_slice2f0_1, and ``python3 -m alder.block`` fails naming any drawn cell
-       that it lacks (``tests/test_block.py``). ``signoff run`` passes ``routed`` for
-       both cells: the kit's DRC finds nothing and LVS matches 2,996 devices.
+     - Every extra instance on ports of its own.
+     - ``block/rtl/alder_block.v`` feeds every alder instance from ports. In ``make
+       block`` of 2026-12-20 (issue 15) the final database holds 4 alder_mux2f0_1, 4
+       alder_mux2f0_2, 8 alder_slice2f0_1 and 1 alder_gcdec_1. Whether the block uses
+       every drawn cell is sign-off's ``routed`` check, which the project does not
+       repeat; ``python3 -m alder.block`` prints the instances by master and fails on
+       routing and antenna violations and negative slack (row R17).
    * - R6
      - ``[[rebuilt]]`` cannot pass when the generator writes into the committed
        ``lef/``.
