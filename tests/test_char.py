@@ -9,6 +9,7 @@ from alder.char import bench, run, spice
 from alder.char.bench import CellView, Driver, Grid, Hold
 from alder.char.logic import Expr, LogicError, arcs, moves
 from alder.char.spice import CharError, Corner
+from alder.views.liberty import cells, parse_liberty, pins, table, timings
 
 CASES = Path(__file__).resolve().parent / "cases" / "char"
 TYP = Corner("typ_1p20V_25C", "tt", 1.2, 25)
@@ -207,6 +208,46 @@ def test_inverter_in_ngspice_and_its_fragment_reused(tmp_path):
     text = (tmp_path / "lib" / TYP.name / "t_inv.lib").read_text()
     assert 'related_pin : "A";' in text and "timing_sense : negative_unate;" in text
     assert run.characterise({"t_inv": inverter()}, [TYP], tmp_path / "lib", tmp_path / "work", 2, TWO_POINTS) == {}
+
+
+# t_inv's saturation currents, from the deck of the characteriser cross-checks reference,
+# section 5
+INVERTER_NMOS_IDSAT_UA = 289.97
+INVERTER_PMOS_IDSAT_UA = 236.71
+
+# at 0.18 pF the inverter's own output capacitance, about 2.3 fF, is 1 % of the load
+INVERTER_POINT = Grid((0.0186,), (0.18,))
+
+
+def rc_estimate_ns(idsat_ua: float, load_pf: float) -> float:
+    resistance_kohm = 0.75 * TYP.vdd / (idsat_ua * 1e-3)
+    return 0.69 * resistance_kohm * load_pf
+
+
+def fragment_delays(fragment: Path) -> dict[str, float]:
+    library = parse_liberty(f"library (fragment) {{\n{fragment.read_text()}}}\n", str(fragment))
+    (arc,) = timings(pins(cells(library)["t_inv"])["Y"])
+    delays = {}
+    for kind in ("cell_rise", "cell_fall"):
+        (group,) = arc.group.subgroups(kind)
+        delays[kind] = table(group).values[0][0]
+    return delays
+
+
+def test_inverter_delay_in_ngspice_matches_its_drive(tmp_path):
+    run.characterise({"t_inv": inverter()}, [TYP], tmp_path / "lib", tmp_path / "work", 1, INVERTER_POINT)
+    delays = fragment_delays(tmp_path / "lib" / TYP.name / "t_inv.lib")
+    load = INVERTER_POINT.loads_pf[0]
+    estimates = {"cell_fall": rc_estimate_ns(INVERTER_NMOS_IDSAT_UA, load),
+                 "cell_rise": rc_estimate_ns(INVERTER_PMOS_IDSAT_UA, load)}
+    for kind, estimate in estimates.items():
+        assert estimate / 1.5 <= delays[kind] <= estimate * 1.5, \
+            f"{kind} {delays[kind]} ns against 0.69 R C = {estimate:.4f} ns"
+
+    # the edge of the weaker device is the slower
+    slower = max(estimates, key=estimates.get)
+    faster = min(estimates, key=estimates.get)
+    assert delays[slower] > delays[faster], delays
 
 
 def test_merge_refuses_a_missing_fragment(tmp_path, capsys):

@@ -8,7 +8,9 @@ simulation. `tests/test_crosschecks.py` holds the Liberty to the hand and
 second-simulation values below within a factor of 1.5, so a figure off by a factor of 2
 fails. A swapped edge fails the energy check by size and the delay check by order
 (section 1). A fourth check holds alder_gcdec_1's S0 rise from GC, into the select load of
-a word of 8 slices, to the RC of its series pull-up (section 4).
+a word of 8 slices, to the RC of its series pull-up (section 4). A fifth holds the delays
+that the characteriser itself writes for a test inverter to the inverter's drive
+(section 5).
 
 ## Runs
 
@@ -18,6 +20,8 @@ a word of 8 slices, to the RC of its series pull-up (section 4).
 | saturation currents of MI2N, MI2P | `ngspice -b idsat.sp`, deck in section 1 | 2026-12-20 |
 | second-simulation energies | `signoff sim signoff/alder.toml crosscheck_energy --corner typ_1p20V_25C` | 2026-12-20 |
 | current of alder_gcdec_1's S0 pull-up | `ngspice -b idsat_s0.sp`, deck in section 4 | 2026-12-20 |
+| saturation currents of t_inv's devices | `ngspice -b idsat_inv.sp`, deck in section 5 | 2026-12-20 |
+| t_inv's delays at one point | `run.characterise` as in `test_inverter_delay_in_ngspice_matches_its_drive` (`tests/test_char.py`) | 2026-12-20 |
 
 The runs use the kit's typical models (`cornerMOSlv.lib`, section `mos_tt`, which
 leaves TOXO, TOXOVO and the junction values of `sg13g2_moslv_parm.lib` unscaled) at
@@ -246,3 +250,46 @@ table. The estimate has no term for the input edge, so the check reads the faste
 at the word's 0.0966 ns the table gives 0.1647 ns, 1.29 times the estimate. A Liberty
 figure twice as large (0.280 ns) or half as large (0.070 ns) lies outside the factor of
 1.5.
+
+## 5. Test inverter delay against its drive
+
+The characteriser's tests run one cell through ngspice: t_inv, a test netlist with the
+devices of the kit's sg13g2_inv_1 (XN 740 nm, XP 1120 nm, L 130 nm, areas and perimeters
+rounded) and 0.5 fF on Y. It is not the kit cell. The test characterises t_inv at one
+point, input slew 0.0186 ns and load 0.18 pF at typ_1p20V_25C, reads cell_fall and
+cell_rise from the fragment that the characteriser writes, and holds each to 0.69·R·C
+within a factor of 1.5, with R = (3/4)·VDD/I_dsat as in section 1 and C the load. The
+inverter's own output capacitance is left out: CY, the drain junctions (0.72 fF by the
+rules of section 2) and the drain overlaps counted twice (1.11 fF at pre_layout = 0) add
+to 2.33 fF, 1.3 % of the load.
+
+The deck runs as in section 1, with t_inv's instance parameters:
+
+```
+saturation current of t_inv's devices at VDD = 1.2 V, 25 C, mos_tt
+.lib '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib' mos_tt
+.temp 25
+vd dn 0 1.2
+vg gn 0 1.2
+xn dn gn 0 0 sg13_lv_nmos w=0.74u l=0.13u ad=0.25p pd=2.16u as=0.25p ps=2.16u
+vdp dp 0 0
+vgp gp 0 0
+vs sp 0 1.2
+xp dp gp sp sp sg13_lv_pmos w=1.12u l=0.13u ad=0.38p pd=2.92u as=0.38p ps=2.92u
+.control
+op
+let idsat_n = -i(vd)
+let idsat_p = -i(vs)
+print idsat_n idsat_p
+.endc
+.end
+```
+
+| figure | device | I_dsat (uA) | R_eff (kOhm) | hand 0.69·R_eff·C (ns) | characteriser (ns) | characteriser / hand |
+|---|---|---|---|---|---|---|
+| cell_fall, A → Y | XN, 740 nm | 289.97 | 3.104 | 0.3855 | 0.4140 | 1.07 |
+| cell_rise, A → Y | XP, 1120 nm | 236.71 | 3.802 | 0.4722 | 0.5171 | 1.10 |
+
+The two estimates differ by a factor of 1.22, inside the tolerance, so the test also
+holds the order: the edge of the weaker device, here the PMOS, must be the slower. The
+characteriser's rise is 1.25 times its fall.
