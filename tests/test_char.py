@@ -412,19 +412,17 @@ def test_decoder_has_an_arc_from_each_input_it_depends_on_to_each_output(tmp_pat
 
 
 def test_window_grows_with_the_load_and_sets_both_edges_and_the_stop():
+    # each edge gets its ramp (the 20-80 % slew over 0.6), then 0.5 ns and 25 ns per pF
     plan = bench.plan_arc(mux_view(), "S", TYP, TWO_POINTS)
     deck, _ = bench.arc_deck(plan, Path("models"), plan.points())
-    settles = []
-    for point in plan.points():
-        ramp, t1, t2, stop = bench.window(plan, point)
-        load = TWO_POINTS.loads_pf[point.load]
-        assert t2 - t1 == pytest.approx(ramp + bench.settle_ns(load))
-        assert stop - t2 == pytest.approx(ramp + bench.settle_ns(load))
-        assert (f"alterparam t2={t2:.6g}n\nalterparam cload={load:g}p\nreset\n"
-                f"tran {bench.STEP_PS}p {stop:.6g}n 0 {bench.MAX_STEP_PS}p") in deck
-        settles.append(bench.settle_ns(load))
-    assert settles[0] < settles[1]
-    assert bench.settle_ns(0.3, tries=1) == pytest.approx(2 * bench.settle_ns(0.3))
+    for ramp, second_edge, load, stop in (("0.031", "0.656", "0.001", "1.212"),
+                                          ("0.031", "1.216", "0.0234", "2.332"),
+                                          ("0.161", "0.786", "0.001", "1.472"),
+                                          ("0.161", "1.346", "0.0234", "2.592")):
+        assert (f"alterparam ramp={ramp}n\nalterparam t2={second_edge}n\nalterparam cload={load}p\n"
+                f"reset\ntran 10p {stop}n 0 200p") in deck
+        assert f"trig v(up) val=0.6 fall=1 td={second_edge}n" in deck
+    assert bench.settle_ns(0.3, tries=2) == pytest.approx(32.0)
 
 
 def test_a_point_alone_is_the_same_deck_block_as_in_the_whole_grid():

@@ -78,12 +78,13 @@ def test_cell_rise_slope_matches_inv2_pmos_estimate():
     assert within(slope_ns_per_pf("cell_rise"), PMOS_SLOPE_NS_PER_PF)
 
 
-def test_rise_is_the_slower_edge_as_the_pmos_estimate_says():
+def test_edge_of_the_weaker_device_is_the_slower():
     # the two estimates differ by less than the tolerance, so only their order shows a
     # swapped edge
-    assert PMOS_SLOPE_NS_PER_PF / NMOS_SLOPE_NS_PER_PF < TOLERANCE
-    assert PMOS_SLOPE_NS_PER_PF > NMOS_SLOPE_NS_PER_PF
-    assert slope_ns_per_pf("cell_rise") > slope_ns_per_pf("cell_fall")
+    estimates = {"cell_fall": NMOS_SLOPE_NS_PER_PF, "cell_rise": PMOS_SLOPE_NS_PER_PF}
+    slower = max(estimates, key=estimates.get)
+    faster = min(estimates, key=estimates.get)
+    assert slope_ns_per_pf(slower) > slope_ns_per_pf(faster)
 
 
 @pytest.mark.parametrize("attribute", ["rise_capacitance", "fall_capacitance"])

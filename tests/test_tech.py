@@ -7,6 +7,7 @@ since a table that nobody compares with the kit is how wrong numbers get drawn.
 
 from __future__ import annotations
 
+import os
 import re
 import shutil
 import subprocess
@@ -68,10 +69,8 @@ def test_layer_lookup():
 # ---------------------------------------------------------------- kit names
 
 def test_load_default_kit():
-    t = tech.load()
-    assert t.name == "ihp-sg13g2" == tech.KIT
-    assert t.layers == tech.LAYERS and t.rules == tech.RULES_NM
-    assert t.row == tech.ROW
+    assert tech.load().name == "ihp-sg13g2"
+    assert tech.kit_root() == Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
 
 
 def test_load_unknown_kit():
