@@ -104,7 +104,9 @@ def test_op0_internal_energy_matches_second_simulation(kind, energy_pj):
 DECODER = "alder_gcdec_1"
 SLICES = 8
 WIRE_PF = SLICES * 5.28 * 1.69121e-4    # the flow's layer RC for Metal2, one slice pitch each
-DECODER_S0_OWN_PF = 0.00755
+# hand sum of the characteriser cross-checks reference, section 4, on the netlist of
+# `signoff extract signoff/alder.toml alder_gcdec_1` (2026-12-20)
+DECODER_S0_OWN_PF = 0.00752
 S0_PULLUP_UA = 126.85                   # MS0PA + MS0PB, both halves, S0 held at VSS
 FAST_SLEW_NS = 0.0186
 

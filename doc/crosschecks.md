@@ -20,13 +20,15 @@ that the characteriser itself writes for a test inverter to the inverter's drive
 | saturation currents of MI2N, MI2P | `ngspice -b idsat.sp`, deck in section 1 | 2026-12-20 |
 | second-simulation energies | `signoff sim signoff/alder.toml crosscheck_energy --corner typ_1p20V_25C` | 2026-12-20 |
 | current of alder_gcdec_1's S0 pull-up | `ngspice -b idsat_s0.sp`, deck in section 4 | 2026-12-20 |
+| alder_gcdec_1's devices and capacitors on S0 | `make gds CELLS=alder_gcdec_1`, `signoff extract signoff/alder.toml alder_gcdec_1`, then the command in section 4 | 2026-12-20 |
 | saturation currents of t_inv's devices | `ngspice -b idsat_inv.sp`, deck in section 5 | 2026-12-20 |
 | t_inv's delays at one point | `run.characterise` as in `test_inverter_delay_in_ngspice_matches_its_drive` (`tests/test_char.py`) | 2026-12-20 |
 
 The runs use the kit's typical models (`cornerMOSlv.lib`, section `mos_tt`, which
 leaves TOXO, TOXOVO and the junction values of `sg13g2_moslv_parm.lib` unscaled) at
-1.2 V and 25 C, and the extracted netlist of
-`signoff extract signoff/alder.toml alder_slice2f0_1`. The hand sum of section 2 takes
+1.2 V and 25 C. Sections 1 to 3 use the extracted netlist of
+`signoff extract signoff/alder.toml alder_slice2f0_1`, section 4 that of alder_gcdec_1,
+section 5 the characteriser's test netlist t_inv. The hand sum of section 2 takes
 its device values from the same model card and its areas, perimeters and wiring
 capacitors from the same netlist.
 
@@ -217,12 +219,14 @@ estimate must count it.
 |---|---|---|
 | slices' S0 pins | 8 × alder_slice2f0_1 S0 rise_capacitance, 1.41628 fF (Liberty, typ_1p20V_25C) | 11.330 |
 | Metal2 wire | 8 × 5.28 µm × 1.69121e-4 pF/µm, the flow's layer RC for Metal2 | 7.144 |
-| the decoder's own S0 | hand sum below | 7.55 |
-| sum | | 26.02 |
+| the decoder's own S0 | hand sum below | 7.52 |
+| sum | | 25.99 |
 
 The decoder's own S0 capacitance follows the rules of section 2, with its model values,
-the device sizes, areas and perimeters of the extracted netlist, and its capacitors. GC
-and S0B swing against S0, so overlaps and wiring to them count twice.
+and with the device sizes, areas, perimeters and capacitors of the decoder's extracted
+netlist, made by `make gds CELLS=alder_gcdec_1` and
+`signoff extract signoff/alder.toml alder_gcdec_1` (2026-12-20). GC and S0B swing
+against S0, so overlaps and wiring to them count twice.
 
 | term | inputs | fF |
 |---|---|---|
@@ -230,11 +234,38 @@ and S0B swing against S0, so overlaps and wiring to them count twice.
 | select inverter overlaps | source side once, S0B side twice | 1.428 |
 | NOR2 junctions on S0 | four NMOS halves of 300 nm, A 0.057 µm², P 0.68 µm; two MS0PB halves of 640 nm, A 0.1216 µm², P 1.02 µm | 0.566 |
 | NOR2 overlaps on S0 | NMOS with gate SIN once, with gate GC twice; MS0PB once | 0.934 |
-| wiring on S0 | 1.955 fF to GC, S0B, SIN, SINB, VDD, VSS and the inner nodes; the 0.328 fF to GC and 0.288 fF to S0B again | 2.571 |
-| sum | | 7.55 |
+| wiring on S0 | 1.896 fF to the other nets (below); the 0.563 fF to GC and the 0.081 fF to S0B again | 2.540 |
+| sum | | 7.52 |
 
-MS0PB's channels and the two inner nodes (X0A and X0B in the schematic) are left out:
-they lie inside the pull-up, charged from VDD through MS0PA.
+The wiring term is the extracted capacitors between S0 and another net:
+
+| net | fF |
+|---|---|
+| GC | 0.5630 |
+| S0B | 0.0806 |
+| SIN | 0.0876 |
+| SINB | 0.0146 |
+| VDD | 0.4385 |
+| VSS | 0.6894 |
+| X0A, X0B | 0.0224 |
+| sum | 1.896 |
+
+The extracted netlist names SINB `sinb` and X0A and X0B `net_2_53_2_635` and
+`net_3_55_2_635`. This command, run in the project's root, lists the capacitors and
+adds them, those to GC and S0B twice:
+
+```
+awk '$1 ~ /^Cw/ && ($2 == "S0" || $3 == "S0") {
+       other = ($2 == "S0") ? $3 : $2; twice = (other == "GC" || other == "S0B")
+       printf "%-16s %.4f fF%s\n", other, $4 * 1e15, twice ? ", twice" : ""
+       sum += $4 * (1 + twice) }
+     END { printf "wiring on S0 %.4f fF\n", sum * 1e15 }' build/extracted/alder_gcdec_1.spice
+```
+
+MS0PB's channels and the two inner nodes X0A and X0B are left out: they lie inside the
+pull-up, charged from VDD through MS0PA. By the same rules they would add 3.45 fF
+(channels 1.783, junctions 0.539, overlaps to GC twice 0.735, overlaps to SIN 0.367,
+wiring 0.022).
 
 The Liberty figure is alder_gcdec_1's S0 cell_rise from GC at input slew 0.0186 ns, the
 table's fastest edge, as in section 1, interpolated linearly in load between 0.001 and
@@ -242,13 +273,14 @@ table's fastest edge, as in section 1, interpolated linearly in load between 0.0
 
 | figure | R (kOhm) | C (fF) | hand 0.69·R·C (ns) | Liberty (ns) | Liberty / hand |
 |---|---|---|---|---|---|
-| S0 cell_rise from GC | 7.095 | 26.02 | 0.1274 | 0.1395 | 1.09 |
+| S0 cell_rise from GC | 7.095 | 25.99 | 0.1273 | 0.1395 | 1.10 |
 
 The decoder's own capacitance is more than a quarter of C. Without it the estimate would be
 0.0904 ns, and the Liberty 1.54 times that, outside the test's tolerance for a correct
-table. The estimate has no term for the input edge, so the check reads the fastest edge;
+table; with the inner nodes counted whole it would be 0.1441 ns, and the Liberty 0.97 of
+it. The estimate has no term for the input edge, so the check reads the fastest edge;
 at the word's 0.0966 ns the table gives 0.1647 ns, 1.29 times the estimate. A Liberty
-figure twice as large (0.280 ns) or half as large (0.070 ns) lies outside the factor of
+figure twice as large (0.279 ns) or half as large (0.070 ns) lies outside the factor of
 1.5.
 
 ## 5. Test inverter delay against its drive
