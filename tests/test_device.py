@@ -1,7 +1,3 @@
-"""alder.device: sg13_lv_nmos and sg13_lv_pmos drawn at their W and L, their size limits,
-the diffusion contacts and the gate-to-contact spacing, and the same limits through the
-placer."""
-
 from __future__ import annotations
 
 import re
@@ -25,7 +21,7 @@ def names(message: str, word: str) -> bool:
     return re.search(rf"\b{re.escape(word)}\b", message) is not None
 
 
-# ---------------------------------------------------------------- drawn W and L
+# drawn W and L
 
 @pytest.mark.parametrize("kind, edge", BANDS_UNDER_TEST)
 @pytest.mark.parametrize("w", [150, 300, 420])
@@ -46,7 +42,7 @@ def test_drawn_w_and_l(kind, edge, w):
     assert poly.net == "A"
 
 
-# ---------------------------------------------------------------- size limits
+# size limits
 
 @pytest.mark.parametrize("model", sorted(tech.DEVICES))
 def test_least_w_is_drawn(model):
@@ -86,7 +82,7 @@ def test_unknown_model_is_refused():
     assert names(str(err.value), "MN1"), err.value
 
 
-# ---------------------------------------------------------------- diffusion contacts
+# diffusion contacts
 
 def test_one_cont_in_the_least_span():
     least = R["Cnt.a"] + 2 * R["Cnt.c"]
@@ -116,7 +112,7 @@ def test_conts_at_the_least_pitch(lo):
     assert hi - (ys[-1] + half) >= R["Cnt.c"]
 
 
-# ---------------------------------------------------------------- gate to contact
+# gate to contact
 
 @pytest.mark.parametrize("w", [300, 420, 740])
 def test_gate_to_contacted_slot_as_tall_as_the_device(w):
@@ -135,7 +131,7 @@ def test_gate_to_dog_bone_slot(w):
     assert d % 85 == 0
 
 
-# ---------------------------------------------------------------- through the placer
+# through the placer
 
 INV = """\
 .SUBCKT t A Y VDD VSS

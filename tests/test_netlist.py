@@ -109,8 +109,6 @@ def test_nf_ng_disagree():
     refused(INV.replace("nf=2", "nf=2 ng=3"), 7, "nf=2", "ng=3")
 
 
-# ---------------------------------------------------------------- the library's cells
-
 # Nets beyond the ports, by cell; a cell that is not listed gets the structural checks only.
 INTERNAL_NETS = {
     "alder_slice2f0_1": {"N1", "N1B"},

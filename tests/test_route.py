@@ -40,7 +40,7 @@ def gap(a, b) -> float:
     return (dx * dx + dy * dy) ** 0.5
 
 
-# ---------------------------------------------------------------- no legal path
+# no legal path
 
 def test_open_terminals_route():
     router = Router(WIDTH, HEIGHT)
@@ -67,7 +67,7 @@ def test_walled_in_net_is_named():
     assert names(str(err.value), "A"), err.value
 
 
-# ---------------------------------------------------------------- one track, one net
+# one track, one net
 
 def test_two_nets_on_one_track():
     router = Router(WIDTH, HEIGHT)
@@ -109,7 +109,7 @@ def test_one_net_may_lay_its_track_twice():
     router.add_wire("A", M1, (5, 20), (15, 20))
 
 
-# ---------------------------------------------------------------- two nets that route
+# two nets that route
 
 @pytest.fixture(scope="module")
 def crossing():
@@ -141,7 +141,7 @@ def test_routed_metal1_keeps_off_the_cell_sides(crossing):
                 assert keep <= r[0] and r[2] <= WIDTH - keep, (net, r)
 
 
-# ---------------------------------------------------------------- search and its caches
+# search and its caches
 
 def plain_path(router: Router, net: str, sources: set, targets: set, any_m1: bool, vias=frozenset()):
     """The search as first written, every price worked out afresh: the router's own
@@ -279,7 +279,7 @@ def test_edge_is_its_two_nodes(layer):
         assert na[2] >= nb[0] and na[3] >= nb[1]
 
 
-# ---------------------------------------------------------------- connectivity
+# connectivity
 
 def components(rects) -> int:
     return nx.number_connected_components(route.connectivity(rects))

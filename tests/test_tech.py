@@ -1,10 +1,3 @@
-"""alder.tech against the kit's own files: its KLayout layer map, its layout rules
-document (Rev. 0.4, section 5) and its standard-cell LEF.
-
-Every check reads the kit under $PDK_ROOT; without the kit or pdftotext the tests fail,
-since a table that nobody compares with the kit is how wrong numbers get drawn.
-"""
-
 from __future__ import annotations
 
 import os
@@ -26,8 +19,6 @@ def kit_file(relative: str) -> Path:
     return path
 
 
-# ---------------------------------------------------------------- layers
-
 # The kit names each layer by purpose; we name drawing layers by the layer alone.
 KIT_NAME_EXCEPTIONS = {"prBoundary": "prBoundary.boundary"}
 
@@ -42,11 +33,11 @@ def kit_layer_name(ours: str) -> str:
 def kit_layers() -> dict[str, tuple[int, int]]:
     root = ET.parse(kit_file("libs.tech/klayout/tech/sg13g2.lyp")).getroot()
     layers = {}
-    for props in root.iter("properties"):
-        name = (props.findtext("name") or "").strip()
-        m = re.match(r"^(\d+)/(\d+)", (props.findtext("source") or "").strip())
-        if name and m:
-            layers[name] = (int(m.group(1)), int(m.group(2)))
+    for properties in root.iter("properties"):
+        name = (properties.findtext("name") or "").strip()
+        match = re.match(r"^(\d+)/(\d+)", (properties.findtext("source") or "").strip())
+        if name and match:
+            layers[name] = (int(match.group(1)), int(match.group(2)))
     assert layers, "sg13g2.lyp gave no named layers"
     return layers
 
@@ -60,13 +51,13 @@ def test_layer_matches_kit_layer_map(ours, kit_layers):
 
 
 def test_layer_lookup():
-    t = tech.load()
-    assert t.layer("Metal1.pin") == (8, 2)
+    technology = tech.load()
+    assert technology.layer("Metal1.pin") == (8, 2)
     with pytest.raises(KeyError, match="Metal2"):
-        t.layer("Metal2")
+        technology.layer("Metal2")
 
 
-# ---------------------------------------------------------------- kit names
+# kit names
 
 def test_load_default_kit():
     assert tech.load().name == "ihp-sg13g2"
@@ -79,8 +70,6 @@ def test_load_unknown_kit():
     with pytest.raises(tech.UnknownKit, match="'nokit'"):
         tech.kit_root("nokit")
 
-
-# ---------------------------------------------------------------- rules
 
 # A rule line of the document: name, description, value, in columns.
 RULE_LINE = re.compile(r"^\s*(?P<name>[A-Za-z][A-Za-z0-9]*\.[a-z][a-z0-9]*)\s{2,}"
@@ -100,8 +89,9 @@ def rules_text(tmp_path_factory) -> list[str]:
 @pytest.fixture(scope="module")
 def section5(rules_text) -> tuple[int, int]:
     # Headings appear twice: in the contents with a page number, in the body without.
-    start = [i for i, l in enumerate(rules_text) if re.match(r"^5 Physical Layer Design Rules\s*$", l)]
-    end = [i for i, l in enumerate(rules_text) if re.match(r"^6 Device Layout Rules\s*$", l)]
+    start = [number for number, line in enumerate(rules_text)
+             if re.match(r"^5 Physical Layer Design Rules\s*$", line)]
+    end = [number for number, line in enumerate(rules_text) if re.match(r"^6 Device Layout Rules\s*$", line)]
     assert start and end, "section 5 headings not found in the rules document"
     return start[0], end[0]
 
@@ -110,10 +100,10 @@ def section5(rules_text) -> tuple[int, int]:
 def document_rules(rules_text) -> dict[str, tuple[int, float, str]]:
     # Later sections (DigiBnd, LBE) reuse names with other values; the first is section 5's.
     found: dict[str, tuple[int, float, str]] = {}
-    for i, line in enumerate(rules_text):
-        m = RULE_LINE.match(line)
-        if m and m.group("name") not in found:
-            found[m.group("name")] = (i, float(m.group("value")), m.group("desc"))
+    for number, line in enumerate(rules_text):
+        match = RULE_LINE.match(line)
+        if match and match.group("name") not in found:
+            found[match.group("name")] = (number, float(match.group("value")), match.group("desc"))
     return found
 
 
@@ -134,19 +124,19 @@ def test_rule_matches_document(name, document_rules, section5):
 
 
 def test_rule_lookup():
-    t = tech.load()
-    assert t.rule("Gat.a") == tech.DEVICES["sg13_lv_nmos"]["l_nm"]
+    technology = tech.load()
+    assert technology.rule("Gat.a") == tech.DEVICES["sg13_lv_nmos"]["l_nm"]
     with pytest.raises(KeyError, match="Gat.z"):
-        t.rule("Gat.z")
+        technology.rule("Gat.z")
 
 
 def test_rules_on_grid():
-    t = tech.load()
+    technology = tech.load()
     lengths = {k: v for k, v in tech.RULES_NM.items() if k not in AREA_RULES}
-    assert all(t.on_grid(v) for v in lengths.values()), lengths
+    assert all(technology.on_grid(v) for v in lengths.values()), lengths
 
 
-# ---------------------------------------------------------------- row template
+# row template
 
 def kit_core_site() -> tuple[int, int]:
     lef_dir = "libs.ref/sg13g2_stdcell/lef/"
@@ -154,10 +144,10 @@ def kit_core_site() -> tuple[int, int]:
         path = tech.kit_root() / lef_dir / name
         if not path.is_file():
             continue
-        m = re.search(r"^\s*SITE\s+CoreSite\b(.*?)^\s*END\s+CoreSite",
+        match = re.search(r"^\s*SITE\s+CoreSite\b(.*?)^\s*END\s+CoreSite",
                       path.read_text(), re.S | re.M)
-        if m:
-            size = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", m.group(1))
+        if match:
+            size = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", match.group(1))
             assert size, f"{name}: SITE CoreSite has no SIZE"
             return round(float(size.group(1)) * 1000), round(float(size.group(2)) * 1000)
     pytest.fail(f"no SITE CoreSite in the kit's {lef_dir}")
@@ -169,6 +159,7 @@ def test_row_matches_core_site():
 
 
 def test_row_on_grid():
-    t = tech.load()
-    off = {f.name: getattr(t.row, f.name) for f in fields(t.row) if not t.on_grid(getattr(t.row, f.name))}
+    technology = tech.load()
+    values = {field.name: getattr(technology.row, field.name) for field in fields(technology.row)}
+    off = {name: value for name, value in values.items() if not technology.on_grid(value)}
     assert not off, off
