@@ -1,9 +1,11 @@
 Design review
 =============
 
-Each finding of the design review of the architecture (one round, R1 to R11) and of the
-second review of the plan (issue 5, cases 1 to 3), with the case that fails, its
-severity, the fix or the reason for none, and the test or run that covers it. Runs are
+Each finding of the design review of the architecture (one round, R1 to R11), of the
+second review of the plan (issue 5, cases 1 to 3), of the second project review (R12 to
+R16) and of the reading of the whole project in issue 15 (R17 to R19), with the case
+that fails, its severity, the fix or the reason for none, and the test or run that
+covers it. Runs are
 named by their command and date; a figure comes from that run.
 
 Severity: *high*, a cell, a view or a study figure can be wrong while every check
@@ -308,3 +310,66 @@ changed.
      - medium
      - SIN and GC are driven by sg13g2_inv_1 in both words.
      - Open: issue 16, item 3 (the word bench with inv_1 drivers and the kit's GC path).
+
+
+Reading of the whole project (issue 15)
+---------------------------------------
+
+The project was read as a new user would take it up; each finding names the case that
+showed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 22 6 22 25
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R17
+     - ``make block`` printed the router's and the antenna check's violations and the
+       worst slack, and passed whatever they were. Sign-off's ``routed`` check runs only
+       the kit's DRC and LVS on the block, and no antenna rules for a cell library.
+     - A detailed-route log with 42 violations, 7 nets in antenna violation and a worst
+       setup slack of -0.9 ns: ``make block`` exited 0.
+     - high
+     - ``python3 -m alder.block`` fails on one routing violation, one antenna net, setup
+       or hold slack below 0, and on a figure that it cannot find or read. Its own check
+       that every drawn cell is in the final database is gone: that is sign-off's
+       ``routed`` check.
+     - ``tests/test_block.py``: the case above, each failure alone just past its limit
+       (1 violation, 1 net, -0.001 ns setup and hold), 0 ns passing, a missing or
+       non-numeric slack and a garbled metrics file. ``make block`` of 2026-12-20
+       (issue 15): 0 violations, 0 antenna nets, 1.263 ns setup and 0.397 ns hold slack.
+
+   * - R18
+     - The only test that ran ngspice through the characteriser checked two strings of
+       its output.
+     - A characteriser that wrote its delays in ps where ns belong, wrote zeros, or
+       swapped the rising and falling edge passed every test.
+     - high
+     - The test inverter t_inv (sg13g2_inv_1's devices) is characterised at one point,
+       0.0186 ns and 0.18 pF at typ_1p20V_25C, and each delay is held within a factor
+       of 1.5 of 0.69·(3/4)·VDD/I_dsat·C, the edge of the weaker device the slower.
+     - ``tests/test_char.py::test_inverter_delay_in_ngspice_matches_its_drive``, with
+       the saturation currents from the deck in *Characteriser cross-checks*, section 5:
+       cell_fall 0.4140 ns at 1.07 of the estimate, cell_rise 0.5171 ns at 1.10. A copy
+       of the characteriser with its delays in ps, with zeros, or with its edges swapped
+       failed the test (tried once each, not committed).
+   * - R19
+     - The decoder's own S0 capacitance in the S0 rise cross-check was what let it pass,
+       and its wiring term matched no capacitor of the extracted netlist.
+     - Without the 7.55 fF own term the Liberty's S0 rise is 1.55 times the RC
+       estimate, against a bound of 1.5; the term equalled OP0's hand sum to three
+       digits, and its 1.955 fF of wiring (0.328 fF to GC, 0.288 fF to S0B) was not in
+       the netlist.
+     - high
+     - The term is re-made from the model values and the netlist of ``signoff extract
+       signoff/alder.toml alder_gcdec_1`` of 2026-12-20: wiring 1.896 fF, of which
+       0.563 fF to GC and 0.081 fF to S0B, each capacitor listed with the command that
+       adds them; the own term is 7.52 fF.
+     - ``tests/test_crosschecks.py::test_decoder_s0_rise_matches_series_pullup_rc``: the
+       Liberty's 0.1395 ns is 1.10 times the estimate of 0.1273 ns; *Characteriser
+       cross-checks*, section 4. No second simulation of the term was made.
