@@ -138,8 +138,9 @@ First review
        apart.
      - The characteriser takes each input's largest charge over swing over its legal
        moves, rise and fall apart, which for OP0 and OP1 is the selected state.
-       ``signoff run`` of 2026-12-19 finds alder_slice2f0_1's OP0 at 1.30 to 5.57 fF
-       over states at typ_1p20V_25C, and the Liberty's 5.56 fF at the top. The hand sum
+       ``signoff run signoff/alder.toml --only arcs`` of 2026-12-20 (issue 15) finds
+       alder_slice2f0_1's OP0 at 1.83 to 5.94 fF over states at typ_1p20V_25C, and the
+       Liberty's 5.941 fF (``make lib`` of issue 14) at the top. The hand sum
        in *Characteriser cross-checks*, section 2, and ``tests/test_crosschecks.py``
        hold it to a factor of 1.5.
    * - R10
