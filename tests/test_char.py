@@ -7,8 +7,9 @@ import pytest
 
 from alder.char import bench, run, spice
 from alder.char.bench import CellView, Driver, Grid, Hold
-from alder.char.logic import Expr, LogicError, arcs, moves
+from alder.char.logic import arcs, moves
 from alder.char.spice import CharError, Corner
+from alder.function import Expr, LogicError
 from alder.views.liberty import cells, parse_liberty, pins, table, timings
 
 CASES = Path(__file__).resolve().parent / "cases" / "char"

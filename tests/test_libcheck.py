@@ -9,8 +9,8 @@ from liberty.parser import parse_liberty
 from alder.char import liberty
 from alder.char.bench import TABLES, ArcResult, CellView, Grid, PinEnergy, StaticResult
 from alder.char.libcheck import Fresh, main, rewrite
-from alder.char.logic import Expr
 from alder.char.spice import CharError, Corner
+from alder.function import Expr
 
 GRID = Grid((0.01, 0.1, 1.0), (0.001, 0.01, 0.1))
 TYP = Corner("typ_1p20V_25C", "tt", 1.2, 25)

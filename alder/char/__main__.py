@@ -6,9 +6,9 @@ import sys
 import time
 from pathlib import Path
 
+from ..function import LogicError
 from . import cells, liberty
 from .bench import GRIDS
-from .logic import LogicError
 from .run import characterise, stale
 from .spice import CharError
 

@@ -3,7 +3,8 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .logic import Expr, Move, arcs, moves, quiet_moves, vectors, when
+from ..function import Expr
+from .logic import Move, arcs, moves, quiet_moves, vectors, when
 from .spice import CharError, Corner, header
 
 # thresholds of the kit's Liberty: delay at 50 %, slew from 20 % to 80 %

@@ -6,8 +6,8 @@ import tomllib
 from functools import lru_cache
 from pathlib import Path
 
+from ..function import Expr
 from .bench import CellView, Driver, Hold, subckt
-from .logic import Expr
 from .spice import CharError, Corner, kit_cells
 
 SUPPLIES = ("VDD", "VSS")

@@ -10,10 +10,11 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString, Group
 
+from ..function import LogicError
 from . import cells
 from .bench import DELAY_TABLES, KIT_GRID, POWER_TABLES, ArcResult, Grid, PinEnergy, StaticResult, middle
 from .liberty import SLOWEST, _num
-from .logic import LogicError, when
+from .logic import when
 from .run import gather, jobs_of, run_jobs
 from .spice import CharError, kit_root
 

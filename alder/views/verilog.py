@@ -2,7 +2,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from ..char.logic import Expr, LogicError
+from ..function import Expr, LogicError
 from . import liberty
 from .liberty import Group
 
