@@ -10,7 +10,7 @@ from alder.char.bench import CellView, Driver, Grid, Hold
 from alder.char.logic import arcs, moves
 from alder.char.spice import CharError, Corner
 from alder.function import Expr, LogicError
-from alder.views.liberty import cells, parse_liberty, pins, table, timings
+from alder.liberty import cells, parse_liberty, pins, table, timings
 
 CASES = Path(__file__).resolve().parent / "cases" / "char"
 TYP = Corner("typ_1p20V_25C", "tt", 1.2, 25)

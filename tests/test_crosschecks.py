@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from alder.views.liberty import Group, Table, cells, pins, read_liberty, table, timings
+from alder.liberty import Group, Table, cells, pins, read_liberty, table, timings
 
 LIBERTY = Path(__file__).resolve().parents[1] / "lib" / "alder_typ_1p20V_25C.lib"
 CELL = "alder_slice2f0_1"
@@ -39,7 +39,7 @@ def pin(name: str) -> Group:
 
 def one_table(group: Group, kind: str) -> Table:
     found = group.subgroups(kind)
-    assert len(found) == 1, f"{group.where()}: {len(found)} {kind} tables, expected 1"
+    assert len(found) == 1, f"{group.where}: {len(found)} {kind} tables, expected 1"
     return table(found[0])
 
 

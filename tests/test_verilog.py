@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from alder.views import liberty
-from alder.views.liberty import LibertyError
+from alder import liberty
+from alder.liberty import LibertyError
 from alder.views.verilog import VerilogError, cell_model, verilog_expression, write_models
 
 ROOT = Path(__file__).parents[1]
@@ -104,28 +104,85 @@ def test_function_with_unknown_token_is_refused(function, why):
 
 # reader errors
 
-@pytest.mark.parametrize("case, line, why", [
-    ("missing_brace.lib", 1, "group library \\(alder_test\\) is not closed"),
-    ("extra_brace.lib", 12, "'}' closes no group"),
-    ("bad_line.lib", 5, "expected ':' or '\\(' after 'function'"),
-    ("unterminated_string.lib", 5, "unterminated string"),
+ENDS_INSIDE = "the file ends inside a group or a string"
+
+
+@pytest.mark.parametrize("case, why", [
+    ("missing_brace.lib", f"^missing_brace.lib: {ENDS_INSIDE}"),
+    ("extra_brace.lib", f"^extra_brace.lib: {ENDS_INSIDE}"),
+    ("bad_line.lib", "^bad_line.lib:5: expected '\\(' \\| ':', found '\"!A\"'"),
+    ("unterminated_string.lib", f"^unterminated_string.lib: {ENDS_INSIDE}"),
 ])
-def test_garbled_liberty_fails_naming_the_line(case, line, why):
-    with pytest.raises(LibertyError, match=f"^{case}:{line}: {why}"):
+def test_garbled_liberty_fails_naming_the_file(case, why):
+    with pytest.raises(LibertyError, match=why):
         liberty.read_liberty(CASES / case)
 
 
-@pytest.mark.parametrize("cell, line, why", [
-    ("alder_test_missing_row", 10, "values have 2 rows, index_1 has 3 entries"),
-    ("alder_test_short_row", 33, "values row 1 has 1 entries, index_2 has 2"),
+def test_missing_liberty_file_fails_naming_it(tmp_path):
+    with pytest.raises(LibertyError, match="no_such.lib: cannot be read"):
+        liberty.read_liberty(CASES / "no_such.lib")
+    run = subprocess.run([sys.executable, "-m", "alder.views", "verilog", "--lib", str(CASES / "no_such.lib"),
+                          "--out", str(tmp_path / "out")], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "no_such.lib: cannot be read" in run.stderr
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("cell, error, why", [
+    ("alder_test_no_direction", LibertyError, "pin Y: no direction"),
+    ("alder_test_no_function", VerilogError, "pin Y: output Y has no function"),
+    ("alder_test_direction_twice", LibertyError, "pin Y: direction given twice"),
+    ("alder_test_no_related_pin", LibertyError, "pin Y, timing: no related_pin"),
+    ("alder_test_no_cell_fall", VerilogError, "pin Y, timing from A: has 0 cell_fall tables, needs one"),
+    ("alder_test_no_values", LibertyError,
+     "pin Y, timing from A, cell_rise delay_2x2: needs one values attribute, has 0"),
+    ("alder_test_word_in_values", LibertyError,
+     "pin Y, timing from A, cell_rise delay_2x2: values holds a word that is not a number: '0.030, 0.04O'"),
+    ("alder_test_bad_function", VerilogError, "pin Y: function '!A ~ B': unknown token '~'"),
 ])
-def test_table_values_disagreeing_with_indices_fail(cell, line, why):
-    with pytest.raises(LibertyError, match=f"^bad_tables.lib:{line}: cell_rise {why}"):
+def test_missing_or_garbled_attribute_fails_naming_the_cell_and_group(cell, error, why):
+    with pytest.raises(error, match=f"^missing.lib: cell {cell}, {why}"):
+        model("missing.lib", cell)
+
+
+@pytest.mark.parametrize("cell, why", [
+    ("alder_test_missing_row", "values have 2 rows, index_1 has 3 entries"),
+    ("alder_test_short_row", "values row 1 has 1 entries, index_2 has 2"),
+])
+def test_table_values_disagreeing_with_indices_fail(cell, why):
+    with pytest.raises(LibertyError, match=f"^bad_tables.lib: cell {cell}, pin Y, timing from A, cell_rise "
+                                           f"delay_[23]x2: {why}"):
         model("bad_tables.lib", cell)
 
 
+def test_table_rows_continued_inside_their_quotes_and_unquoted_indices_read():
+    library = liberty.parse_liberty(r"""library (alder_test) {
+  define (alder_note, timing, string);
+  cell (alder_test_inv) {
+    pin (Y) {
+      timing () {
+        related_pin : "A";
+        alder_note : "a defined attribute";
+        cell_rise (delay_2x3) {
+          index_1 ("0.01, 0.05");
+          index_2 (0.001, 0.01, 0.1);
+          values ("0.010, 0.020, \
+                   0.030", "0.040, 0.050, 0.060");
+        }
+      }
+    }
+  }
+}
+""", "continued.lib")
+    [timing] = liberty.timings(liberty.pins(liberty.cells(library)["alder_test_inv"])["Y"])
+    assert timing.group.attributes["alder_note"] == "a defined attribute"
+    assert liberty.table(timing.group.subgroups("cell_rise")[0]) == liberty.Table(
+        [0.01, 0.05], [0.001, 0.01, 0.1], [[0.010, 0.020, 0.030], [0.040, 0.050, 0.060]])
+
+
 def test_table_with_one_load_is_refused():
-    with pytest.raises(VerilogError, match="cell_rise has 1 entries on index_2; the writer reads index_2\\[1\\]"):
+    with pytest.raises(VerilogError, match="cell_rise delay_2x1: has 1 entries on index_2; "
+                                           "the writer reads index_2\\[1\\]"):
         model("bad_tables.lib", "alder_test_single_load")
 
 
@@ -157,7 +214,7 @@ def test_two_timing_groups_on_one_pin_give_the_larger_delay(order):
     library = liberty.read_liberty(CASES / "two_groups.lib")
     pin = liberty.pins(liberty.cells(library)["alder_test_nand2"])["Y"]
     if order == "default_first":
-        pin.groups.reverse()
+        pin.group.groups.reverse()
     assert [t.when for t in liberty.timings(pin)] == (["B", None] if order == "when_first" else [None, "B"])
     text = cell_model(library, "alder_test_nand2", "two_groups.lib")
     assert "    (A -=> Y) = (0.0900, 0.0600);" in text

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .liberty import LibertyError
+from ..liberty import LibertyError
 from .verilog import VerilogError, write_models
 
 

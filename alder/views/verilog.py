@@ -2,9 +2,9 @@ from __future__ import annotations
 
 from pathlib import Path
 
+from .. import liberty
 from ..function import Expr, LogicError
-from . import liberty
-from .liberty import Group
+from ..liberty import Group
 
 # grid point of every specify delay: input slew index_1[1], load index_2[1]
 SLEW_INDEX = 1
@@ -48,44 +48,40 @@ def function_inputs(function: str) -> set[str]:
     return _parse(function).pins
 
 
-def _delay(cell: Group, timing: liberty.Timing, kind: str) -> tuple[float, float, float]:
+def _delay(timing: liberty.Timing, kind: str) -> tuple[float, float, float]:
     """(delay, slew, load) of one cell_rise or cell_fall table at the grid point."""
     tables = timing.group.subgroups(kind)
     if len(tables) != 1:
-        raise VerilogError(f"{timing.group.where()}: {cell.name}: timing group of {timing.related_pin} "
-                           f"has {len(tables)} {kind} tables, needs one")
+        raise VerilogError(f"{timing.group.where}: has {len(tables)} {kind} tables, needs one")
     table = liberty.table(tables[0])
     for axis, index, point in (("index_1", table.index_1, SLEW_INDEX), ("index_2", table.index_2, LOAD_INDEX)):
         if len(index) <= point:
-            raise VerilogError(f"{tables[0].where()}: {cell.name}: {kind} has {len(index)} entries on "
-                               f"{axis}; the writer reads {axis}[{point}]")
+            raise VerilogError(f"{tables[0].where}: has {len(index)} entries on {axis}; "
+                               f"the writer reads {axis}[{point}]")
     return table.values[SLEW_INDEX][LOAD_INDEX], table.index_1[SLEW_INDEX], table.index_2[LOAD_INDEX]
 
 
 def _refuse_unsupported(cell: Group, pins: dict[str, Group]):
     for group in cell.walk():
         if group.kind in SEQUENTIAL_GROUPS:
-            raise VerilogError(f"{group.where()}: {cell.name}: has a {group.kind} group; "
-                               f"sequential cells are not written yet")
+            raise VerilogError(f"{cell.where}: has a {group.kind} group; sequential cells are not written yet")
     for kind in ("bus", "bundle"):
         if cell.subgroups(kind):
-            raise VerilogError(f"{cell.where()}: {cell.name}: has a {kind} group; only single pins are written")
+            raise VerilogError(f"{cell.where}: has a {kind} group; only single pins are written")
     for name, pin in pins.items():
         if "three_state" in pin.attributes:
-            raise VerilogError(f"{pin.where()}: {cell.name}: pin {name} is three_state; "
-                               f"three-state cells are not written yet")
+            raise VerilogError(f"{pin.where}: a three_state pin; three-state cells are not written yet")
         if liberty.direction(pin) not in ("input", "output"):
-            raise VerilogError(f"{pin.where()}: {cell.name}: pin {name} is {liberty.direction(pin)}; "
-                               f"only input and output pins are written")
+            raise VerilogError(f"{pin.where}: direction {liberty.direction(pin)}; only input and output pins are written")
 
 
-def _paths(cell: Group, output: str, pin: Group, inputs: list[str]) -> tuple[list[str], set]:
+def _paths(output: str, pin: Group, inputs: list[str]) -> tuple[list[str], set]:
     # several groups on one related pin (when groups and a default): the slowest state
     # sets each edge, and a pin whose groups disagree on sense is non_unate
     merged: dict[str, list] = {}
     grid = set()
     for timing in liberty.timings(pin):
-        where = f"{timing.group.where()}: {cell.name}"
+        where = timing.group.where
         if timing.related_pin not in inputs:
             raise VerilogError(f"{where}: timing of {output} is related to {timing.related_pin}, not an input")
         if timing.timing_type not in (None, "combinational"):
@@ -93,9 +89,9 @@ def _paths(cell: Group, output: str, pin: Group, inputs: list[str]) -> tuple[lis
         if timing.timing_sense not in PATH_ARROWS:
             raise VerilogError(f"{where}: timing of {output} from {timing.related_pin} has "
                                f"timing_sense {timing.timing_sense}")
-        rise, slew, load = _delay(cell, timing, "cell_rise")
+        rise, slew, load = _delay(timing, "cell_rise")
         grid.add((slew, load))
-        fall, slew, load = _delay(cell, timing, "cell_fall")
+        fall, slew, load = _delay(timing, "cell_fall")
         grid.add((slew, load))
         if timing.related_pin not in merged:
             merged[timing.related_pin] = [timing.timing_sense, rise, fall]
@@ -114,20 +110,20 @@ def _paths(cell: Group, output: str, pin: Group, inputs: list[str]) -> tuple[lis
     return lines, grid
 
 
-def _output(cell: Group, name: str, output: str, pin: Group, inputs: list[str]) -> tuple[str, list[str], set]:
+def _output(output: str, pin: Group, inputs: list[str]) -> tuple[str, list[str], set]:
     """Verilog expression and specify paths of one output."""
     function = liberty.function(pin)
     if function is None:
-        raise VerilogError(f"{pin.where()}: {name}: output {output} has no function")
+        raise VerilogError(f"{pin.where}: output {output} has no function")
     try:
         expression = verilog_expression(function)
         unknown = function_inputs(function) - set(inputs)
     except VerilogError as error:
-        raise VerilogError(f"{pin.where()}: {name}: {error}") from None
+        raise VerilogError(f"{pin.where}: {error}") from None
     if unknown:
-        raise VerilogError(f"{pin.where()}: {name}: function of {output} names {', '.join(sorted(unknown))}, "
+        raise VerilogError(f"{pin.where}: function of {output} names {', '.join(sorted(unknown))}, "
                            f"not an input")
-    paths, grid = _paths(cell, output, pin, inputs)
+    paths, grid = _paths(output, pin, inputs)
     return expression, paths, grid
 
 
@@ -140,14 +136,14 @@ def cell_model(library: Group, name: str, source: str) -> str:
     cell = found[name]
     pins = liberty.pins(cell)
     _refuse_unsupported(cell, pins)
-    outputs = [p for p, g in pins.items() if liberty.direction(g) == "output"]
-    inputs = [p for p, g in pins.items() if liberty.direction(g) == "input"]
+    outputs = [pin for pin, group in pins.items() if liberty.direction(group) == "output"]
+    inputs = [pin for pin, group in pins.items() if liberty.direction(group) == "input"]
     if not outputs:
-        raise VerilogError(f"{cell.where()}: {name}: has no output; the writer needs one at least")
+        raise VerilogError(f"{cell.where}: has no output; the writer needs one at least")
 
     assigns, paths, grid, untimed = [], [], set(), []
     for output in outputs:
-        expression, found_paths, found_grid = _output(cell, name, output, pins[output], inputs)
+        expression, found_paths, found_grid = _output(output, pins[output], inputs)
         assigns.append(f"  assign {output} = {expression};")
         paths += found_paths
         grid |= found_grid
@@ -168,8 +164,8 @@ def cell_model(library: Group, name: str, source: str) -> str:
         "`celldefine",
         f"module {name} ({', '.join(outputs + inputs)});",
     ]
-    lines += [f"  output {p};" for p in outputs]
-    lines += [f"  input {p};" for p in inputs]
+    lines += [f"  output {pin};" for pin in outputs]
+    lines += [f"  input {pin};" for pin in inputs]
     lines += [""] + assigns
     if paths:
         lines += ["", "  specify"] + paths + ["  endspecify"]
