@@ -11,6 +11,7 @@ from alder.char.bench import TABLES, ArcResult, CellView, Grid, PinEnergy, Stati
 from alder.char.libcheck import Fresh, main, rewrite
 from alder.char.spice import CharError, Corner
 from alder.function import Expr
+from alder.liberty import LibertyError
 
 GRID = Grid((0.01, 0.1, 1.0), (0.001, 0.01, 0.1))
 TYP = Corner("typ_1p20V_25C", "tt", 1.2, 25)
@@ -123,14 +124,14 @@ def test_the_recorded_side_state_picks_the_fresh_value_in_either_order(order):
 
 
 def test_a_committed_library_missing_a_fresh_arc_fails():
-    with pytest.raises(CharError, match="t_nand2 has no arc Y from B, which the fresh run makes"):
+    with pytest.raises(CharError, match="cell t_nand2: no arc Y from B, which the fresh run makes"):
         rewrite(committed(arcs=("A",)), fresh(), GRID)
 
 
 def test_a_committed_arc_the_fresh_run_does_not_make_fails():
     run = fresh()
     run["t_nand2"].arcs = run["t_nand2"].arcs[:1]
-    with pytest.raises(CharError, match="t_nand2 Y from B: the committed arc is not made"):
+    with pytest.raises(CharError, match="cell t_nand2, pin Y, timing from B: the committed arc is not made"):
         rewrite(committed(), run, GRID)
 
 
@@ -146,7 +147,7 @@ def test_a_garbled_committed_table_fails(garble):
     text = committed()
     bad = garble(text)
     assert bad != text
-    with pytest.raises(CharError):
+    with pytest.raises((CharError, LibertyError), match="^the committed Liberty"):
         rewrite(bad, fresh(), GRID)
 
 

@@ -7,6 +7,7 @@ import time
 from pathlib import Path
 
 from ..function import LogicError
+from ..liberty import LibertyError
 from . import cells, liberty
 from .bench import GRIDS
 from .run import characterise, stale
@@ -55,7 +56,7 @@ def main(argv: list[str] | None = None) -> int:
                     f"extracted netlists at {corner.name}; do not edit.")
             liberty.merge(out, library, corner, GRIDS[args.grid], frags, note)
             print(f"wrote {out}")
-    except (CharError, LogicError) as e:
+    except (CharError, LibertyError, LogicError) as e:
         print(f"alder.char: {e}", file=sys.stderr)
         return 1
     return 0

@@ -6,6 +6,7 @@ import tomllib
 from functools import lru_cache
 from pathlib import Path
 
+from .. import liberty
 from ..function import Expr
 from .bench import CellView, Driver, Hold, subckt
 from .spice import CharError, Corner, kit_cells
@@ -118,28 +119,21 @@ def kit_liberty() -> Path:
 
 
 @lru_cache(maxsize=None)
-def _kit_library(path: Path):
-    from liberty.parser import parse_liberty
-
-    if not path.is_file():
-        raise CharError(f"no kit Liberty {path}")
-    return parse_liberty(path.read_text())
+def _kit_cells(path: Path) -> dict[str, liberty.Group]:
+    return liberty.cells(liberty.read_liberty(path))
 
 
 def kit_functions(cell: str, lib: Path | None = None) -> dict[str, str]:
     """The function of each output of a kit cell, as the kit's typical Liberty states it."""
-    library = _kit_library(lib or kit_liberty())
-    for group in library.get_groups("cell"):
-        if str(group.args[0]).strip('"') != cell:
-            continue
-        found = {}
-        for pin in group.get_groups("pin"):
-            if str(pin["direction"]).strip('"') == "output" and pin["function"] is not None:
-                found[str(pin.args[0]).strip('"')] = str(pin["function"]).strip('"')
-        if not found:
-            raise CharError(f"{cell}: the kit's Liberty gives no output function")
-        return found
-    raise CharError(f"{cell} is not a cell of the kit's Liberty {lib or kit_liberty()}")
+    lib = lib or kit_liberty()
+    found = _kit_cells(lib)
+    if cell not in found:
+        raise CharError(f"{cell} is not a cell of the kit's Liberty {lib}")
+    functions = {name: liberty.function(pin) for name, pin in liberty.pins(found[cell]).items()
+                 if liberty.direction(pin) == "output" and liberty.function(pin) is not None}
+    if not functions:
+        raise CharError(f"{cell}: the kit's Liberty gives no output function")
+    return functions
 
 
 def functions(config: dict, cell: str) -> dict[str, str]:

@@ -7,10 +7,12 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-from liberty.types import EscapedString, Group
+from liberty.types import EscapedString
+from liberty.types import Group as ParsedGroup
 
+from .. import liberty
 from ..function import LogicError
+from ..liberty import Group, LibertyError
 from . import cells
 from .bench import DELAY_TABLES, KIT_GRID, POWER_TABLES, ArcResult, Grid, PinEnergy, StaticResult, middle
 from .liberty import SLOWEST, _num
@@ -29,134 +31,104 @@ class Fresh:
     static: StaticResult | None
 
 
-def _text(value) -> str:
-    return str(value).strip().strip('"')
-
-
-def _floats(group: Group, attribute: str, where: str) -> list[list[float]]:
-    value = group.get_attributes(attribute)
-    if len(value) != 1 or not isinstance(value[0], list):
-        raise CharError(f"{where}: no single {attribute}")
-    try:
-        return [[float(x) for x in _text(row).split(",")] for row in value[0]]
-    except ValueError:
-        raise CharError(f"{where}: {attribute} cannot be read") from None
-
-
-def _replace(group: Group, row: int, column: int, value: float, where: str) -> None:
-    rows = group.get_attributes("values")[0]
-    numbers = [x.strip() for x in _text(rows[row]).split(",")]
+def _replace(table: Group, row: int, column: int, value: float) -> None:
+    rows = table.complex("values")[0]
+    numbers = [number.strip() for number in liberty.text(rows[row]).split(",")]
     numbers[column] = _num(value)
     rows[row] = EscapedString(", ".join(numbers))
 
 
-def _table(parent: Group, kind: str, grid: Grid, where: str, two: bool = True) -> Group:
-    found = parent.get_groups(kind)
+def _table(parent: Group, kind: str, grid: Grid, two: bool = True) -> Group:
+    found = parent.subgroups(kind)
     if len(found) != 1:
-        raise CharError(f"{where}: {len(found)} {kind} tables, not one")
+        raise CharError(f"{parent.where}: {len(found)} {kind} tables, not one")
     table = found[0]
-    where = f"{where} {kind}"
-    index = _floats(table, "index_1", where)
-    if index != [list(grid.slews_ns)]:
-        raise CharError(f"{where}: index_1 is not the grid's slews")
-    values = _floats(table, "values", where)
-    if two:
-        if _floats(table, "index_2", where) != [list(grid.loads_pf)]:
-            raise CharError(f"{where}: index_2 is not the grid's loads")
-        shape = [len(grid.loads_pf)] * len(grid.slews_ns)
-    else:
-        shape = [len(grid.slews_ns)]
-    if [len(r) for r in values] != shape:
-        raise CharError(f"{where}: values are not {len(grid.slews_ns)} by {shape[0]}")
+    read = liberty.table(table)
+    if read.index_1 != list(grid.slews_ns):
+        raise CharError(f"{table.where}: index_1 is not the grid's slews")
+    if read.index_2 != (list(grid.loads_pf) if two else []):
+        raise CharError(f"{table.where}: index_2 is not the grid's loads")
     return table
 
 
-def _related(group: Group, where: str) -> str:
-    pin = group.get("related_pin")
-    if pin is None:
-        raise CharError(f"{where}: no related_pin")
-    return _text(pin)
+def _related(group: Group) -> str:
+    if "related_pin" not in group.attributes:
+        raise CharError(f"{group.where}: no related_pin")
+    return group.attributes["related_pin"]
 
 
-def _fresh_arc(group: Group, arcs: dict, where: str) -> tuple[ArcResult, str]:
-    related = _related(group, where)
-    where = f"{where} from {related}"
-    arc = arcs.get(related)
+def _fresh_arc(group: Group, arcs: dict) -> ArcResult:
+    arc = arcs.get(_related(group))
     if arc is None:
-        raise CharError(f"{where}: the committed arc is not made by the fresh run")
-    return arc, where
+        raise CharError(f"{group.where}: the committed arc is not made by the fresh run")
+    return arc
 
 
-def _arcs(cell: str, pin: Group, output: str, arcs: dict, grid: Grid) -> None:
+def _arcs(pin: Group, arcs: dict, grid: Grid) -> None:
     point = middle(grid)
-    for timing in pin.get_groups("timing"):
-        arc, where = _fresh_arc(timing, arcs, f"{cell} {output}")
+    for timing in pin.subgroups("timing"):
+        arc = _fresh_arc(timing, arcs)
         for kind in DELAY_TABLES:
-            table = _table(timing, kind, grid, where)
-            side = timing.get(SLOWEST[kind])
+            table = _table(timing, kind, grid)
+            side = timing.attributes.get(SLOWEST[kind])
             if side is None:
-                raise CharError(f"{where}: no {SLOWEST[kind]} records the slowest side state")
-            side = _text(side)
+                raise CharError(f"{timing.where}: no {SLOWEST[kind]} records the slowest side state")
             found = arc.sides[kind][(point.slew, point.load)]
             if side not in found:
-                raise CharError(f"{where}: the recorded side state {side!r} of {kind} is no move of "
+                raise CharError(f"{timing.where}: the recorded side state {side!r} of {kind} is no move of "
                                 f"the fresh run ({', '.join(sorted(found))})")
-            _replace(table, point.slew, point.load, found[side], where)
-    for power in pin.get_groups("internal_power"):
-        arc, where = _fresh_arc(power, arcs, f"{cell} {output} internal_power")
+            _replace(table, point.slew, point.load, found[side])
+    for power in pin.subgroups("internal_power"):
+        arc = _fresh_arc(power, arcs)
         for kind in POWER_TABLES:
-            table = _table(power, kind, grid, where)
-            _replace(table, point.slew, point.load, arc.tables[kind][point.slew][point.load], where)
+            table = _table(power, kind, grid)
+            _replace(table, point.slew, point.load, arc.tables[kind][point.slew][point.load])
 
 
-def _input(cell: str, pin: Group, name: str, fresh: Fresh, grid: Grid) -> None:
+def _input(pin: Group, name: str, fresh: Fresh, grid: Grid) -> None:
     point = middle(grid)
-    powers = pin.get_groups("internal_power")
+    powers = pin.subgroups("internal_power")
     energy = fresh.energies.get(name)
-    where = f"{cell} {name}"
     if bool(powers) != (energy is not None):
         made = "makes" if energy is not None else "makes no"
-        raise CharError(f"{where}: the committed pin energy and the fresh run disagree: the run {made} "
+        raise CharError(f"{pin.where}: the committed pin energy and the fresh run disagree: the run {made} "
                         f"a move of {name} that switches no output")
     for power in powers:
         for kind, values in (("rise_power", energy.rise), ("fall_power", energy.fall)):
-            table = _table(power, kind, grid, f"{where} internal_power", two=False)
-            _replace(table, 0, point.slew, values[point.slew], where)
+            table = _table(power, kind, grid, two=False)
+            _replace(table, 0, point.slew, values[point.slew])
     if fresh.static is not None:
         rise, fall = fresh.static.rise_cap_pf[name], fresh.static.fall_cap_pf[name]
         for attribute, value in (("capacitance", (rise + fall) / 2), ("rise_capacitance", rise),
                                  ("fall_capacitance", fall)):
-            if attribute not in pin:
-                raise CharError(f"{where}: no {attribute}")
-            pin[attribute] = _num(value)
+            if attribute not in pin.attributes:
+                raise CharError(f"{pin.where}: no {attribute}")
+            pin.group[attribute] = _num(value)
 
 
-def _leakage(cell: str, group: Group, static: StaticResult) -> None:
+def _leakage(cell: Group, static: StaticResult) -> None:
     fresh = {when(state): value for state, value in static.leakage_pw}
     committed = {}
-    for leak in group.get_groups("leakage_power"):
-        state = leak.get("when")
-        if state is None or "value" not in leak:
-            raise CharError(f"{cell}: a leakage_power group without when and value")
-        committed[_text(state)] = leak
+    for leak in cell.subgroups("leakage_power"):
+        if "when" not in leak.attributes or "value" not in leak.attributes:
+            raise CharError(f"{leak.where}: a leakage_power group without when and value")
+        committed[leak.attributes["when"]] = leak
     if set(committed) != set(fresh):
-        raise CharError(f"{cell}: the committed leakage states are not the fresh run's")
+        raise CharError(f"{cell.where}: the committed leakage states are not the fresh run's")
     for state, leak in committed.items():
-        leak["value"] = _num(fresh[state])
+        leak.group["value"] = _num(fresh[state])
     values = [value for _, value in static.leakage_pw]
-    if "cell_leakage_power" not in group:
-        raise CharError(f"{cell}: no cell_leakage_power")
-    group["cell_leakage_power"] = _num(sum(values) / len(values))
+    if "cell_leakage_power" not in cell.attributes:
+        raise CharError(f"{cell.where}: no cell_leakage_power")
+    cell.group["cell_leakage_power"] = _num(sum(values) / len(values))
 
 
-def rewrite(committed: str, fresh: dict[str, Fresh], grid: Grid, source: str = "the committed Liberty") -> Group:
+def rewrite(committed: str, fresh: dict[str, Fresh], grid: Grid,
+            source: str = "the committed Liberty") -> ParsedGroup:
     """The committed library with the middle point of every table, and where the fresh run
     has them, pin capacitances and leakage, replaced by the fresh values."""
-    try:
-        library = parse_liberty(committed)
-    except Exception as e:
-        raise CharError(f"{source} cannot be read: {str(e).splitlines()[0][:200]}") from None
-    groups = {_text(g.args[0]): g for g in library.get_groups("cell")}
+    library = liberty.parse_liberty(committed, source)
+    groups = liberty.cells(library)
     for name in fresh:
         if name not in groups:
             raise CharError(f"{source} has no cell {name}")
@@ -167,23 +139,22 @@ def rewrite(committed: str, fresh: dict[str, Fresh], grid: Grid, source: str = "
         arcs: dict[str, dict[str, ArcResult]] = {}
         for arc in cell.arcs:
             arcs.setdefault(arc.output, {})[arc.pin] = arc
-        pins = {_text(p.args[0]): p for p in group.get_groups("pin")}
         committed_arcs = set()
-        for pin_name, pin in pins.items():
-            direction = _text(pin.get("direction", ""))
+        for pin_name, pin in liberty.pins(group).items():
+            direction = liberty.direction(pin)
             if direction == "output":
-                _arcs(name, pin, pin_name, arcs.get(pin_name, {}), grid)
-                committed_arcs |= {(pin_name, _related(t, name)) for t in pin.get_groups("timing")}
+                _arcs(pin, arcs.get(pin_name, {}), grid)
+                committed_arcs |= {(pin_name, _related(t)) for t in pin.subgroups("timing")}
             elif direction == "input":
-                _input(name, pin, pin_name, cell, grid)
+                _input(pin, pin_name, cell, grid)
             else:
-                raise CharError(f"{name} {pin_name}: direction {direction!r}")
+                raise CharError(f"{pin.where}: direction {direction!r}")
         missing = sorted(f"{o} from {p}" for o, p in {(a.output, a.pin) for a in cell.arcs} - committed_arcs)
         if missing:
-            raise CharError(f"{source}: {name} has no arc {', '.join(missing)}, which the fresh run makes")
+            raise CharError(f"{group.where}: no arc {', '.join(missing)}, which the fresh run makes")
         if cell.static is not None:
-            _leakage(name, group, cell.static)
-    return library
+            _leakage(group, cell.static)
+    return library.group
 
 
 def fresh_of(results: dict, name: str, corner: str, view) -> Fresh:
@@ -245,7 +216,7 @@ def main(argv: list[str] | None = None) -> int:
             out.parent.mkdir(parents=True, exist_ok=True)
             out.write_text(f"/* {note(corner, KIT_GRID, corner == args.static_corner)} */\n{library}\n")
             print(f"wrote {out}")
-    except (CharError, LogicError) as e:
+    except (CharError, LibertyError, LogicError) as e:
         print(f"alder.char.libcheck: {e}", file=sys.stderr)
         return 1
     return 0
