@@ -128,32 +128,33 @@ def rewrite(committed: str, fresh: dict[str, Fresh], grid: Grid,
     """The committed library with the middle point of every table, and where the fresh run
     has them, pin capacitances and leakage, replaced by the fresh values."""
     library = liberty.parse_liberty(committed, source)
-    groups = liberty.cells(library)
+    cells_committed = liberty.cells(library)
     for name in fresh:
-        if name not in groups:
+        if name not in cells_committed:
             raise CharError(f"{source} has no cell {name}")
-    for name, group in groups.items():
+    for name, cell in cells_committed.items():
         if name not in fresh:
             raise CharError(f"{source} has cell {name}, which is not characterised here")
-        cell = fresh[name]
+        run = fresh[name]
         arcs: dict[str, dict[str, ArcResult]] = {}
-        for arc in cell.arcs:
+        for arc in run.arcs:
             arcs.setdefault(arc.output, {})[arc.pin] = arc
         committed_arcs = set()
-        for pin_name, pin in liberty.pins(group).items():
+        for pin_name, pin in liberty.pins(cell).items():
             direction = liberty.direction(pin)
             if direction == "output":
                 _arcs(pin, arcs.get(pin_name, {}), grid)
-                committed_arcs |= {(pin_name, _related(t)) for t in pin.subgroups("timing")}
+                committed_arcs |= {(pin_name, _related(timing)) for timing in pin.subgroups("timing")}
             elif direction == "input":
-                _input(pin, pin_name, cell, grid)
+                _input(pin, pin_name, run, grid)
             else:
                 raise CharError(f"{pin.where}: direction {direction!r}")
-        missing = sorted(f"{o} from {p}" for o, p in {(a.output, a.pin) for a in cell.arcs} - committed_arcs)
+        made = {(arc.output, arc.pin) for arc in run.arcs}
+        missing = sorted(f"{output} from {pin}" for output, pin in made - committed_arcs)
         if missing:
-            raise CharError(f"{group.where}: no arc {', '.join(missing)}, which the fresh run makes")
-        if cell.static is not None:
-            _leakage(group, cell.static)
+            raise CharError(f"{cell.where}: no arc {', '.join(missing)}, which the fresh run makes")
+        if run.static is not None:
+            _leakage(cell, run.static)
     return library.group
 
 
@@ -205,7 +206,7 @@ def main(argv: list[str] | None = None) -> int:
                                 sample=True, static=corner.name == args.static_corner)
         start = time.monotonic()
         results = run_jobs(jobs, args.jobs)
-        cpu = sum(v[2] for got in results.values() for v in got.values())
+        cpu = sum(outcome[2] for got in results.values() for outcome in got.values())
         print(f"sampled {len(jobs)} runs in {time.monotonic() - start:.0f} s, {cpu:.0f} CPU s, "
               f"on {args.jobs} workers")
         for corner in names:
@@ -216,8 +217,8 @@ def main(argv: list[str] | None = None) -> int:
             out.parent.mkdir(parents=True, exist_ok=True)
             out.write_text(f"/* {note(corner, KIT_GRID, corner == args.static_corner)} */\n{library}\n")
             print(f"wrote {out}")
-    except (CharError, LibertyError, LogicError) as e:
-        print(f"alder.char.libcheck: {e}", file=sys.stderr)
+    except (CharError, LibertyError, LogicError) as error:
+        print(f"alder.char.libcheck: {error}", file=sys.stderr)
         return 1
     return 0
 
