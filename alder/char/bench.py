@@ -86,20 +86,20 @@ class CellView:
         """Inputs held by kit cells in the arcs of `pin`; a driven input's own arcs hold none."""
         if pin in self.drivers:
             return []
-        return [p for p in self.inputs if p in self.drivers]
+        return [name for name in self.inputs if name in self.drivers]
 
     def driver_cells(self) -> list[str]:
-        return sorted({d.cell for h in self.drivers.values() for d in (h.high, h.low)})
+        return sorted({driver.cell for hold in self.drivers.values() for driver in (hold.high, hold.low)})
 
     def arcs(self, pin: str):
-        return [a for out, f in self.outputs.items()
-                for a in arcs(out, f, self.inputs, self.legal) if a.pin == pin]
+        return [arc for output, function in self.outputs.items()
+                for arc in arcs(output, function, self.inputs, self.legal) if arc.pin == pin]
 
     def arc_pins(self) -> list[str]:
         pins = set()
-        for f in self.outputs.values():
-            pins |= f.pins
-        return [p for p in self.inputs if p in pins]
+        for function in self.outputs.values():
+            pins |= function.pins
+        return [pin for pin in self.inputs if pin in pins]
 
 
 @dataclass(frozen=True)
@@ -131,18 +131,18 @@ def ramp_times(slew_ns: float, settle: float) -> tuple[float, float, float, floa
 def subckt(netlist: Path, cell: str) -> tuple[list[str], str] | None:
     """Ports and text of one .subckt of a netlist, or None where it has none."""
     lines = netlist.read_text().splitlines()
-    for k, line in enumerate(lines):
+    for first, line in enumerate(lines):
         words = line.split()
         if len(words) < 2 or words[0].lower() != ".subckt" or words[1] != cell:
             continue
         ports = words[2:]
-        for more in lines[k + 1:]:
+        for more in lines[first + 1:]:
             if not more.startswith("+"):
                 break
             ports += more[1:].split()
-        for end in range(k + 1, len(lines)):
+        for end in range(first + 1, len(lines)):
             if lines[end].strip().lower().startswith(".ends"):
-                return [p for p in ports if "=" not in p], "\n".join(lines[k:end + 1])
+                return [port for port in ports if "=" not in port], "\n".join(lines[first:end + 1])
         raise CharError(f"{netlist}: .subckt {cell} has no .ends")
     return None
 
@@ -165,8 +165,8 @@ def _driver(driver: Driver, ports: list[str], node: str) -> list[str]:
     if driver.tie not in ("VDD", "VSS"):
         raise CharError(f"driver {driver.cell}: inputs tied to {driver.tie}, neither VDD nor VSS")
     tie = "drv" if driver.tie == "VDD" else "0"
-    return [node if p == driver.output else "drv" if p == "VDD" else "0" if p == "VSS" else tie
-            for p in ports]
+    return [node if port == driver.output else "drv" if port == "VDD" else "0" if port == "VSS" else tie
+            for port in ports]
 
 
 def _connect(cell: CellView, move: Move, tag: str, moving: dict[str, str],
@@ -246,15 +246,15 @@ def plan_arc(cell: CellView, pin: str, corner: Corner, grid: Grid) -> ArcPlan:
     copies = []
     for j, move in enumerate(rising):
         switching = {}
-        for out, f in cell.outputs.items():
-            if f(move.start) != f(move.end):
-                switching[out] = f(move.end)
+        for output, function in cell.outputs.items():
+            if function(move.start) != function(move.end):
+                switching[output] = function(move.end)
         copies.append(Copy(str(j), move, switching))
     return ArcPlan(cell, pin, corner, grid, copies, found)
 
 
 def plan_quiet(cell: CellView, pin: str, corner: Corner, grid: Grid) -> ArcPlan | None:
-    quiet = [m for m in quiet_moves(pin, cell.outputs, cell.inputs, cell.legal) if m.rise]
+    quiet = [move for move in quiet_moves(pin, cell.outputs, cell.inputs, cell.legal) if move.rise]
     if not quiet:
         return None
     copies = [Copy(f"q{j}", move, {}) for j, move in enumerate(quiet)]
@@ -266,8 +266,8 @@ def window(plan: ArcPlan, point: Point) -> tuple[float, float, float, float]:
     return ramp_times(plan.grid.slews_ns[point.slew], settle_ns(load, point.tries))
 
 
-def key(point: Point, c: Copy) -> str:
-    return f"{point.slew}_{point.load}_{c.tag}"
+def key(point: Point, copy: Copy) -> str:
+    return f"{point.slew}_{point.load}_{copy.tag}"
 
 
 def _measures(plan: ArcPlan, point: Point) -> tuple[list[str], list[str]]:
@@ -275,35 +275,36 @@ def _measures(plan: ArcPlan, point: Point) -> tuple[list[str], list[str]]:
     ramp, t1, t2, stop = window(plan, point)
     lines, names = [], []
     edge_windows = ((1, t1, t2), (2, t2, stop))
-    for c in plan.copies:
-        k = key(point, c)
+    for copy in plan.copies:
+        at = key(point, copy)
         for edge, start, end in edge_windows:
-            trig_dir = "rise" if edge == 1 else "fall"
-            for out, up in c.switching.items():
+            trigger = "rise" if edge == 1 else "fall"
+            for output, up in copy.switching.items():
                 rises = up if edge == 1 else not up
-                d = "rise" if rises else "fall"
-                lo, hi = (SLEW_LOW, SLEW_HIGH) if rises else (SLEW_HIGH, SLEW_LOW)
-                node = f"o{c.tag}_{out}".lower()
-                name = f"d{edge}_{k}_{out}".lower()
-                lines.append(f"meas tran {name} trig v(up) val={DELAY_AT * vdd:.6g} {trig_dir}=1 td={start:.6g}n "
-                             f"targ v({node}) val={DELAY_AT * vdd:.6g} {d}=1 td={start:.6g}n")
+                target = "rise" if rises else "fall"
+                low, high = (SLEW_LOW, SLEW_HIGH) if rises else (SLEW_HIGH, SLEW_LOW)
+                node = f"o{copy.tag}_{output}".lower()
+                name = f"d{edge}_{at}_{output}".lower()
+                lines.append(f"meas tran {name} trig v(up) val={DELAY_AT * vdd:.6g} {trigger}=1 td={start:.6g}n "
+                             f"targ v({node}) val={DELAY_AT * vdd:.6g} {target}=1 td={start:.6g}n")
                 names.append(name)
-                name = f"t{edge}_{k}_{out}".lower()
-                lines.append(f"meas tran {name} trig v({node}) val={lo * vdd:.6g} {d}=1 td={start:.6g}n "
-                             f"targ v({node}) val={hi * vdd:.6g} {d}=1 td={start:.6g}n")
+                name = f"t{edge}_{at}_{output}".lower()
+                lines.append(f"meas tran {name} trig v({node}) val={low * vdd:.6g} {target}=1 td={start:.6g}n "
+                             f"targ v({node}) val={high * vdd:.6g} {target}=1 td={start:.6g}n")
                 names.append(name)
-                name = f"v{edge}_{k}_{out}".lower()
+                name = f"v{edge}_{at}_{output}".lower()
                 lines.append(f"meas tran {name} find v({node}) at={end - 0.001:.6g}n")
                 names.append(name)
-                name = f"q{edge}_{k}_{out}".lower()
-                lines.append(f"meas tran {name} integ i(vl{c.tag}_{out.lower()}) from={start:.6g}n to={end:.6g}n")
+                name = f"q{edge}_{at}_{output}".lower()
+                lines.append(f"meas tran {name} integ i(vl{copy.tag}_{output.lower()}) "
+                             f"from={start:.6g}n to={end:.6g}n")
                 names.append(name)
-            name = f"e{edge}_{k}"
-            lines.append(f"meas tran {name} integ i(vd{c.tag}) from={start:.6g}n to={end:.6g}n")
+            name = f"e{edge}_{at}"
+            lines.append(f"meas tran {name} integ i(vd{copy.tag}) from={start:.6g}n to={end:.6g}n")
             names.append(name)
         # leakage from the settled start; at a window's end a large load still draws charge
-        name = f"i0_{k}"
-        lines.append(f"meas tran {name} find i(vd{c.tag}) at={t1 - 0.001:.6g}n")
+        name = f"i0_{at}"
+        lines.append(f"meas tran {name} find i(vd{copy.tag}) at={t1 - 0.001:.6g}n")
         names.append(name)
     return lines, names
 
@@ -327,33 +328,33 @@ def arc_deck(plan: ArcPlan, models: Path, points: list[Point]) -> tuple[str, lis
         try:
             for name in cell.driver_cells():
                 drivers[name] = kit_subckt(cell.kit_netlist, name)
-        except CharError as e:
-            raise CharError(f"{plan.label()}: {e}") from None
+        except CharError as error:
+            raise CharError(f"{plan.label()}: {error}") from None
         # the drivers get their own supply so that the cell's leakage and energy stay its
         # own: a driver's charge into the cell (N1 of a slice) is input energy, as it was
         # from an ideal source
         out.append(f"* {', '.join(held)} held by kit cells ({cell.kit_netlist}) on their own supply")
         out += [text for _, text in drivers.values()]
         out.append("vdrv drv 0 {vdd}")
-    for c in plan.copies:
-        moving = {p: ("up" if not c.move.start[p] else "dn") for p in c.move.group}
-        nodes = _connect(cell, c.move, c.tag, moving, {p: f"h{c.tag}_{p}".lower() for p in held})
-        out.append(f"* {c.move.pin} rises from {_state(c.move.start)}")
-        out.append(f"x{c.tag} {' '.join(nodes)} {cell.name}")
-        for p in held:
-            hold = cell.drivers[p]
-            driver = hold.high if c.move.start[p] else hold.low
+    for copy in plan.copies:
+        moving = {pin: ("up" if not copy.move.start[pin] else "dn") for pin in copy.move.group}
+        nodes = _connect(cell, copy.move, copy.tag, moving, {pin: f"h{copy.tag}_{pin}".lower() for pin in held})
+        out.append(f"* {copy.move.pin} rises from {_state(copy.move.start)}")
+        out.append(f"x{copy.tag} {' '.join(nodes)} {cell.name}")
+        for pin in held:
+            hold = cell.drivers[pin]
+            driver = hold.high if copy.move.start[pin] else hold.low
             try:
-                pins = _driver(driver, drivers[driver.cell][0], f"h{c.tag}_{p}".lower())
-            except CharError as e:
-                raise CharError(f"{plan.label()}: {e}") from None
-            out.append(f"xh{c.tag}_{p.lower()} {' '.join(pins)} {driver.cell}")
-        out.append(f"vd{c.tag} d{c.tag} 0 {{vdd}}")
+                pins = _driver(driver, drivers[driver.cell][0], f"h{copy.tag}_{pin}".lower())
+            except CharError as error:
+                raise CharError(f"{plan.label()}: {error}") from None
+            out.append(f"xh{copy.tag}_{pin.lower()} {' '.join(pins)} {driver.cell}")
+        out.append(f"vd{copy.tag} d{copy.tag} 0 {{vdd}}")
         # each load behind a 0 V source, whose charge is integrated on the same time points
         # as the supply's
-        for o in cell.outputs:
-            out.append(f"vl{c.tag}_{o} o{c.tag}_{o} l{c.tag}_{o} 0".lower())
-            out.append(f"c{c.tag}_{o} l{c.tag}_{o} 0 {{cload}}".lower())
+        for output in cell.outputs:
+            out.append(f"vl{copy.tag}_{output} o{copy.tag}_{output} l{copy.tag}_{output} 0".lower())
+            out.append(f"c{copy.tag}_{output} l{copy.tag}_{output} 0 {{cload}}".lower())
     out.append(".control")
     names = []
     for point in points:
@@ -373,20 +374,21 @@ def arc_deck(plan: ArcPlan, models: Path, points: list[Point]) -> tuple[str, lis
 
 
 def _state(state: dict[str, bool]) -> str:
-    return " ".join(f"{p}={int(v)}" for p, v in state.items())
+    return " ".join(f"{pin}={int(level)}" for pin, level in state.items())
 
 
 def unsettled(plan: ArcPlan, point: Point, got: dict[str, float]) -> str | None:
     """Why the point's outputs had not settled at the end of a window, or None."""
     vdd = plan.corner.vdd
-    for c in plan.copies:
+    for copy in plan.copies:
         for edge in (1, 2):
-            for out, up in c.switching.items():
+            for output, up in copy.switching.items():
                 rises = up if edge == 1 else not up
-                v = got[f"v{edge}_{key(point, c)}_{out}".lower()]
-                if abs(v - (vdd if rises else 0.0)) > SETTLED * vdd:
-                    return (f"{out} at {v:.4f} V, slew {plan.grid.slews_ns[point.slew]} ns, load "
-                            f"{plan.grid.loads_pf[point.load]} pF, {c.move.pin} from {_state(c.move.start)}")
+                level = got[f"v{edge}_{key(point, copy)}_{output}".lower()]
+                if abs(level - (vdd if rises else 0.0)) > SETTLED * vdd:
+                    return (f"{output} at {level:.4f} V, slew {plan.grid.slews_ns[point.slew]} ns, "
+                            f"load {plan.grid.loads_pf[point.load]} pF, "
+                            f"{copy.move.pin} from {_state(copy.move.start)}")
     return None
 
 
@@ -418,7 +420,7 @@ class PinEnergy:
     fall: list[float | None]
 
 
-def _energy(plan: ArcPlan, point: Point, c: Copy, edge: int, got: dict[str, float]) -> float:
+def _energy(plan: ArcPlan, point: Point, copy: Copy, edge: int, got: dict[str, float]) -> float:
     """The supply's energy over one edge's window in pJ, less leakage and less the charge
     that went on into the load of each rising output.  At a large load the cell's own
     energy is under 1 % of the load's C·V², so the two charges are integrated over the
@@ -426,12 +428,12 @@ def _energy(plan: ArcPlan, point: Point, c: Copy, edge: int, got: dict[str, floa
     vdd = plan.corner.vdd
     ramp, t1, t2, stop = window(plan, point)
     span = (t2 - t1) if edge == 1 else (stop - t2)
-    k = key(point, c)
-    charge = got[f"e{edge}_{k}"]
-    leak = got[f"i0_{k}"]
-    for out, up in c.switching.items():
+    at = key(point, copy)
+    charge = got[f"e{edge}_{at}"]
+    leak = got[f"i0_{at}"]
+    for output, up in copy.switching.items():
         if (up if edge == 1 else not up):
-            charge += got[f"q{edge}_{k}_{out}".lower()]
+            charge += got[f"q{edge}_{at}_{output}".lower()]
     return -vdd * (charge - leak * span * 1e-9) * 1e12
 
 
@@ -440,7 +442,7 @@ def read_arcs(plan: ArcPlan, got: dict[str, float], points: list[Point]) -> list
     the mean of the moves for energy (each move's shared by the outputs it switches)."""
     grid = plan.grid
     label = plan.label()
-    copy_of = {c.move: c for c in plan.copies}
+    copy_of = {copy.move: copy for copy in plan.copies}
 
     def edge_of(move: Move) -> tuple[Copy, int]:
         if move.rise:
@@ -459,12 +461,12 @@ def read_arcs(plan: ArcPlan, got: dict[str, float], points: list[Point]) -> list
             for point in points:
                 delays, slews, energies = {}, {}, []
                 for move in pick:
-                    c, edge = edge_of(move)
-                    k = f"{edge}_{key(point, c)}_{arc.output}".lower()
+                    copy, edge = edge_of(move)
+                    measured = f"{edge}_{key(point, copy)}_{arc.output}".lower()
                     side = when(move.side())
-                    delays[side] = got[f"d{k}"] * 1e9
-                    slews[side] = got[f"t{k}"] * 1e9
-                    energies.append(_energy(plan, point, c, edge, got) / len(c.switching))
+                    delays[side] = got[f"d{measured}"] * 1e9
+                    slews[side] = got[f"t{measured}"] * 1e9
+                    energies.append(_energy(plan, point, copy, edge, got) / len(copy.switching))
                 at = (point.slew, point.load)
                 sides[delay_table][at] = delays
                 sides[slew_table][at] = slews
@@ -480,8 +482,8 @@ def read_quiet(plan: ArcPlan, got: dict[str, float], points: list[Point]) -> Pin
     rise: list[float | None] = [None] * len(plan.grid.slews_ns)
     fall: list[float | None] = [None] * len(plan.grid.slews_ns)
     for point in points:
-        rise[point.slew] = sum(_energy(plan, point, c, 1, got) for c in plan.copies) / len(plan.copies)
-        fall[point.slew] = sum(_energy(plan, point, c, 2, got) for c in plan.copies) / len(plan.copies)
+        rise[point.slew] = sum(_energy(plan, point, copy, 1, got) for copy in plan.copies) / len(plan.copies)
+        fall[point.slew] = sum(_energy(plan, point, copy, 2, got) for copy in plan.copies) / len(plan.copies)
     return PinEnergy(plan.pin, rise, fall)
 
 
@@ -501,10 +503,10 @@ def plan_static(cell: CellView, corner: Corner, grid: Grid) -> StaticPlan:
     states = list(vectors(cell.inputs, cell.legal))
     caps = []
     for pin in cell.inputs:
-        found = [m for m in moves(pin, cell.inputs, cell.legal) if m.rise]
+        found = [move for move in moves(pin, cell.inputs, cell.legal) if move.rise]
         if not found:
             raise CharError(f"{cell.name}: input {pin} has no legal move, so no capacitance")
-        caps.extend((pin, m) for m in found)
+        caps.extend((pin, move) for move in found)
     return StaticPlan(cell, corner, grid, states, caps)
 
 
@@ -527,10 +529,10 @@ def static_deck(plan: StaticPlan, models: Path) -> tuple[str, list[str]]:
     for k, (pin, move) in enumerate(plan.caps):
         tag = f"c{k}"
         moving = {}
-        for p in move.group:
-            node = f"p{tag}_{p}".lower()
-            moving[p] = node
-            if move.start[p]:
+        for moved in move.group:
+            node = f"p{tag}_{moved}".lower()
+            moving[moved] = node
+            if move.start[moved]:
                 wave = f"pwl(0 {{vdd}} {t1:.6g}n {{vdd}} {t1 + ramp:.6g}n 0 {t2:.6g}n 0 {t2 + ramp:.6g}n {{vdd}})"
             else:
                 wave = f"pwl(0 0 {t1:.6g}n 0 {t1 + ramp:.6g}n {{vdd}} {t2:.6g}n {{vdd}} {t2 + ramp:.6g}n 0)"
@@ -539,8 +541,8 @@ def static_deck(plan: StaticPlan, models: Path) -> tuple[str, list[str]]:
         out.append(f"* {pin} rises from {_state(move.start)}")
         out.append(f"x{tag} {' '.join(nodes)} {cell.name}")
         out.append(f"vd{tag} d{tag} 0 {{vdd}}")
-        for o in cell.outputs:
-            out.append(f"c{tag}_{o} o{tag}_{o} 0 {CAP_LOAD_PF:g}p".lower())
+        for output in cell.outputs:
+            out.append(f"c{tag}_{output} o{tag}_{output} 0 {CAP_LOAD_PF:g}p".lower())
     out.append(".control")
     out.append("op")
     names = []
@@ -573,10 +575,11 @@ def read_static(plan: StaticPlan, got: dict[str, float]) -> StaticResult:
     fall: dict[str, float] = {}
     for k, (pin, _) in enumerate(plan.caps):
         # the source's current is negative while it charges the pin
-        cr = -got[f"qr{k}"] / vdd * 1e12
-        cf = got[f"qf{k}"] / vdd * 1e12
-        if cr <= 0 or cf <= 0:
-            raise CharError(f"{plan.label()}: {pin} takes no charge ({cr:.3g}, {cf:.3g} pF)")
-        rise[pin] = max(rise.get(pin, 0.0), cr)
-        fall[pin] = max(fall.get(pin, 0.0), cf)
+        rise_capacitance = -got[f"qr{k}"] / vdd * 1e12
+        fall_capacitance = got[f"qf{k}"] / vdd * 1e12
+        if rise_capacitance <= 0 or fall_capacitance <= 0:
+            raise CharError(f"{plan.label()}: {pin} takes no charge "
+                            f"({rise_capacitance:.3g}, {fall_capacitance:.3g} pF)")
+        rise[pin] = max(rise.get(pin, 0.0), rise_capacitance)
+        fall[pin] = max(fall.get(pin, 0.0), fall_capacitance)
     return StaticResult(leakage, rise, fall)

@@ -150,8 +150,8 @@ def header(library: str, corner: Corner, grid: Grid, note: str) -> str:
 
 def merge(path: Path, library: str, corner: Corner, grid: Grid, fragments: list[Path], note: str) -> None:
     text = header(library, corner, grid, note)
-    for frag in fragments:
-        text += frag.read_text()
+    for fragment in fragments:
+        text += fragment.read_text()
     text += "}\n"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)

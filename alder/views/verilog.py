@@ -72,7 +72,8 @@ def _refuse_unsupported(cell: Group, pins: dict[str, Group]):
         if "three_state" in pin.attributes:
             raise VerilogError(f"{pin.where}: a three_state pin; three-state cells are not written yet")
         if liberty.direction(pin) not in ("input", "output"):
-            raise VerilogError(f"{pin.where}: direction {liberty.direction(pin)}; only input and output pins are written")
+            raise VerilogError(f"{pin.where}: direction {liberty.direction(pin)}; "
+                               f"only input and output pins are written")
 
 
 def _paths(output: str, pin: Group, inputs: list[str]) -> tuple[list[str], set]:
