@@ -11,7 +11,7 @@ LEF     := $(CELLS:%=$(BUILD)/lef/%.lef)
 LIBGDS  := $(LIBRARY:%=$(BUILD)/gds/%.gds)
 LIBLEF  := $(LIBRARY:%=$(BUILD)/lef/%.lef)
 DRAW    := $(wildcard alder/draw/*.py alder/draw/cells/*.py)
-CHAR    := $(wildcard alder/char/*.py)
+CHAR    := $(wildcard alder/char/*.py) alder/function.py alder/liberty.py
 TYPLIB  := lib/alder_typ_1p20V_25C.lib
 CHECKED := $(CORNERS:%=$(BUILD)/lib/alder_%.lib)
 EXTRACT := $(SIGNOFF) extract signoff/alder.toml $(LIBRARY)
