@@ -103,16 +103,16 @@ class Table:
     values: list[list[float]]
 
 
-def _why(error: parser.ExceptionWithLineNum) -> str:
-    """What liberty-parser found wrong, after the line where it stopped."""
+def _why(error: parser.ExceptionWithLineNum) -> tuple[int | None, str]:
+    """The line where liberty-parser stopped (None at the end of the file), and why."""
     cause = error.e
     if isinstance(cause, UnexpectedEndOfFile) or (isinstance(cause, UnexpectedToken) and not cause.actual):
-        return (" the file ends inside a group or a string: a '{' or a '\"' is not closed, "
-                "or a '}' closes no group")
+        return None, ("the file ends too early: a '{' or a '\"' is not closed, a '}' closes no group, "
+                      "or there is no library group")
     if isinstance(cause, UnexpectedToken):
         expected = cause.expected if isinstance(cause.expected, str) else repr("".join(cause.expected))
-        return f"{error.line_num + 1}: expected {expected}, found {''.join(cause.actual)!r}"
-    return f"{error.line_num + 1}: {type(cause).__name__} {cause}"
+        return error.line_num + 1, f"expected {expected}, found {''.join(cause.actual)!r}"
+    return error.line_num + 1, f"{type(cause).__name__} {cause}"
 
 
 def parse_liberty(content: str, source: str) -> Group:
@@ -120,7 +120,8 @@ def parse_liberty(content: str, source: str) -> Group:
     try:
         library = parser.parse_liberty(content)
     except parser.ExceptionWithLineNum as error:
-        raise LibertyError(f"{source}:{_why(error)}") from None
+        line, why = _why(error)
+        raise LibertyError(f"{source}: {why}" if line is None else f"{source}:{line}: {why}") from None
     except parser.LibertyParserError as error:
         raise LibertyError(f"{source}: {error}") from None
     if library.group_name != "library":

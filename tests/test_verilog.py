@@ -104,18 +104,24 @@ def test_function_with_unknown_token_is_refused(function, why):
 
 # reader errors
 
-ENDS_INSIDE = "the file ends inside a group or a string"
+ENDS_EARLY = "the file ends too early"
 
 
 @pytest.mark.parametrize("case, why", [
-    ("missing_brace.lib", f"^missing_brace.lib: {ENDS_INSIDE}"),
-    ("extra_brace.lib", f"^extra_brace.lib: {ENDS_INSIDE}"),
+    ("missing_brace.lib", f"^missing_brace.lib: {ENDS_EARLY}"),
+    ("extra_brace.lib", f"^extra_brace.lib: {ENDS_EARLY}"),
     ("bad_line.lib", "^bad_line.lib:5: expected '\\(' \\| ':', found '\"!A\"'"),
-    ("unterminated_string.lib", f"^unterminated_string.lib: {ENDS_INSIDE}"),
+    ("unterminated_string.lib", f"^unterminated_string.lib: {ENDS_EARLY}"),
 ])
 def test_garbled_liberty_fails_naming_the_file(case, why):
     with pytest.raises(LibertyError, match=why):
         liberty.read_liberty(CASES / case)
+
+
+def test_empty_liberty_file_fails_naming_it(tmp_path):
+    (tmp_path / "empty.lib").write_text("/* no library */\n")
+    with pytest.raises(LibertyError, match=f"^empty.lib: {ENDS_EARLY}"):
+        liberty.read_liberty(tmp_path / "empty.lib")
 
 
 def test_missing_liberty_file_fails_naming_it(tmp_path):
