@@ -191,6 +191,23 @@ def test_fingerprint_follows_the_netlist(tmp_path):
     assert run.fingerprint(mux_view(netlist), TYP, Grid((0.0186,), (0.0234,))) != run.fingerprint(view, TYP, ONE_POINT)
 
 
+def test_fingerprint_follows_the_function_parser_and_the_liberty_reader(tmp_path, monkeypatch):
+    netlist = tmp_path / "t_mux.spice"
+    netlist.write_text("* one\n")
+    copies = []
+    for source in run.sources():
+        copy = tmp_path / "sources" / source.name
+        copy.parent.mkdir(exist_ok=True)
+        copy.write_bytes(source.read_bytes())
+        copies.append(copy)
+    monkeypatch.setattr(run, "sources", lambda: copies)
+    first = run.fingerprint(mux_view(netlist), TYP, ONE_POINT)
+    for name in ("function.py", "liberty.py"):
+        (tmp_path / "sources" / name).write_text("# edited\n")
+        assert run.fingerprint(mux_view(netlist), TYP, ONE_POINT) != first, name
+        first = run.fingerprint(mux_view(netlist), TYP, ONE_POINT)
+
+
 def inverter() -> CellView:
     return CellView("t_inv", ["Y", "A", "VDD", "VSS"], ["A"], {"Y": Expr("!A")}, None,
                     CASES / "t_inv.spice", 5.4432)

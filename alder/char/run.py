@@ -126,10 +126,16 @@ def gather(cell: CellView, got: dict):
     return arcs, energies, static
 
 
+def sources() -> list[Path]:
+    """The characteriser's own modules and the function parser and Liberty reader that it uses."""
+    package = Path(__file__).parent.parent
+    return sorted(Path(__file__).parent.glob("*.py")) + [package / "function.py", package / "liberty.py"]
+
+
 def fingerprint(cell: CellView, corner: Corner, grid: Grid) -> str:
     h = hashlib.sha256()
     h.update(Path(cell.netlist).read_bytes())
-    for source in sorted(Path(__file__).parent.glob("*.py")):
+    for source in sources():
         h.update(source.name.encode())
         h.update(source.read_bytes())
     h.update(repr((grid, corner, {o: f.text for o, f in cell.outputs.items()},

@@ -28,6 +28,13 @@ any other tool that is missing.
 
 `PDK_ROOT` and `FLOW_HOME` must be set; the flow's own `make lvs` is not used.
 
+The generator writes GDS with gdstk and checks a drawn cell's connectivity with
+networkx. Liberty is read with liberty-parser by the Verilog writer, `make libcheck`, the
+characteriser's kit functions and the tests; `alder/liberty.py` adds only tables as
+floats and errors that name the file and the group, and `alder/function.py` parses
+Liberty function expressions. numpy is not a dependency of the project (liberty-parser
+installs it for itself); pytest runs the tests.
+
 ## Commands
 
     make          # draw every cell: build/gds/CELL.gds, build/lef/CELL.lef
@@ -64,7 +71,7 @@ netlists of CELLS in ngspice (`alder/char/`), one process per cell, related pin 
 corner (and one more per pin for its moves that switch no output), on `nproc` workers,
 and merges the fragments of every drawn cell into `lib/alder_CORNER.lib`. A fragment
 (`build/lib/alder/CORNER/CELL.lib`) is reused while its netlist, the characteriser's
-sources, the grid, the cell's function and the kit cells that hold its operands are
+sources (with `alder/function.py` and `alder/liberty.py`), the grid, the cell's function and the kit cells that hold its operands are
 unchanged. The merge checks each fragment against today's netlist in the same way, and
 stops naming a cell whose fragment is stale, so an edit of one cell's CDL cannot leave
 its old tables in a library made for another cell.
