@@ -1,5 +1,5 @@
 * alder_slice2f0_1: force-0 bit slice of the input-isolating multiplexer (I2F-MUX),
-* without a decoder.  OUT = S0&OP0 | S1&OP1; the shared decoder (alder_gcdec_1) gives
+* without a decoder.  OUT = !GC&(S0&OP0 | S1&OP1); the shared decoder (alder_gcdec_1) gives
 * S0 = NOR(SIN, GC), S1 = NOR(!SIN, GC) and their complements, so GC = 1 turns both
 * transmission gates off, isolating N1 from OP0 and OP1, and MN1 pulls N1 to VSS.
 * Written by hand; the generator draws exactly these devices.
@@ -18,7 +18,7 @@
 *    gate keeps pSD.j from the ptap's pSD).
 .SUBCKT alder_slice2f0_1 OP0 OP1 S0 S0B S1 S1B GC OUT VDD VSS
 *.PININFO OP0:I OP1:I S0:I S0B:I S1:I S1B:I GC:I OUT:O VDD:B VSS:B
-*.FUNCTION OUT = (S0&OP0)|(S1&OP1)
+*.FUNCTION OUT = !GC&((S0&OP0)|(S1&OP1))
 MT0N N1 S0 OP0 VSS sg13_lv_nmos w=500n l=130n
 MT0P N1 S0B OP0 VDD sg13_lv_pmos w=500n l=130n
 MT1N N1 S1 OP1 VSS sg13_lv_nmos w=500n l=130n
