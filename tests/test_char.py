@@ -719,3 +719,63 @@ def test_select_load_past_the_decoder_table_fails(tmp_path):
     source = word_liberty(tmp_path / "word.lib", {}, slice_cap_pf=0.04)
     with pytest.raises(CharError, match=r"load 0\.3271\d* is outside the table's index"):
         offsets(gated_slice_view(), TYP, source)
+
+
+def test_make_lib_characterises_a_slice_again_when_its_merge_moves_the_offsets(tmp_path, monkeypatch):
+    import json
+
+    import alder.char.__main__ as entry
+
+    # the slice's fresh fragment has S1 at twice today's capacitance, so the merged Liberty
+    # gives a heavier select net and later partners than the one that it was made from
+    argv, root = stale_case(tmp_path)
+    out = str(root / "{library}.lib")
+    argv[argv.index("--offsets") + 1] = out.replace("{library}", "alder_{corner}")
+    committed = (Path(__file__).resolve().parents[1] / "lib" / f"alder_{TYP.name}.lib").read_text()
+    (root / f"alder_{TYP.name}.lib").write_text(committed)
+    groups = committed.split("\n  cell (")[1:]
+    for group in groups:
+        name = group.split(")")[0]
+        text = "  cell (" + group.rsplit("\n}", 1)[0] + "\n"
+        if name == "alder_slice2f0_1":
+            assert text.count("capacitance : 0.00137263;") == 1
+            text = text.replace("capacitance : 0.00137263;", "capacitance : 0.00274526;")
+        (root / "frag" / TYP.name / f"{name}.lib").write_text(text)
+    calls = []
+
+    def characterise(views, corners, fragments, work, workers, grid, source=None):
+        calls.append(sorted(views))
+        for name, view in views.items():
+            for corner in corners:
+                moved = offsets(view, corner, run.source_of(source, corner))
+                (fragments / corner.name / f"{name}.json").write_text(
+                    json.dumps({"fingerprint": run.fingerprint(view, corner, grid, moved)}))
+        return {}
+
+    monkeypatch.setattr(entry, "characterise", characterise)
+    assert entry.main(argv) == 0
+    assert calls == [["alder_slice2f0_1"], ["alder_slice2f0_1"]]
+    assert "capacitance : 0.00274526;" in (root / f"alder_{TYP.name}.lib").read_text()
+
+
+def test_make_lib_stops_naming_the_slice_arc_when_its_merge_gives_no_decoder(tmp_path, monkeypatch, capsys):
+    import alder.char.__main__ as entry
+
+    argv, root = stale_case(tmp_path)
+    argv[argv.index("--offsets") + 1] = str(root / "alder_{corner}.lib")
+    committed = (Path(__file__).resolve().parents[1] / "lib" / f"alder_{TYP.name}.lib").read_text()
+    (root / f"alder_{TYP.name}.lib").write_text(committed)
+    # today's fragments are empty groups, so the merged Liberty gives the slice no decoder delays
+    monkeypatch.setattr(entry, "characterise", lambda *args, **kwargs: {})
+    assert entry.main(argv) == 1
+    assert re.search(r"alder_slice2f0_1 arc S0 .*: S0 is neither an input nor an output of alder_gcdec_1",
+                     capsys.readouterr().err)
+
+
+def test_slice_without_a_select_pin_in_the_liberty_fails(tmp_path):
+    source = word_liberty(tmp_path / "word.lib", {})
+    text = source.read_text()
+    assert text.count('pin (S1B) {\n      direction : "input"') == 1
+    source.write_text(text.replace('pin (S1B) {\n      direction : "input"', 'pin (S1X) {\n      direction : "input"'))
+    with pytest.raises(CharError, match=r"alder_slice2f0_1 arcs .* gives alder_slice2f0_1 no pin S1B"):
+        offsets(gated_slice_view(), TYP, source)

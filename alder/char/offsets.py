@@ -93,6 +93,9 @@ def _read(word: Word, cell: CellView, source: Path, label: str) -> tuple[_Decode
                 if "capacitance" not in group.attributes:
                     raise CharError(f"{label}: {group.where} has no capacitance")
                 loads[pin] = word.fanout * float(group.attributes["capacitance"]) + word.wire_pf
+        for pin in cell.inputs:
+            if pin in functions and pin not in loads:
+                raise CharError(f"{label}: {source} gives {cell.name} no pin {pin}")
     except LibertyError as error:
         raise CharError(f"{label}: {error}") from None
     return _Decoder(word.decoder, inputs, functions, pins), loads
@@ -100,7 +103,7 @@ def _read(word: Word, cell: CellView, source: Path, label: str) -> tuple[_Decode
 
 def _move(decoder: _Decoder, loads: dict[str, float], word: Word, cell: CellView, move: Move) -> dict[str, float]:
     arc = f"{cell.name} arc {move.pin} ({'rising' if move.rise else 'falling'} with {', '.join(move.group)})"
-    driven = [pin for pin in cell.legal.pins if pin in cell.inputs]
+    driven = [pin for pin in cell.inputs if pin in cell.legal.pins]
     for pin in driven:
         if pin not in decoder.inputs and pin not in decoder.functions:
             raise CharError(f"{arc}: {pin} is neither an input nor an output of {decoder.name}")
