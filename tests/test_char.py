@@ -779,3 +779,13 @@ def test_slice_without_a_select_pin_in_the_liberty_fails(tmp_path):
     source.write_text(text.replace('pin (S1B) {\n      direction : "input"', 'pin (S1X) {\n      direction : "input"'))
     with pytest.raises(CharError, match=r"alder_slice2f0_1 arcs .* gives alder_slice2f0_1 no pin S1B"):
         offsets(gated_slice_view(), TYP, source)
+
+
+def test_garbled_select_capacitance_fails(tmp_path):
+    source = word_liberty(tmp_path / "word.lib", {}, slice_cap_pf=0.001)
+    select = 'pin (S0) {\n      direction : "input";\n      capacitance : 0.001;'
+    text = source.read_text()
+    assert text.count(select) == 1
+    source.write_text(text.replace(select, select.replace("0.001", "much")))
+    with pytest.raises(CharError, match=r"alder_slice2f0_1 arcs .*pin S0 has no capacitance that can be read"):
+        offsets(gated_slice_view(), TYP, source)

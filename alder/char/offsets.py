@@ -84,15 +84,17 @@ def _read(word: Word, cell: CellView, source: Path, label: str) -> tuple[_Decode
             if name not in found:
                 raise CharError(f"{label}: {source} has no cell {name}")
         pins = liberty.pins(found[word.decoder])
-        inputs = [p for p, g in pins.items() if liberty.direction(g) == "input"]
-        functions = {p: Expr(liberty.function(g)) for p, g in pins.items()
-                     if liberty.direction(g) == "output" and liberty.function(g)}
+        inputs = [pin for pin, group in pins.items() if liberty.direction(group) == "input"]
+        functions = {pin: Expr(liberty.function(group)) for pin, group in pins.items()
+                     if liberty.direction(group) == "output" and liberty.function(group)}
         loads = {}
         for pin, group in liberty.pins(found[cell.name]).items():
             if pin in functions:
-                if "capacitance" not in group.attributes:
-                    raise CharError(f"{label}: {group.where} has no capacitance")
-                loads[pin] = word.fanout * float(group.attributes["capacitance"]) + word.wire_pf
+                try:
+                    capacitance = float(group.attributes["capacitance"])
+                except (KeyError, ValueError):
+                    raise CharError(f"{label}: {group.where} has no capacitance that can be read") from None
+                loads[pin] = word.fanout * capacitance + word.wire_pf
         for pin in cell.inputs:
             if pin in functions and pin not in loads:
                 raise CharError(f"{label}: {source} gives {cell.name} no pin {pin}")
