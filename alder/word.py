@@ -20,27 +20,45 @@ LOAD_PF = 0.0234
 FAR = f"slice_{SLICES}"
 SELECTS = ("S0", "S0B", "S1", "S1B")
 
+# the bench's words: alder_gcdec_1 into 8 or 4 slices, and the kit's mux2_1 into and2_1,
+# each with operands held by nor4_1 and nand4_1 (nor4) or by inv_1 (inv1)
+WORDS = ("alder8", "alder4")
+KIT = "kit"
+DRIVERS = ("nor4", "inv1")
+# the operand drivers that the slice's Liberty arcs assume
+GAP_WORD = "alder8_nor4"
+
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _ARRIVAL = re.compile(rf"^\s*({_NUMBER})\s+data arrival time\s*$")
 _EDGE = {"rise": "^", "fall": "v"}
+_OTHER = {"rise": "fall", "fall": "rise"}
 
 
 class WordError(RuntimeError):
-    """The word's Liberty-to-ngspice gap cannot be had; the message names the arc or step."""
+    """The word's figures cannot be had; the message names the measure, arc or step."""
 
 
 @dataclass(frozen=True)
 class Arc:
     name: str
-    start: str
-    start_edge: str
+    signal: str
+    signal_edge: str
     end_edge: str
 
+    @property
+    def port(self) -> str:
+        """The input of the signal's inv_1 driver, the ramp that every delay runs from."""
+        return f"{self.signal}N"
+
+    @property
+    def port_edge(self) -> str:
+        return _OTHER[self.signal_edge]
+
     def describe(self) -> str:
-        return f"{self.start} {self.start_edge} -> {FAR}/OUT {self.end_edge}"
+        return f"{self.signal} {self.signal_edge} ({self.port} {self.port_edge}) -> far OUT {self.end_edge}"
 
 
-# the far slice holds OP0 = 0, OP1 = 1, so every arc runs through its S1
+# the far slice holds OP0 = 0, OP1 = 1
 ARCS = (
     Arc("sin_out_rise", "SIN", "rise", "rise"),
     Arc("sin_out_fall", "SIN", "fall", "fall"),
@@ -56,11 +74,13 @@ def operands(index: int) -> tuple[int, int]:
 
 def verilog() -> str:
     outs = [f"OUT_{i}" for i in range(1, SLICES + 1)]
-    lines = [f"module word (SIN, GC, {', '.join(outs)});",
-             "  input SIN, GC;",
+    lines = [f"module word (SINN, GCN, {', '.join(outs)});",
+             "  input SINN, GCN;",
              f"  output {', '.join(outs)};",
-             f"  wire {', '.join(SELECTS)}, GCB;",
+             f"  wire SIN, GC, {', '.join(SELECTS)}, GCB;",
              f"  wire {', '.join(f'OP0_{i}, OP1_{i}' for i in range(1, SLICES + 1))};",
+             "  sg13g2_inv_1 drive_sin (.A(SINN), .Y(SIN));",
+             "  sg13g2_inv_1 drive_gc (.A(GCN), .Y(GC));",
              "  alder_gcdec_1 decoder (.SIN(SIN), .GC(GC), .S0(S0), .S0B(S0B), .S1(S1), "
              ".S1B(S1B), .GCB(GCB));"]
     for i in range(1, SLICES + 1):
@@ -83,14 +103,13 @@ def script(libraries: Sequence[Path], netlist: Path) -> str:
     lines += [f"read_liberty {{{path}}}" for path in libraries]
     lines += [f"read_verilog {{{netlist}}}",
               "link_design word",
-              f"set_input_transition {SLEW_NS} [get_ports {{SIN GC}}]",
+              f"set_input_transition {SLEW_NS} [get_ports {{SINN GCN}}]",
               f"set_load {LOAD_PF} [get_ports OUT_*]",
-              f"set_load {WIRE_PF:.6g} [get_nets {{{' '.join(SELECTS)}}}]"]
+              f"set_load {WIRE_PF:.6g} [get_nets {{{' '.join(SELECTS)} GC}}]"]
     for arc in ARCS:
         lines += [f'puts "arc {arc.name}"',
-                  f"report_checks -{arc.start_edge}_from [get_ports {arc.start}] "
-                  f"-through [get_pins {FAR}/S1] -{arc.end_edge}_to [get_ports OUT_{SLICES}] "
-                  "-unconstrained -digits 6"]
+                  f"report_checks -{arc.port_edge}_from [get_ports {arc.port}] "
+                  f"-{arc.end_edge}_to [get_ports OUT_{SLICES}] -unconstrained -digits 6"]
     lines.append('puts "end of arcs"')
     return "\n".join(lines) + "\n"
 
@@ -131,8 +150,10 @@ def parse_sta(text: str) -> dict[str, float]:
             current = None
         elif current is not None:
             current.append(line)
+    if not sections:
+        raise WordError("no arc in the OpenSTA report")
     if not any(line.strip() == "end of arcs" for line in text.splitlines()):
-        last = list(sections)[-1] if sections else ARCS[0].name
+        last = list(sections)[-1]
         raise WordError(f"{last}: OpenSTA report ends inside this arc's report")
     found = {}
     for arc in ARCS:
@@ -145,15 +166,17 @@ def parse_sta(text: str) -> dict[str, float]:
 def _arrival(arc: Arc, lines: list[str]) -> float:
     body = "\n".join(lines)
     if "No paths found" in body:
-        raise WordError(f"{arc.name}: OpenSTA found no path {arc.describe()} through {FAR}/S1")
+        raise WordError(f"{arc.name}: OpenSTA found no path {arc.describe()}")
     starts = [l for l in lines if l.startswith("Startpoint:")]
     ends = [l for l in lines if l.startswith("Endpoint:")]
-    if starts != [f"Startpoint: {arc.start} (input port)"] or ends != [f"Endpoint: OUT_{SLICES} (output port)"]:
+    if starts != [f"Startpoint: {arc.port} (input port)"] or ends != [f"Endpoint: OUT_{SLICES} (output port)"]:
         raise WordError(f"{arc.name}: OpenSTA report is not one path {arc.describe()}")
-    begin = rf"^\s*{_NUMBER}\s+{_NUMBER}\s+{re.escape(_EDGE[arc.start_edge])} {arc.start} \(in\)\s*$"
-    through = rf"^\s*{_NUMBER}\s+{_NUMBER}\s+[\^v] decoder/S1 \(alder_gcdec_1\)\s*$"
+    begin = rf"^\s*{_NUMBER}\s+{_NUMBER}\s+{re.escape(_EDGE[arc.port_edge])} {arc.port} \(in\)\s*$"
+    driver = (rf"^\s*{_NUMBER}\s+{_NUMBER}\s+{re.escape(_EDGE[arc.signal_edge])} "
+              rf"drive_{arc.signal.lower()}/Y \(sg13g2_inv_1\)\s*$")
     end = rf"^\s*{_NUMBER}\s+{_NUMBER}\s+{re.escape(_EDGE[arc.end_edge])} {FAR}/OUT \(alder_slice2f0_1\)\s*$"
-    for pattern, what in ((begin, f"{arc.start} {arc.start_edge}"), (through, "decoder/S1"),
+    for pattern, what in ((begin, f"{arc.port} {arc.port_edge}"),
+                          (driver, f"drive_{arc.signal.lower()}/Y {arc.signal_edge}"),
                           (end, f"{FAR}/OUT {arc.end_edge}")):
         if sum(1 for l in lines if re.match(pattern, l)) != 1:
             raise WordError(f"{arc.name}: OpenSTA path lacks {what}")
@@ -166,23 +189,41 @@ def _arrival(arc: Arc, lines: list[str]) -> float:
     return value
 
 
+def measure_names() -> dict[str, str]:
+    """Every far-OUT delay that the bench prints, in ns, with what it measures."""
+    words = {f"{word}_{drivers}": f"{word} word, operands on {drivers}"
+             for word in (*WORDS, KIT) for drivers in DRIVERS}
+    return {f"{arc.name}_{word}": f"{text}: {arc.describe()}" for word, text in words.items() for arc in ARCS}
+
+
 def parse_ngspice(text: str) -> dict[str, float]:
-    """The word bench's far-slice delays in ns, one `name = number` line each."""
+    """The word bench's far-OUT delays in ns, one `name = number` line each."""
     found = {}
-    for arc in ARCS:
-        lines = [l for l in text.splitlines() if re.match(rf"^\s*{arc.name}\s*=", l)]
+    for name, what in measure_names().items():
+        lines = [l for l in text.splitlines() if re.match(rf"^\s*{name}\s*=", l)]
         if not lines:
-            raise WordError(f"{arc.name}: no ngspice measure in the bench's log ({arc.describe()})")
+            raise WordError(f"{name}: no ngspice measure in the bench's log ({what})")
         if len(lines) > 1:
-            raise WordError(f"{arc.name}: ngspice measure printed {len(lines)} times")
-        m = re.match(rf"^\s*{arc.name}\s*=\s*({_NUMBER})\s*$", lines[0])
+            raise WordError(f"{name}: ngspice measure printed {len(lines)} times")
+        m = re.match(rf"^\s*{name}\s*=\s*({_NUMBER})\s*$", lines[0])
         if not m:
-            raise WordError(f"{arc.name}: ngspice measure failed: {lines[0].strip()!r}")
+            raise WordError(f"{name}: ngspice measure failed: {lines[0].strip()!r}")
         value = float(m.group(1))
         if not value > 0:
-            raise WordError(f"{arc.name}: ngspice delay {value} ns is not positive")
-        found[arc.name] = value
+            raise WordError(f"{name}: ngspice delay {value} ns is not positive")
+        found[name] = value
     return found
+
+
+def gap_word(measures: Mapping[str, float]) -> dict[str, float]:
+    """The delays of the word that OpenSTA times, by arc."""
+    out = {}
+    for arc in ARCS:
+        name = f"{arc.name}_{GAP_WORD}"
+        if name not in measures:
+            raise WordError(f"{name}: no ngspice delay")
+        out[arc.name] = measures[name]
+    return out
 
 
 def gaps(liberty: Mapping[str, float], ngspice: Mapping[str, float]) -> dict[str, float]:
@@ -195,6 +236,27 @@ def gaps(liberty: Mapping[str, float], ngspice: Mapping[str, float]) -> dict[str
         if not ngspice[arc.name] > 0:
             raise WordError(f"{arc.name}: ngspice delay {ngspice[arc.name]} ns is not positive")
         out[arc.name] = abs(liberty[arc.name] - ngspice[arc.name]) / ngspice[arc.name] * 100
+    return out
+
+
+def against_kit(measures: Mapping[str, float]) -> dict[str, float]:
+    """(alder - kit) / kit in % for every arc, alder word and operand driver, the kit word
+    with the same drivers; then the largest over the arcs, above 0 where alder is slower."""
+    out = {}
+    for word in WORDS:
+        for drivers in DRIVERS:
+            pcts = []
+            for arc in ARCS:
+                alder_name, kit_name = f"{arc.name}_{word}_{drivers}", f"{arc.name}_{KIT}_{drivers}"
+                for name in (alder_name, kit_name):
+                    if name not in measures:
+                        raise WordError(f"{name}: no ngspice delay")
+                    if not measures[name] > 0:
+                        raise WordError(f"{name}: ngspice delay {measures[name]} ns is not positive")
+                pct = (measures[alder_name] - measures[kit_name]) / measures[kit_name] * 100
+                out[f"{arc.name}_vs_kit_{word}_{drivers}_pct"] = pct
+                pcts.append(pct)
+            out[f"worst_vs_kit_{word}_{drivers}_pct"] = max(pcts)
     return out
 
 
@@ -222,6 +284,7 @@ class Gap:
     liberty: dict[str, float]
     ngspice: dict[str, float]
     pct: dict[str, float]
+    kit: dict[str, float]
 
     @property
     def worst_pct(self) -> float:
@@ -231,9 +294,11 @@ class Gap:
 def corner_gap(log: Path, libraries: Sequence[Path], work: Path) -> Gap:
     if not log.is_file():
         raise WordError(f"the word bench's log is missing: {log}")
-    ngspice = parse_ngspice(log.read_text())
+    measures = parse_ngspice(log.read_text())
+    ngspice = gap_word(measures)
+    kit = against_kit(measures)
     liberty = parse_sta(run_sta(libraries, work))
-    return Gap(liberty, ngspice, gaps(liberty, ngspice))
+    return Gap(liberty, ngspice, gaps(liberty, ngspice), kit)
 
 
 def _print_gap(gap: Gap, prefix: str = "") -> None:
@@ -241,12 +306,14 @@ def _print_gap(gap: Gap, prefix: str = "") -> None:
         print(f"{prefix}liberty_{arc.name} = {gap.liberty[arc.name]:.6g}")
         print(f"{prefix}gap_{arc.name}_pct = {gap.pct[arc.name]:.4g}")
     print(f"{prefix}gap_pct = {gap.worst_pct:.4g}")
+    for name, pct in gap.kit.items():
+        print(f"{prefix}{name} = {pct:.4g}")
 
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m alder.word",
                                  description="Liberty (OpenSTA) against ngspice for a word of 8 slices "
-                                             "behind one decoder")
+                                             "behind one decoder, and the alder words against the kit's")
     sub = ap.add_subparsers(dest="command", required=True)
     one = sub.add_parser("gap", help="one corner; as the word bench's post, from $SIGNOFF_DIR and $SIGNOFF_CORNER")
     one.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))

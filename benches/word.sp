@@ -1,196 +1,294 @@
-word of 8 alder_slice2f0_1 driven by one alder_gcdec_1, against sg13g2_mux2_1 into sg13g2_and2_1
+word of alder_gcdec_1 and alder_slice2f0_1 against sg13g2_mux2_1 into sg13g2_and2_1
 
-* Each select net (S0, S0B, S1, S1B) and GC runs across the word on Metal2, one RC
-* section per slice pitch, the decoder at slice 1's end; slice 8 is the far slice.
-* Even slices hold OP0 = 0, OP1 = 1, odd slices OP0 = 1, OP1 = 0, so SIN rising
-* raises OUT of slices 2, 4, 6, 8 and lowers the others. Edges, GC = 0 before tgcr:
+* Six words side by side: alder_gcdec_1 into 8 slices (alder8) and into 4 slices
+* (alder4), and 8 x sg13g2_mux2_1 S -> X into sg13g2_and2_1 A -> X with GC through
+* sg13g2_inv_1 into and2_1 B (kit), each with operands held by sg13g2_nor4_1 and
+* sg13g2_nand4_1 (nor4) or by sg13g2_inv_1 (inv1). Each word has its own sg13g2_inv_1 on
+* SIN and on GC (review row R16); their inputs SINN and GCN are the same ramps for every
+* word, and every delay runs from SINN or GCN, so each word's load on its drivers counts.
+* Select and GC nets run across the word on Metal2, one RC section per slice pitch, the
+* decoder (or the kit word's SIN driver and GC inverter) at bit 1's end; the last bit is
+* the far one. Even bits hold OP0 = 0, OP1 = 1 (mux2_1 A0 = 0, A1 = 1), odd bits the
+* reverse, so SIN rising raises the far OUT. The kit word's wires have the slice's pitch,
+* though mux2_1 and and2_1 take 15 sites to the slice's 11. alder4 has one decoder on its
+* drivers; an 8-bit word of two such halves would load SIN's and GC's driver with both.
+* Edges, GC = 0 before tgcr:
 *   tsinr SIN rises: S1 rises, far OUT rises
 *   tgcr  GC rises:  S1 falls, MN1 pulls N1 low, far OUT falls
 *   tgcf  GC falls:  S1 rises, far OUT rises
 *   tsinf SIN falls: S1 falls, S0 rises, far OUT falls to OP0
-*   tgcr2, tgcf2: GC pulses again with SIN = 0, for the decoder's S0 from GC
 
 .param tramp=0.161n cload=0.0234p
 * the flow's layer RC for Metal2: 2.53519e-3 kOhm/um, 1.69121e-4 pF/um
 .param pitch=5.28 rwire='pitch*2.53519' cwire='pitch*1.69121e-16'
-.param tsinr=1n tgcr=3n tgcf=5n tsinf=7n tgcr2=9n tgcf2=11n tstop=13n
+.param tsinr=1n tgcr=3n tgcf=5n tsinf=7n tstop=9n
 
 vdd VDD 0 {vdd}
 vss VSS 0 0
 
-* SIN and GC: straight ramps of 0.161 ns full swing (0.0966 ns from 20 to 80 %)
-vsin SIN 0 pwl(0 0 {tsinr} 0 {tsinr+tramp} {vdd} {tsinf} {vdd} {tsinf+tramp} 0)
-vgc GC 0 pwl(0 0 {tgcr} 0 {tgcr+tramp} {vdd} {tgcf} {vdd} {tgcf+tramp} 0
-+ {tgcr2} 0 {tgcr2+tramp} {vdd} {tgcf2} {vdd} {tgcf2+tramp} 0)
+* SINN and GCN: straight ramps of 0.161 ns full swing (0.0966 ns from 20 to 80 %), into
+* each word's inv_1 drivers, so SIN rises as SINN falls
+vsinn SINN 0 pwl(0 {vdd} {tsinr} {vdd} {tsinr+tramp} 0 {tsinf} 0 {tsinf+tramp} {vdd})
+vgcn GCN 0 pwl(0 {vdd} {tgcr} {vdd} {tgcr+tramp} 0 {tgcf} 0 {tgcf+tramp} {vdd})
 
+* Metal2 of one slice pitch, and of 4 and 8
+.subckt metal2 A B
+rwire A B {rwire}
+cwire B 0 {cwire}
+.ends
+.subckt metal2_4 A B1 B2 B3 B4
+x1 A B1 metal2
+x2 B1 B2 metal2
+x3 B2 B3 metal2
+x4 B3 B4 metal2
+.ends
+.subckt metal2_8 A B1 B2 B3 B4 B5 B6 B7 B8
+x1 A B1 B2 B3 B4 metal2_4
+x2 B4 B5 B6 B7 B8 metal2_4
+.ends
+
+* operands held at 0 and 1: in the nor4 words by the kit's weakest drive-1 pull-down
+* (nand4_1, 7.9 kOhm) and pull-up (nor4_1, 11.8 kOhm), in the inv1 words by inv_1
+.subckt low_nor4 Y VDD VSS
+x Y VDD VDD VDD VDD VDD VSS sg13g2_nand4_1
+.ends
+.subckt high_nor4 Y VDD VSS
+x Y VSS VSS VSS VSS VDD VSS sg13g2_nor4_1
+.ends
+.subckt low_inv1 Y VDD VSS
+x Y VDD VDD VSS sg13g2_inv_1
+.ends
+.subckt high_inv1 Y VDD VSS
+x Y VSS VDD VSS sg13g2_inv_1
+.ends
+
+* one bit with its operands and OUT's load: even bits hold OP0 = 0, OP1 = 1
+.subckt alder_even_nor4 S0 S0B S1 S1B GC OUT VDD VSS
+xop0 OP0 VDD VSS low_nor4
+xop1 OP1 VDD VSS high_nor4
+xslice OP0 OP1 S0 S0B S1 S1B GC OUT VDD VSS alder_slice2f0_1
+cout OUT 0 {cload}
+.ends
+.subckt alder_odd_nor4 S0 S0B S1 S1B GC OUT VDD VSS
+xop0 OP0 VDD VSS high_nor4
+xop1 OP1 VDD VSS low_nor4
+xslice OP0 OP1 S0 S0B S1 S1B GC OUT VDD VSS alder_slice2f0_1
+cout OUT 0 {cload}
+.ends
+.subckt kit_even_nor4 S GCB X VDD VSS
+xa0 A0 VDD VSS low_nor4
+xa1 A1 VDD VSS high_nor4
+xmux M A0 A1 S VDD VSS sg13g2_mux2_1
+xand X M GCB VDD VSS sg13g2_and2_1
+cout X 0 {cload}
+.ends
+.subckt kit_odd_nor4 S GCB X VDD VSS
+xa0 A0 VDD VSS high_nor4
+xa1 A1 VDD VSS low_nor4
+xmux M A0 A1 S VDD VSS sg13g2_mux2_1
+xand X M GCB VDD VSS sg13g2_and2_1
+cout X 0 {cload}
+.ends
+
+.subckt alder_even_inv1 S0 S0B S1 S1B GC OUT VDD VSS
+xop0 OP0 VDD VSS low_inv1
+xop1 OP1 VDD VSS high_inv1
+xslice OP0 OP1 S0 S0B S1 S1B GC OUT VDD VSS alder_slice2f0_1
+cout OUT 0 {cload}
+.ends
+.subckt alder_odd_inv1 S0 S0B S1 S1B GC OUT VDD VSS
+xop0 OP0 VDD VSS high_inv1
+xop1 OP1 VDD VSS low_inv1
+xslice OP0 OP1 S0 S0B S1 S1B GC OUT VDD VSS alder_slice2f0_1
+cout OUT 0 {cload}
+.ends
+.subckt kit_even_inv1 S GCB X VDD VSS
+xa0 A0 VDD VSS low_inv1
+xa1 A1 VDD VSS high_inv1
+xmux M A0 A1 S VDD VSS sg13g2_mux2_1
+xand X M GCB VDD VSS sg13g2_and2_1
+cout X 0 {cload}
+.ends
+.subckt kit_odd_inv1 S GCB X VDD VSS
+xa0 A0 VDD VSS high_inv1
+xa1 A1 VDD VSS low_inv1
+xmux M A0 A1 S VDD VSS sg13g2_mux2_1
+xand X M GCB VDD VSS sg13g2_and2_1
+cout X 0 {cload}
+.ends
+
+* the words, each with its inv_1 on SIN and GC; FAR is the far bit's OUT
+.subckt alder8_nor4 SINN GCN FAR VDD VSS
+xsin SIN SINN VDD VSS sg13g2_inv_1
+xgc GC GCN VDD VSS sg13g2_inv_1
 xdec SIN GC S0 S0B S1 S1B GCB VDD VSS alder_gcdec_1
+xws0 S0 S0_1 S0_2 S0_3 S0_4 S0_5 S0_6 S0_7 S0_8 metal2_8
+xws0b S0B S0B_1 S0B_2 S0B_3 S0B_4 S0B_5 S0B_6 S0B_7 S0B_8 metal2_8
+xws1 S1 S1_1 S1_2 S1_3 S1_4 S1_5 S1_6 S1_7 S1_8 metal2_8
+xws1b S1B S1B_1 S1B_2 S1B_3 S1B_4 S1B_5 S1B_6 S1B_7 S1B_8 metal2_8
+xwgc GC GC_1 GC_2 GC_3 GC_4 GC_5 GC_6 GC_7 GC_8 metal2_8
+xbit_1 S0_1 S0B_1 S1_1 S1B_1 GC_1 OUT_1 VDD VSS alder_odd_nor4
+xbit_2 S0_2 S0B_2 S1_2 S1B_2 GC_2 OUT_2 VDD VSS alder_even_nor4
+xbit_3 S0_3 S0B_3 S1_3 S1B_3 GC_3 OUT_3 VDD VSS alder_odd_nor4
+xbit_4 S0_4 S0B_4 S1_4 S1B_4 GC_4 OUT_4 VDD VSS alder_even_nor4
+xbit_5 S0_5 S0B_5 S1_5 S1B_5 GC_5 OUT_5 VDD VSS alder_odd_nor4
+xbit_6 S0_6 S0B_6 S1_6 S1B_6 GC_6 OUT_6 VDD VSS alder_even_nor4
+xbit_7 S0_7 S0B_7 S1_7 S1B_7 GC_7 OUT_7 VDD VSS alder_odd_nor4
+xbit_8 S0_8 S0B_8 S1_8 S1B_8 GC_8 FAR VDD VSS alder_even_nor4
+.ends
+.subckt alder4_nor4 SINN GCN FAR VDD VSS
+xsin SIN SINN VDD VSS sg13g2_inv_1
+xgc GC GCN VDD VSS sg13g2_inv_1
+xdec SIN GC S0 S0B S1 S1B GCB VDD VSS alder_gcdec_1
+xws0 S0 S0_1 S0_2 S0_3 S0_4 metal2_4
+xws0b S0B S0B_1 S0B_2 S0B_3 S0B_4 metal2_4
+xws1 S1 S1_1 S1_2 S1_3 S1_4 metal2_4
+xws1b S1B S1B_1 S1B_2 S1B_3 S1B_4 metal2_4
+xwgc GC GC_1 GC_2 GC_3 GC_4 metal2_4
+xbit_1 S0_1 S0B_1 S1_1 S1B_1 GC_1 OUT_1 VDD VSS alder_odd_nor4
+xbit_2 S0_2 S0B_2 S1_2 S1B_2 GC_2 OUT_2 VDD VSS alder_even_nor4
+xbit_3 S0_3 S0B_3 S1_3 S1B_3 GC_3 OUT_3 VDD VSS alder_odd_nor4
+xbit_4 S0_4 S0B_4 S1_4 S1B_4 GC_4 FAR VDD VSS alder_even_nor4
+.ends
+.subckt kit_nor4 SINN GCN FAR VDD VSS
+xsin SIN SINN VDD VSS sg13g2_inv_1
+xgc GC GCN VDD VSS sg13g2_inv_1
+xgcb GCB GC VDD VSS sg13g2_inv_1
+xwsin SIN SIN_1 SIN_2 SIN_3 SIN_4 SIN_5 SIN_6 SIN_7 SIN_8 metal2_8
+xwgcb GCB GCB_1 GCB_2 GCB_3 GCB_4 GCB_5 GCB_6 GCB_7 GCB_8 metal2_8
+xbit_1 SIN_1 GCB_1 OUT_1 VDD VSS kit_odd_nor4
+xbit_2 SIN_2 GCB_2 OUT_2 VDD VSS kit_even_nor4
+xbit_3 SIN_3 GCB_3 OUT_3 VDD VSS kit_odd_nor4
+xbit_4 SIN_4 GCB_4 OUT_4 VDD VSS kit_even_nor4
+xbit_5 SIN_5 GCB_5 OUT_5 VDD VSS kit_odd_nor4
+xbit_6 SIN_6 GCB_6 OUT_6 VDD VSS kit_even_nor4
+xbit_7 SIN_7 GCB_7 OUT_7 VDD VSS kit_odd_nor4
+xbit_8 SIN_8 GCB_8 FAR VDD VSS kit_even_nor4
+.ends
 
-* select and GC wires: the flow's layer RC for Metal2, 5.28 um per section
-rs0_1 S0 S0_1 {rwire}
-cs0_1 S0_1 0 {cwire}
-rs0_2 S0_1 S0_2 {rwire}
-cs0_2 S0_2 0 {cwire}
-rs0_3 S0_2 S0_3 {rwire}
-cs0_3 S0_3 0 {cwire}
-rs0_4 S0_3 S0_4 {rwire}
-cs0_4 S0_4 0 {cwire}
-rs0_5 S0_4 S0_5 {rwire}
-cs0_5 S0_5 0 {cwire}
-rs0_6 S0_5 S0_6 {rwire}
-cs0_6 S0_6 0 {cwire}
-rs0_7 S0_6 S0_7 {rwire}
-cs0_7 S0_7 0 {cwire}
-rs0_8 S0_7 S0_8 {rwire}
-cs0_8 S0_8 0 {cwire}
+.subckt alder8_inv1 SINN GCN FAR VDD VSS
+xsin SIN SINN VDD VSS sg13g2_inv_1
+xgc GC GCN VDD VSS sg13g2_inv_1
+xdec SIN GC S0 S0B S1 S1B GCB VDD VSS alder_gcdec_1
+xws0 S0 S0_1 S0_2 S0_3 S0_4 S0_5 S0_6 S0_7 S0_8 metal2_8
+xws0b S0B S0B_1 S0B_2 S0B_3 S0B_4 S0B_5 S0B_6 S0B_7 S0B_8 metal2_8
+xws1 S1 S1_1 S1_2 S1_3 S1_4 S1_5 S1_6 S1_7 S1_8 metal2_8
+xws1b S1B S1B_1 S1B_2 S1B_3 S1B_4 S1B_5 S1B_6 S1B_7 S1B_8 metal2_8
+xwgc GC GC_1 GC_2 GC_3 GC_4 GC_5 GC_6 GC_7 GC_8 metal2_8
+xbit_1 S0_1 S0B_1 S1_1 S1B_1 GC_1 OUT_1 VDD VSS alder_odd_inv1
+xbit_2 S0_2 S0B_2 S1_2 S1B_2 GC_2 OUT_2 VDD VSS alder_even_inv1
+xbit_3 S0_3 S0B_3 S1_3 S1B_3 GC_3 OUT_3 VDD VSS alder_odd_inv1
+xbit_4 S0_4 S0B_4 S1_4 S1B_4 GC_4 OUT_4 VDD VSS alder_even_inv1
+xbit_5 S0_5 S0B_5 S1_5 S1B_5 GC_5 OUT_5 VDD VSS alder_odd_inv1
+xbit_6 S0_6 S0B_6 S1_6 S1B_6 GC_6 OUT_6 VDD VSS alder_even_inv1
+xbit_7 S0_7 S0B_7 S1_7 S1B_7 GC_7 OUT_7 VDD VSS alder_odd_inv1
+xbit_8 S0_8 S0B_8 S1_8 S1B_8 GC_8 FAR VDD VSS alder_even_inv1
+.ends
+.subckt alder4_inv1 SINN GCN FAR VDD VSS
+xsin SIN SINN VDD VSS sg13g2_inv_1
+xgc GC GCN VDD VSS sg13g2_inv_1
+xdec SIN GC S0 S0B S1 S1B GCB VDD VSS alder_gcdec_1
+xws0 S0 S0_1 S0_2 S0_3 S0_4 metal2_4
+xws0b S0B S0B_1 S0B_2 S0B_3 S0B_4 metal2_4
+xws1 S1 S1_1 S1_2 S1_3 S1_4 metal2_4
+xws1b S1B S1B_1 S1B_2 S1B_3 S1B_4 metal2_4
+xwgc GC GC_1 GC_2 GC_3 GC_4 metal2_4
+xbit_1 S0_1 S0B_1 S1_1 S1B_1 GC_1 OUT_1 VDD VSS alder_odd_inv1
+xbit_2 S0_2 S0B_2 S1_2 S1B_2 GC_2 OUT_2 VDD VSS alder_even_inv1
+xbit_3 S0_3 S0B_3 S1_3 S1B_3 GC_3 OUT_3 VDD VSS alder_odd_inv1
+xbit_4 S0_4 S0B_4 S1_4 S1B_4 GC_4 FAR VDD VSS alder_even_inv1
+.ends
+.subckt kit_inv1 SINN GCN FAR VDD VSS
+xsin SIN SINN VDD VSS sg13g2_inv_1
+xgc GC GCN VDD VSS sg13g2_inv_1
+xgcb GCB GC VDD VSS sg13g2_inv_1
+xwsin SIN SIN_1 SIN_2 SIN_3 SIN_4 SIN_5 SIN_6 SIN_7 SIN_8 metal2_8
+xwgcb GCB GCB_1 GCB_2 GCB_3 GCB_4 GCB_5 GCB_6 GCB_7 GCB_8 metal2_8
+xbit_1 SIN_1 GCB_1 OUT_1 VDD VSS kit_odd_inv1
+xbit_2 SIN_2 GCB_2 OUT_2 VDD VSS kit_even_inv1
+xbit_3 SIN_3 GCB_3 OUT_3 VDD VSS kit_odd_inv1
+xbit_4 SIN_4 GCB_4 OUT_4 VDD VSS kit_even_inv1
+xbit_5 SIN_5 GCB_5 OUT_5 VDD VSS kit_odd_inv1
+xbit_6 SIN_6 GCB_6 OUT_6 VDD VSS kit_even_inv1
+xbit_7 SIN_7 GCB_7 OUT_7 VDD VSS kit_odd_inv1
+xbit_8 SIN_8 GCB_8 FAR VDD VSS kit_even_inv1
+.ends
 
-rs0b_1 S0B S0B_1 {rwire}
-cs0b_1 S0B_1 0 {cwire}
-rs0b_2 S0B_1 S0B_2 {rwire}
-cs0b_2 S0B_2 0 {cwire}
-rs0b_3 S0B_2 S0B_3 {rwire}
-cs0b_3 S0B_3 0 {cwire}
-rs0b_4 S0B_3 S0B_4 {rwire}
-cs0b_4 S0B_4 0 {cwire}
-rs0b_5 S0B_4 S0B_5 {rwire}
-cs0b_5 S0B_5 0 {cwire}
-rs0b_6 S0B_5 S0B_6 {rwire}
-cs0b_6 S0B_6 0 {cwire}
-rs0b_7 S0B_6 S0B_7 {rwire}
-cs0b_7 S0B_7 0 {cwire}
-rs0b_8 S0B_7 S0B_8 {rwire}
-cs0b_8 S0B_8 0 {cwire}
+xalder8_nor4 SINN GCN FAR_ALDER8_NOR4 VDD VSS alder8_nor4
+xalder8_inv1 SINN GCN FAR_ALDER8_INV1 VDD VSS alder8_inv1
+xalder4_nor4 SINN GCN FAR_ALDER4_NOR4 VDD VSS alder4_nor4
+xalder4_inv1 SINN GCN FAR_ALDER4_INV1 VDD VSS alder4_inv1
+xkit_nor4 SINN GCN FAR_KIT_NOR4 VDD VSS kit_nor4
+xkit_inv1 SINN GCN FAR_KIT_INV1 VDD VSS kit_inv1
 
-rs1_1 S1 S1_1 {rwire}
-cs1_1 S1_1 0 {cwire}
-rs1_2 S1_1 S1_2 {rwire}
-cs1_2 S1_2 0 {cwire}
-rs1_3 S1_2 S1_3 {rwire}
-cs1_3 S1_3 0 {cwire}
-rs1_4 S1_3 S1_4 {rwire}
-cs1_4 S1_4 0 {cwire}
-rs1_5 S1_4 S1_5 {rwire}
-cs1_5 S1_5 0 {cwire}
-rs1_6 S1_5 S1_6 {rwire}
-cs1_6 S1_6 0 {cwire}
-rs1_7 S1_6 S1_7 {rwire}
-cs1_7 S1_7 0 {cwire}
-rs1_8 S1_7 S1_8 {rwire}
-cs1_8 S1_8 0 {cwire}
+* 5 ps steps: on the word deck of d884f6b at typ_1p20V_25C (ngspice, 2026-12-20) they gave
+* the far OUT's delays of 1 ps steps within 0.2 ps, in a fifth of the time
+.tran 5p {tstop}
 
-rs1b_1 S1B S1B_1 {rwire}
-cs1b_1 S1B_1 0 {cwire}
-rs1b_2 S1B_1 S1B_2 {rwire}
-cs1b_2 S1B_2 0 {cwire}
-rs1b_3 S1B_2 S1B_3 {rwire}
-cs1b_3 S1B_3 0 {cwire}
-rs1b_4 S1B_3 S1B_4 {rwire}
-cs1b_4 S1B_4 0 {cwire}
-rs1b_5 S1B_4 S1B_5 {rwire}
-cs1b_5 S1B_5 0 {cwire}
-rs1b_6 S1B_5 S1B_6 {rwire}
-cs1b_6 S1B_6 0 {cwire}
-rs1b_7 S1B_6 S1B_7 {rwire}
-cs1b_7 S1B_7 0 {cwire}
-rs1b_8 S1B_7 S1B_8 {rwire}
-cs1b_8 S1B_8 0 {cwire}
+* far OUT from SINN or GCN at 50 %, in s (tpd_), then in ns under the plain name
+.meas tran tpd_sin_out_rise_alder8_nor4 trig v(SINN) val='vdd/2' td={tsinr} fall=1 targ v(FAR_ALDER8_NOR4) val='vdd/2' td={tsinr} rise=1
+.meas tran tpd_gc_out_fall_alder8_nor4 trig v(GCN) val='vdd/2' td={tgcr} fall=1 targ v(FAR_ALDER8_NOR4) val='vdd/2' td={tgcr} fall=1
+.meas tran tpd_gc_out_rise_alder8_nor4 trig v(GCN) val='vdd/2' td={tgcf} rise=1 targ v(FAR_ALDER8_NOR4) val='vdd/2' td={tgcf} rise=1
+.meas tran tpd_sin_out_fall_alder8_nor4 trig v(SINN) val='vdd/2' td={tsinf} rise=1 targ v(FAR_ALDER8_NOR4) val='vdd/2' td={tsinf} fall=1
+.meas tran tpd_sin_out_rise_alder8_inv1 trig v(SINN) val='vdd/2' td={tsinr} fall=1 targ v(FAR_ALDER8_INV1) val='vdd/2' td={tsinr} rise=1
+.meas tran tpd_gc_out_fall_alder8_inv1 trig v(GCN) val='vdd/2' td={tgcr} fall=1 targ v(FAR_ALDER8_INV1) val='vdd/2' td={tgcr} fall=1
+.meas tran tpd_gc_out_rise_alder8_inv1 trig v(GCN) val='vdd/2' td={tgcf} rise=1 targ v(FAR_ALDER8_INV1) val='vdd/2' td={tgcf} rise=1
+.meas tran tpd_sin_out_fall_alder8_inv1 trig v(SINN) val='vdd/2' td={tsinf} rise=1 targ v(FAR_ALDER8_INV1) val='vdd/2' td={tsinf} fall=1
+.meas tran tpd_sin_out_rise_alder4_nor4 trig v(SINN) val='vdd/2' td={tsinr} fall=1 targ v(FAR_ALDER4_NOR4) val='vdd/2' td={tsinr} rise=1
+.meas tran tpd_gc_out_fall_alder4_nor4 trig v(GCN) val='vdd/2' td={tgcr} fall=1 targ v(FAR_ALDER4_NOR4) val='vdd/2' td={tgcr} fall=1
+.meas tran tpd_gc_out_rise_alder4_nor4 trig v(GCN) val='vdd/2' td={tgcf} rise=1 targ v(FAR_ALDER4_NOR4) val='vdd/2' td={tgcf} rise=1
+.meas tran tpd_sin_out_fall_alder4_nor4 trig v(SINN) val='vdd/2' td={tsinf} rise=1 targ v(FAR_ALDER4_NOR4) val='vdd/2' td={tsinf} fall=1
+.meas tran tpd_sin_out_rise_alder4_inv1 trig v(SINN) val='vdd/2' td={tsinr} fall=1 targ v(FAR_ALDER4_INV1) val='vdd/2' td={tsinr} rise=1
+.meas tran tpd_gc_out_fall_alder4_inv1 trig v(GCN) val='vdd/2' td={tgcr} fall=1 targ v(FAR_ALDER4_INV1) val='vdd/2' td={tgcr} fall=1
+.meas tran tpd_gc_out_rise_alder4_inv1 trig v(GCN) val='vdd/2' td={tgcf} rise=1 targ v(FAR_ALDER4_INV1) val='vdd/2' td={tgcf} rise=1
+.meas tran tpd_sin_out_fall_alder4_inv1 trig v(SINN) val='vdd/2' td={tsinf} rise=1 targ v(FAR_ALDER4_INV1) val='vdd/2' td={tsinf} fall=1
+.meas tran tpd_sin_out_rise_kit_nor4 trig v(SINN) val='vdd/2' td={tsinr} fall=1 targ v(FAR_KIT_NOR4) val='vdd/2' td={tsinr} rise=1
+.meas tran tpd_gc_out_fall_kit_nor4 trig v(GCN) val='vdd/2' td={tgcr} fall=1 targ v(FAR_KIT_NOR4) val='vdd/2' td={tgcr} fall=1
+.meas tran tpd_gc_out_rise_kit_nor4 trig v(GCN) val='vdd/2' td={tgcf} rise=1 targ v(FAR_KIT_NOR4) val='vdd/2' td={tgcf} rise=1
+.meas tran tpd_sin_out_fall_kit_nor4 trig v(SINN) val='vdd/2' td={tsinf} rise=1 targ v(FAR_KIT_NOR4) val='vdd/2' td={tsinf} fall=1
+.meas tran tpd_sin_out_rise_kit_inv1 trig v(SINN) val='vdd/2' td={tsinr} fall=1 targ v(FAR_KIT_INV1) val='vdd/2' td={tsinr} rise=1
+.meas tran tpd_gc_out_fall_kit_inv1 trig v(GCN) val='vdd/2' td={tgcr} fall=1 targ v(FAR_KIT_INV1) val='vdd/2' td={tgcr} fall=1
+.meas tran tpd_gc_out_rise_kit_inv1 trig v(GCN) val='vdd/2' td={tgcf} rise=1 targ v(FAR_KIT_INV1) val='vdd/2' td={tgcf} rise=1
+.meas tran tpd_sin_out_fall_kit_inv1 trig v(SINN) val='vdd/2' td={tsinf} rise=1 targ v(FAR_KIT_INV1) val='vdd/2' td={tsinf} fall=1
+.meas tran sin_out_rise_alder8_nor4 param='tpd_sin_out_rise_alder8_nor4*1e9'
+.meas tran gc_out_fall_alder8_nor4 param='tpd_gc_out_fall_alder8_nor4*1e9'
+.meas tran gc_out_rise_alder8_nor4 param='tpd_gc_out_rise_alder8_nor4*1e9'
+.meas tran sin_out_fall_alder8_nor4 param='tpd_sin_out_fall_alder8_nor4*1e9'
+.meas tran sin_out_rise_alder8_inv1 param='tpd_sin_out_rise_alder8_inv1*1e9'
+.meas tran gc_out_fall_alder8_inv1 param='tpd_gc_out_fall_alder8_inv1*1e9'
+.meas tran gc_out_rise_alder8_inv1 param='tpd_gc_out_rise_alder8_inv1*1e9'
+.meas tran sin_out_fall_alder8_inv1 param='tpd_sin_out_fall_alder8_inv1*1e9'
+.meas tran sin_out_rise_alder4_nor4 param='tpd_sin_out_rise_alder4_nor4*1e9'
+.meas tran gc_out_fall_alder4_nor4 param='tpd_gc_out_fall_alder4_nor4*1e9'
+.meas tran gc_out_rise_alder4_nor4 param='tpd_gc_out_rise_alder4_nor4*1e9'
+.meas tran sin_out_fall_alder4_nor4 param='tpd_sin_out_fall_alder4_nor4*1e9'
+.meas tran sin_out_rise_alder4_inv1 param='tpd_sin_out_rise_alder4_inv1*1e9'
+.meas tran gc_out_fall_alder4_inv1 param='tpd_gc_out_fall_alder4_inv1*1e9'
+.meas tran gc_out_rise_alder4_inv1 param='tpd_gc_out_rise_alder4_inv1*1e9'
+.meas tran sin_out_fall_alder4_inv1 param='tpd_sin_out_fall_alder4_inv1*1e9'
+.meas tran sin_out_rise_kit_nor4 param='tpd_sin_out_rise_kit_nor4*1e9'
+.meas tran gc_out_fall_kit_nor4 param='tpd_gc_out_fall_kit_nor4*1e9'
+.meas tran gc_out_rise_kit_nor4 param='tpd_gc_out_rise_kit_nor4*1e9'
+.meas tran sin_out_fall_kit_nor4 param='tpd_sin_out_fall_kit_nor4*1e9'
+.meas tran sin_out_rise_kit_inv1 param='tpd_sin_out_rise_kit_inv1*1e9'
+.meas tran gc_out_fall_kit_inv1 param='tpd_gc_out_fall_kit_inv1*1e9'
+.meas tran gc_out_rise_kit_inv1 param='tpd_gc_out_rise_kit_inv1*1e9'
+.meas tran sin_out_fall_kit_inv1 param='tpd_sin_out_fall_kit_inv1*1e9'
 
-rgc_1 GC GC_1 {rwire}
-cgc_1 GC_1 0 {cwire}
-rgc_2 GC_1 GC_2 {rwire}
-cgc_2 GC_2 0 {cwire}
-rgc_3 GC_2 GC_3 {rwire}
-cgc_3 GC_3 0 {cwire}
-rgc_4 GC_3 GC_4 {rwire}
-cgc_4 GC_4 0 {cwire}
-rgc_5 GC_4 GC_5 {rwire}
-cgc_5 GC_5 0 {cwire}
-rgc_6 GC_5 GC_6 {rwire}
-cgc_6 GC_6 0 {cwire}
-rgc_7 GC_6 GC_7 {rwire}
-cgc_7 GC_7 0 {cwire}
-rgc_8 GC_7 GC_8 {rwire}
-cgc_8 GC_8 0 {cwire}
-
-* operand drivers: the weakest drive-1 pull-up (nor4_1, 11.8 kOhm) and pull-down (nand4_1, 7.9 kOhm) of the kit
-xop0_1 OP0_1 VSS VSS VSS VSS VDD VSS sg13g2_nor4_1
-xop1_1 OP1_1 VDD VDD VDD VDD VDD VSS sg13g2_nand4_1
-xop0_2 OP0_2 VDD VDD VDD VDD VDD VSS sg13g2_nand4_1
-xop1_2 OP1_2 VSS VSS VSS VSS VDD VSS sg13g2_nor4_1
-xop0_3 OP0_3 VSS VSS VSS VSS VDD VSS sg13g2_nor4_1
-xop1_3 OP1_3 VDD VDD VDD VDD VDD VSS sg13g2_nand4_1
-xop0_4 OP0_4 VDD VDD VDD VDD VDD VSS sg13g2_nand4_1
-xop1_4 OP1_4 VSS VSS VSS VSS VDD VSS sg13g2_nor4_1
-xop0_5 OP0_5 VSS VSS VSS VSS VDD VSS sg13g2_nor4_1
-xop1_5 OP1_5 VDD VDD VDD VDD VDD VSS sg13g2_nand4_1
-xop0_6 OP0_6 VDD VDD VDD VDD VDD VSS sg13g2_nand4_1
-xop1_6 OP1_6 VSS VSS VSS VSS VDD VSS sg13g2_nor4_1
-xop0_7 OP0_7 VSS VSS VSS VSS VDD VSS sg13g2_nor4_1
-xop1_7 OP1_7 VDD VDD VDD VDD VDD VSS sg13g2_nand4_1
-xop0_8 OP0_8 VDD VDD VDD VDD VDD VSS sg13g2_nand4_1
-xop1_8 OP1_8 VSS VSS VSS VSS VDD VSS sg13g2_nor4_1
-
-* slices, slice 1 next to the decoder
-xslice_1 OP0_1 OP1_1 S0_1 S0B_1 S1_1 S1B_1 GC_1 OUT_1 VDD VSS alder_slice2f0_1
-xslice_2 OP0_2 OP1_2 S0_2 S0B_2 S1_2 S1B_2 GC_2 OUT_2 VDD VSS alder_slice2f0_1
-xslice_3 OP0_3 OP1_3 S0_3 S0B_3 S1_3 S1B_3 GC_3 OUT_3 VDD VSS alder_slice2f0_1
-xslice_4 OP0_4 OP1_4 S0_4 S0B_4 S1_4 S1B_4 GC_4 OUT_4 VDD VSS alder_slice2f0_1
-xslice_5 OP0_5 OP1_5 S0_5 S0B_5 S1_5 S1B_5 GC_5 OUT_5 VDD VSS alder_slice2f0_1
-xslice_6 OP0_6 OP1_6 S0_6 S0B_6 S1_6 S1B_6 GC_6 OUT_6 VDD VSS alder_slice2f0_1
-xslice_7 OP0_7 OP1_7 S0_7 S0B_7 S1_7 S1B_7 GC_7 OUT_7 VDD VSS alder_slice2f0_1
-xslice_8 OP0_8 OP1_8 S0_8 S0B_8 S1_8 S1B_8 GC_8 OUT_8 VDD VSS alder_slice2f0_1
-
-cout_1 OUT_1 0 {cload}
-cout_2 OUT_2 0 {cload}
-cout_3 OUT_3 0 {cload}
-cout_4 OUT_4 0 {cload}
-cout_5 OUT_5 0 {cload}
-cout_6 OUT_6 0 {cload}
-cout_7 OUT_7 0 {cload}
-cout_8 OUT_8 0 {cload}
-
-* kit reference: mux2_1 selecting 1 on SIN = 1, then and2_1 with B = !GC
-xkit_mux KIT_MUX VSS VDD SIN VDD VSS sg13g2_mux2_1
-xkit_gcb KIT_GCB GC VDD VSS sg13g2_inv_1
-xkit_and KIT_OUT KIT_MUX KIT_GCB VDD VSS sg13g2_and2_1
-ckit KIT_OUT 0 {cload}
-
-.tran 1p {tstop}
-
-* delays in s (tpd_), then in ns under the plain name
-* far slice, at 50 %
-.meas tran tpd_sin_out_rise trig v(SIN) val='vdd/2' td={tsinr} rise=1 targ v(OUT_8) val='vdd/2' td={tsinr} rise=1
-.meas tran tpd_gc_out_fall trig v(GC) val='vdd/2' td={tgcr} rise=1 targ v(OUT_8) val='vdd/2' td={tgcr} fall=1
-.meas tran tpd_gc_out_rise trig v(GC) val='vdd/2' td={tgcf} fall=1 targ v(OUT_8) val='vdd/2' td={tgcf} rise=1
-.meas tran tpd_sin_out_fall trig v(SIN) val='vdd/2' td={tsinf} fall=1 targ v(OUT_8) val='vdd/2' td={tsinf} fall=1
-.meas tran sin_out_rise param='tpd_sin_out_rise*1e9'
-.meas tran gc_out_fall param='tpd_gc_out_fall*1e9'
-.meas tran gc_out_rise param='tpd_gc_out_rise*1e9'
-.meas tran sin_out_fall param='tpd_sin_out_fall*1e9'
-
-* kit reference
-.meas tran tpd_kit_sin_rise trig v(SIN) val='vdd/2' td={tsinr} rise=1 targ v(KIT_OUT) val='vdd/2' td={tsinr} rise=1
-.meas tran tpd_kit_sin_fall trig v(SIN) val='vdd/2' td={tsinf} fall=1 targ v(KIT_OUT) val='vdd/2' td={tsinf} fall=1
-.meas tran kit_sin_rise param='tpd_kit_sin_rise*1e9'
-.meas tran kit_sin_fall param='tpd_kit_sin_fall*1e9'
-
-* decoder outputs at the far slice
-.meas tran tpd_sin_s1_rise trig v(SIN) val='vdd/2' td={tsinr} rise=1 targ v(S1_8) val='vdd/2' td={tsinr} rise=1
-.meas tran tpd_sin_s1b_fall trig v(SIN) val='vdd/2' td={tsinr} rise=1 targ v(S1B_8) val='vdd/2' td={tsinr} fall=1
-.meas tran tpd_sin_s0_fall trig v(SIN) val='vdd/2' td={tsinr} rise=1 targ v(S0_8) val='vdd/2' td={tsinr} fall=1
-.meas tran tpd_gc_s1_fall trig v(GC) val='vdd/2' td={tgcr} rise=1 targ v(S1_8) val='vdd/2' td={tgcr} fall=1
-.meas tran tpd_gc_s1_rise trig v(GC) val='vdd/2' td={tgcf} fall=1 targ v(S1_8) val='vdd/2' td={tgcf} rise=1
-.meas tran tpd_sin_s1_fall trig v(SIN) val='vdd/2' td={tsinf} fall=1 targ v(S1_8) val='vdd/2' td={tsinf} fall=1
-.meas tran tpd_sin_s0_rise trig v(SIN) val='vdd/2' td={tsinf} fall=1 targ v(S0_8) val='vdd/2' td={tsinf} rise=1
-.meas tran tpd_gc_s0_fall trig v(GC) val='vdd/2' td={tgcr2} rise=1 targ v(S0_8) val='vdd/2' td={tgcr2} fall=1
-.meas tran tpd_gc_s0_rise trig v(GC) val='vdd/2' td={tgcf2} fall=1 targ v(S0_8) val='vdd/2' td={tgcf2} rise=1
-.meas tran sin_s1_rise param='tpd_sin_s1_rise*1e9'
-.meas tran sin_s1b_fall param='tpd_sin_s1b_fall*1e9'
-.meas tran sin_s0_fall param='tpd_sin_s0_fall*1e9'
-.meas tran gc_s1_fall param='tpd_gc_s1_fall*1e9'
-.meas tran gc_s1_rise param='tpd_gc_s1_rise*1e9'
-.meas tran sin_s1_fall param='tpd_sin_s1_fall*1e9'
-.meas tran sin_s0_rise param='tpd_sin_s0_rise*1e9'
-.meas tran gc_s0_fall param='tpd_gc_s0_fall*1e9'
-.meas tran gc_s0_rise param='tpd_gc_s0_rise*1e9'
+* alder8_nor4's decoder outputs at the far slice, from SINN or GCN
+.meas tran tpd_sin_s1_rise_alder8_nor4 trig v(SINN) val='vdd/2' td={tsinr} fall=1 targ v(xalder8_nor4.S1_8) val='vdd/2' td={tsinr} rise=1
+.meas tran tpd_sin_s1b_fall_alder8_nor4 trig v(SINN) val='vdd/2' td={tsinr} fall=1 targ v(xalder8_nor4.S1B_8) val='vdd/2' td={tsinr} fall=1
+.meas tran tpd_sin_s0_fall_alder8_nor4 trig v(SINN) val='vdd/2' td={tsinr} fall=1 targ v(xalder8_nor4.S0_8) val='vdd/2' td={tsinr} fall=1
+.meas tran tpd_gc_s1_fall_alder8_nor4 trig v(GCN) val='vdd/2' td={tgcr} fall=1 targ v(xalder8_nor4.S1_8) val='vdd/2' td={tgcr} fall=1
+.meas tran tpd_gc_s1_rise_alder8_nor4 trig v(GCN) val='vdd/2' td={tgcf} rise=1 targ v(xalder8_nor4.S1_8) val='vdd/2' td={tgcf} rise=1
+.meas tran tpd_sin_s1_fall_alder8_nor4 trig v(SINN) val='vdd/2' td={tsinf} rise=1 targ v(xalder8_nor4.S1_8) val='vdd/2' td={tsinf} fall=1
+.meas tran tpd_sin_s0_rise_alder8_nor4 trig v(SINN) val='vdd/2' td={tsinf} rise=1 targ v(xalder8_nor4.S0_8) val='vdd/2' td={tsinf} rise=1
+.meas tran sin_s1_rise_alder8_nor4 param='tpd_sin_s1_rise_alder8_nor4*1e9'
+.meas tran sin_s1b_fall_alder8_nor4 param='tpd_sin_s1b_fall_alder8_nor4*1e9'
+.meas tran sin_s0_fall_alder8_nor4 param='tpd_sin_s0_fall_alder8_nor4*1e9'
+.meas tran gc_s1_fall_alder8_nor4 param='tpd_gc_s1_fall_alder8_nor4*1e9'
+.meas tran gc_s1_rise_alder8_nor4 param='tpd_gc_s1_rise_alder8_nor4*1e9'
+.meas tran sin_s1_fall_alder8_nor4 param='tpd_sin_s1_fall_alder8_nor4*1e9'
+.meas tran sin_s0_rise_alder8_nor4 param='tpd_sin_s0_rise_alder8_nor4*1e9'
 
 .end

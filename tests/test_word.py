@@ -14,10 +14,23 @@ ALDER = CASES / "alder_word.lib"
 ALDER_NO_GC_ARC = CASES / "alder_word_no_gc_arc.lib"
 CORNER = "typ_1p20V_25C"
 
-# the hand-written cases: decoder S1 plus slice S1 -> OUT, in ns
-STA = {"sin_out_rise": 0.14 + 0.2, "sin_out_fall": 0.15 + 0.18,
-       "gc_out_fall": 0.105 + 0.18, "gc_out_rise": 0.12 + 0.2}
-NGSPICE = {"sin_out_rise": 0.4, "sin_out_fall": 0.3, "gc_out_fall": 0.3, "gc_out_rise": 0.32}
+# the hand-written cases: inv_1 driver, decoder S1 and slice S1 -> OUT, in ns
+STA = {"sin_out_rise": 0.04 + 0.14 + 0.2, "sin_out_fall": 0.03 + 0.15 + 0.18,
+       "gc_out_fall": 0.04 + 0.105 + 0.18, "gc_out_rise": 0.03 + 0.12 + 0.2}
+NGSPICE = {"sin_out_rise": 0.4, "sin_out_fall": 0.3, "gc_out_fall": 0.3, "gc_out_rise": 0.35}
+KIT_NGSPICE = {"nor4": {"sin_out_rise": 0.25, "sin_out_fall": 0.25, "gc_out_fall": 0.2, "gc_out_rise": 0.25},
+               "inv1": {"sin_out_rise": 0.24, "sin_out_fall": 0.26, "gc_out_fall": 0.2, "gc_out_rise": 0.25}}
+
+# a slice GC arc (GC rising -> OUT falling, GC falling -> OUT rising) for the function with GC
+GC_ARC = """      timing () {
+        related_pin : "GC";
+        timing_sense : negative_unate;
+        cell_rise (scalar) { values ("%s"); }
+        rise_transition (scalar) { values ("0.1"); }
+        cell_fall (scalar) { values ("%s"); }
+        fall_transition (scalar) { values ("0.1"); }
+      }
+"""
 
 
 @pytest.fixture(scope="module")
@@ -25,20 +38,51 @@ def report(tmp_path_factory) -> str:
     return word.run_sta([KIT, ALDER], tmp_path_factory.mktemp("sta"))
 
 
-def test_opensta_reads_each_arc_through_the_far_slice(report):
+def with_gc_arc(folder: Path, rise: float, fall: float) -> Path:
+    text = ALDER.read_text()
+    function = 'function : "(S0&OP0)|(S1&OP1)";'
+    assert text.count(function) == 1
+    text = text.replace(function, 'function : "!GC&((S0&OP0)|(S1&OP1))";')
+    last = text.rindex("    }\n  }\n}")
+    path = folder / "alder_word_gc_arc.lib"
+    path.write_text(text[:last] + GC_ARC % (rise, fall) + text[last:])
+    return path
+
+
+def test_opensta_reads_each_arc_from_the_drivers_input(report):
     assert word.parse_sta(report) == pytest.approx(STA, abs=1e-6)
 
 
-def test_ngspice_log_gives_each_far_slice_delay():
-    assert word.parse_ngspice((CASES / "run.log").read_text()) == pytest.approx(NGSPICE)
+@pytest.mark.parametrize("rise, fall", [(0.45, 0.4), (0.25, 0.2)])
+def test_gc_path_is_the_later_of_the_slices_gc_arc_and_the_decoder(tmp_path, rise, fall):
+    found = word.parse_sta(word.run_sta([KIT, with_gc_arc(tmp_path, rise, fall)], tmp_path))
+    assert found["gc_out_rise"] == pytest.approx(max(0.03 + rise, STA["gc_out_rise"]), abs=1e-6)
+    assert found["gc_out_fall"] == pytest.approx(max(0.04 + fall, STA["gc_out_fall"]), abs=1e-6)
+
+
+def test_ngspice_log_gives_each_words_far_delay():
+    found = word.parse_ngspice((CASES / "run.log").read_text())
+    assert len(found) == 24
+    assert word.gap_word(found) == pytest.approx(NGSPICE)
+    for drivers, delays in KIT_NGSPICE.items():
+        for arc, delay in delays.items():
+            assert found[f"{arc}_kit_{drivers}"] == pytest.approx(delay)
 
 
 def test_gap_is_relative_to_ngspice():
     pct = word.gaps(STA, NGSPICE)
-    assert pct["sin_out_rise"] == pytest.approx(15.0)
-    assert pct["sin_out_fall"] == pytest.approx(10.0)
-    assert pct["gc_out_fall"] == pytest.approx(5.0)
+    assert pct["sin_out_rise"] == pytest.approx(5.0)
+    assert pct["sin_out_fall"] == pytest.approx(20.0)
+    assert pct["gc_out_fall"] == pytest.approx(100 * 0.025 / 0.3)
     assert pct["gc_out_rise"] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("pct", [
+    {"sin_out_rise": 9.9, "sin_out_fall": 10.1, "gc_out_fall": 2.0, "gc_out_rise": 0.0},
+    {"sin_out_rise": 10.1, "sin_out_fall": 9.9, "gc_out_fall": 0.0, "gc_out_rise": 2.0},
+])
+def test_word_gap_is_the_largest_arc_in_either_order(pct):
+    assert word.Gap({}, {}, pct, {}).worst_pct == 10.1
 
 
 def test_missing_opensta_path_stops_naming_the_arc(tmp_path):
@@ -46,16 +90,44 @@ def test_missing_opensta_path_stops_naming_the_arc(tmp_path):
         word.parse_sta(word.run_sta([KIT, ALDER_NO_GC_ARC], tmp_path))
 
 
-def test_failed_ngspice_measure_stops_naming_the_arc():
-    with pytest.raises(WordError, match="^sin_out_fall: ngspice measure failed"):
+def test_failed_ngspice_measure_stops_naming_it():
+    with pytest.raises(WordError, match="^sin_out_fall_alder8_nor4: ngspice measure failed"):
         word.parse_ngspice((CASES / "run_failed.log").read_text())
 
 
-def test_absent_ngspice_measure_stops_naming_the_arc():
-    text = "\n".join(l for l in (CASES / "run.log").read_text().splitlines()
-                     if not l.startswith("gc_out_rise "))
-    with pytest.raises(WordError, match="^gc_out_rise: no ngspice measure"):
+@pytest.mark.parametrize("name", ["gc_out_rise_alder8_nor4", "sin_out_fall_kit_inv1", "gc_out_fall_kit_nor4"])
+def test_absent_ngspice_measure_stops_naming_it(name):
+    text = "\n".join(l for l in (CASES / "run.log").read_text().splitlines() if not l.startswith(f"{name} "))
+    with pytest.raises(WordError, match=f"^{name}: no ngspice measure"):
         word.parse_ngspice(text)
+
+
+def hand_measures() -> dict[str, float]:
+    return word.parse_ngspice((CASES / "run.log").read_text())
+
+
+def test_alder_slower_than_the_kit_is_positive_and_faster_negative():
+    pct = word.against_kit(hand_measures())
+    assert pct["sin_out_rise_vs_kit_alder8_nor4_pct"] == pytest.approx(100 * (0.4 - 0.25) / 0.25)
+    assert pct["sin_out_fall_vs_kit_alder4_inv1_pct"] == pytest.approx(100 * (0.25 - 0.26) / 0.26)
+    assert pct["sin_out_fall_vs_kit_alder4_inv1_pct"] < 0
+
+
+@pytest.mark.parametrize("rise, fall, worst", [(0.30, 0.26, 20.0), (0.26, 0.30, 20.0), (0.24, 0.20, 0.0)])
+def test_worst_against_the_kit_is_the_largest_arc_in_either_order(rise, fall, worst):
+    measures = hand_measures()
+    measures.update({"sin_out_rise_alder4_nor4": rise, "sin_out_fall_alder4_nor4": fall,
+                     "gc_out_fall_alder4_nor4": 0.2, "gc_out_rise_alder4_nor4": 0.25})
+    measures.update({"sin_out_rise_kit_nor4": 0.25, "sin_out_fall_kit_nor4": 0.25})
+    pct = word.against_kit(measures)
+    assert pct["worst_vs_kit_alder4_nor4_pct"] == pytest.approx(worst)
+
+
+def test_missing_kit_delay_stops_naming_it():
+    measures = hand_measures()
+    del measures["gc_out_rise_kit_inv1"]
+    with pytest.raises(WordError, match="^gc_out_rise_kit_inv1: no ngspice delay"):
+        word.against_kit(measures)
 
 
 @pytest.mark.parametrize("gaps, worst", [
@@ -74,16 +146,23 @@ def test_unreadable_corner_gap_fails():
 
 
 @pytest.mark.parametrize("old, new, arc", [
-    ("0.340000   data arrival time", "0.34x000   data arrival time", "sin_out_rise"),
-    ("0.340000   data arrival time", "", "sin_out_rise"),
+    ("0.380000   data arrival time", "0.38x000   data arrival time", "sin_out_rise"),
+    ("0.380000   data arrival time", "", "sin_out_rise"),
     ("^ slice_8/OUT (alder_slice2f0_1)", "^ slice_7/OUT (alder_slice2f0_1)", "sin_out_rise"),
-    ("Startpoint: SIN (input port)", "Startpoint: GC (input port)", "sin_out_rise"),
+    ("^ drive_sin/Y (sg13g2_inv_1)", "^ SIN (in)", "sin_out_rise"),
+    ("Startpoint: SINN (input port)", "Startpoint: GCN (input port)", "sin_out_rise"),
+    ("arc gc_out_fall", "arc gc_out_fal", "gc_out_fall"),
     ("end of arcs", "", "gc_out_rise"),
 ])
 def test_garbled_opensta_report_fails_naming_the_arc(report, old, new, arc):
     assert old in report
     with pytest.raises(WordError, match=f"^{arc}: "):
         word.parse_sta(report.replace(old, new, 1))
+
+
+def test_empty_opensta_report_fails():
+    with pytest.raises(WordError, match="no arc in the OpenSTA report"):
+        word.parse_sta("")
 
 
 def test_missing_opensta_fails(tmp_path, monkeypatch):
@@ -114,17 +193,19 @@ def signoff_run(tmp_path, monkeypatch, log: Path) -> Path:
     return tmp_path / "root"
 
 
-def test_post_prints_the_largest_gap(tmp_path, monkeypatch, capsys):
+def test_post_prints_the_largest_gap_and_the_kit_comparison(tmp_path, monkeypatch, capsys):
     root = signoff_run(tmp_path, monkeypatch, CASES / "run.log")
     assert word.main(["gap", "--root", str(root)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["gap_pct"]) == pytest.approx(15.0)
-    assert float(printed["liberty_gc_out_fall"]) == pytest.approx(0.285)
+    assert float(printed["gap_pct"]) == pytest.approx(20.0)
+    assert float(printed["liberty_gc_out_fall"]) == pytest.approx(0.325)
+    assert float(printed["gc_out_fall_vs_kit_alder8_inv1_pct"]) == pytest.approx(55.0)
+    assert len([name for name in printed if "_vs_kit_" in name]) == 2 * 2 * 5
 
 
-def test_post_with_a_failed_measure_exits_non_zero_naming_the_arc(tmp_path, monkeypatch, capsys):
+def test_post_with_a_failed_measure_exits_non_zero_naming_it(tmp_path, monkeypatch, capsys):
     root = signoff_run(tmp_path, monkeypatch, CASES / "run_failed.log")
     assert word.main(["gap", "--root", str(root)]) == 1
     captured = capsys.readouterr()
     assert "gap_pct" not in captured.out
-    assert "sin_out_fall" in captured.err
+    assert "sin_out_fall_alder8_nor4" in captured.err

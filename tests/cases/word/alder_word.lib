@@ -39,7 +39,7 @@ library (alder_word) {
       timing () {
         related_pin : "GC";
         timing_sense : negative_unate;
-        cell_rise (scalar) { values ("0.11"); }
+        cell_rise (scalar) { values ("0.10"); }
         rise_transition (scalar) { values ("0.1"); }
         cell_fall (scalar) { values ("0.09"); }
         fall_transition (scalar) { values ("0.1"); }

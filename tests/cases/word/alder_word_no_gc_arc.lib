@@ -36,14 +36,6 @@ library (alder_word_no_gc_arc) {
         cell_fall (scalar) { values ("0.08"); }
         fall_transition (scalar) { values ("0.1"); }
       }
-      timing () {
-        related_pin : "GC";
-        timing_sense : negative_unate;
-        cell_rise (scalar) { values ("0.11"); }
-        rise_transition (scalar) { values ("0.1"); }
-        cell_fall (scalar) { values ("0.09"); }
-        fall_transition (scalar) { values ("0.1"); }
-      }
     }
     pin (S0B) {
       direction : output;

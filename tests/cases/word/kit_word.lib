@@ -125,4 +125,23 @@ library (kit_word) {
       }
     }
   }
+  cell (sg13g2_inv_1) {
+    area : 5;
+    pin (A) {
+      direction : input;
+      capacitance : 0.003;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (scalar) { values ("0.04"); }
+        rise_transition (scalar) { values ("0.1"); }
+        cell_fall (scalar) { values ("0.03"); }
+        fall_transition (scalar) { values ("0.1"); }
+      }
+    }
+  }
 }
