@@ -225,8 +225,12 @@ others take 6 ns.
 Two benches run on the extracted netlists at every corner. `benches/forced.sp` raises
 GC while the selected operand is 1 and then toggles OP0 and OP1 out of phase at
 500 MHz for 20 cycles (spec row forced0). `benches/word.sp` runs alder_gcdec_1 into
-8 slices on Metal2 against OpenSTA's path through the committed Liberty (spec row
-word_gap, in `signoff/alder.toml`; `python3 -m alder.word` reads the two). In `make test`
+8 and into 4 slices on Metal2, and 8 sg13g2_mux2_1 into sg13g2_and2_1 with GC through
+sg13g2_inv_1, each word with SIN and GC from its own sg13g2_inv_1 and its operands held
+by sg13g2_nor4_1 and sg13g2_nand4_1 or by sg13g2_inv_1. Its post, `python3 -m
+alder.word`, compares the 8-slice word on nor4_1 and nand4_1 with OpenSTA's worst path
+through the committed Liberty (spec row word_gap, in `signoff/alder.toml`), and each
+alder word with the kit's on the same drivers (figures `*_vs_kit_*_pct`). In `make test`
 of 2026-12-20 (issue 8) OUT's largest excursion from VSS in the forced-level bench, in %
 of VDD, was:
 
