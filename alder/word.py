@@ -20,11 +20,13 @@ LOAD_PF = 0.0234
 FAR = f"slice_{SLICES}"
 SELECTS = ("S0", "S0B", "S1", "S1B")
 
-# the bench's words: alder_gcdec_1 into 8 or 4 slices, and the kit's mux2_1 into and2_1,
-# each with operands held by nor4_1 and nand4_1 (nor4) or by inv_1 (inv1)
+# the bench's words of 8 bits: alder_gcdec_1 into 8 slices, two alder_gcdec_1 into 4 each,
+# and the kit's mux2_1 into and2_1, each with operands held by nor4_1 and nand4_1 (nor4)
+# or by inv_1 (inv1); the far bits whose OUT the bench measures
 WORDS = ("alder8", "alder4")
 KIT = "kit"
 DRIVERS = ("nor4", "inv1")
+FAR_BITS = {"alder8": (8,), "alder4": (4, 8), KIT: (8,)}
 # the operand drivers that the slice's Liberty arcs assume
 GAP_WORD = "alder8_nor4"
 
@@ -190,10 +192,34 @@ def _arrival(arc: Arc, lines: list[str]) -> float:
 
 
 def measure_names() -> dict[str, str]:
-    """Every far-OUT delay that the bench prints, in ns, with what it measures."""
-    words = {f"{word}_{drivers}": f"{word} word, operands on {drivers}"
-             for word in (*WORDS, KIT) for drivers in DRIVERS}
-    return {f"{arc.name}_{word}": f"{text}: {arc.describe()}" for word, text in words.items() for arc in ARCS}
+    """Every far-OUT delay that the bench prints, in ns, with what it measures; a word with
+    two far bits names the bit."""
+    names = {}
+    for word, bits in FAR_BITS.items():
+        for drivers in DRIVERS:
+            for bit in bits:
+                suffix = f"_{word}_{drivers}" + (f"_bit{bit}" if len(bits) > 1 else "")
+                for arc in ARCS:
+                    names[f"{arc.name}{suffix}"] = (f"{word} word, operands on {drivers}, bit {bit}: "
+                                                    f"{arc.describe()}")
+    return names
+
+
+def word_delays(measures: Mapping[str, float]) -> dict[str, float]:
+    """Each word's delay for every arc and operand driver: the slower of its far bits."""
+    out = {}
+    for word, bits in FAR_BITS.items():
+        for drivers in DRIVERS:
+            for arc in ARCS:
+                name = f"{arc.name}_{word}_{drivers}"
+                values = []
+                for bit in bits:
+                    measure = name + (f"_bit{bit}" if len(bits) > 1 else "")
+                    if measure not in measures:
+                        raise WordError(f"{measure}: no ngspice delay")
+                    values.append(measures[measure])
+                out[name] = max(values)
+    return out
 
 
 def parse_ngspice(text: str) -> dict[str, float]:
@@ -284,6 +310,7 @@ class Gap:
     liberty: dict[str, float]
     ngspice: dict[str, float]
     pct: dict[str, float]
+    delays: dict[str, float]
     kit: dict[str, float]
 
     @property
@@ -294,11 +321,11 @@ class Gap:
 def corner_gap(log: Path, libraries: Sequence[Path], work: Path) -> Gap:
     if not log.is_file():
         raise WordError(f"the word bench's log is missing: {log}")
-    measures = parse_ngspice(log.read_text())
-    ngspice = gap_word(measures)
-    kit = against_kit(measures)
+    delays = word_delays(parse_ngspice(log.read_text()))
+    ngspice = gap_word(delays)
+    kit = against_kit(delays)
     liberty = parse_sta(run_sta(libraries, work))
-    return Gap(liberty, ngspice, gaps(liberty, ngspice), kit)
+    return Gap(liberty, ngspice, gaps(liberty, ngspice), delays, kit)
 
 
 def _print_gap(gap: Gap, prefix: str = "") -> None:
@@ -306,6 +333,12 @@ def _print_gap(gap: Gap, prefix: str = "") -> None:
         print(f"{prefix}liberty_{arc.name} = {gap.liberty[arc.name]:.6g}")
         print(f"{prefix}gap_{arc.name}_pct = {gap.pct[arc.name]:.4g}")
     print(f"{prefix}gap_pct = {gap.worst_pct:.4g}")
+    # the bench prints the delays of a word with one far bit itself
+    for word in (word for word, bits in FAR_BITS.items() if len(bits) > 1):
+        for drivers in DRIVERS:
+            for arc in ARCS:
+                name = f"{arc.name}_{word}_{drivers}"
+                print(f"{prefix}{name} = {gap.delays[name]:.6g}")
     for name, pct in gap.kit.items():
         print(f"{prefix}{name} = {pct:.4g}")
 

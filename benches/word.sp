@@ -1,18 +1,19 @@
 word of alder_gcdec_1 and alder_slice2f0_1 against sg13g2_mux2_1 into sg13g2_and2_1
 
-* Six words side by side: alder_gcdec_1 into 8 slices (alder8) and into 4 slices
-* (alder4), and 8 x sg13g2_mux2_1 S -> X into sg13g2_and2_1 A -> X with GC through
-* sg13g2_inv_1 into and2_1 B (kit), each with operands held by sg13g2_nor4_1 and
-* sg13g2_nand4_1 (nor4) or by sg13g2_inv_1 (inv1). Each word has its own sg13g2_inv_1 on
-* SIN and on GC (review row R16); their inputs SINN and GCN are the same ramps for every
-* word, and every delay runs from SINN or GCN, so each word's load on its drivers counts.
+* Six words of 8 bits side by side: alder_gcdec_1 into 8 slices (alder8); two
+* alder_gcdec_1 into 4 slices each (alder4); 8 x sg13g2_mux2_1 S -> X into sg13g2_and2_1
+* A -> X, with GC through sg13g2_inv_1 into and2_1 B (kit). Each holds its operands by
+* sg13g2_nor4_1 and sg13g2_nand4_1 (nor4) or by sg13g2_inv_1 (inv1), and has its own
+* sg13g2_inv_1 on SIN and on GC (review row R16), whose inputs SINN and GCN are the same
+* ramps for every word; every delay runs from SINN or GCN, so each word's load on its
+* drivers counts.
 * Select and GC nets run across the word on Metal2, one RC section per slice pitch, the
-* decoder (or the kit word's SIN driver and GC inverter) at bit 1's end; the last bit is
-* the far one. Even bits hold OP0 = 0, OP1 = 1 (mux2_1 A0 = 0, A1 = 1), odd bits the
-* reverse, so SIN rising raises the far OUT. The kit word's wires have the slice's pitch,
-* though mux2_1 and and2_1 take 15 sites to the slice's 11. alder4 has one decoder on its
-* drivers; an 8-bit word of two such halves would load SIN's and GC's driver with both.
-* Edges, GC = 0 before tgcr:
+* decoder (or the kit word's SIN driver and GC inverter) at bit 1's end. In alder4 the
+* second decoder sits between bits 4 and 5, on SIN carried over bits 1 to 4, and drives
+* bits 5 to 8; GC runs over all 8 bits. The far OUT is bit 8's, and in alder4 bit 4's too.
+* The kit word's wires have the slice's pitch, though mux2_1 and and2_1 take 15 sites to
+* the slice's 11. Even bits hold OP0 = 0, OP1 = 1 (mux2_1 A0 = 0, A1 = 1), odd bits the
+* reverse, so SIN rising raises the far OUT. Edges, GC = 0 before tgcr:
 *   tsinr SIN rises: S1 rises, far OUT rises
 *   tgcr  GC rises:  S1 falls, MN1 pulls N1 low, far OUT falls
 *   tgcf  GC falls:  S1 rises, far OUT rises
@@ -117,8 +118,8 @@ xand X M GCB VDD VSS sg13g2_and2_1
 cout X 0 {cload}
 .ends
 
-* the words, each with its inv_1 on SIN and GC; FAR is the far bit's OUT
-.subckt alder8_nor4 SINN GCN FAR VDD VSS
+* the words, each with its inv_1 on SIN and GC
+.subckt alder8_nor4 SINN GCN OUT_8 VDD VSS
 xsin SIN SINN VDD VSS sg13g2_inv_1
 xgc GC GCN VDD VSS sg13g2_inv_1
 xdec SIN GC S0 S0B S1 S1B GCB VDD VSS alder_gcdec_1
@@ -134,23 +135,33 @@ xbit_4 S0_4 S0B_4 S1_4 S1B_4 GC_4 OUT_4 VDD VSS alder_even_nor4
 xbit_5 S0_5 S0B_5 S1_5 S1B_5 GC_5 OUT_5 VDD VSS alder_odd_nor4
 xbit_6 S0_6 S0B_6 S1_6 S1B_6 GC_6 OUT_6 VDD VSS alder_even_nor4
 xbit_7 S0_7 S0B_7 S1_7 S1B_7 GC_7 OUT_7 VDD VSS alder_odd_nor4
-xbit_8 S0_8 S0B_8 S1_8 S1B_8 GC_8 FAR VDD VSS alder_even_nor4
+xbit_8 S0_8 S0B_8 S1_8 S1B_8 GC_8 OUT_8 VDD VSS alder_even_nor4
 .ends
-.subckt alder4_nor4 SINN GCN FAR VDD VSS
+.subckt alder4_nor4 SINN GCN OUT_4 OUT_8 VDD VSS
 xsin SIN SINN VDD VSS sg13g2_inv_1
 xgc GC GCN VDD VSS sg13g2_inv_1
-xdec SIN GC S0 S0B S1 S1B GCB VDD VSS alder_gcdec_1
+xwsin SIN SIN_1 SIN_2 SIN_3 SIN_4 metal2_4
+xwgc GC GC_1 GC_2 GC_3 GC_4 GC_5 GC_6 GC_7 GC_8 metal2_8
+xdec_1 SIN GC S0 S0B S1 S1B GCB VDD VSS alder_gcdec_1
+xdec_2 SIN_4 GC_4 T0 T0B T1 T1B TGCB VDD VSS alder_gcdec_1
 xws0 S0 S0_1 S0_2 S0_3 S0_4 metal2_4
 xws0b S0B S0B_1 S0B_2 S0B_3 S0B_4 metal2_4
 xws1 S1 S1_1 S1_2 S1_3 S1_4 metal2_4
 xws1b S1B S1B_1 S1B_2 S1B_3 S1B_4 metal2_4
-xwgc GC GC_1 GC_2 GC_3 GC_4 metal2_4
+xwt0 T0 S0_5 S0_6 S0_7 S0_8 metal2_4
+xwt0b T0B S0B_5 S0B_6 S0B_7 S0B_8 metal2_4
+xwt1 T1 S1_5 S1_6 S1_7 S1_8 metal2_4
+xwt1b T1B S1B_5 S1B_6 S1B_7 S1B_8 metal2_4
 xbit_1 S0_1 S0B_1 S1_1 S1B_1 GC_1 OUT_1 VDD VSS alder_odd_nor4
 xbit_2 S0_2 S0B_2 S1_2 S1B_2 GC_2 OUT_2 VDD VSS alder_even_nor4
 xbit_3 S0_3 S0B_3 S1_3 S1B_3 GC_3 OUT_3 VDD VSS alder_odd_nor4
-xbit_4 S0_4 S0B_4 S1_4 S1B_4 GC_4 FAR VDD VSS alder_even_nor4
+xbit_4 S0_4 S0B_4 S1_4 S1B_4 GC_4 OUT_4 VDD VSS alder_even_nor4
+xbit_5 S0_5 S0B_5 S1_5 S1B_5 GC_5 OUT_5 VDD VSS alder_odd_nor4
+xbit_6 S0_6 S0B_6 S1_6 S1B_6 GC_6 OUT_6 VDD VSS alder_even_nor4
+xbit_7 S0_7 S0B_7 S1_7 S1B_7 GC_7 OUT_7 VDD VSS alder_odd_nor4
+xbit_8 S0_8 S0B_8 S1_8 S1B_8 GC_8 OUT_8 VDD VSS alder_even_nor4
 .ends
-.subckt kit_nor4 SINN GCN FAR VDD VSS
+.subckt kit_nor4 SINN GCN OUT_8 VDD VSS
 xsin SIN SINN VDD VSS sg13g2_inv_1
 xgc GC GCN VDD VSS sg13g2_inv_1
 xgcb GCB GC VDD VSS sg13g2_inv_1
@@ -163,10 +174,10 @@ xbit_4 SIN_4 GCB_4 OUT_4 VDD VSS kit_even_nor4
 xbit_5 SIN_5 GCB_5 OUT_5 VDD VSS kit_odd_nor4
 xbit_6 SIN_6 GCB_6 OUT_6 VDD VSS kit_even_nor4
 xbit_7 SIN_7 GCB_7 OUT_7 VDD VSS kit_odd_nor4
-xbit_8 SIN_8 GCB_8 FAR VDD VSS kit_even_nor4
+xbit_8 SIN_8 GCB_8 OUT_8 VDD VSS kit_even_nor4
 .ends
 
-.subckt alder8_inv1 SINN GCN FAR VDD VSS
+.subckt alder8_inv1 SINN GCN OUT_8 VDD VSS
 xsin SIN SINN VDD VSS sg13g2_inv_1
 xgc GC GCN VDD VSS sg13g2_inv_1
 xdec SIN GC S0 S0B S1 S1B GCB VDD VSS alder_gcdec_1
@@ -182,23 +193,33 @@ xbit_4 S0_4 S0B_4 S1_4 S1B_4 GC_4 OUT_4 VDD VSS alder_even_inv1
 xbit_5 S0_5 S0B_5 S1_5 S1B_5 GC_5 OUT_5 VDD VSS alder_odd_inv1
 xbit_6 S0_6 S0B_6 S1_6 S1B_6 GC_6 OUT_6 VDD VSS alder_even_inv1
 xbit_7 S0_7 S0B_7 S1_7 S1B_7 GC_7 OUT_7 VDD VSS alder_odd_inv1
-xbit_8 S0_8 S0B_8 S1_8 S1B_8 GC_8 FAR VDD VSS alder_even_inv1
+xbit_8 S0_8 S0B_8 S1_8 S1B_8 GC_8 OUT_8 VDD VSS alder_even_inv1
 .ends
-.subckt alder4_inv1 SINN GCN FAR VDD VSS
+.subckt alder4_inv1 SINN GCN OUT_4 OUT_8 VDD VSS
 xsin SIN SINN VDD VSS sg13g2_inv_1
 xgc GC GCN VDD VSS sg13g2_inv_1
-xdec SIN GC S0 S0B S1 S1B GCB VDD VSS alder_gcdec_1
+xwsin SIN SIN_1 SIN_2 SIN_3 SIN_4 metal2_4
+xwgc GC GC_1 GC_2 GC_3 GC_4 GC_5 GC_6 GC_7 GC_8 metal2_8
+xdec_1 SIN GC S0 S0B S1 S1B GCB VDD VSS alder_gcdec_1
+xdec_2 SIN_4 GC_4 T0 T0B T1 T1B TGCB VDD VSS alder_gcdec_1
 xws0 S0 S0_1 S0_2 S0_3 S0_4 metal2_4
 xws0b S0B S0B_1 S0B_2 S0B_3 S0B_4 metal2_4
 xws1 S1 S1_1 S1_2 S1_3 S1_4 metal2_4
 xws1b S1B S1B_1 S1B_2 S1B_3 S1B_4 metal2_4
-xwgc GC GC_1 GC_2 GC_3 GC_4 metal2_4
+xwt0 T0 S0_5 S0_6 S0_7 S0_8 metal2_4
+xwt0b T0B S0B_5 S0B_6 S0B_7 S0B_8 metal2_4
+xwt1 T1 S1_5 S1_6 S1_7 S1_8 metal2_4
+xwt1b T1B S1B_5 S1B_6 S1B_7 S1B_8 metal2_4
 xbit_1 S0_1 S0B_1 S1_1 S1B_1 GC_1 OUT_1 VDD VSS alder_odd_inv1
 xbit_2 S0_2 S0B_2 S1_2 S1B_2 GC_2 OUT_2 VDD VSS alder_even_inv1
 xbit_3 S0_3 S0B_3 S1_3 S1B_3 GC_3 OUT_3 VDD VSS alder_odd_inv1
-xbit_4 S0_4 S0B_4 S1_4 S1B_4 GC_4 FAR VDD VSS alder_even_inv1
+xbit_4 S0_4 S0B_4 S1_4 S1B_4 GC_4 OUT_4 VDD VSS alder_even_inv1
+xbit_5 S0_5 S0B_5 S1_5 S1B_5 GC_5 OUT_5 VDD VSS alder_odd_inv1
+xbit_6 S0_6 S0B_6 S1_6 S1B_6 GC_6 OUT_6 VDD VSS alder_even_inv1
+xbit_7 S0_7 S0B_7 S1_7 S1B_7 GC_7 OUT_7 VDD VSS alder_odd_inv1
+xbit_8 S0_8 S0B_8 S1_8 S1B_8 GC_8 OUT_8 VDD VSS alder_even_inv1
 .ends
-.subckt kit_inv1 SINN GCN FAR VDD VSS
+.subckt kit_inv1 SINN GCN OUT_8 VDD VSS
 xsin SIN SINN VDD VSS sg13g2_inv_1
 xgc GC GCN VDD VSS sg13g2_inv_1
 xgcb GCB GC VDD VSS sg13g2_inv_1
@@ -211,45 +232,54 @@ xbit_4 SIN_4 GCB_4 OUT_4 VDD VSS kit_even_inv1
 xbit_5 SIN_5 GCB_5 OUT_5 VDD VSS kit_odd_inv1
 xbit_6 SIN_6 GCB_6 OUT_6 VDD VSS kit_even_inv1
 xbit_7 SIN_7 GCB_7 OUT_7 VDD VSS kit_odd_inv1
-xbit_8 SIN_8 GCB_8 FAR VDD VSS kit_even_inv1
+xbit_8 SIN_8 GCB_8 OUT_8 VDD VSS kit_even_inv1
 .ends
 
-xalder8_nor4 SINN GCN FAR_ALDER8_NOR4 VDD VSS alder8_nor4
-xalder8_inv1 SINN GCN FAR_ALDER8_INV1 VDD VSS alder8_inv1
-xalder4_nor4 SINN GCN FAR_ALDER4_NOR4 VDD VSS alder4_nor4
-xalder4_inv1 SINN GCN FAR_ALDER4_INV1 VDD VSS alder4_inv1
-xkit_nor4 SINN GCN FAR_KIT_NOR4 VDD VSS kit_nor4
-xkit_inv1 SINN GCN FAR_KIT_INV1 VDD VSS kit_inv1
+xalder8_nor4 SINN GCN OUT8_ALDER8_NOR4 VDD VSS alder8_nor4
+xalder8_inv1 SINN GCN OUT8_ALDER8_INV1 VDD VSS alder8_inv1
+xalder4_nor4 SINN GCN OUT4_ALDER4_NOR4 OUT8_ALDER4_NOR4 VDD VSS alder4_nor4
+xalder4_inv1 SINN GCN OUT4_ALDER4_INV1 OUT8_ALDER4_INV1 VDD VSS alder4_inv1
+xkit_nor4 SINN GCN OUT8_KIT_NOR4 VDD VSS kit_nor4
+xkit_inv1 SINN GCN OUT8_KIT_INV1 VDD VSS kit_inv1
 
 * 5 ps steps: on the word deck of d884f6b at typ_1p20V_25C (ngspice, 2026-12-20) they gave
 * the far OUT's delays of 1 ps steps within 0.2 ps, in a fifth of the time
 .tran 5p {tstop}
 
-* far OUT from SINN or GCN at 50 %, in s (tpd_), then in ns under the plain name
-.meas tran tpd_sin_out_rise_alder8_nor4 trig v(SINN) val='vdd/2' td={tsinr} fall=1 targ v(FAR_ALDER8_NOR4) val='vdd/2' td={tsinr} rise=1
-.meas tran tpd_gc_out_fall_alder8_nor4 trig v(GCN) val='vdd/2' td={tgcr} fall=1 targ v(FAR_ALDER8_NOR4) val='vdd/2' td={tgcr} fall=1
-.meas tran tpd_gc_out_rise_alder8_nor4 trig v(GCN) val='vdd/2' td={tgcf} rise=1 targ v(FAR_ALDER8_NOR4) val='vdd/2' td={tgcf} rise=1
-.meas tran tpd_sin_out_fall_alder8_nor4 trig v(SINN) val='vdd/2' td={tsinf} rise=1 targ v(FAR_ALDER8_NOR4) val='vdd/2' td={tsinf} fall=1
-.meas tran tpd_sin_out_rise_alder8_inv1 trig v(SINN) val='vdd/2' td={tsinr} fall=1 targ v(FAR_ALDER8_INV1) val='vdd/2' td={tsinr} rise=1
-.meas tran tpd_gc_out_fall_alder8_inv1 trig v(GCN) val='vdd/2' td={tgcr} fall=1 targ v(FAR_ALDER8_INV1) val='vdd/2' td={tgcr} fall=1
-.meas tran tpd_gc_out_rise_alder8_inv1 trig v(GCN) val='vdd/2' td={tgcf} rise=1 targ v(FAR_ALDER8_INV1) val='vdd/2' td={tgcf} rise=1
-.meas tran tpd_sin_out_fall_alder8_inv1 trig v(SINN) val='vdd/2' td={tsinf} rise=1 targ v(FAR_ALDER8_INV1) val='vdd/2' td={tsinf} fall=1
-.meas tran tpd_sin_out_rise_alder4_nor4 trig v(SINN) val='vdd/2' td={tsinr} fall=1 targ v(FAR_ALDER4_NOR4) val='vdd/2' td={tsinr} rise=1
-.meas tran tpd_gc_out_fall_alder4_nor4 trig v(GCN) val='vdd/2' td={tgcr} fall=1 targ v(FAR_ALDER4_NOR4) val='vdd/2' td={tgcr} fall=1
-.meas tran tpd_gc_out_rise_alder4_nor4 trig v(GCN) val='vdd/2' td={tgcf} rise=1 targ v(FAR_ALDER4_NOR4) val='vdd/2' td={tgcf} rise=1
-.meas tran tpd_sin_out_fall_alder4_nor4 trig v(SINN) val='vdd/2' td={tsinf} rise=1 targ v(FAR_ALDER4_NOR4) val='vdd/2' td={tsinf} fall=1
-.meas tran tpd_sin_out_rise_alder4_inv1 trig v(SINN) val='vdd/2' td={tsinr} fall=1 targ v(FAR_ALDER4_INV1) val='vdd/2' td={tsinr} rise=1
-.meas tran tpd_gc_out_fall_alder4_inv1 trig v(GCN) val='vdd/2' td={tgcr} fall=1 targ v(FAR_ALDER4_INV1) val='vdd/2' td={tgcr} fall=1
-.meas tran tpd_gc_out_rise_alder4_inv1 trig v(GCN) val='vdd/2' td={tgcf} rise=1 targ v(FAR_ALDER4_INV1) val='vdd/2' td={tgcf} rise=1
-.meas tran tpd_sin_out_fall_alder4_inv1 trig v(SINN) val='vdd/2' td={tsinf} rise=1 targ v(FAR_ALDER4_INV1) val='vdd/2' td={tsinf} fall=1
-.meas tran tpd_sin_out_rise_kit_nor4 trig v(SINN) val='vdd/2' td={tsinr} fall=1 targ v(FAR_KIT_NOR4) val='vdd/2' td={tsinr} rise=1
-.meas tran tpd_gc_out_fall_kit_nor4 trig v(GCN) val='vdd/2' td={tgcr} fall=1 targ v(FAR_KIT_NOR4) val='vdd/2' td={tgcr} fall=1
-.meas tran tpd_gc_out_rise_kit_nor4 trig v(GCN) val='vdd/2' td={tgcf} rise=1 targ v(FAR_KIT_NOR4) val='vdd/2' td={tgcf} rise=1
-.meas tran tpd_sin_out_fall_kit_nor4 trig v(SINN) val='vdd/2' td={tsinf} rise=1 targ v(FAR_KIT_NOR4) val='vdd/2' td={tsinf} fall=1
-.meas tran tpd_sin_out_rise_kit_inv1 trig v(SINN) val='vdd/2' td={tsinr} fall=1 targ v(FAR_KIT_INV1) val='vdd/2' td={tsinr} rise=1
-.meas tran tpd_gc_out_fall_kit_inv1 trig v(GCN) val='vdd/2' td={tgcr} fall=1 targ v(FAR_KIT_INV1) val='vdd/2' td={tgcr} fall=1
-.meas tran tpd_gc_out_rise_kit_inv1 trig v(GCN) val='vdd/2' td={tgcf} rise=1 targ v(FAR_KIT_INV1) val='vdd/2' td={tgcf} rise=1
-.meas tran tpd_sin_out_fall_kit_inv1 trig v(SINN) val='vdd/2' td={tsinf} rise=1 targ v(FAR_KIT_INV1) val='vdd/2' td={tsinf} fall=1
+* far OUT from SINN or GCN at 50 %, in s (tpd_), then in ns under the plain name; alder4's
+* with the bit, 4 or 8
+.meas tran tpd_sin_out_rise_alder8_nor4 trig v(SINN) val='vdd/2' td={tsinr} fall=1 targ v(OUT8_ALDER8_NOR4) val='vdd/2' td={tsinr} rise=1
+.meas tran tpd_gc_out_fall_alder8_nor4 trig v(GCN) val='vdd/2' td={tgcr} fall=1 targ v(OUT8_ALDER8_NOR4) val='vdd/2' td={tgcr} fall=1
+.meas tran tpd_gc_out_rise_alder8_nor4 trig v(GCN) val='vdd/2' td={tgcf} rise=1 targ v(OUT8_ALDER8_NOR4) val='vdd/2' td={tgcf} rise=1
+.meas tran tpd_sin_out_fall_alder8_nor4 trig v(SINN) val='vdd/2' td={tsinf} rise=1 targ v(OUT8_ALDER8_NOR4) val='vdd/2' td={tsinf} fall=1
+.meas tran tpd_sin_out_rise_alder8_inv1 trig v(SINN) val='vdd/2' td={tsinr} fall=1 targ v(OUT8_ALDER8_INV1) val='vdd/2' td={tsinr} rise=1
+.meas tran tpd_gc_out_fall_alder8_inv1 trig v(GCN) val='vdd/2' td={tgcr} fall=1 targ v(OUT8_ALDER8_INV1) val='vdd/2' td={tgcr} fall=1
+.meas tran tpd_gc_out_rise_alder8_inv1 trig v(GCN) val='vdd/2' td={tgcf} rise=1 targ v(OUT8_ALDER8_INV1) val='vdd/2' td={tgcf} rise=1
+.meas tran tpd_sin_out_fall_alder8_inv1 trig v(SINN) val='vdd/2' td={tsinf} rise=1 targ v(OUT8_ALDER8_INV1) val='vdd/2' td={tsinf} fall=1
+.meas tran tpd_sin_out_rise_alder4_nor4_bit4 trig v(SINN) val='vdd/2' td={tsinr} fall=1 targ v(OUT4_ALDER4_NOR4) val='vdd/2' td={tsinr} rise=1
+.meas tran tpd_gc_out_fall_alder4_nor4_bit4 trig v(GCN) val='vdd/2' td={tgcr} fall=1 targ v(OUT4_ALDER4_NOR4) val='vdd/2' td={tgcr} fall=1
+.meas tran tpd_gc_out_rise_alder4_nor4_bit4 trig v(GCN) val='vdd/2' td={tgcf} rise=1 targ v(OUT4_ALDER4_NOR4) val='vdd/2' td={tgcf} rise=1
+.meas tran tpd_sin_out_fall_alder4_nor4_bit4 trig v(SINN) val='vdd/2' td={tsinf} rise=1 targ v(OUT4_ALDER4_NOR4) val='vdd/2' td={tsinf} fall=1
+.meas tran tpd_sin_out_rise_alder4_nor4_bit8 trig v(SINN) val='vdd/2' td={tsinr} fall=1 targ v(OUT8_ALDER4_NOR4) val='vdd/2' td={tsinr} rise=1
+.meas tran tpd_gc_out_fall_alder4_nor4_bit8 trig v(GCN) val='vdd/2' td={tgcr} fall=1 targ v(OUT8_ALDER4_NOR4) val='vdd/2' td={tgcr} fall=1
+.meas tran tpd_gc_out_rise_alder4_nor4_bit8 trig v(GCN) val='vdd/2' td={tgcf} rise=1 targ v(OUT8_ALDER4_NOR4) val='vdd/2' td={tgcf} rise=1
+.meas tran tpd_sin_out_fall_alder4_nor4_bit8 trig v(SINN) val='vdd/2' td={tsinf} rise=1 targ v(OUT8_ALDER4_NOR4) val='vdd/2' td={tsinf} fall=1
+.meas tran tpd_sin_out_rise_alder4_inv1_bit4 trig v(SINN) val='vdd/2' td={tsinr} fall=1 targ v(OUT4_ALDER4_INV1) val='vdd/2' td={tsinr} rise=1
+.meas tran tpd_gc_out_fall_alder4_inv1_bit4 trig v(GCN) val='vdd/2' td={tgcr} fall=1 targ v(OUT4_ALDER4_INV1) val='vdd/2' td={tgcr} fall=1
+.meas tran tpd_gc_out_rise_alder4_inv1_bit4 trig v(GCN) val='vdd/2' td={tgcf} rise=1 targ v(OUT4_ALDER4_INV1) val='vdd/2' td={tgcf} rise=1
+.meas tran tpd_sin_out_fall_alder4_inv1_bit4 trig v(SINN) val='vdd/2' td={tsinf} rise=1 targ v(OUT4_ALDER4_INV1) val='vdd/2' td={tsinf} fall=1
+.meas tran tpd_sin_out_rise_alder4_inv1_bit8 trig v(SINN) val='vdd/2' td={tsinr} fall=1 targ v(OUT8_ALDER4_INV1) val='vdd/2' td={tsinr} rise=1
+.meas tran tpd_gc_out_fall_alder4_inv1_bit8 trig v(GCN) val='vdd/2' td={tgcr} fall=1 targ v(OUT8_ALDER4_INV1) val='vdd/2' td={tgcr} fall=1
+.meas tran tpd_gc_out_rise_alder4_inv1_bit8 trig v(GCN) val='vdd/2' td={tgcf} rise=1 targ v(OUT8_ALDER4_INV1) val='vdd/2' td={tgcf} rise=1
+.meas tran tpd_sin_out_fall_alder4_inv1_bit8 trig v(SINN) val='vdd/2' td={tsinf} rise=1 targ v(OUT8_ALDER4_INV1) val='vdd/2' td={tsinf} fall=1
+.meas tran tpd_sin_out_rise_kit_nor4 trig v(SINN) val='vdd/2' td={tsinr} fall=1 targ v(OUT8_KIT_NOR4) val='vdd/2' td={tsinr} rise=1
+.meas tran tpd_gc_out_fall_kit_nor4 trig v(GCN) val='vdd/2' td={tgcr} fall=1 targ v(OUT8_KIT_NOR4) val='vdd/2' td={tgcr} fall=1
+.meas tran tpd_gc_out_rise_kit_nor4 trig v(GCN) val='vdd/2' td={tgcf} rise=1 targ v(OUT8_KIT_NOR4) val='vdd/2' td={tgcf} rise=1
+.meas tran tpd_sin_out_fall_kit_nor4 trig v(SINN) val='vdd/2' td={tsinf} rise=1 targ v(OUT8_KIT_NOR4) val='vdd/2' td={tsinf} fall=1
+.meas tran tpd_sin_out_rise_kit_inv1 trig v(SINN) val='vdd/2' td={tsinr} fall=1 targ v(OUT8_KIT_INV1) val='vdd/2' td={tsinr} rise=1
+.meas tran tpd_gc_out_fall_kit_inv1 trig v(GCN) val='vdd/2' td={tgcr} fall=1 targ v(OUT8_KIT_INV1) val='vdd/2' td={tgcr} fall=1
+.meas tran tpd_gc_out_rise_kit_inv1 trig v(GCN) val='vdd/2' td={tgcf} rise=1 targ v(OUT8_KIT_INV1) val='vdd/2' td={tgcf} rise=1
+.meas tran tpd_sin_out_fall_kit_inv1 trig v(SINN) val='vdd/2' td={tsinf} rise=1 targ v(OUT8_KIT_INV1) val='vdd/2' td={tsinf} fall=1
 .meas tran sin_out_rise_alder8_nor4 param='tpd_sin_out_rise_alder8_nor4*1e9'
 .meas tran gc_out_fall_alder8_nor4 param='tpd_gc_out_fall_alder8_nor4*1e9'
 .meas tran gc_out_rise_alder8_nor4 param='tpd_gc_out_rise_alder8_nor4*1e9'
@@ -258,14 +288,22 @@ xkit_inv1 SINN GCN FAR_KIT_INV1 VDD VSS kit_inv1
 .meas tran gc_out_fall_alder8_inv1 param='tpd_gc_out_fall_alder8_inv1*1e9'
 .meas tran gc_out_rise_alder8_inv1 param='tpd_gc_out_rise_alder8_inv1*1e9'
 .meas tran sin_out_fall_alder8_inv1 param='tpd_sin_out_fall_alder8_inv1*1e9'
-.meas tran sin_out_rise_alder4_nor4 param='tpd_sin_out_rise_alder4_nor4*1e9'
-.meas tran gc_out_fall_alder4_nor4 param='tpd_gc_out_fall_alder4_nor4*1e9'
-.meas tran gc_out_rise_alder4_nor4 param='tpd_gc_out_rise_alder4_nor4*1e9'
-.meas tran sin_out_fall_alder4_nor4 param='tpd_sin_out_fall_alder4_nor4*1e9'
-.meas tran sin_out_rise_alder4_inv1 param='tpd_sin_out_rise_alder4_inv1*1e9'
-.meas tran gc_out_fall_alder4_inv1 param='tpd_gc_out_fall_alder4_inv1*1e9'
-.meas tran gc_out_rise_alder4_inv1 param='tpd_gc_out_rise_alder4_inv1*1e9'
-.meas tran sin_out_fall_alder4_inv1 param='tpd_sin_out_fall_alder4_inv1*1e9'
+.meas tran sin_out_rise_alder4_nor4_bit4 param='tpd_sin_out_rise_alder4_nor4_bit4*1e9'
+.meas tran gc_out_fall_alder4_nor4_bit4 param='tpd_gc_out_fall_alder4_nor4_bit4*1e9'
+.meas tran gc_out_rise_alder4_nor4_bit4 param='tpd_gc_out_rise_alder4_nor4_bit4*1e9'
+.meas tran sin_out_fall_alder4_nor4_bit4 param='tpd_sin_out_fall_alder4_nor4_bit4*1e9'
+.meas tran sin_out_rise_alder4_nor4_bit8 param='tpd_sin_out_rise_alder4_nor4_bit8*1e9'
+.meas tran gc_out_fall_alder4_nor4_bit8 param='tpd_gc_out_fall_alder4_nor4_bit8*1e9'
+.meas tran gc_out_rise_alder4_nor4_bit8 param='tpd_gc_out_rise_alder4_nor4_bit8*1e9'
+.meas tran sin_out_fall_alder4_nor4_bit8 param='tpd_sin_out_fall_alder4_nor4_bit8*1e9'
+.meas tran sin_out_rise_alder4_inv1_bit4 param='tpd_sin_out_rise_alder4_inv1_bit4*1e9'
+.meas tran gc_out_fall_alder4_inv1_bit4 param='tpd_gc_out_fall_alder4_inv1_bit4*1e9'
+.meas tran gc_out_rise_alder4_inv1_bit4 param='tpd_gc_out_rise_alder4_inv1_bit4*1e9'
+.meas tran sin_out_fall_alder4_inv1_bit4 param='tpd_sin_out_fall_alder4_inv1_bit4*1e9'
+.meas tran sin_out_rise_alder4_inv1_bit8 param='tpd_sin_out_rise_alder4_inv1_bit8*1e9'
+.meas tran gc_out_fall_alder4_inv1_bit8 param='tpd_gc_out_fall_alder4_inv1_bit8*1e9'
+.meas tran gc_out_rise_alder4_inv1_bit8 param='tpd_gc_out_rise_alder4_inv1_bit8*1e9'
+.meas tran sin_out_fall_alder4_inv1_bit8 param='tpd_sin_out_fall_alder4_inv1_bit8*1e9'
 .meas tran sin_out_rise_kit_nor4 param='tpd_sin_out_rise_kit_nor4*1e9'
 .meas tran gc_out_fall_kit_nor4 param='tpd_gc_out_fall_kit_nor4*1e9'
 .meas tran gc_out_rise_kit_nor4 param='tpd_gc_out_rise_kit_nor4*1e9'

@@ -62,11 +62,27 @@ def test_gc_path_is_the_later_of_the_slices_gc_arc_and_the_decoder(tmp_path, ris
 
 def test_ngspice_log_gives_each_words_far_delay():
     found = word.parse_ngspice((CASES / "run.log").read_text())
-    assert len(found) == 24
-    assert word.gap_word(found) == pytest.approx(NGSPICE)
-    for drivers, delays in KIT_NGSPICE.items():
-        for arc, delay in delays.items():
-            assert found[f"{arc}_kit_{drivers}"] == pytest.approx(delay)
+    assert len(found) == 32
+    assert found["gc_out_rise_alder4_inv1_bit8"] == pytest.approx(0.28)
+    delays = word.word_delays(found)
+    assert word.gap_word(delays) == pytest.approx(NGSPICE)
+    for drivers, kit in KIT_NGSPICE.items():
+        for arc, delay in kit.items():
+            assert delays[f"{arc}_kit_{drivers}"] == pytest.approx(delay)
+
+
+@pytest.mark.parametrize("bit4, bit8", [(0.33, 0.34), (0.34, 0.33)])
+def test_a_word_with_two_far_bits_takes_the_slower_in_either_order(bit4, bit8):
+    found = word.parse_ngspice((CASES / "run.log").read_text())
+    found.update({"sin_out_rise_alder4_nor4_bit4": bit4, "sin_out_rise_alder4_nor4_bit8": bit8})
+    assert word.word_delays(found)["sin_out_rise_alder4_nor4"] == 0.34
+
+
+def test_missing_far_bit_stops_naming_it():
+    found = word.parse_ngspice((CASES / "run.log").read_text())
+    del found["gc_out_fall_alder4_inv1_bit4"]
+    with pytest.raises(WordError, match="^gc_out_fall_alder4_inv1_bit4: no ngspice delay"):
+        word.word_delays(found)
 
 
 def test_gap_is_relative_to_ngspice():
@@ -82,7 +98,7 @@ def test_gap_is_relative_to_ngspice():
     {"sin_out_rise": 10.1, "sin_out_fall": 9.9, "gc_out_fall": 0.0, "gc_out_rise": 2.0},
 ])
 def test_word_gap_is_the_largest_arc_in_either_order(pct):
-    assert word.Gap({}, {}, pct, {}).worst_pct == 10.1
+    assert word.Gap({}, {}, pct, {}, {}).worst_pct == 10.1
 
 
 def test_missing_opensta_path_stops_naming_the_arc(tmp_path):
@@ -95,7 +111,8 @@ def test_failed_ngspice_measure_stops_naming_it():
         word.parse_ngspice((CASES / "run_failed.log").read_text())
 
 
-@pytest.mark.parametrize("name", ["gc_out_rise_alder8_nor4", "sin_out_fall_kit_inv1", "gc_out_fall_kit_nor4"])
+@pytest.mark.parametrize("name", ["gc_out_rise_alder8_nor4", "sin_out_fall_kit_inv1", "gc_out_fall_kit_nor4",
+                                  "sin_out_rise_alder4_nor4_bit8"])
 def test_absent_ngspice_measure_stops_naming_it(name):
     text = "\n".join(l for l in (CASES / "run.log").read_text().splitlines() if not l.startswith(f"{name} "))
     with pytest.raises(WordError, match=f"^{name}: no ngspice measure"):
@@ -103,7 +120,7 @@ def test_absent_ngspice_measure_stops_naming_it(name):
 
 
 def hand_measures() -> dict[str, float]:
-    return word.parse_ngspice((CASES / "run.log").read_text())
+    return word.word_delays(word.parse_ngspice((CASES / "run.log").read_text()))
 
 
 def test_alder_slower_than_the_kit_is_positive_and_faster_negative():
@@ -200,6 +217,8 @@ def test_post_prints_the_largest_gap_and_the_kit_comparison(tmp_path, monkeypatc
     assert float(printed["gap_pct"]) == pytest.approx(20.0)
     assert float(printed["liberty_gc_out_fall"]) == pytest.approx(0.325)
     assert float(printed["gc_out_fall_vs_kit_alder8_inv1_pct"]) == pytest.approx(55.0)
+    assert float(printed["sin_out_rise_alder4_nor4"]) == pytest.approx(0.34)
+    assert float(printed["sin_out_fall_alder4_nor4"]) == pytest.approx(0.26)
     assert len([name for name in printed if "_vs_kit_" in name]) == 2 * 2 * 5
 
 
