@@ -224,10 +224,11 @@ others take 6 ns.
 
 Two benches run on the extracted netlists at every corner. `benches/forced.sp` raises
 GC while the selected operand is 1 and then toggles OP0 and OP1 out of phase at
-500 MHz for 20 cycles (spec row forced0). `benches/word.sp` runs alder_gcdec_1 into
-8 and into 4 slices on Metal2, and 8 sg13g2_mux2_1 into sg13g2_and2_1 with GC through
-sg13g2_inv_1, each word with SIN and GC from its own sg13g2_inv_1 and its operands held
-by sg13g2_nor4_1 and sg13g2_nand4_1 or by sg13g2_inv_1. Its post, `python3 -m
+500 MHz for 20 cycles (spec row forced0). `benches/word.sp` runs words of 8 bits on
+Metal2: alder_gcdec_1 into 8 slices, two alder_gcdec_1 into 4 slices each, and 8
+sg13g2_mux2_1 into sg13g2_and2_1 with GC through sg13g2_inv_1; each word has SIN and GC
+from its own sg13g2_inv_1 and its operands held by sg13g2_nor4_1 and sg13g2_nand4_1 or
+by sg13g2_inv_1. Its post, `python3 -m
 alder.word`, compares the 8-slice word on nor4_1 and nand4_1 with OpenSTA's worst path
 through the committed Liberty (spec row word_gap, in `signoff/alder.toml`), and each
 alder word with the kit's on the same drivers (figures `*_vs_kit_*_pct`). In `make test`
