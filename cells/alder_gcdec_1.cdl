@@ -1,29 +1,45 @@
 * alder_gcdec_1: shared select decoder of the input-isolating multiplexer (I2F-MUX)
-* slices.  S0 = NOR(SIN, GC), S1 = NOR(SINB, GC), S0B and S1B their complements,
-* GCB = !GC.  GC = 1 drives S0 = S1 = 0 and S0B = S1B = 1, turning off both
-* transmission gates of every slice on the word.  Written by hand; 16 devices, each
-* NOR2 drawn as two parallel halves (MS0xx1/MS0xx2, MS1xx1/MS1xx2), so that each
-* half's series pull-up pair keeps its own inner node (X0A, X0B, X1A, X1B) and the
-* NOR2 is one unbroken diffusion with GC outside and SIN or SINB inside.
+* slices.  S0 = NOR(SIN, GC), S1 = NOR(SINB, GC), S0B = NAND(SINB, GCB),
+* S1B = NAND(SIN, GCB), GCB = !GC, SINB = !SIN: every select output is at most two
+* gate stages from SIN and from GC, so that S1B no longer trails S1 by an inverter.
+* GC = 1 drives S0 = S1 = 0 and S0B = S1B = 1, turning off both transmission gates of
+* every slice on the word.  Written by hand; 20 devices.  In each gate A is the device
+* on SIN or SINB and B the one on GC or GCB: in the NOR2s GC's PMOS sits at VDD and
+* the data PMOS at the output; in the NAND2s GCB's NMOS sits at the output, since GCB
+* comes a stage after GC and is the late input on the GC path.
 *
-* Sizing (nm), for a word of 8 alder_slice2f0_1 abutted in a row (each select net
-* about 10 fF of transmission-gate gates and 7 fF of Metal2 across the word):
-*  NOR2 pull-ups (MS0PA/MS0PB, MS1PA/MS1PB) 1280 each, two halves of 640: S1 rising
-*    through the series pair is the slow edge of SIN -> OUT.  Halves of 960 left too
-*    short a channel for the decoder's nets (no clean route at spreads 2 to 7); a
-*    third half of 640 gained about 40 ps in the schematic sizing runs of issue 8,
-*    which are not kept, for two more columns.
-*  NOR2 pull-downs (MS0NA/MS0NB, MS1NA/MS1NB) 600 each, two halves of 300.
-*  Select inverters (MB0N/MB0P, MB1N/MB1P) 600/1000 in two fingers: they drive the
-*    eight PMOS gates of S0B and S1B, which must fall for N1 to pass a full 1.
-*  SIN inverter (MDIN/MDIP) 420/640: it drives only NOR1's inputs.
-*  GCB inverter (MGN/MGP) 300/420: GCB drives only the force-1 and hold slices' MP1.
+* Sizing (nm), for a word of 8 alder_slice2f0_1 (each select net about 10 fF of
+* transmission-gate gates and 7 fF of Metal2), one finger each:
+*  NOR2 (MS0NA/NB, MS1NA/NB 500; MS0PA/PB, MS1PA/PB 1160): S1 rising through the series
+*    PMOS is the slow edge of SIN -> OUT; 1160 is the widest that the sweep tried.
+*  NAND2 (MS0BNA/NB, MS1BNA/NB 800; MS0BPA/PB, MS1BPA/PB 800): S1B falling through the
+*    series NMOS after GCB is the slow edge of GC -> OUT rising.
+*  SIN and GC inverters (MDIN/MDIP, MGN/MGP) 420/640.
+* With the inverters at 600/900 or more (e to h) the generator found no clean layout.
 *
-* The architecture's budget is not met.  In the word bench (benches/word.sp, extracted
-* netlists, `signoff run` of 2026-12-20 in issue 8), SIN -> OUT of the far slice takes
-* 502 ps rising and 389 ps falling at typ_1p20V_25C, against 240 ps for sg13g2_mux2_1
-* S -> X into sg13g2_and2_1 at the same 0.0234 pF.  Of the rising edge, 180 ps is S1
-* at the far slice and 115 ps more is S1B, which N1 waits for to pass a full 1.
+* Sizing sweep (benches/decoder_sizing.py, `python3 benches/decoder_sizing.py` of
+* 2026-12-20, bench decoder_sizing on the extracted layouts, typ_1p20V_25C, ideal ramps
+* on SIN and GC, operands held by sg13g2_nor4_1 and sg13g2_nand4_1), far slice, ps:
+*
+*      SIN inv  GC inv   NOR2 n/p      NAND2 n/p    sites 8 slices: SIN     GC          4 slices: SIN  GC
+*                        x halves      x halves           rise / fall  fall / rise  rise / fall  fall / rise
+*   a  420/640  420/640  420/1000 x 1  600/640 x 1  23   382 / 375   233 / 418   327 / 304   226 / 359
+*   b  420/640  420/640  500/1160 x 1  800/800 x 1  23   348 / 355   232 / 390   306 / 294   225 / 342
+*   c  420/640  420/640  420/1000 x 2  600/640 x 1  25   375 / 307   234 / 401   323 / 269   228 / 350
+*   d  420/640  420/640  420/1000 x 1  600/640 x 2  27   333 / 373   237 / 398   300 / 305   231 / 359
+*   e  600/900  600/900  420/1000 x 2  600/640 x 2  no clean layout at spreads 2 to 7
+*   f  600/900  600/900  500/1160 x 2  800/800 x 2  no clean layout at spreads 2 to 7
+*   g  600/900  600/900  500/1160 x 1  800/800 x 1  no clean layout at spreads 2 to 7
+*   h  700/1080 700/1080 500/1160 x 2  800/800 x 2  no clean layout at spreads 2 to 7
+*
+* The kit word in the same bench, sg13g2_mux2_1 S -> X into sg13g2_and2_1 A for SIN
+* and sg13g2_inv_1 into 8 sg13g2_and2_1 B for GC, takes 239 / 239 and 252 / 294.  The
+* sweep picks b, the least of the slowest ratio to the kit word (1.49, SIN -> OUT
+* falling) within 34 sites.  The budget is not met: SIN -> OUT stays 46 to 49 % slower
+* than the kit word at 8 slices and 23 to 28 % at 4, GC -> OUT rising 33 % and 16 %;
+* only GC -> OUT falling, through MN1, is faster.  At 23 sites, 8 slices and the
+* decoder take 201.4 um2 of the word's 223.2; a decoder for 4 slices would have to fit
+* 17 sites, and none of the sweep's does.
 .SUBCKT alder_gcdec_1 SIN GC S0 S0B S1 S1B GCB VDD VSS
 *.PININFO SIN:I GC:I S0:O S0B:O S1:O S1B:O GCB:O VDD:B VSS:B
 *.FUNCTION S0 = !(SIN|GC)
@@ -33,26 +49,22 @@
 *.FUNCTION GCB = !GC
 MDIN SINB SIN VSS VSS sg13_lv_nmos w=420n l=130n
 MDIP SINB SIN VDD VDD sg13_lv_pmos w=640n l=130n
-MS0NA1 S0 SIN VSS VSS sg13_lv_nmos w=300n l=130n
-MS0NB1 S0 GC VSS VSS sg13_lv_nmos w=300n l=130n
-MS0PA1 X0A GC VDD VDD sg13_lv_pmos w=640n l=130n
-MS0PB1 S0 SIN X0A VDD sg13_lv_pmos w=640n l=130n
-MS0NA2 S0 SIN VSS VSS sg13_lv_nmos w=300n l=130n
-MS0NB2 S0 GC VSS VSS sg13_lv_nmos w=300n l=130n
-MS0PA2 X0B GC VDD VDD sg13_lv_pmos w=640n l=130n
-MS0PB2 S0 SIN X0B VDD sg13_lv_pmos w=640n l=130n
-MS1NA1 S1 SINB VSS VSS sg13_lv_nmos w=300n l=130n
-MS1NB1 S1 GC VSS VSS sg13_lv_nmos w=300n l=130n
-MS1PA1 X1A GC VDD VDD sg13_lv_pmos w=640n l=130n
-MS1PB1 S1 SINB X1A VDD sg13_lv_pmos w=640n l=130n
-MS1NA2 S1 SINB VSS VSS sg13_lv_nmos w=300n l=130n
-MS1NB2 S1 GC VSS VSS sg13_lv_nmos w=300n l=130n
-MS1PA2 X1B GC VDD VDD sg13_lv_pmos w=640n l=130n
-MS1PB2 S1 SINB X1B VDD sg13_lv_pmos w=640n l=130n
-MB0N S0B S0 VSS VSS sg13_lv_nmos w=600n l=130n nf=2
-MB0P S0B S0 VDD VDD sg13_lv_pmos w=1000n l=130n nf=2
-MB1N S1B S1 VSS VSS sg13_lv_nmos w=600n l=130n nf=2
-MB1P S1B S1 VDD VDD sg13_lv_pmos w=1000n l=130n nf=2
-MGN GCB GC VSS VSS sg13_lv_nmos w=300n l=130n
-MGP GCB GC VDD VDD sg13_lv_pmos w=420n l=130n
+MGN GCB GC VSS VSS sg13_lv_nmos w=420n l=130n
+MGP GCB GC VDD VDD sg13_lv_pmos w=640n l=130n
+MS0NA S0 SIN VSS VSS sg13_lv_nmos w=500n l=130n
+MS0NB S0 GC VSS VSS sg13_lv_nmos w=500n l=130n
+MS0PA S0 SIN X0 VDD sg13_lv_pmos w=1160n l=130n
+MS0PB X0 GC VDD VDD sg13_lv_pmos w=1160n l=130n
+MS1NA S1 SINB VSS VSS sg13_lv_nmos w=500n l=130n
+MS1NB S1 GC VSS VSS sg13_lv_nmos w=500n l=130n
+MS1PA S1 SINB X1 VDD sg13_lv_pmos w=1160n l=130n
+MS1PB X1 GC VDD VDD sg13_lv_pmos w=1160n l=130n
+MS0BNA Y0 SINB VSS VSS sg13_lv_nmos w=800n l=130n
+MS0BNB S0B GCB Y0 VSS sg13_lv_nmos w=800n l=130n
+MS0BPA S0B SINB VDD VDD sg13_lv_pmos w=800n l=130n
+MS0BPB S0B GCB VDD VDD sg13_lv_pmos w=800n l=130n
+MS1BNA Y1 SIN VSS VSS sg13_lv_nmos w=800n l=130n
+MS1BNB S1B GCB Y1 VSS sg13_lv_nmos w=800n l=130n
+MS1BPA S1B SIN VDD VDD sg13_lv_pmos w=800n l=130n
+MS1BPB S1B GCB VDD VDD sg13_lv_pmos w=800n l=130n
 .ENDS

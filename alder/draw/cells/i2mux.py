@@ -39,23 +39,23 @@ MUX2F0 = Family(spread=3, order=[
 # Drive 2: the same order, INV1 and INV2 in fingers.
 MUX2F0_2 = Family(spread=3, order=MUX2F0.order[:-2] + [("MI2N", "MI2P")])
 
-# The shared decoder: each NOR2 one diffusion, GC outside and SIN or SINB inside, the
-# SIN inverter between the two, the select inverters at the ends and the GCB inverter
-# at the left end.  In the run of issue 8 this order routed at spread 2 only; with the
-# GCB inverter at the right end or beside the SIN inverter it did not route at 1 to 3.
-GCDEC = Family(spread=2, order=[
-    ("MGN", "MGP"),
-    ("MB0N", "MB0P"),
-    ("MS0NB1", "MS0PA1"),
-    ("MS0NA1", "MS0PB1"),
-    ("MS0NA2", "MS0PB2"),
-    ("MS0NB2", "MS0PA2"),
+# The shared decoder, NAND complements: NOR2 S0, NAND2 S1B, the SIN and GC inverters,
+# NAND2 S0B, NOR2 S1, so that GCB stays in the middle and only GC reaches both ends.
+# The decoder of today's CDL routes at spread 5 and not at 2 to 4 or 6 (trials of
+# 2026-12-20).  With smaller gates (candidate a of the sizing sweep) four other orders,
+# an inverter at an end, the NAND2s outside the NOR2s or the GC inverter first, did not
+# route at spreads 1 to 4 and were not tried further.
+GCDEC = Family(spread=5, order=[
+    ("MS0NB", "MS0PB"),
+    ("MS0NA", "MS0PA"),
+    ("MS1BNA", "MS1BPA"),
+    ("MS1BNB", "MS1BPB"),
     ("MDIN", "MDIP"),
-    ("MS1NB1", "MS1PA1"),
-    ("MS1NA1", "MS1PB1"),
-    ("MS1NA2", "MS1PB2"),
-    ("MS1NB2", "MS1PA2"),
-    ("MB1N", "MB1P"),
+    ("MGN", "MGP"),
+    ("MS0BNB", "MS0BPB"),
+    ("MS0BNA", "MS0BPA"),
+    ("MS1NA", "MS1PA"),
+    ("MS1NB", "MS1PB"),
 ])
 
 FAMILIES = {
