@@ -1,11 +1,8 @@
-"""Sizing sweep of alder_gcdec_1 on the extracted word: python3 benches/decoder_sizing.py"""
-
 from __future__ import annotations
 
 import argparse
 import math
 import re
-import shutil
 import subprocess
 import sys
 from collections.abc import Mapping, Sequence
@@ -16,10 +13,10 @@ CELL = "alder_gcdec_1"
 BENCH = "decoder_sizing"
 CORNER = "typ_1p20V_25C"
 SITE_UM2 = 0.48 * 3.78
-SLICE_UM2 = 19.958
-WORD_UM2 = 223.2             # 8 x (mux2_1 + and2_1) + inv_1
+# the decoder's sites beside 8 alder_slice2f0_1 (19.958 um2 each) inside 8 x (mux2_1 +
+# and2_1) + inv_1 of the kit, 223.2 um2: one decoder for 8 slices, or two for 4 each
 SITES = {8: 34, 4: 17}
-SPREAD = 2                   # the first spread tried; the generator tries six       # the decoder's share of WORD_UM2 beside 8 slices, in sites
+SPREAD = 2                   # the first spread tried; the generator tries six
 ARCS = ("sin_out_rise", "sin_out_fall", "gc_out_fall", "gc_out_rise")
 KIT = {arc: f"kit_{arc}" for arc in ARCS}
 FOUR = {arc: f"{arc}_4" for arc in ARCS}
@@ -170,7 +167,6 @@ def best(results: Mapping[str, tuple[float, Mapping[str, float]]], slices: int =
 
 def run(s: Sizing, root: Path, work: Path) -> tuple[float, dict[str, float]]:
     """Writes the CDL, draws, simulates the word at typ; the decoder's area and figures."""
-    sys.path.insert(0, str(root))
     from alder.draw import lef as lefview
     from alder.draw.generate import Family, build_layout
     from alder.draw.layout import write_gds
@@ -227,6 +223,7 @@ def main(argv: list[str] | None = None) -> int:
         return 1
     chosen = [known[n] for n in args.names] if args.names else list(CANDIDATES)
     root = args.root.resolve()
+    sys.path.insert(0, str(root))
     work = (root / args.work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     schematic = root / "cells" / f"{CELL}.cdl"
