@@ -46,13 +46,11 @@ CANDIDATES = (
     Sizing("b", sin=(420, 640), gc=(420, 640), nor=(500, 1160), nand=(800, 800)),
     Sizing("c", sin=(420, 640), gc=(420, 640), nor=(420, 1000), nand=(600, 640), nor_halves=2),
     Sizing("d", sin=(420, 640), gc=(420, 640), nor=(420, 1000), nand=(600, 640), nand_halves=2),
-    Sizing("e", sin=(600, 900), gc=(600, 900), nor=(420, 1000), nand=(600, 640), nor_halves=2,
+    Sizing("e", sin=(420, 640), gc=(420, 640), nor=(500, 1160), nand=(800, 800), nand_halves=2),
+    Sizing("f", sin=(420, 640), gc=(420, 640), nor=(420, 1000), nand=(600, 640), nor_halves=2,
            nand_halves=2),
-    Sizing("f", sin=(600, 900), gc=(600, 900), nor=(500, 1160), nand=(800, 800), nor_halves=2,
-           nand_halves=2),
-    Sizing("g", sin=(600, 900), gc=(600, 900), nor=(500, 1160), nand=(800, 800)),
-    Sizing("h", sin=(700, 1080), gc=(700, 1080), nor=(500, 1160), nand=(800, 800), nor_halves=2,
-           nand_halves=2),
+    Sizing("g", sin=(420, 640), gc=(420, 640), nor=(600, 1160), nand=(880, 880)),
+    Sizing("h", sin=(420, 640), gc=(500, 760), nor=(500, 1160), nand=(800, 800)),
 )
 
 

@@ -11,15 +11,15 @@
 * Sizing (nm), for a word of 8 alder_slice2f0_1 (each select net about 10 fF of
 * transmission-gate gates and 7 fF of Metal2), one finger each:
 *  NOR2 (MS0NA/NB, MS1NA/NB 500; MS0PA/PB, MS1PA/PB 1160): S1 rising through the series
-*    PMOS is the slow edge of SIN -> OUT; 1160 is the widest that the sweep tried.
+*    PMOS is the slow edge of SIN -> OUT; 1160 is near the widest PMOS finger that fits
+*    the row (1175).
 *  NAND2 (MS0BNA/NB, MS1BNA/NB 800; MS0BPA/PB, MS1BPA/PB 800): S1B falling through the
 *    series NMOS after GCB is the slow edge of GC -> OUT rising.
 *  SIN and GC inverters (MDIN/MDIP, MGN/MGP) 420/640.
-* With the inverters at 600/900 or more (e to h) the generator found no clean layout.
 *
-* Sizing sweep (benches/decoder_sizing.py, `python3 benches/decoder_sizing.py` of
-* 2026-12-20, bench decoder_sizing on the extracted layouts, typ_1p20V_25C, ideal ramps
-* on SIN and GC, operands held by sg13g2_nor4_1 and sg13g2_nand4_1), far slice, ps:
+* Sizing sweep (`python3 benches/decoder_sizing.py` of 2026-12-20, a to d in one run, g
+* and h in a second; bench decoder_sizing on the extracted layouts, typ_1p20V_25C, ideal
+* ramps on SIN and GC, operands held by sg13g2_nor4_1 and sg13g2_nand4_1), far slice, ps:
 *
 *      SIN inv  GC inv   NOR2 n/p      NAND2 n/p    sites 8 slices: SIN     GC          4 slices: SIN  GC
 *                        x halves      x halves           rise / fall  fall / rise  rise / fall  fall / rise
@@ -27,19 +27,23 @@
 *   b  420/640  420/640  500/1160 x 1  800/800 x 1  23   348 / 355   232 / 390   306 / 294   225 / 342
 *   c  420/640  420/640  420/1000 x 2  600/640 x 1  25   375 / 307   234 / 401   323 / 269   228 / 350
 *   d  420/640  420/640  420/1000 x 1  600/640 x 2  27   333 / 373   237 / 398   300 / 305   231 / 359
-*   e  600/900  600/900  420/1000 x 2  600/640 x 2  no clean layout at spreads 2 to 7
-*   f  600/900  600/900  500/1160 x 2  800/800 x 2  no clean layout at spreads 2 to 7
-*   g  600/900  600/900  500/1160 x 1  800/800 x 1  no clean layout at spreads 2 to 7
-*   h  700/1080 700/1080 500/1160 x 2  800/800 x 2  no clean layout at spreads 2 to 7
+*   e  420/640  420/640  500/1160 x 1  800/800 x 2  no clean layout at spreads 2 to 7
+*   f  420/640  420/640  420/1000 x 2  600/640 x 2  no clean layout at spreads 2 to 7
+*   g  420/640  420/640  600/1160 x 1  880/880 x 1  24   342 / 358   232 / 389   304 / 297   226 / 344
+*   h  420/640  500/760  500/1160 x 1  800/800 x 1  23   348 / 356   229 / 383   306 / 295   222 / 337
+*
+* Four earlier sizings in place of e to h, with both inverters at 600/900 or 700/1080
+* and the NOR2s and NAND2s of a or b, single or in two halves, gave no clean layout at
+* spreads 2 to 7 either.
 *
 * The kit word in the same bench, sg13g2_mux2_1 S -> X into sg13g2_and2_1 A for SIN
 * and sg13g2_inv_1 into 8 sg13g2_and2_1 B for GC, takes 239 / 239 and 252 / 294.  The
-* sweep picks b, the least of the slowest ratio to the kit word (1.49, SIN -> OUT
-* falling) within 34 sites.  The budget is not met: SIN -> OUT stays 46 to 49 % slower
-* than the kit word at 8 slices and 23 to 28 % at 4, GC -> OUT rising 33 % and 16 %;
-* only GC -> OUT falling, through MN1, is faster.  At 23 sites, 8 slices and the
-* decoder take 201.4 um2 of the word's 223.2; a decoder for 4 slices would have to fit
-* 17 sites, and none of the sweep's does.
+* sweep picks b, the least of the slowest ratio to the kit word within 34 sites (1.485,
+* SIN -> OUT falling; h 1.489, g 1.495).  The budget is not met: SIN -> OUT stays 46
+* to 49 % slower than the kit word at 8 slices and 23 to 28 % at 4, GC -> OUT rising
+* 33 % and 16 %; only GC -> OUT falling, through MN1, is faster.  At 23 sites, 8
+* slices and the decoder take 201.4 um2 of the word's 223.2; a decoder for 4 slices
+* would have to fit 17 sites, and none of the sweep's does.
 .SUBCKT alder_gcdec_1 SIN GC S0 S0B S1 S1B GCB VDD VSS
 *.PININFO SIN:I GC:I S0:O S0B:O S1:O S1B:O GCB:O VDD:B VSS:B
 *.FUNCTION S0 = !(SIN|GC)
