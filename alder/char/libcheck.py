@@ -13,7 +13,7 @@ from liberty.types import Group as ParsedGroup
 from .. import liberty
 from ..function import LogicError
 from ..liberty import Group, LibertyError
-from . import cells
+from . import cells, constraint
 from .bench import DELAY_TABLES, KIT_GRID, POWER_TABLES, ArcResult, Grid, PinEnergy, StaticResult, middle
 from .liberty import SLOWEST, _num
 from .logic import when
@@ -29,6 +29,7 @@ class Fresh:
     arcs: list[ArcResult]
     energies: dict[str, PinEnergy]
     static: StaticResult | None
+    setup_hold: constraint.ConstraintResult | None = None
 
 
 def _replace(table: Group, row: int, column: int, value: float) -> None:
@@ -106,6 +107,26 @@ def _input(pin: Group, name: str, fresh: Fresh, grid: Grid) -> None:
             pin.group[attribute] = _num(value)
 
 
+def _setup_hold(pin: Group, name: str, fresh: Fresh) -> None:
+    timings = pin.subgroups("timing")
+    made = fresh.setup_hold if name == constraint.PIN else None
+    if bool(timings) != (made is not None):
+        which = "makes" if made is not None else "makes no"
+        raise CharError(f"{pin.where}: the committed setup and hold and the fresh run disagree: the run "
+                        f"{which} setup and hold of {name}")
+    sides = {kind: side for side, kind in constraint.TIMING_TYPES.items()}
+    grid = Grid(constraint.SLEWS_NS, constraint.SLEWS_NS)
+    sin, gc = constraint.middle()
+    for timing in timings:
+        kind = str(timing.attributes.get("timing_type"))
+        if kind not in sides or _related(timing) != constraint.RELATED:
+            raise CharError(f"{timing.where}: {kind} to {_related(timing)} is not a setup or hold that the "
+                            f"characteriser makes")
+        tables = getattr(made, sides[kind])
+        for table_name, rise in (("rise_constraint", True), ("fall_constraint", False)):
+            _replace(_table(timing, table_name, grid), sin, gc, tables[rise][sin][gc])
+
+
 def _leakage(cell: Group, static: StaticResult) -> None:
     fresh = {when(state): value for state, value in static.leakage_pw}
     committed = {}
@@ -147,6 +168,7 @@ def rewrite(committed: str, fresh: dict[str, Fresh], grid: Grid,
                 committed_arcs |= {(pin_name, _related(timing)) for timing in pin.subgroups("timing")}
             elif direction == "input":
                 _input(pin, pin_name, run, grid)
+                _setup_hold(pin, pin_name, run)
             else:
                 raise CharError(f"{pin.where}: direction {direction!r}")
         made = {(arc.output, arc.pin) for arc in run.arcs}
@@ -159,8 +181,10 @@ def rewrite(committed: str, fresh: dict[str, Fresh], grid: Grid,
 
 
 def fresh_of(results: dict, name: str, corner: str, view) -> Fresh:
-    arcs, energies, static = gather(view, results[(name, corner)])
-    return Fresh(arcs, {e.pin: e for e in energies}, static)
+    got = results[(name, corner)]
+    arcs, energies, static = gather(view, got)
+    found = got.get((constraint.PIN, "setup_hold"))
+    return Fresh(arcs, {e.pin: e for e in energies}, static, found[0] if found else None)
 
 
 def note(corner: str, grid: Grid, static: bool) -> str:

@@ -2,6 +2,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
+from . import constraint
 from .bench import DELAY_TABLES, KIT_GRID, ArcResult, CellView, Grid, PinEnergy, StaticResult, middle
 from .logic import when
 from .spice import CharError, Corner
@@ -48,7 +49,8 @@ def _table(kind: str, template: str, grid: Grid, rows, indent: str) -> list[str]
 
 
 def cell_group(cell: CellView, grid: Grid, static: StaticResult,
-               arcs: list[ArcResult], pin_energy: list[PinEnergy]) -> str:
+               arcs: list[ArcResult], pin_energy: list[PinEnergy],
+               constraints: constraint.ConstraintResult | None = None) -> str:
     delay_template, power_template, passive_template = templates(grid)
     out = [f"  cell ({cell.name}) {{", f"    area : {_num(cell.area_um2)};"]
     leak = [v for _, v in static.leakage_pw]
@@ -81,6 +83,8 @@ def cell_group(cell: CellView, grid: Grid, static: StaticResult,
                 f"      capacitance : {_num((rise + fall) / 2)};",
                 f"      rise_capacitance : {_num(rise)};",
                 f"      fall_capacitance : {_num(fall)};"]
+        if constraints is not None and pin == constraint.PIN:
+            out += constraint.groups(constraints)
         if pin in energies:
             out.append("      internal_power () {")
             out += _table("rise_power", passive_template, grid, energies[pin].rise, "        ")
@@ -134,6 +138,7 @@ def header(library: str, corner: Corner, grid: Grid, note: str) -> str:
         f"    index_1 ({_index(grid.slews_ns)});",
         f"    index_2 ({_index(grid.loads_pf)});",
         "  }",
+        *constraint.template(),
         f"  power_lut_template ({power_template}) {{",
         "    variable_1 : input_transition_time;",
         "    variable_2 : total_output_net_capacitance;",

@@ -9,7 +9,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import bench, liberty
+from . import bench, constraint, liberty
 from .bench import KIT_GRID, SETTLE_TRIES, CellView, Grid, Point
 from .spice import CharError, Corner, kit_root, run, values
 
@@ -24,6 +24,11 @@ class Job:
     models: Path
     quiet: bool = False    # the pin's moves that switch no output
     sample: bool = False   # the middle point alone (`make libcheck`)
+    setup_hold: bool = False    # SIN's setup and hold to GC rising
+
+
+def _key(job: Job) -> tuple:
+    return job.pin, "setup_hold" if job.setup_hold else job.quiet
 
 
 def _plan(job: Job):
@@ -64,7 +69,10 @@ def _sweep(job: Job, plan) -> tuple[dict[str, float], list[Point], int]:
 def _work(job: Job):
     start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.monotonic()
-    if job.pin is None:
+    if job.setup_hold:
+        points = [constraint.middle()] if job.sample else None
+        result, sims = constraint.characterise(job.cell, job.corner, job.folder, job.models, points)
+    elif job.pin is None:
         plan = bench.plan_static(job.cell, job.corner, job.grid)
         deck, names = bench.static_deck(plan, job.models)
         text = run(deck, job.folder, plan.label(), job.models)
@@ -89,6 +97,9 @@ def jobs_of(cell: CellView, corner: Corner, grid: Grid, base: Path, models: Path
         jobs.append(Job(cell, corner, grid, pin, base / pin, models, sample=sample))
         if bench.plan_quiet(cell, pin, corner, grid) is not None:
             jobs.append(Job(cell, corner, grid, pin, base / f"{pin}_quiet", models, quiet=True, sample=sample))
+    if constraint.applies(cell):
+        jobs.append(Job(cell, corner, grid, constraint.PIN, base / "constraint", models, sample=sample,
+                        setup_hold=True))
     if static:
         jobs.append(Job(cell, corner, grid, None, base / "static", models, sample=sample))
     return jobs
@@ -107,8 +118,9 @@ def run_jobs(jobs: list[Job], workers: int, log=sys.stderr) -> dict:
             except Exception:
                 pool.shutdown(wait=True, cancel_futures=True)
                 raise
-            what = "static" if job.pin is None else job.pin + (" quiet" if job.quiet else "")
-            results.setdefault((job.cell.name, job.corner.name), {})[(job.pin, job.quiet)] = (result, sims, cpu, wall)
+            what = "static" if job.pin is None else f"{job.pin} setup and hold" if job.setup_hold \
+                else job.pin + (" quiet" if job.quiet else "")
+            results.setdefault((job.cell.name, job.corner.name), {})[_key(job)] = (result, sims, cpu, wall)
             print(f"{job.cell.name} {job.corner.name} {what}: {sims} simulations, "
                   f"{cpu:.0f} CPU s, {wall:.0f} s", file=log)
     return results
@@ -184,7 +196,8 @@ def characterise(views: dict[str, CellView], corners: list[Corner], out: Path, w
         got = results[(name, corner_name)]
         cell = views[name]
         arcs, energies, static = gather(cell, got)
-        text = liberty.cell_group(cell, grid, static, arcs, energies)
+        found = got.get((constraint.PIN, "setup_hold"))
+        text = liberty.cell_group(cell, grid, static, arcs, energies, found[0] if found else None)
         folder = out / corner_name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / f"{name}.lib").write_text(text)
