@@ -4,21 +4,21 @@ force-0 word: SIN moves a set time after GC rises, while GCB has not yet fallen
 * OP0 = 0 and OP1 = 1 with SIN rising, so that S1B = NAND(SIN, GCB) dips and TG1's PMOS
 * passes 1 into N1; word f has OP0 = 1 and OP1 = 0 with SIN falling, so that S0B =
 * NAND(SINB, GCB) dips and TG0's PMOS passes 1. Operands are tied to the rails, the strongest
-* driver there is. GC and SIN are straight ramps of 0.0186 ns from 20 to 80 %, the first
-* index of the decoder's setup and hold tables. For each delay of SIN after GC (both at
-* 50 %): the largest excursion of OUT from VSS at the near and the far slice, in % of VDD,
-* and the least level of the dipping complement at the decoder and at the far slice, in %
-* of VDD. OUT starts at VSS, since the selected operand is 0.
+* driver there is, and GCB is open, as in a force-0 word. SIN is a straight ramp of 0.0186 ns
+* from 20 to 80 %, GC one of 0.0186 ns or 1.263 ns, points of the decoder's setup and hold
+* tables. For each GC slew and each delay of SIN after GC (both at 50 %): the largest
+* excursion of OUT from VSS at the near and the far slice, and the least level of the dipping
+* complement at the decoder, in % of VDD. OUT starts at VSS, since the selected operand is 0.
 
-.param tedge='0.0186n/0.6' tgc=0.5n delay=0 cload=0.0234p
+.param tsin='0.0186n/0.6' tgcedge='0.0186n/0.6' tgc=1.6n delay=0 cload=0.0234p
 * the flow's layer RC for Metal2: 2.53519e-3 kOhm/um, 1.69121e-4 pF/um
 .param pitch=5.28 rwire='pitch*2.53519' cwire='pitch*1.69121e-16'
 
 vdd VDD 0 {vdd}
 vss VSS 0 0
-vgc GC 0 pwl(0 0 {tgc-tedge/2} 0 {tgc+tedge/2} {vdd})
-vsinr SINR 0 pwl(0 0 {tgc+delay-tedge/2} 0 {tgc+delay+tedge/2} {vdd})
-vsinf SINF 0 pwl(0 {vdd} {tgc+delay-tedge/2} {vdd} {tgc+delay+tedge/2} 0)
+vgc GC 0 pwl(0 0 {tgc-tgcedge/2} 0 {tgc+tgcedge/2} {vdd})
+vsinr SINR 0 pwl(0 0 {tgc+delay-tsin/2} 0 {tgc+delay+tsin/2} {vdd})
+vsinf SINF 0 pwl(0 {vdd} {tgc+delay-tsin/2} {vdd} {tgc+delay+tsin/2} 0)
 
 * word r
 xdecr SINR GC RS0 RS0B RS1 RS1B RGCB VDD VSS alder_gcdec_1
@@ -220,173 +220,315 @@ cfout_8 FOUT_8 0 {cload}
 
 .csparam vddc='vdd'
 .control
+alterparam tgcedge=0.031n
 alterparam delay=0p
 reset
-tran 1p 2.5n 0 5p
-meas tran out_near_max_rise_0ps max v(ROUT_1)
-meas tran out_far_max_rise_0ps max v(ROUT_8)
-meas tran s1b_dec_min_rise_0ps min v(RS1B)
-meas tran s1b_far_min_rise_0ps min v(RS1B_8)
-let out_near_max_pct_rise_0ps = out_near_max_rise_0ps / vddc * 100
-print out_near_max_pct_rise_0ps
-let out_far_max_pct_rise_0ps = out_far_max_rise_0ps / vddc * 100
-print out_far_max_pct_rise_0ps
-let s1b_dec_min_pct_rise_0ps = s1b_dec_min_rise_0ps / vddc * 100
-print s1b_dec_min_pct_rise_0ps
-let s1b_far_min_pct_rise_0ps = s1b_far_min_rise_0ps / vddc * 100
-print s1b_far_min_pct_rise_0ps
-meas tran out_near_max_fall_0ps max v(FOUT_1)
-meas tran out_far_max_fall_0ps max v(FOUT_8)
-meas tran s0b_dec_min_fall_0ps min v(FS0B)
-meas tran s0b_far_min_fall_0ps min v(FS0B_8)
-let out_near_max_pct_fall_0ps = out_near_max_fall_0ps / vddc * 100
-print out_near_max_pct_fall_0ps
-let out_far_max_pct_fall_0ps = out_far_max_fall_0ps / vddc * 100
-print out_far_max_pct_fall_0ps
-let s0b_dec_min_pct_fall_0ps = s0b_dec_min_fall_0ps / vddc * 100
-print s0b_dec_min_pct_fall_0ps
-let s0b_far_min_pct_fall_0ps = s0b_far_min_fall_0ps / vddc * 100
-print s0b_far_min_pct_fall_0ps
+tran 1p 4.5n 0 5p
+meas tran out_near_max_rise_0ps_gc18p6ps max v(ROUT_1)
+let out_near_max_pct_rise_0ps_gc18p6ps = out_near_max_rise_0ps_gc18p6ps / vddc * 100
+print out_near_max_pct_rise_0ps_gc18p6ps
+meas tran out_far_max_rise_0ps_gc18p6ps max v(ROUT_8)
+let out_far_max_pct_rise_0ps_gc18p6ps = out_far_max_rise_0ps_gc18p6ps / vddc * 100
+print out_far_max_pct_rise_0ps_gc18p6ps
+meas tran s1b_min_rise_0ps_gc18p6ps min v(RS1B)
+let s1b_min_pct_rise_0ps_gc18p6ps = s1b_min_rise_0ps_gc18p6ps / vddc * 100
+print s1b_min_pct_rise_0ps_gc18p6ps
+meas tran out_near_max_fall_0ps_gc18p6ps max v(FOUT_1)
+let out_near_max_pct_fall_0ps_gc18p6ps = out_near_max_fall_0ps_gc18p6ps / vddc * 100
+print out_near_max_pct_fall_0ps_gc18p6ps
+meas tran out_far_max_fall_0ps_gc18p6ps max v(FOUT_8)
+let out_far_max_pct_fall_0ps_gc18p6ps = out_far_max_fall_0ps_gc18p6ps / vddc * 100
+print out_far_max_pct_fall_0ps_gc18p6ps
+meas tran s0b_min_fall_0ps_gc18p6ps min v(FS0B)
+let s0b_min_pct_fall_0ps_gc18p6ps = s0b_min_fall_0ps_gc18p6ps / vddc * 100
+print s0b_min_pct_fall_0ps_gc18p6ps
 destroy all
 alterparam delay=20p
 reset
-tran 1p 2.5n 0 5p
-meas tran out_near_max_rise_20ps max v(ROUT_1)
-meas tran out_far_max_rise_20ps max v(ROUT_8)
-meas tran s1b_dec_min_rise_20ps min v(RS1B)
-meas tran s1b_far_min_rise_20ps min v(RS1B_8)
-let out_near_max_pct_rise_20ps = out_near_max_rise_20ps / vddc * 100
-print out_near_max_pct_rise_20ps
-let out_far_max_pct_rise_20ps = out_far_max_rise_20ps / vddc * 100
-print out_far_max_pct_rise_20ps
-let s1b_dec_min_pct_rise_20ps = s1b_dec_min_rise_20ps / vddc * 100
-print s1b_dec_min_pct_rise_20ps
-let s1b_far_min_pct_rise_20ps = s1b_far_min_rise_20ps / vddc * 100
-print s1b_far_min_pct_rise_20ps
-meas tran out_near_max_fall_20ps max v(FOUT_1)
-meas tran out_far_max_fall_20ps max v(FOUT_8)
-meas tran s0b_dec_min_fall_20ps min v(FS0B)
-meas tran s0b_far_min_fall_20ps min v(FS0B_8)
-let out_near_max_pct_fall_20ps = out_near_max_fall_20ps / vddc * 100
-print out_near_max_pct_fall_20ps
-let out_far_max_pct_fall_20ps = out_far_max_fall_20ps / vddc * 100
-print out_far_max_pct_fall_20ps
-let s0b_dec_min_pct_fall_20ps = s0b_dec_min_fall_20ps / vddc * 100
-print s0b_dec_min_pct_fall_20ps
-let s0b_far_min_pct_fall_20ps = s0b_far_min_fall_20ps / vddc * 100
-print s0b_far_min_pct_fall_20ps
+tran 1p 4.5n 0 5p
+meas tran out_near_max_rise_20ps_gc18p6ps max v(ROUT_1)
+let out_near_max_pct_rise_20ps_gc18p6ps = out_near_max_rise_20ps_gc18p6ps / vddc * 100
+print out_near_max_pct_rise_20ps_gc18p6ps
+meas tran out_far_max_rise_20ps_gc18p6ps max v(ROUT_8)
+let out_far_max_pct_rise_20ps_gc18p6ps = out_far_max_rise_20ps_gc18p6ps / vddc * 100
+print out_far_max_pct_rise_20ps_gc18p6ps
+meas tran s1b_min_rise_20ps_gc18p6ps min v(RS1B)
+let s1b_min_pct_rise_20ps_gc18p6ps = s1b_min_rise_20ps_gc18p6ps / vddc * 100
+print s1b_min_pct_rise_20ps_gc18p6ps
+meas tran out_near_max_fall_20ps_gc18p6ps max v(FOUT_1)
+let out_near_max_pct_fall_20ps_gc18p6ps = out_near_max_fall_20ps_gc18p6ps / vddc * 100
+print out_near_max_pct_fall_20ps_gc18p6ps
+meas tran out_far_max_fall_20ps_gc18p6ps max v(FOUT_8)
+let out_far_max_pct_fall_20ps_gc18p6ps = out_far_max_fall_20ps_gc18p6ps / vddc * 100
+print out_far_max_pct_fall_20ps_gc18p6ps
+meas tran s0b_min_fall_20ps_gc18p6ps min v(FS0B)
+let s0b_min_pct_fall_20ps_gc18p6ps = s0b_min_fall_20ps_gc18p6ps / vddc * 100
+print s0b_min_pct_fall_20ps_gc18p6ps
 destroy all
 alterparam delay=40p
 reset
-tran 1p 2.5n 0 5p
-meas tran out_near_max_rise_40ps max v(ROUT_1)
-meas tran out_far_max_rise_40ps max v(ROUT_8)
-meas tran s1b_dec_min_rise_40ps min v(RS1B)
-meas tran s1b_far_min_rise_40ps min v(RS1B_8)
-let out_near_max_pct_rise_40ps = out_near_max_rise_40ps / vddc * 100
-print out_near_max_pct_rise_40ps
-let out_far_max_pct_rise_40ps = out_far_max_rise_40ps / vddc * 100
-print out_far_max_pct_rise_40ps
-let s1b_dec_min_pct_rise_40ps = s1b_dec_min_rise_40ps / vddc * 100
-print s1b_dec_min_pct_rise_40ps
-let s1b_far_min_pct_rise_40ps = s1b_far_min_rise_40ps / vddc * 100
-print s1b_far_min_pct_rise_40ps
-meas tran out_near_max_fall_40ps max v(FOUT_1)
-meas tran out_far_max_fall_40ps max v(FOUT_8)
-meas tran s0b_dec_min_fall_40ps min v(FS0B)
-meas tran s0b_far_min_fall_40ps min v(FS0B_8)
-let out_near_max_pct_fall_40ps = out_near_max_fall_40ps / vddc * 100
-print out_near_max_pct_fall_40ps
-let out_far_max_pct_fall_40ps = out_far_max_fall_40ps / vddc * 100
-print out_far_max_pct_fall_40ps
-let s0b_dec_min_pct_fall_40ps = s0b_dec_min_fall_40ps / vddc * 100
-print s0b_dec_min_pct_fall_40ps
-let s0b_far_min_pct_fall_40ps = s0b_far_min_fall_40ps / vddc * 100
-print s0b_far_min_pct_fall_40ps
+tran 1p 4.5n 0 5p
+meas tran out_near_max_rise_40ps_gc18p6ps max v(ROUT_1)
+let out_near_max_pct_rise_40ps_gc18p6ps = out_near_max_rise_40ps_gc18p6ps / vddc * 100
+print out_near_max_pct_rise_40ps_gc18p6ps
+meas tran out_far_max_rise_40ps_gc18p6ps max v(ROUT_8)
+let out_far_max_pct_rise_40ps_gc18p6ps = out_far_max_rise_40ps_gc18p6ps / vddc * 100
+print out_far_max_pct_rise_40ps_gc18p6ps
+meas tran s1b_min_rise_40ps_gc18p6ps min v(RS1B)
+let s1b_min_pct_rise_40ps_gc18p6ps = s1b_min_rise_40ps_gc18p6ps / vddc * 100
+print s1b_min_pct_rise_40ps_gc18p6ps
+meas tran out_near_max_fall_40ps_gc18p6ps max v(FOUT_1)
+let out_near_max_pct_fall_40ps_gc18p6ps = out_near_max_fall_40ps_gc18p6ps / vddc * 100
+print out_near_max_pct_fall_40ps_gc18p6ps
+meas tran out_far_max_fall_40ps_gc18p6ps max v(FOUT_8)
+let out_far_max_pct_fall_40ps_gc18p6ps = out_far_max_fall_40ps_gc18p6ps / vddc * 100
+print out_far_max_pct_fall_40ps_gc18p6ps
+meas tran s0b_min_fall_40ps_gc18p6ps min v(FS0B)
+let s0b_min_pct_fall_40ps_gc18p6ps = s0b_min_fall_40ps_gc18p6ps / vddc * 100
+print s0b_min_pct_fall_40ps_gc18p6ps
 destroy all
 alterparam delay=60p
 reset
-tran 1p 2.5n 0 5p
-meas tran out_near_max_rise_60ps max v(ROUT_1)
-meas tran out_far_max_rise_60ps max v(ROUT_8)
-meas tran s1b_dec_min_rise_60ps min v(RS1B)
-meas tran s1b_far_min_rise_60ps min v(RS1B_8)
-let out_near_max_pct_rise_60ps = out_near_max_rise_60ps / vddc * 100
-print out_near_max_pct_rise_60ps
-let out_far_max_pct_rise_60ps = out_far_max_rise_60ps / vddc * 100
-print out_far_max_pct_rise_60ps
-let s1b_dec_min_pct_rise_60ps = s1b_dec_min_rise_60ps / vddc * 100
-print s1b_dec_min_pct_rise_60ps
-let s1b_far_min_pct_rise_60ps = s1b_far_min_rise_60ps / vddc * 100
-print s1b_far_min_pct_rise_60ps
-meas tran out_near_max_fall_60ps max v(FOUT_1)
-meas tran out_far_max_fall_60ps max v(FOUT_8)
-meas tran s0b_dec_min_fall_60ps min v(FS0B)
-meas tran s0b_far_min_fall_60ps min v(FS0B_8)
-let out_near_max_pct_fall_60ps = out_near_max_fall_60ps / vddc * 100
-print out_near_max_pct_fall_60ps
-let out_far_max_pct_fall_60ps = out_far_max_fall_60ps / vddc * 100
-print out_far_max_pct_fall_60ps
-let s0b_dec_min_pct_fall_60ps = s0b_dec_min_fall_60ps / vddc * 100
-print s0b_dec_min_pct_fall_60ps
-let s0b_far_min_pct_fall_60ps = s0b_far_min_fall_60ps / vddc * 100
-print s0b_far_min_pct_fall_60ps
+tran 1p 4.5n 0 5p
+meas tran out_near_max_rise_60ps_gc18p6ps max v(ROUT_1)
+let out_near_max_pct_rise_60ps_gc18p6ps = out_near_max_rise_60ps_gc18p6ps / vddc * 100
+print out_near_max_pct_rise_60ps_gc18p6ps
+meas tran out_far_max_rise_60ps_gc18p6ps max v(ROUT_8)
+let out_far_max_pct_rise_60ps_gc18p6ps = out_far_max_rise_60ps_gc18p6ps / vddc * 100
+print out_far_max_pct_rise_60ps_gc18p6ps
+meas tran s1b_min_rise_60ps_gc18p6ps min v(RS1B)
+let s1b_min_pct_rise_60ps_gc18p6ps = s1b_min_rise_60ps_gc18p6ps / vddc * 100
+print s1b_min_pct_rise_60ps_gc18p6ps
+meas tran out_near_max_fall_60ps_gc18p6ps max v(FOUT_1)
+let out_near_max_pct_fall_60ps_gc18p6ps = out_near_max_fall_60ps_gc18p6ps / vddc * 100
+print out_near_max_pct_fall_60ps_gc18p6ps
+meas tran out_far_max_fall_60ps_gc18p6ps max v(FOUT_8)
+let out_far_max_pct_fall_60ps_gc18p6ps = out_far_max_fall_60ps_gc18p6ps / vddc * 100
+print out_far_max_pct_fall_60ps_gc18p6ps
+meas tran s0b_min_fall_60ps_gc18p6ps min v(FS0B)
+let s0b_min_pct_fall_60ps_gc18p6ps = s0b_min_fall_60ps_gc18p6ps / vddc * 100
+print s0b_min_pct_fall_60ps_gc18p6ps
 destroy all
 alterparam delay=80p
 reset
-tran 1p 2.5n 0 5p
-meas tran out_near_max_rise_80ps max v(ROUT_1)
-meas tran out_far_max_rise_80ps max v(ROUT_8)
-meas tran s1b_dec_min_rise_80ps min v(RS1B)
-meas tran s1b_far_min_rise_80ps min v(RS1B_8)
-let out_near_max_pct_rise_80ps = out_near_max_rise_80ps / vddc * 100
-print out_near_max_pct_rise_80ps
-let out_far_max_pct_rise_80ps = out_far_max_rise_80ps / vddc * 100
-print out_far_max_pct_rise_80ps
-let s1b_dec_min_pct_rise_80ps = s1b_dec_min_rise_80ps / vddc * 100
-print s1b_dec_min_pct_rise_80ps
-let s1b_far_min_pct_rise_80ps = s1b_far_min_rise_80ps / vddc * 100
-print s1b_far_min_pct_rise_80ps
-meas tran out_near_max_fall_80ps max v(FOUT_1)
-meas tran out_far_max_fall_80ps max v(FOUT_8)
-meas tran s0b_dec_min_fall_80ps min v(FS0B)
-meas tran s0b_far_min_fall_80ps min v(FS0B_8)
-let out_near_max_pct_fall_80ps = out_near_max_fall_80ps / vddc * 100
-print out_near_max_pct_fall_80ps
-let out_far_max_pct_fall_80ps = out_far_max_fall_80ps / vddc * 100
-print out_far_max_pct_fall_80ps
-let s0b_dec_min_pct_fall_80ps = s0b_dec_min_fall_80ps / vddc * 100
-print s0b_dec_min_pct_fall_80ps
-let s0b_far_min_pct_fall_80ps = s0b_far_min_fall_80ps / vddc * 100
-print s0b_far_min_pct_fall_80ps
+tran 1p 4.5n 0 5p
+meas tran out_near_max_rise_80ps_gc18p6ps max v(ROUT_1)
+let out_near_max_pct_rise_80ps_gc18p6ps = out_near_max_rise_80ps_gc18p6ps / vddc * 100
+print out_near_max_pct_rise_80ps_gc18p6ps
+meas tran out_far_max_rise_80ps_gc18p6ps max v(ROUT_8)
+let out_far_max_pct_rise_80ps_gc18p6ps = out_far_max_rise_80ps_gc18p6ps / vddc * 100
+print out_far_max_pct_rise_80ps_gc18p6ps
+meas tran s1b_min_rise_80ps_gc18p6ps min v(RS1B)
+let s1b_min_pct_rise_80ps_gc18p6ps = s1b_min_rise_80ps_gc18p6ps / vddc * 100
+print s1b_min_pct_rise_80ps_gc18p6ps
+meas tran out_near_max_fall_80ps_gc18p6ps max v(FOUT_1)
+let out_near_max_pct_fall_80ps_gc18p6ps = out_near_max_fall_80ps_gc18p6ps / vddc * 100
+print out_near_max_pct_fall_80ps_gc18p6ps
+meas tran out_far_max_fall_80ps_gc18p6ps max v(FOUT_8)
+let out_far_max_pct_fall_80ps_gc18p6ps = out_far_max_fall_80ps_gc18p6ps / vddc * 100
+print out_far_max_pct_fall_80ps_gc18p6ps
+meas tran s0b_min_fall_80ps_gc18p6ps min v(FS0B)
+let s0b_min_pct_fall_80ps_gc18p6ps = s0b_min_fall_80ps_gc18p6ps / vddc * 100
+print s0b_min_pct_fall_80ps_gc18p6ps
 destroy all
 alterparam delay=100p
 reset
-tran 1p 2.5n 0 5p
-meas tran out_near_max_rise_100ps max v(ROUT_1)
-meas tran out_far_max_rise_100ps max v(ROUT_8)
-meas tran s1b_dec_min_rise_100ps min v(RS1B)
-meas tran s1b_far_min_rise_100ps min v(RS1B_8)
-let out_near_max_pct_rise_100ps = out_near_max_rise_100ps / vddc * 100
-print out_near_max_pct_rise_100ps
-let out_far_max_pct_rise_100ps = out_far_max_rise_100ps / vddc * 100
-print out_far_max_pct_rise_100ps
-let s1b_dec_min_pct_rise_100ps = s1b_dec_min_rise_100ps / vddc * 100
-print s1b_dec_min_pct_rise_100ps
-let s1b_far_min_pct_rise_100ps = s1b_far_min_rise_100ps / vddc * 100
-print s1b_far_min_pct_rise_100ps
-meas tran out_near_max_fall_100ps max v(FOUT_1)
-meas tran out_far_max_fall_100ps max v(FOUT_8)
-meas tran s0b_dec_min_fall_100ps min v(FS0B)
-meas tran s0b_far_min_fall_100ps min v(FS0B_8)
-let out_near_max_pct_fall_100ps = out_near_max_fall_100ps / vddc * 100
-print out_near_max_pct_fall_100ps
-let out_far_max_pct_fall_100ps = out_far_max_fall_100ps / vddc * 100
-print out_far_max_pct_fall_100ps
-let s0b_dec_min_pct_fall_100ps = s0b_dec_min_fall_100ps / vddc * 100
-print s0b_dec_min_pct_fall_100ps
-let s0b_far_min_pct_fall_100ps = s0b_far_min_fall_100ps / vddc * 100
-print s0b_far_min_pct_fall_100ps
+tran 1p 4.5n 0 5p
+meas tran out_near_max_rise_100ps_gc18p6ps max v(ROUT_1)
+let out_near_max_pct_rise_100ps_gc18p6ps = out_near_max_rise_100ps_gc18p6ps / vddc * 100
+print out_near_max_pct_rise_100ps_gc18p6ps
+meas tran out_far_max_rise_100ps_gc18p6ps max v(ROUT_8)
+let out_far_max_pct_rise_100ps_gc18p6ps = out_far_max_rise_100ps_gc18p6ps / vddc * 100
+print out_far_max_pct_rise_100ps_gc18p6ps
+meas tran s1b_min_rise_100ps_gc18p6ps min v(RS1B)
+let s1b_min_pct_rise_100ps_gc18p6ps = s1b_min_rise_100ps_gc18p6ps / vddc * 100
+print s1b_min_pct_rise_100ps_gc18p6ps
+meas tran out_near_max_fall_100ps_gc18p6ps max v(FOUT_1)
+let out_near_max_pct_fall_100ps_gc18p6ps = out_near_max_fall_100ps_gc18p6ps / vddc * 100
+print out_near_max_pct_fall_100ps_gc18p6ps
+meas tran out_far_max_fall_100ps_gc18p6ps max v(FOUT_8)
+let out_far_max_pct_fall_100ps_gc18p6ps = out_far_max_fall_100ps_gc18p6ps / vddc * 100
+print out_far_max_pct_fall_100ps_gc18p6ps
+meas tran s0b_min_fall_100ps_gc18p6ps min v(FS0B)
+let s0b_min_pct_fall_100ps_gc18p6ps = s0b_min_fall_100ps_gc18p6ps / vddc * 100
+print s0b_min_pct_fall_100ps_gc18p6ps
+destroy all
+alterparam tgcedge=2.105n
+alterparam delay=0p
+reset
+tran 1p 4.5n 0 5p
+meas tran out_near_max_rise_0ps_gc1263ps max v(ROUT_1)
+let out_near_max_pct_rise_0ps_gc1263ps = out_near_max_rise_0ps_gc1263ps / vddc * 100
+print out_near_max_pct_rise_0ps_gc1263ps
+meas tran out_far_max_rise_0ps_gc1263ps max v(ROUT_8)
+let out_far_max_pct_rise_0ps_gc1263ps = out_far_max_rise_0ps_gc1263ps / vddc * 100
+print out_far_max_pct_rise_0ps_gc1263ps
+meas tran s1b_min_rise_0ps_gc1263ps min v(RS1B)
+let s1b_min_pct_rise_0ps_gc1263ps = s1b_min_rise_0ps_gc1263ps / vddc * 100
+print s1b_min_pct_rise_0ps_gc1263ps
+meas tran out_near_max_fall_0ps_gc1263ps max v(FOUT_1)
+let out_near_max_pct_fall_0ps_gc1263ps = out_near_max_fall_0ps_gc1263ps / vddc * 100
+print out_near_max_pct_fall_0ps_gc1263ps
+meas tran out_far_max_fall_0ps_gc1263ps max v(FOUT_8)
+let out_far_max_pct_fall_0ps_gc1263ps = out_far_max_fall_0ps_gc1263ps / vddc * 100
+print out_far_max_pct_fall_0ps_gc1263ps
+meas tran s0b_min_fall_0ps_gc1263ps min v(FS0B)
+let s0b_min_pct_fall_0ps_gc1263ps = s0b_min_fall_0ps_gc1263ps / vddc * 100
+print s0b_min_pct_fall_0ps_gc1263ps
+destroy all
+alterparam delay=50p
+reset
+tran 1p 4.5n 0 5p
+meas tran out_near_max_rise_50ps_gc1263ps max v(ROUT_1)
+let out_near_max_pct_rise_50ps_gc1263ps = out_near_max_rise_50ps_gc1263ps / vddc * 100
+print out_near_max_pct_rise_50ps_gc1263ps
+meas tran out_far_max_rise_50ps_gc1263ps max v(ROUT_8)
+let out_far_max_pct_rise_50ps_gc1263ps = out_far_max_rise_50ps_gc1263ps / vddc * 100
+print out_far_max_pct_rise_50ps_gc1263ps
+meas tran s1b_min_rise_50ps_gc1263ps min v(RS1B)
+let s1b_min_pct_rise_50ps_gc1263ps = s1b_min_rise_50ps_gc1263ps / vddc * 100
+print s1b_min_pct_rise_50ps_gc1263ps
+meas tran out_near_max_fall_50ps_gc1263ps max v(FOUT_1)
+let out_near_max_pct_fall_50ps_gc1263ps = out_near_max_fall_50ps_gc1263ps / vddc * 100
+print out_near_max_pct_fall_50ps_gc1263ps
+meas tran out_far_max_fall_50ps_gc1263ps max v(FOUT_8)
+let out_far_max_pct_fall_50ps_gc1263ps = out_far_max_fall_50ps_gc1263ps / vddc * 100
+print out_far_max_pct_fall_50ps_gc1263ps
+meas tran s0b_min_fall_50ps_gc1263ps min v(FS0B)
+let s0b_min_pct_fall_50ps_gc1263ps = s0b_min_fall_50ps_gc1263ps / vddc * 100
+print s0b_min_pct_fall_50ps_gc1263ps
+destroy all
+alterparam delay=100p
+reset
+tran 1p 4.5n 0 5p
+meas tran out_near_max_rise_100ps_gc1263ps max v(ROUT_1)
+let out_near_max_pct_rise_100ps_gc1263ps = out_near_max_rise_100ps_gc1263ps / vddc * 100
+print out_near_max_pct_rise_100ps_gc1263ps
+meas tran out_far_max_rise_100ps_gc1263ps max v(ROUT_8)
+let out_far_max_pct_rise_100ps_gc1263ps = out_far_max_rise_100ps_gc1263ps / vddc * 100
+print out_far_max_pct_rise_100ps_gc1263ps
+meas tran s1b_min_rise_100ps_gc1263ps min v(RS1B)
+let s1b_min_pct_rise_100ps_gc1263ps = s1b_min_rise_100ps_gc1263ps / vddc * 100
+print s1b_min_pct_rise_100ps_gc1263ps
+meas tran out_near_max_fall_100ps_gc1263ps max v(FOUT_1)
+let out_near_max_pct_fall_100ps_gc1263ps = out_near_max_fall_100ps_gc1263ps / vddc * 100
+print out_near_max_pct_fall_100ps_gc1263ps
+meas tran out_far_max_fall_100ps_gc1263ps max v(FOUT_8)
+let out_far_max_pct_fall_100ps_gc1263ps = out_far_max_fall_100ps_gc1263ps / vddc * 100
+print out_far_max_pct_fall_100ps_gc1263ps
+meas tran s0b_min_fall_100ps_gc1263ps min v(FS0B)
+let s0b_min_pct_fall_100ps_gc1263ps = s0b_min_fall_100ps_gc1263ps / vddc * 100
+print s0b_min_pct_fall_100ps_gc1263ps
+destroy all
+alterparam delay=150p
+reset
+tran 1p 4.5n 0 5p
+meas tran out_near_max_rise_150ps_gc1263ps max v(ROUT_1)
+let out_near_max_pct_rise_150ps_gc1263ps = out_near_max_rise_150ps_gc1263ps / vddc * 100
+print out_near_max_pct_rise_150ps_gc1263ps
+meas tran out_far_max_rise_150ps_gc1263ps max v(ROUT_8)
+let out_far_max_pct_rise_150ps_gc1263ps = out_far_max_rise_150ps_gc1263ps / vddc * 100
+print out_far_max_pct_rise_150ps_gc1263ps
+meas tran s1b_min_rise_150ps_gc1263ps min v(RS1B)
+let s1b_min_pct_rise_150ps_gc1263ps = s1b_min_rise_150ps_gc1263ps / vddc * 100
+print s1b_min_pct_rise_150ps_gc1263ps
+meas tran out_near_max_fall_150ps_gc1263ps max v(FOUT_1)
+let out_near_max_pct_fall_150ps_gc1263ps = out_near_max_fall_150ps_gc1263ps / vddc * 100
+print out_near_max_pct_fall_150ps_gc1263ps
+meas tran out_far_max_fall_150ps_gc1263ps max v(FOUT_8)
+let out_far_max_pct_fall_150ps_gc1263ps = out_far_max_fall_150ps_gc1263ps / vddc * 100
+print out_far_max_pct_fall_150ps_gc1263ps
+meas tran s0b_min_fall_150ps_gc1263ps min v(FS0B)
+let s0b_min_pct_fall_150ps_gc1263ps = s0b_min_fall_150ps_gc1263ps / vddc * 100
+print s0b_min_pct_fall_150ps_gc1263ps
+destroy all
+alterparam delay=200p
+reset
+tran 1p 4.5n 0 5p
+meas tran out_near_max_rise_200ps_gc1263ps max v(ROUT_1)
+let out_near_max_pct_rise_200ps_gc1263ps = out_near_max_rise_200ps_gc1263ps / vddc * 100
+print out_near_max_pct_rise_200ps_gc1263ps
+meas tran out_far_max_rise_200ps_gc1263ps max v(ROUT_8)
+let out_far_max_pct_rise_200ps_gc1263ps = out_far_max_rise_200ps_gc1263ps / vddc * 100
+print out_far_max_pct_rise_200ps_gc1263ps
+meas tran s1b_min_rise_200ps_gc1263ps min v(RS1B)
+let s1b_min_pct_rise_200ps_gc1263ps = s1b_min_rise_200ps_gc1263ps / vddc * 100
+print s1b_min_pct_rise_200ps_gc1263ps
+meas tran out_near_max_fall_200ps_gc1263ps max v(FOUT_1)
+let out_near_max_pct_fall_200ps_gc1263ps = out_near_max_fall_200ps_gc1263ps / vddc * 100
+print out_near_max_pct_fall_200ps_gc1263ps
+meas tran out_far_max_fall_200ps_gc1263ps max v(FOUT_8)
+let out_far_max_pct_fall_200ps_gc1263ps = out_far_max_fall_200ps_gc1263ps / vddc * 100
+print out_far_max_pct_fall_200ps_gc1263ps
+meas tran s0b_min_fall_200ps_gc1263ps min v(FS0B)
+let s0b_min_pct_fall_200ps_gc1263ps = s0b_min_fall_200ps_gc1263ps / vddc * 100
+print s0b_min_pct_fall_200ps_gc1263ps
+destroy all
+alterparam delay=300p
+reset
+tran 1p 4.5n 0 5p
+meas tran out_near_max_rise_300ps_gc1263ps max v(ROUT_1)
+let out_near_max_pct_rise_300ps_gc1263ps = out_near_max_rise_300ps_gc1263ps / vddc * 100
+print out_near_max_pct_rise_300ps_gc1263ps
+meas tran out_far_max_rise_300ps_gc1263ps max v(ROUT_8)
+let out_far_max_pct_rise_300ps_gc1263ps = out_far_max_rise_300ps_gc1263ps / vddc * 100
+print out_far_max_pct_rise_300ps_gc1263ps
+meas tran s1b_min_rise_300ps_gc1263ps min v(RS1B)
+let s1b_min_pct_rise_300ps_gc1263ps = s1b_min_rise_300ps_gc1263ps / vddc * 100
+print s1b_min_pct_rise_300ps_gc1263ps
+meas tran out_near_max_fall_300ps_gc1263ps max v(FOUT_1)
+let out_near_max_pct_fall_300ps_gc1263ps = out_near_max_fall_300ps_gc1263ps / vddc * 100
+print out_near_max_pct_fall_300ps_gc1263ps
+meas tran out_far_max_fall_300ps_gc1263ps max v(FOUT_8)
+let out_far_max_pct_fall_300ps_gc1263ps = out_far_max_fall_300ps_gc1263ps / vddc * 100
+print out_far_max_pct_fall_300ps_gc1263ps
+meas tran s0b_min_fall_300ps_gc1263ps min v(FS0B)
+let s0b_min_pct_fall_300ps_gc1263ps = s0b_min_fall_300ps_gc1263ps / vddc * 100
+print s0b_min_pct_fall_300ps_gc1263ps
+destroy all
+alterparam delay=400p
+reset
+tran 1p 4.5n 0 5p
+meas tran out_near_max_rise_400ps_gc1263ps max v(ROUT_1)
+let out_near_max_pct_rise_400ps_gc1263ps = out_near_max_rise_400ps_gc1263ps / vddc * 100
+print out_near_max_pct_rise_400ps_gc1263ps
+meas tran out_far_max_rise_400ps_gc1263ps max v(ROUT_8)
+let out_far_max_pct_rise_400ps_gc1263ps = out_far_max_rise_400ps_gc1263ps / vddc * 100
+print out_far_max_pct_rise_400ps_gc1263ps
+meas tran s1b_min_rise_400ps_gc1263ps min v(RS1B)
+let s1b_min_pct_rise_400ps_gc1263ps = s1b_min_rise_400ps_gc1263ps / vddc * 100
+print s1b_min_pct_rise_400ps_gc1263ps
+meas tran out_near_max_fall_400ps_gc1263ps max v(FOUT_1)
+let out_near_max_pct_fall_400ps_gc1263ps = out_near_max_fall_400ps_gc1263ps / vddc * 100
+print out_near_max_pct_fall_400ps_gc1263ps
+meas tran out_far_max_fall_400ps_gc1263ps max v(FOUT_8)
+let out_far_max_pct_fall_400ps_gc1263ps = out_far_max_fall_400ps_gc1263ps / vddc * 100
+print out_far_max_pct_fall_400ps_gc1263ps
+meas tran s0b_min_fall_400ps_gc1263ps min v(FS0B)
+let s0b_min_pct_fall_400ps_gc1263ps = s0b_min_fall_400ps_gc1263ps / vddc * 100
+print s0b_min_pct_fall_400ps_gc1263ps
+destroy all
+alterparam delay=500p
+reset
+tran 1p 4.5n 0 5p
+meas tran out_near_max_rise_500ps_gc1263ps max v(ROUT_1)
+let out_near_max_pct_rise_500ps_gc1263ps = out_near_max_rise_500ps_gc1263ps / vddc * 100
+print out_near_max_pct_rise_500ps_gc1263ps
+meas tran out_far_max_rise_500ps_gc1263ps max v(ROUT_8)
+let out_far_max_pct_rise_500ps_gc1263ps = out_far_max_rise_500ps_gc1263ps / vddc * 100
+print out_far_max_pct_rise_500ps_gc1263ps
+meas tran s1b_min_rise_500ps_gc1263ps min v(RS1B)
+let s1b_min_pct_rise_500ps_gc1263ps = s1b_min_rise_500ps_gc1263ps / vddc * 100
+print s1b_min_pct_rise_500ps_gc1263ps
+meas tran out_near_max_fall_500ps_gc1263ps max v(FOUT_1)
+let out_near_max_pct_fall_500ps_gc1263ps = out_near_max_fall_500ps_gc1263ps / vddc * 100
+print out_near_max_pct_fall_500ps_gc1263ps
+meas tran out_far_max_fall_500ps_gc1263ps max v(FOUT_8)
+let out_far_max_pct_fall_500ps_gc1263ps = out_far_max_fall_500ps_gc1263ps / vddc * 100
+print out_far_max_pct_fall_500ps_gc1263ps
+meas tran s0b_min_fall_500ps_gc1263ps min v(FS0B)
+let s0b_min_pct_fall_500ps_gc1263ps = s0b_min_fall_500ps_gc1263ps / vddc * 100
+print s0b_min_pct_fall_500ps_gc1263ps
 destroy all
 .endc
 
