@@ -7,8 +7,9 @@ force-0 word: SIN moves a set time after GC rises, while GCB has not yet fallen
 * driver there is, and GCB is open, as in a force-0 word. SIN is a straight ramp of 0.0186 ns
 * from 20 to 80 %, GC one of 0.0186 ns or 1.263 ns, points of the decoder's setup and hold
 * tables. For each GC slew and each delay of SIN after GC (both at 50 %): the largest
-* excursion of OUT from VSS at the near and the far slice, and the least level of the dipping
-* complement at the decoder, in % of VDD. OUT starts at VSS, since the selected operand is 0.
+* excursion of OUT from VSS at the near and the far slice, the least level of the dipping
+* complement and the highest level of its select (S1 or S0, which GC holds at VSS) at the
+* decoder, in % of VDD. OUT starts at VSS, since the selected operand is 0.
 
 .param tsin='0.0186n/0.6' tgcedge='0.0186n/0.6' tgc=1.6n delay=0 cload=0.0234p
 * the flow's layer RC for Metal2: 2.53519e-3 kOhm/um, 1.69121e-4 pF/um
@@ -233,6 +234,9 @@ print out_far_max_pct_rise_0ps_gc18p6ps
 meas tran s1b_min_rise_0ps_gc18p6ps min v(RS1B)
 let s1b_min_pct_rise_0ps_gc18p6ps = s1b_min_rise_0ps_gc18p6ps / vddc * 100
 print s1b_min_pct_rise_0ps_gc18p6ps
+meas tran s1_max_rise_0ps_gc18p6ps max v(RS1)
+let s1_max_pct_rise_0ps_gc18p6ps = s1_max_rise_0ps_gc18p6ps / vddc * 100
+print s1_max_pct_rise_0ps_gc18p6ps
 meas tran out_near_max_fall_0ps_gc18p6ps max v(FOUT_1)
 let out_near_max_pct_fall_0ps_gc18p6ps = out_near_max_fall_0ps_gc18p6ps / vddc * 100
 print out_near_max_pct_fall_0ps_gc18p6ps
@@ -242,6 +246,9 @@ print out_far_max_pct_fall_0ps_gc18p6ps
 meas tran s0b_min_fall_0ps_gc18p6ps min v(FS0B)
 let s0b_min_pct_fall_0ps_gc18p6ps = s0b_min_fall_0ps_gc18p6ps / vddc * 100
 print s0b_min_pct_fall_0ps_gc18p6ps
+meas tran s0_max_fall_0ps_gc18p6ps max v(FS0)
+let s0_max_pct_fall_0ps_gc18p6ps = s0_max_fall_0ps_gc18p6ps / vddc * 100
+print s0_max_pct_fall_0ps_gc18p6ps
 destroy all
 alterparam delay=20p
 reset
@@ -255,6 +262,9 @@ print out_far_max_pct_rise_20ps_gc18p6ps
 meas tran s1b_min_rise_20ps_gc18p6ps min v(RS1B)
 let s1b_min_pct_rise_20ps_gc18p6ps = s1b_min_rise_20ps_gc18p6ps / vddc * 100
 print s1b_min_pct_rise_20ps_gc18p6ps
+meas tran s1_max_rise_20ps_gc18p6ps max v(RS1)
+let s1_max_pct_rise_20ps_gc18p6ps = s1_max_rise_20ps_gc18p6ps / vddc * 100
+print s1_max_pct_rise_20ps_gc18p6ps
 meas tran out_near_max_fall_20ps_gc18p6ps max v(FOUT_1)
 let out_near_max_pct_fall_20ps_gc18p6ps = out_near_max_fall_20ps_gc18p6ps / vddc * 100
 print out_near_max_pct_fall_20ps_gc18p6ps
@@ -264,6 +274,9 @@ print out_far_max_pct_fall_20ps_gc18p6ps
 meas tran s0b_min_fall_20ps_gc18p6ps min v(FS0B)
 let s0b_min_pct_fall_20ps_gc18p6ps = s0b_min_fall_20ps_gc18p6ps / vddc * 100
 print s0b_min_pct_fall_20ps_gc18p6ps
+meas tran s0_max_fall_20ps_gc18p6ps max v(FS0)
+let s0_max_pct_fall_20ps_gc18p6ps = s0_max_fall_20ps_gc18p6ps / vddc * 100
+print s0_max_pct_fall_20ps_gc18p6ps
 destroy all
 alterparam delay=40p
 reset
@@ -277,6 +290,9 @@ print out_far_max_pct_rise_40ps_gc18p6ps
 meas tran s1b_min_rise_40ps_gc18p6ps min v(RS1B)
 let s1b_min_pct_rise_40ps_gc18p6ps = s1b_min_rise_40ps_gc18p6ps / vddc * 100
 print s1b_min_pct_rise_40ps_gc18p6ps
+meas tran s1_max_rise_40ps_gc18p6ps max v(RS1)
+let s1_max_pct_rise_40ps_gc18p6ps = s1_max_rise_40ps_gc18p6ps / vddc * 100
+print s1_max_pct_rise_40ps_gc18p6ps
 meas tran out_near_max_fall_40ps_gc18p6ps max v(FOUT_1)
 let out_near_max_pct_fall_40ps_gc18p6ps = out_near_max_fall_40ps_gc18p6ps / vddc * 100
 print out_near_max_pct_fall_40ps_gc18p6ps
@@ -286,6 +302,9 @@ print out_far_max_pct_fall_40ps_gc18p6ps
 meas tran s0b_min_fall_40ps_gc18p6ps min v(FS0B)
 let s0b_min_pct_fall_40ps_gc18p6ps = s0b_min_fall_40ps_gc18p6ps / vddc * 100
 print s0b_min_pct_fall_40ps_gc18p6ps
+meas tran s0_max_fall_40ps_gc18p6ps max v(FS0)
+let s0_max_pct_fall_40ps_gc18p6ps = s0_max_fall_40ps_gc18p6ps / vddc * 100
+print s0_max_pct_fall_40ps_gc18p6ps
 destroy all
 alterparam delay=60p
 reset
@@ -299,6 +318,9 @@ print out_far_max_pct_rise_60ps_gc18p6ps
 meas tran s1b_min_rise_60ps_gc18p6ps min v(RS1B)
 let s1b_min_pct_rise_60ps_gc18p6ps = s1b_min_rise_60ps_gc18p6ps / vddc * 100
 print s1b_min_pct_rise_60ps_gc18p6ps
+meas tran s1_max_rise_60ps_gc18p6ps max v(RS1)
+let s1_max_pct_rise_60ps_gc18p6ps = s1_max_rise_60ps_gc18p6ps / vddc * 100
+print s1_max_pct_rise_60ps_gc18p6ps
 meas tran out_near_max_fall_60ps_gc18p6ps max v(FOUT_1)
 let out_near_max_pct_fall_60ps_gc18p6ps = out_near_max_fall_60ps_gc18p6ps / vddc * 100
 print out_near_max_pct_fall_60ps_gc18p6ps
@@ -308,6 +330,9 @@ print out_far_max_pct_fall_60ps_gc18p6ps
 meas tran s0b_min_fall_60ps_gc18p6ps min v(FS0B)
 let s0b_min_pct_fall_60ps_gc18p6ps = s0b_min_fall_60ps_gc18p6ps / vddc * 100
 print s0b_min_pct_fall_60ps_gc18p6ps
+meas tran s0_max_fall_60ps_gc18p6ps max v(FS0)
+let s0_max_pct_fall_60ps_gc18p6ps = s0_max_fall_60ps_gc18p6ps / vddc * 100
+print s0_max_pct_fall_60ps_gc18p6ps
 destroy all
 alterparam delay=80p
 reset
@@ -321,6 +346,9 @@ print out_far_max_pct_rise_80ps_gc18p6ps
 meas tran s1b_min_rise_80ps_gc18p6ps min v(RS1B)
 let s1b_min_pct_rise_80ps_gc18p6ps = s1b_min_rise_80ps_gc18p6ps / vddc * 100
 print s1b_min_pct_rise_80ps_gc18p6ps
+meas tran s1_max_rise_80ps_gc18p6ps max v(RS1)
+let s1_max_pct_rise_80ps_gc18p6ps = s1_max_rise_80ps_gc18p6ps / vddc * 100
+print s1_max_pct_rise_80ps_gc18p6ps
 meas tran out_near_max_fall_80ps_gc18p6ps max v(FOUT_1)
 let out_near_max_pct_fall_80ps_gc18p6ps = out_near_max_fall_80ps_gc18p6ps / vddc * 100
 print out_near_max_pct_fall_80ps_gc18p6ps
@@ -330,6 +358,9 @@ print out_far_max_pct_fall_80ps_gc18p6ps
 meas tran s0b_min_fall_80ps_gc18p6ps min v(FS0B)
 let s0b_min_pct_fall_80ps_gc18p6ps = s0b_min_fall_80ps_gc18p6ps / vddc * 100
 print s0b_min_pct_fall_80ps_gc18p6ps
+meas tran s0_max_fall_80ps_gc18p6ps max v(FS0)
+let s0_max_pct_fall_80ps_gc18p6ps = s0_max_fall_80ps_gc18p6ps / vddc * 100
+print s0_max_pct_fall_80ps_gc18p6ps
 destroy all
 alterparam delay=100p
 reset
@@ -343,6 +374,9 @@ print out_far_max_pct_rise_100ps_gc18p6ps
 meas tran s1b_min_rise_100ps_gc18p6ps min v(RS1B)
 let s1b_min_pct_rise_100ps_gc18p6ps = s1b_min_rise_100ps_gc18p6ps / vddc * 100
 print s1b_min_pct_rise_100ps_gc18p6ps
+meas tran s1_max_rise_100ps_gc18p6ps max v(RS1)
+let s1_max_pct_rise_100ps_gc18p6ps = s1_max_rise_100ps_gc18p6ps / vddc * 100
+print s1_max_pct_rise_100ps_gc18p6ps
 meas tran out_near_max_fall_100ps_gc18p6ps max v(FOUT_1)
 let out_near_max_pct_fall_100ps_gc18p6ps = out_near_max_fall_100ps_gc18p6ps / vddc * 100
 print out_near_max_pct_fall_100ps_gc18p6ps
@@ -352,6 +386,9 @@ print out_far_max_pct_fall_100ps_gc18p6ps
 meas tran s0b_min_fall_100ps_gc18p6ps min v(FS0B)
 let s0b_min_pct_fall_100ps_gc18p6ps = s0b_min_fall_100ps_gc18p6ps / vddc * 100
 print s0b_min_pct_fall_100ps_gc18p6ps
+meas tran s0_max_fall_100ps_gc18p6ps max v(FS0)
+let s0_max_pct_fall_100ps_gc18p6ps = s0_max_fall_100ps_gc18p6ps / vddc * 100
+print s0_max_pct_fall_100ps_gc18p6ps
 destroy all
 alterparam tgcedge=2.105n
 alterparam delay=0p
@@ -366,6 +403,9 @@ print out_far_max_pct_rise_0ps_gc1263ps
 meas tran s1b_min_rise_0ps_gc1263ps min v(RS1B)
 let s1b_min_pct_rise_0ps_gc1263ps = s1b_min_rise_0ps_gc1263ps / vddc * 100
 print s1b_min_pct_rise_0ps_gc1263ps
+meas tran s1_max_rise_0ps_gc1263ps max v(RS1)
+let s1_max_pct_rise_0ps_gc1263ps = s1_max_rise_0ps_gc1263ps / vddc * 100
+print s1_max_pct_rise_0ps_gc1263ps
 meas tran out_near_max_fall_0ps_gc1263ps max v(FOUT_1)
 let out_near_max_pct_fall_0ps_gc1263ps = out_near_max_fall_0ps_gc1263ps / vddc * 100
 print out_near_max_pct_fall_0ps_gc1263ps
@@ -375,6 +415,9 @@ print out_far_max_pct_fall_0ps_gc1263ps
 meas tran s0b_min_fall_0ps_gc1263ps min v(FS0B)
 let s0b_min_pct_fall_0ps_gc1263ps = s0b_min_fall_0ps_gc1263ps / vddc * 100
 print s0b_min_pct_fall_0ps_gc1263ps
+meas tran s0_max_fall_0ps_gc1263ps max v(FS0)
+let s0_max_pct_fall_0ps_gc1263ps = s0_max_fall_0ps_gc1263ps / vddc * 100
+print s0_max_pct_fall_0ps_gc1263ps
 destroy all
 alterparam delay=50p
 reset
@@ -388,6 +431,9 @@ print out_far_max_pct_rise_50ps_gc1263ps
 meas tran s1b_min_rise_50ps_gc1263ps min v(RS1B)
 let s1b_min_pct_rise_50ps_gc1263ps = s1b_min_rise_50ps_gc1263ps / vddc * 100
 print s1b_min_pct_rise_50ps_gc1263ps
+meas tran s1_max_rise_50ps_gc1263ps max v(RS1)
+let s1_max_pct_rise_50ps_gc1263ps = s1_max_rise_50ps_gc1263ps / vddc * 100
+print s1_max_pct_rise_50ps_gc1263ps
 meas tran out_near_max_fall_50ps_gc1263ps max v(FOUT_1)
 let out_near_max_pct_fall_50ps_gc1263ps = out_near_max_fall_50ps_gc1263ps / vddc * 100
 print out_near_max_pct_fall_50ps_gc1263ps
@@ -397,6 +443,9 @@ print out_far_max_pct_fall_50ps_gc1263ps
 meas tran s0b_min_fall_50ps_gc1263ps min v(FS0B)
 let s0b_min_pct_fall_50ps_gc1263ps = s0b_min_fall_50ps_gc1263ps / vddc * 100
 print s0b_min_pct_fall_50ps_gc1263ps
+meas tran s0_max_fall_50ps_gc1263ps max v(FS0)
+let s0_max_pct_fall_50ps_gc1263ps = s0_max_fall_50ps_gc1263ps / vddc * 100
+print s0_max_pct_fall_50ps_gc1263ps
 destroy all
 alterparam delay=100p
 reset
@@ -410,6 +459,9 @@ print out_far_max_pct_rise_100ps_gc1263ps
 meas tran s1b_min_rise_100ps_gc1263ps min v(RS1B)
 let s1b_min_pct_rise_100ps_gc1263ps = s1b_min_rise_100ps_gc1263ps / vddc * 100
 print s1b_min_pct_rise_100ps_gc1263ps
+meas tran s1_max_rise_100ps_gc1263ps max v(RS1)
+let s1_max_pct_rise_100ps_gc1263ps = s1_max_rise_100ps_gc1263ps / vddc * 100
+print s1_max_pct_rise_100ps_gc1263ps
 meas tran out_near_max_fall_100ps_gc1263ps max v(FOUT_1)
 let out_near_max_pct_fall_100ps_gc1263ps = out_near_max_fall_100ps_gc1263ps / vddc * 100
 print out_near_max_pct_fall_100ps_gc1263ps
@@ -419,6 +471,9 @@ print out_far_max_pct_fall_100ps_gc1263ps
 meas tran s0b_min_fall_100ps_gc1263ps min v(FS0B)
 let s0b_min_pct_fall_100ps_gc1263ps = s0b_min_fall_100ps_gc1263ps / vddc * 100
 print s0b_min_pct_fall_100ps_gc1263ps
+meas tran s0_max_fall_100ps_gc1263ps max v(FS0)
+let s0_max_pct_fall_100ps_gc1263ps = s0_max_fall_100ps_gc1263ps / vddc * 100
+print s0_max_pct_fall_100ps_gc1263ps
 destroy all
 alterparam delay=150p
 reset
@@ -432,6 +487,9 @@ print out_far_max_pct_rise_150ps_gc1263ps
 meas tran s1b_min_rise_150ps_gc1263ps min v(RS1B)
 let s1b_min_pct_rise_150ps_gc1263ps = s1b_min_rise_150ps_gc1263ps / vddc * 100
 print s1b_min_pct_rise_150ps_gc1263ps
+meas tran s1_max_rise_150ps_gc1263ps max v(RS1)
+let s1_max_pct_rise_150ps_gc1263ps = s1_max_rise_150ps_gc1263ps / vddc * 100
+print s1_max_pct_rise_150ps_gc1263ps
 meas tran out_near_max_fall_150ps_gc1263ps max v(FOUT_1)
 let out_near_max_pct_fall_150ps_gc1263ps = out_near_max_fall_150ps_gc1263ps / vddc * 100
 print out_near_max_pct_fall_150ps_gc1263ps
@@ -441,6 +499,9 @@ print out_far_max_pct_fall_150ps_gc1263ps
 meas tran s0b_min_fall_150ps_gc1263ps min v(FS0B)
 let s0b_min_pct_fall_150ps_gc1263ps = s0b_min_fall_150ps_gc1263ps / vddc * 100
 print s0b_min_pct_fall_150ps_gc1263ps
+meas tran s0_max_fall_150ps_gc1263ps max v(FS0)
+let s0_max_pct_fall_150ps_gc1263ps = s0_max_fall_150ps_gc1263ps / vddc * 100
+print s0_max_pct_fall_150ps_gc1263ps
 destroy all
 alterparam delay=200p
 reset
@@ -454,6 +515,9 @@ print out_far_max_pct_rise_200ps_gc1263ps
 meas tran s1b_min_rise_200ps_gc1263ps min v(RS1B)
 let s1b_min_pct_rise_200ps_gc1263ps = s1b_min_rise_200ps_gc1263ps / vddc * 100
 print s1b_min_pct_rise_200ps_gc1263ps
+meas tran s1_max_rise_200ps_gc1263ps max v(RS1)
+let s1_max_pct_rise_200ps_gc1263ps = s1_max_rise_200ps_gc1263ps / vddc * 100
+print s1_max_pct_rise_200ps_gc1263ps
 meas tran out_near_max_fall_200ps_gc1263ps max v(FOUT_1)
 let out_near_max_pct_fall_200ps_gc1263ps = out_near_max_fall_200ps_gc1263ps / vddc * 100
 print out_near_max_pct_fall_200ps_gc1263ps
@@ -463,6 +527,9 @@ print out_far_max_pct_fall_200ps_gc1263ps
 meas tran s0b_min_fall_200ps_gc1263ps min v(FS0B)
 let s0b_min_pct_fall_200ps_gc1263ps = s0b_min_fall_200ps_gc1263ps / vddc * 100
 print s0b_min_pct_fall_200ps_gc1263ps
+meas tran s0_max_fall_200ps_gc1263ps max v(FS0)
+let s0_max_pct_fall_200ps_gc1263ps = s0_max_fall_200ps_gc1263ps / vddc * 100
+print s0_max_pct_fall_200ps_gc1263ps
 destroy all
 alterparam delay=300p
 reset
@@ -476,6 +543,9 @@ print out_far_max_pct_rise_300ps_gc1263ps
 meas tran s1b_min_rise_300ps_gc1263ps min v(RS1B)
 let s1b_min_pct_rise_300ps_gc1263ps = s1b_min_rise_300ps_gc1263ps / vddc * 100
 print s1b_min_pct_rise_300ps_gc1263ps
+meas tran s1_max_rise_300ps_gc1263ps max v(RS1)
+let s1_max_pct_rise_300ps_gc1263ps = s1_max_rise_300ps_gc1263ps / vddc * 100
+print s1_max_pct_rise_300ps_gc1263ps
 meas tran out_near_max_fall_300ps_gc1263ps max v(FOUT_1)
 let out_near_max_pct_fall_300ps_gc1263ps = out_near_max_fall_300ps_gc1263ps / vddc * 100
 print out_near_max_pct_fall_300ps_gc1263ps
@@ -485,6 +555,9 @@ print out_far_max_pct_fall_300ps_gc1263ps
 meas tran s0b_min_fall_300ps_gc1263ps min v(FS0B)
 let s0b_min_pct_fall_300ps_gc1263ps = s0b_min_fall_300ps_gc1263ps / vddc * 100
 print s0b_min_pct_fall_300ps_gc1263ps
+meas tran s0_max_fall_300ps_gc1263ps max v(FS0)
+let s0_max_pct_fall_300ps_gc1263ps = s0_max_fall_300ps_gc1263ps / vddc * 100
+print s0_max_pct_fall_300ps_gc1263ps
 destroy all
 alterparam delay=400p
 reset
@@ -498,6 +571,9 @@ print out_far_max_pct_rise_400ps_gc1263ps
 meas tran s1b_min_rise_400ps_gc1263ps min v(RS1B)
 let s1b_min_pct_rise_400ps_gc1263ps = s1b_min_rise_400ps_gc1263ps / vddc * 100
 print s1b_min_pct_rise_400ps_gc1263ps
+meas tran s1_max_rise_400ps_gc1263ps max v(RS1)
+let s1_max_pct_rise_400ps_gc1263ps = s1_max_rise_400ps_gc1263ps / vddc * 100
+print s1_max_pct_rise_400ps_gc1263ps
 meas tran out_near_max_fall_400ps_gc1263ps max v(FOUT_1)
 let out_near_max_pct_fall_400ps_gc1263ps = out_near_max_fall_400ps_gc1263ps / vddc * 100
 print out_near_max_pct_fall_400ps_gc1263ps
@@ -507,6 +583,9 @@ print out_far_max_pct_fall_400ps_gc1263ps
 meas tran s0b_min_fall_400ps_gc1263ps min v(FS0B)
 let s0b_min_pct_fall_400ps_gc1263ps = s0b_min_fall_400ps_gc1263ps / vddc * 100
 print s0b_min_pct_fall_400ps_gc1263ps
+meas tran s0_max_fall_400ps_gc1263ps max v(FS0)
+let s0_max_pct_fall_400ps_gc1263ps = s0_max_fall_400ps_gc1263ps / vddc * 100
+print s0_max_pct_fall_400ps_gc1263ps
 destroy all
 alterparam delay=500p
 reset
@@ -520,6 +599,9 @@ print out_far_max_pct_rise_500ps_gc1263ps
 meas tran s1b_min_rise_500ps_gc1263ps min v(RS1B)
 let s1b_min_pct_rise_500ps_gc1263ps = s1b_min_rise_500ps_gc1263ps / vddc * 100
 print s1b_min_pct_rise_500ps_gc1263ps
+meas tran s1_max_rise_500ps_gc1263ps max v(RS1)
+let s1_max_pct_rise_500ps_gc1263ps = s1_max_rise_500ps_gc1263ps / vddc * 100
+print s1_max_pct_rise_500ps_gc1263ps
 meas tran out_near_max_fall_500ps_gc1263ps max v(FOUT_1)
 let out_near_max_pct_fall_500ps_gc1263ps = out_near_max_fall_500ps_gc1263ps / vddc * 100
 print out_near_max_pct_fall_500ps_gc1263ps
@@ -529,6 +611,9 @@ print out_far_max_pct_fall_500ps_gc1263ps
 meas tran s0b_min_fall_500ps_gc1263ps min v(FS0B)
 let s0b_min_pct_fall_500ps_gc1263ps = s0b_min_fall_500ps_gc1263ps / vddc * 100
 print s0b_min_pct_fall_500ps_gc1263ps
+meas tran s0_max_fall_500ps_gc1263ps max v(FS0)
+let s0_max_pct_fall_500ps_gc1263ps = s0_max_fall_500ps_gc1263ps / vddc * 100
+print s0_max_pct_fall_500ps_gc1263ps
 destroy all
 .endc
 
