@@ -98,6 +98,16 @@ def times(point: Point) -> tuple[float, float]:
     return gc, gc + span(point) + sin / 2 + SETTLE_NS
 
 
+def _levels(simulate: Callable[[dict[Key, float]], dict[Key, float]], offsets: dict[Key, float],
+            label: str) -> dict[Key, float]:
+    got = simulate(offsets)
+    for (point, probe), offset in offsets.items():
+        if (point, probe) not in got:
+            raise CharError(f"{label}: no level of {probe.complement} for SIN at {offset:+.4g} ns from GC, "
+                            f"SIN slew {SLEWS_NS[point[0]]} ns, GC slew {SLEWS_NS[point[1]]} ns")
+    return got
+
+
 def bisect(points: list[Point], simulate: Callable[[dict[Key, float]], dict[Key, float]], vdd: float,
            label: str, steps: int = STEPS) -> dict[Key, tuple[float, float]]:
     """Each probe's bracket after `steps` halvings: at the low end the complement reaches
@@ -106,24 +116,19 @@ def bisect(points: list[Point], simulate: Callable[[dict[Key, float]], dict[Key,
     low = {(point, probe): -span(point) for point in points for probe in PROBES}
     high = {key: -offset for key, offset in low.items()}
     for end, expect in ((low, True), (high, False)):
-        got = simulate(end)
-        for key, offset in end.items():
-            if key not in got:
-                raise CharError(f"{label}: no level of {key[1].complement} for SIN at {offset:.4g} ns")
-            if reaches(got[key], key[1].level, vdd) != expect:
-                point, probe = key
+        got = _levels(simulate, end, label)
+        for (point, probe), offset in end.items():
+            if reaches(got[(point, probe)], probe.level, vdd) != expect:
                 what = "never comes" if expect else "still comes"
                 raise CharError(
                     f"{label}: SIN {'rising' if probe.rise else 'falling'} {offset:+.4g} ns from GC "
-                    f"{what} below {probe.level:.0%} of VDD on {probe.complement} (least {got[key]:.4g} V), "
-                    f"SIN slew {SLEWS_NS[point[0]]} ns, GC slew {SLEWS_NS[point[1]]} ns: the {probe.side} "
-                    f"has no bracket")
+                    f"{what} below {probe.level:.0%} of VDD on {probe.complement} (least "
+                    f"{got[(point, probe)]:.4g} V), SIN slew {SLEWS_NS[point[0]]} ns, GC slew "
+                    f"{SLEWS_NS[point[1]]} ns: the {probe.side} has no bracket")
     for _ in range(steps):
         middle = {key: (low[key] + high[key]) / 2 for key in low}
-        got = simulate(middle)
+        got = _levels(simulate, middle, label)
         for key, offset in middle.items():
-            if key not in got:
-                raise CharError(f"{label}: no level of {key[1].complement} for SIN at {offset:.4g} ns")
             if reaches(got[key], key[1].level, vdd):
                 low[key] = offset
             else:
@@ -156,7 +161,7 @@ def deck(cell: CellView, corner: Corner, models: Path, offsets: dict[Key, float]
     out = [header(f"{cell.name}: setup and hold of {PIN} to {RELATED} rising at {corner.name}",
                   corner, cell.netlist, models), OPTIONS]
     out.append(".param rsin=1n rgc=1n tgc=1n " + " ".join(f"o{probe.tag}=0" for probe in PROBES))
-    out.append(f"vd d 0 {{vdd}}")
+    out.append("vd d 0 {vdd}")
     out.append(f"v{RELATED.lower()} gc 0 pwl(0 0 {{tgc-rgc/2}} 0 {{tgc+rgc/2}} {{vdd}})")
     for probe in PROBES:
         start, end = ("0", "{vdd}") if probe.rise else ("{vdd}", "0")
