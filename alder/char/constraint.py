@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
-from .bench import OPTIONS, SLEW_HIGH, SLEW_LOW, START_NS, STEP_PS, CellView
+from .bench import MAX_STEP_PS, OPTIONS, SLEW_HIGH, SLEW_LOW, START_NS, STEP_PS, CellView
 from .spice import CharError, Corner, header, run, values
 
 # SIN's setup and hold to GC rising on the decoder.  With NAND complements
@@ -33,7 +33,6 @@ LOAD_PF = 0.0234
 MARGIN_NS = 1.0
 STEPS = 12
 SETTLE_NS = 1.0
-MAX_STEP_PS = 10
 
 PIN, RELATED = "SIN", "GC"
 COMPLEMENTS = {True: "S1B", False: "S0B"}
