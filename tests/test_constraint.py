@@ -135,7 +135,7 @@ def test_deck_runs_each_point_in_its_own_transient_with_its_own_offsets():
 def test_deck_refuses_a_port_it_cannot_drive():
     cell = decoder()
     cell.ports = cell.ports + ["EN"]
-    with pytest.raises(CharError, match="port EN"):
+    with pytest.raises(CharError, match="port EN is neither input"):
         constraint.deck(cell, TYP, Path("models"), {(FASTEST, probe): 0.0 for probe in PROBES})
 
 
@@ -217,3 +217,25 @@ def test_setup_and_hold_found_in_ngspice_hold_at_their_value_and_fail_one_step_i
             dipped = reaches(got[f"m_0_0_{probe.tag}"], probe.level, TYP.vdd)
             # a full select at the setup is the safe side, as a quiet complement at the hold
             assert dipped == (expect if probe.side == "hold" else not expect), (name, probe)
+
+
+def own_decoder(tmp_path: Path, nets: str) -> CellView:
+    netlist = tmp_path / "t_mux.spice"
+    netlist.write_text(f".subckt t_mux OP0 OP1 SIN GC OUT VDD VSS\nxd SIN GC {nets} VDD VSS t_gcdec\n"
+                       f"xs OP0 OP1 {nets} GC OUT VDD VSS t_slice\n.ends\n")
+    return CellView("t_mux", ["OP0", "OP1", "SIN", "GC", "OUT", "VDD", "VSS"], ["OP0", "OP1", "SIN", "GC"],
+                    {"OUT": Expr("!GC&(SIN&OP1|!SIN&OP0)")}, None, netlist, 1.0)
+
+
+def test_a_cell_with_its_own_decoder_is_judged_on_the_complement_inside_it(tmp_path):
+    cell = own_decoder(tmp_path, "s0 s0b s1 s1b")
+    assert constraint.applies(cell)
+    assert constraint.node(cell, Probe(True, "hold")) == "xrh.s1b"
+    assert constraint.node(decoder(), Probe(False, "setup")) == "ofs_s0b"
+    text, _ = constraint.deck(cell, TYP, Path("models"), {(FASTEST, probe): 0.0 for probe in PROBES})
+    assert "min v(xrh.s1b)" in text and "min v(ofh_s0b)" not in text
+    assert "xrh d d srh gc orh_out d 0 t_mux" in text
+
+
+def test_a_cell_with_sin_and_gc_but_no_complement_has_no_setup_and_hold(tmp_path):
+    assert not constraint.applies(own_decoder(tmp_path, "s0 s0n s1 s1n"))

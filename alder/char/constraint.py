@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
-from .bench import MAX_STEP_PS, OPTIONS, SLEW_HIGH, SLEW_LOW, START_NS, STEP_PS, CellView
+from .bench import MAX_STEP_PS, OPTIONS, SLEW_HIGH, SLEW_LOW, START_NS, STEP_PS, CellView, subckt
 from .spice import CharError, Corner, header, run, values
 
 # SIN's setup and hold to GC rising on the decoder.  With NAND complements
@@ -24,7 +24,8 @@ SLEWS_NS = (0.0186, 0.51636, 1.263, 2.5074)
 TEMPLATE = "CONSTRAINT_4x4"
 
 # every output at the kit's index load nearest a word's select net (eight slices' gates
-# and Metal2, about 17 fF)
+# and Metal2, about 17 fF); a cell with its own decoder is judged on the complement
+# inside it, which nothing outside loads
 LOAD_PF = 0.0234
 
 # The bracket runs from SIN's edge ending MARGIN_NS before GC's begins to SIN's edge
@@ -72,8 +73,26 @@ class ConstraintResult:
 
 
 def applies(cell: CellView) -> bool:
-    """A decoder: SIN and GC in, both complements out."""
-    return {PIN, RELATED} <= set(cell.inputs) and set(COMPLEMENTS.values()) <= set(cell.outputs)
+    """A decoder, SIN and GC in and both complements out, or a cell with its own decoder,
+    whose complements are nets inside it."""
+    if not {PIN, RELATED} <= set(cell.inputs):
+        return False
+    return set(COMPLEMENTS.values()) <= set(cell.outputs) or _inside(cell)
+
+
+def _inside(cell: CellView) -> bool:
+    found = subckt(cell.netlist, cell.name)
+    if found is None:
+        raise CharError(f"{cell.name}: {cell.netlist} has no .subckt {cell.name}")
+    nets = set(found[1].lower().split())
+    return all(name.lower() in nets for name in COMPLEMENTS.values())
+
+
+def node(cell: CellView, probe: Probe) -> str:
+    """The complement of one copy: its load's node, or the net inside the copy."""
+    if probe.complement in cell.outputs:
+        return f"o{probe.tag}_{probe.complement}".lower()
+    return f"x{probe.tag}.{probe.complement}".lower()
 
 
 def reaches(minimum: float, level: float, vdd: float) -> bool:
@@ -178,8 +197,11 @@ def deck(cell: CellView, corner: Corner, models: Path, offsets: dict[Key, float]
                 nodes.append("d" if cell.supplies[port] == "vdd" else "0")
             elif port in cell.outputs:
                 nodes.append(f"o{probe.tag}_{port}".lower())
+            elif port in cell.inputs:
+                # an operand of a cell with its own decoder, at 1 as a PMOS passes it
+                nodes.append("d")
             else:
-                raise CharError(f"{cell.name}: port {port} is neither {PIN}, {RELATED}, output nor supply")
+                raise CharError(f"{cell.name}: port {port} is neither input, output nor supply")
         out.append(f"x{probe.tag} {' '.join(nodes)} {cell.name}")
         for output in cell.outputs:
             out.append(f"c{probe.tag}_{output} o{probe.tag}_{output} 0 {LOAD_PF:g}p".lower())
@@ -196,7 +218,7 @@ def deck(cell: CellView, corner: Corner, models: Path, offsets: dict[Key, float]
         out.append(f"tran {STEP_PS}p {stop:.6g}n 0 {MAX_STEP_PS}p")
         for probe in PROBES:
             name = _name(point, probe)
-            out.append(f"meas tran {name} min v(o{probe.tag}_{probe.complement.lower()}) from=0 to={stop:.6g}n")
+            out.append(f"meas tran {name} min v({node(cell, probe)}) from=0 to={stop:.6g}n")
             names.append(name)
         out.append("destroy all")
     out.append(".endc")
@@ -213,7 +235,7 @@ def characterise(cell: CellView, corner: Corner, folder: Path, models: Path,
     """The setup and hold tables at `points` (default: all), and the number of simulations."""
     if not applies(cell):
         raise CharError(f"{cell.name}: no {PIN} and {RELATED} inputs with {' and '.join(COMPLEMENTS.values())} "
-                        f"outputs, so no setup and hold of {PIN}")
+                        f"outputs or nets, so no setup and hold of {PIN}")
     name = label(cell, corner)
     points = points or [(sin, gc) for sin in range(len(SLEWS_NS)) for gc in range(len(SLEWS_NS))]
     runs = []
