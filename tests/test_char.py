@@ -8,7 +8,6 @@ import pytest
 from alder.char import bench, run, spice
 from alder.char.bench import CellView, Driver, Grid, Hold
 from alder.char.logic import arcs, moves
-from alder.char.offsets import offsets
 from alder.char.spice import CharError, Corner
 from alder.function import Expr, LogicError
 from alder.liberty import cells, parse_liberty, pins, table, timings
@@ -530,23 +529,18 @@ def stale_case(tmp_path) -> tuple[list[str], Path]:
         (tmp_path / f"{cell}.spice").write_text(f".subckt {cell} {' '.join(ports)}\n* today's layout\n.ends\n")
         (tmp_path / f"{cell}.lef").write_text(f"MACRO {cell}\n  SIZE 5.28 BY 3.78 ;\nEND {cell}\n")
     corner = cells.corners(config)[TYP.name]
-    # the decoder's delays for the slice's offsets from the committed Liberty
-    source = tmp_path / "committed_{corner}.lib"
-    Path(str(source).format(corner=TYP.name)).write_text((root / "lib" / f"alder_{TYP.name}.lib").read_text())
     for cell in names:
         view = cells.view(config, cell, tmp_path / f"{cell}.spice", [tmp_path / f"{cell}.lef"])
-        moved = offsets(view, corner, run.source_of(str(source), corner))
         folder = tmp_path / "frag" / TYP.name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / f"{cell}.lib").write_text(f"  cell ({cell}) {{\n  }}\n")
         (folder / f"{cell}.json").write_text(
-            f'{{"fingerprint": "{run.fingerprint(view, corner, bench.KIT_GRID, moved)}"}}\n')
+            f'{{"fingerprint": "{run.fingerprint(view, corner, bench.KIT_GRID)}"}}\n')
     argv = ["--config", str(tmp_path / "signoff" / "alder.toml"), "--cells", "alder_slice2f0_1",
             "--library-cells", *names, "--corners", TYP.name,
             "--netlist", str(tmp_path / "{cell}.spice"), "--lef", str(tmp_path / "{cell}.lef"),
             "--fragments", str(tmp_path / "frag"), "--work", str(tmp_path / "work"),
-            "--library", "alder_{corner}", "--out", str(tmp_path / "{library}.lib"),
-            "--offsets", str(source)]
+            "--library", "alder_{corner}", "--out", str(tmp_path / "{library}.lib")]
     return argv, tmp_path
 
 
@@ -583,209 +577,3 @@ def test_merge_stops_on_a_fragment_made_before_the_function_changed(tmp_path, ca
                                            "*.FUNCTION OUT = !GC&((SIN&OP0)|(!SIN&OP1))"))
     assert main(argv) == 1
     assert "alder_mux2f0_1 at typ_1p20V_25C: the fragment" in capsys.readouterr().err
-
-
-DECODER_FUNCTIONS = {"S0": "!(SIN|GC)", "S0B": "SIN|GC", "S1": "!(!SIN|GC)", "S1B": "!SIN|GC"}
-
-
-def word_liberty(path: Path, delays: dict[tuple[str, str, str], float], slice_cap_pf: float = 0.001,
-                 cells_in: tuple[str, ...] = ("alder_gcdec_1", "alder_slice2f0_1")) -> Path:
-    """A Liberty with a decoder whose every delay is flat over a 2 x 2 table, (output, related
-    pin, cell_rise or cell_fall) -> ns, and a slice with pin capacitances only."""
-    decoder = ["  cell (alder_gcdec_1) {"]
-    for output, function in DECODER_FUNCTIONS.items():
-        decoder += [f"    pin ({output}) {{", '      direction : "output";', f'      function : "{function}";']
-        for related in ("SIN", "GC"):
-            decoder += ["      timing () {", f'        related_pin : "{related}";']
-            for kind in ("cell_rise", "cell_fall"):
-                value = delays.get((output, related, kind), 0.05)
-                decoder += [f"        {kind} (t) {{", '          index_1 ("0.01, 2.5");',
-                            '          index_2 ("0.001, 0.3");',
-                            f'          values ("{value}, {value}", "{value}, {value}");', "        }"]
-            decoder.append("      }")
-        decoder.append("    }")
-    decoder += [f'    pin ({pin}) {{\n      direction : "input";\n      capacitance : 0.005;\n    }}'
-                for pin in ("SIN", "GC")]
-    decoder.append("  }")
-    slice_pins = [f'    pin ({pin}) {{\n      direction : "input";\n      capacitance : {slice_cap_pf};\n    }}'
-                  for pin in SLICE_INPUTS]
-    groups = {"alder_gcdec_1": decoder, "alder_slice2f0_1": ["  cell (alder_slice2f0_1) {", *slice_pins, "  }"]}
-    path.write_text("library (word) {\n" + "\n".join(line for cell in cells_in for line in groups[cell]) + "\n}\n")
-    return path
-
-
-def gated_slice_view() -> CellView:
-    view = slice_view()
-    view.outputs = {"OUT": Expr("!GC&((S0&OP0)|(S1&OP1))")}
-    return view
-
-
-def s1_falls_with_gc(move) -> bool:
-    """S1 falls as GC rises, while OP1 = 1 and OP0 = 0: OUT falls."""
-    return (move.pin == "S1" and not move.rise and "GC" in move.group
-            and move.start["OP1"] and not move.start["OP0"])
-
-
-def test_partners_of_a_select_take_the_decoder_delays_from_the_liberty(tmp_path):
-    # GC rises: S1 falls 0.1 ns later and S1B rises 0.25 ns later, so on S1's arc GC leads
-    # by 0.1 ns and S1B trails by 0.15 ns; on GC's arc both trail
-    source = word_liberty(tmp_path / "word.lib", {("S1", "GC", "cell_fall"): 0.1, ("S1B", "GC", "cell_rise"): 0.25})
-    found = offsets(gated_slice_view(), TYP, source)
-    move = next(m for m in found if s1_falls_with_gc(m))
-    assert found[move] == {"S1": 0.0, "S1B": pytest.approx(0.15), "GC": pytest.approx(-0.1)}
-    gc = next(m for m in found if m.pin == "GC" and m.rise and "S1" in m.group)
-    assert found[gc] == {"S1": pytest.approx(0.1), "S1B": pytest.approx(0.25), "GC": 0.0}
-    assert not any(m.pin in ("OP0", "OP1") for m in found)
-
-
-def test_partner_offsets_are_read_at_the_word_select_load(tmp_path):
-    # a table that rises with the load: 8 slices of 1 fF and the wire put the select near 0.0151 pF
-    from alder.char.offsets import WORDS
-
-    source = tmp_path / "word.lib"
-    word_liberty(source, {})
-    text = source.read_text().replace('values ("0.05, 0.05", "0.05, 0.05")', 'values ("0.0, 0.3", "0.0, 0.3")')
-    source.write_text(text)
-    word = WORDS["alder_slice2f0_1"]
-    load = word.fanout * 0.001 + word.wire_pf
-    found = offsets(gated_slice_view(), TYP, source)
-    gc = next(m for m in found if m.pin == "GC" and m.rise and "S1" in m.group)
-    assert found[gc]["S1"] == pytest.approx(0.3 * (load - 0.001) / (0.3 - 0.001), abs=1e-6)
-
-
-def test_leading_and_trailing_partners_move_their_own_sources_in_the_deck():
-    move = next(m for m in moves("S1", SLICE_INPUTS, Expr(SLICE_LEGAL)) if s1_falls_with_gc(m))
-    forward = bench.reverse(move)
-    plan = bench.plan_arc(gated_slice_view(), "S1", TYP, ONE_POINT,
-                          {move: {"S1": 0.0, "S1B": 0.15, "GC": -0.1}, forward: {"S1": 0.0, "S1B": 0.08, "GC": -0.2}})
-    deck, _ = bench.arc_deck(plan, Path("models"), plan.points())
-    copy = next(c for c in plan.copies if c.move == forward)
-    lines = deck.splitlines()
-    # S1B rises on the first edge (S1's rise) 0.08 ns late, falls on the second 0.15 ns late
-    assert (f"vu{copy.tag}_s1b u{copy.tag}_s1b 0 pwl(0 {{vdd}} {{t1+8.000000e-11}} {{vdd}} {{t1+8.000000e-11+ramp}} 0 "
-            f"{{t2+1.500000e-10}} 0 {{t2+1.500000e-10+ramp}} {{vdd}})") in lines
-    assert (f"vu{copy.tag}_gc u{copy.tag}_gc 0 pwl(0 {{vdd}} {{t1-2.000000e-10}} {{vdd}} {{t1-2.000000e-10+ramp}} 0 "
-            f"{{t2-1.000000e-10}} 0 {{t2-1.000000e-10+ramp}} {{vdd}})") in lines
-    cell = next(line for line in lines if line.startswith(f"x{copy.tag} ")).split()
-    assert [cell[1 + SLICE_INPUTS.index(p)] for p in ("S1", "S1B", "GC")] == ["up", f"u{copy.tag}_s1b",
-                                                                               f"u{copy.tag}_gc"]
-    # the windows open 0.2 ns before each of S1's edges, and the first edge comes that much later
-    assert plan.lead() == pytest.approx(0.2) and plan.lag() == pytest.approx(0.15)
-    ramp, t1, t2, stop = bench.window(plan, plan.points()[0])
-    assert t1 - plan.lead() == pytest.approx(bench.START_NS)
-    assert f"trig v(up) val=0.6 rise=1 td={t1 - 0.2:.6g}n" in deck
-    assert f"trig v(up) val=0.6 fall=1 td={t2 - 0.2:.6g}n" in deck
-
-
-def test_moves_without_offsets_keep_one_source_and_todays_window():
-    plan = bench.plan_arc(gated_slice_view(), "S1", TYP, ONE_POINT)
-    deck, _ = bench.arc_deck(plan, Path("models"), plan.points())
-    assert "vu" not in deck.replace("vup up", "")
-    assert bench.window(plan, plan.points()[0]) == bench.ramp_times(0.0966, bench.settle_ns(0.0234))
-
-
-def test_fingerprint_follows_the_offsets(tmp_path):
-    netlist = tmp_path / "slice.spice"
-    netlist.write_text("* slice\n")
-    view = gated_slice_view()
-    view.netlist = netlist
-    move = next(m for m in moves("S1", SLICE_INPUTS, Expr(SLICE_LEGAL)) if s1_falls_with_gc(m))
-    first = run.fingerprint(view, TYP, ONE_POINT, {move: {"S1": 0.0, "S1B": 0.15, "GC": -0.1}})
-    assert run.fingerprint(view, TYP, ONE_POINT, {move: {"S1": 0.0, "S1B": 0.15, "GC": -0.1}}) == first
-    assert run.fingerprint(view, TYP, ONE_POINT, {move: {"S1": 0.0, "S1B": 0.151, "GC": -0.1}}) != first
-    assert run.fingerprint(view, TYP, ONE_POINT) != first
-
-
-def test_missing_offset_source_fails_naming_the_cell_and_its_arcs(tmp_path):
-    with pytest.raises(CharError, match=r"alder_slice2f0_1 arcs S0, S1, GC at typ_1p20V_25C: .*no Liberty"):
-        offsets(gated_slice_view(), TYP, tmp_path / "none.lib")
-    with pytest.raises(CharError, match=r"alder_slice2f0_1 arcs S0, S1, GC .* no Liberty named"):
-        offsets(gated_slice_view(), TYP, None)
-    # a library made for the slice alone has no decoder
-    alone = word_liberty(tmp_path / "alone.lib", {}, cells_in=("alder_slice2f0_1",))
-    with pytest.raises(CharError, match=r"alder_slice2f0_1 arcs .* has no cell alder_gcdec_1"):
-        offsets(gated_slice_view(), TYP, alone)
-
-
-def test_decoder_without_the_arc_fails_naming_the_slice_arc(tmp_path):
-    source = word_liberty(tmp_path / "word.lib", {})
-    text = source.read_text()
-    source.write_text(text.replace('related_pin : "GC";', 'related_pin : "SIN";', 1))
-    with pytest.raises(CharError, match=r"alder_slice2f0_1 arc S0 .*0 timing groups of S0 from GC"):
-        offsets(gated_slice_view(), TYP, source)
-
-
-def test_select_load_past_the_decoder_table_fails(tmp_path):
-    source = word_liberty(tmp_path / "word.lib", {}, slice_cap_pf=0.04)
-    with pytest.raises(CharError, match=r"load 0\.3271\d* is outside the table's index"):
-        offsets(gated_slice_view(), TYP, source)
-
-
-def test_make_lib_characterises_a_slice_again_when_its_merge_moves_the_offsets(tmp_path, monkeypatch):
-    import json
-
-    import alder.char.__main__ as entry
-
-    # the slice's fresh fragment has S1 at twice today's capacitance, so the merged Liberty
-    # gives a heavier select net and later partners than the one that it was made from
-    argv, root = stale_case(tmp_path)
-    out = str(root / "{library}.lib")
-    argv[argv.index("--offsets") + 1] = out.replace("{library}", "alder_{corner}")
-    committed = (Path(__file__).resolve().parents[1] / "lib" / f"alder_{TYP.name}.lib").read_text()
-    (root / f"alder_{TYP.name}.lib").write_text(committed)
-    groups = committed.split("\n  cell (")[1:]
-    for group in groups:
-        name = group.split(")")[0]
-        text = "  cell (" + group.rsplit("\n}", 1)[0] + "\n"
-        if name == "alder_slice2f0_1":
-            assert text.count("capacitance : 0.00137263;") == 1
-            text = text.replace("capacitance : 0.00137263;", "capacitance : 0.00274526;")
-        (root / "frag" / TYP.name / f"{name}.lib").write_text(text)
-    calls = []
-
-    def characterise(views, corners, fragments, work, workers, grid, source=None):
-        calls.append(sorted(views))
-        for name, view in views.items():
-            for corner in corners:
-                moved = offsets(view, corner, run.source_of(source, corner))
-                (fragments / corner.name / f"{name}.json").write_text(
-                    json.dumps({"fingerprint": run.fingerprint(view, corner, grid, moved)}))
-        return {}
-
-    monkeypatch.setattr(entry, "characterise", characterise)
-    assert entry.main(argv) == 0
-    assert calls == [["alder_slice2f0_1"], ["alder_slice2f0_1"]]
-    assert "capacitance : 0.00274526;" in (root / f"alder_{TYP.name}.lib").read_text()
-
-
-def test_make_lib_stops_naming_the_slice_arc_when_its_merge_gives_no_decoder(tmp_path, monkeypatch, capsys):
-    import alder.char.__main__ as entry
-
-    argv, root = stale_case(tmp_path)
-    argv[argv.index("--offsets") + 1] = str(root / "alder_{corner}.lib")
-    committed = (Path(__file__).resolve().parents[1] / "lib" / f"alder_{TYP.name}.lib").read_text()
-    (root / f"alder_{TYP.name}.lib").write_text(committed)
-    # today's fragments are empty groups, so the merged Liberty gives the slice no decoder delays
-    monkeypatch.setattr(entry, "characterise", lambda *args, **kwargs: {})
-    assert entry.main(argv) == 1
-    assert re.search(r"alder_slice2f0_1 arc S0 .*: S0 is neither an input nor an output of alder_gcdec_1",
-                     capsys.readouterr().err)
-
-
-def test_slice_without_a_select_pin_in_the_liberty_fails(tmp_path):
-    source = word_liberty(tmp_path / "word.lib", {})
-    text = source.read_text()
-    assert text.count('pin (S1B) {\n      direction : "input"') == 1
-    source.write_text(text.replace('pin (S1B) {\n      direction : "input"', 'pin (S1X) {\n      direction : "input"'))
-    with pytest.raises(CharError, match=r"alder_slice2f0_1 arcs .* gives alder_slice2f0_1 no pin S1B"):
-        offsets(gated_slice_view(), TYP, source)
-
-
-def test_garbled_select_capacitance_fails(tmp_path):
-    source = word_liberty(tmp_path / "word.lib", {}, slice_cap_pf=0.001)
-    select = 'pin (S0) {\n      direction : "input";\n      capacitance : 0.001;'
-    text = source.read_text()
-    assert text.count(select) == 1
-    source.write_text(text.replace(select, select.replace("0.001", "much")))
-    with pytest.raises(CharError, match=r"alder_slice2f0_1 arcs .*pin S0 has no capacitance that can be read"):
-        offsets(gated_slice_view(), TYP, source)
