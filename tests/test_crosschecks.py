@@ -100,57 +100,42 @@ def test_op0_internal_energy_matches_second_simulation(kind, energy_pj):
     assert within(at(power_table(kind), 0.0966, 0.0234), energy_pj)
 
 
-# decoder S0 rise against its series pull-up, as in the characteriser cross-checks reference
+# decoder S0 rise and S1B fall against their series stacks, as in the characteriser
+# cross-checks reference, section 4: the slope at the fastest edge leaves out the
+# decoder's own capacitance
 DECODER = "alder_gcdec_1"
-SLICES = 8
-WIRE_PF = SLICES * 5.28 * 1.69121e-4    # the flow's layer RC for Metal2, one slice pitch each
-# hand sum of the characteriser cross-checks reference, section 4, on the netlist of
-# `signoff extract signoff/alder.toml alder_gcdec_1` (2026-12-20)
-DECODER_S0_OWN_PF = 0.00752
-S0_PULLUP_UA = 126.85                   # MS0PA + MS0PB, both halves, S0 held at VSS
-FAST_SLEW_NS = 0.0186
+S0_PULLUP_UA = 113.92       # MS0PA, MS0PB in series, S0 held at VSS
+S1B_PULLDOWN_UA = 167.29    # MS1BNA, MS1BNB in series, S1B held at VDD
 
 
-def decoder_cell() -> Group:
-    return library_cell(DECODER)
+def decoder_arc(output: str, related: str, kind: str) -> Table:
+    found = pins(library_cell(DECODER))
+    assert output in found, f"{DECODER} has no pin {output}"
+    arcs = [t.group for t in timings(found[output]) if t.related_pin == related]
+    assert len(arcs) == 1, f"{DECODER}: {len(arcs)} timing groups of {output} from {related}, expected 1"
+    return one_table(arcs[0], kind)
 
 
-def at_load(t: Table, slew: float, load: float) -> float:
-    """Linear in load between the two index points around it, at an index slew."""
-    assert slew in t.index_1, f"no row at {slew} ns"
-    row = t.values[t.index_1.index(slew)]
-    for i in range(len(t.index_2) - 1):
-        low, high = t.index_2[i], t.index_2[i + 1]
-        if low <= load <= high:
-            return row[i] + (row[i + 1] - row[i]) * (load - low) / (high - low)
-    raise AssertionError(f"{load} pF lies outside the table's loads")
+def stack_slope_ns_per_pf(current_ua: float) -> float:
+    return 0.69 * 0.75 * 1.2 / (current_ua * 1e-3)
 
 
-def select_load_pf() -> float:
-    s0 = pin("S0")
-    assert "rise_capacitance" in s0.attributes, f"{CELL} S0 has no rise_capacitance"
-    return SLICES * float(s0.attributes["rise_capacitance"]) + WIRE_PF
+def table_slope_ns_per_pf(t: Table) -> float:
+    return (at(t, 0.0186, 0.3) - at(t, 0.0186, 0.18)) / (0.3 - 0.18)
 
 
-def decoder_s0_rise_ns() -> float:
-    found = pins(decoder_cell())
-    assert "S0" in found, f"{DECODER} has no pin S0"
-    arcs = [t.group for t in timings(found["S0"]) if t.related_pin == "GC"]
-    assert len(arcs) == 1, f"{DECODER}: {len(arcs)} timing groups of S0 from GC, expected 1"
-    return at_load(one_table(arcs[0], "cell_rise"), FAST_SLEW_NS, select_load_pf())
+def test_decoder_s0_rise_slope_matches_its_series_pullup():
+    assert within(table_slope_ns_per_pf(decoder_arc("S0", "GC", "cell_rise")), stack_slope_ns_per_pf(S0_PULLUP_UA))
 
 
-def series_pullup_rc_ns() -> float:
-    r_kohm = 0.75 * 1.2 / (S0_PULLUP_UA * 1e-3)
-    return 0.69 * r_kohm * (select_load_pf() + DECODER_S0_OWN_PF)
+def test_decoder_s1b_fall_slope_matches_the_nand_pulldown():
+    assert within(table_slope_ns_per_pf(decoder_arc("S1B", "SIN", "cell_fall")),
+                  stack_slope_ns_per_pf(S1B_PULLDOWN_UA))
 
 
-def test_load_interpolation_is_linear_and_refuses_points_outside():
-    t = Table([0.0186], [0.001, 0.0234], [[0.1, 0.2]])
-    assert at_load(t, 0.0186, 0.0122) == pytest.approx(0.15)
-    with pytest.raises(AssertionError):
-        at_load(t, 0.0186, 0.03)
-
-
-def test_decoder_s0_rise_matches_series_pullup_rc():
-    assert within(decoder_s0_rise_ns(), series_pullup_rc_ns())
+def test_decoder_edges_of_the_weaker_stack_are_the_slower():
+    # the series PMOS pull-up of S0 is weaker than the series NMOS pull-down of S1B
+    estimates = {("S0", "GC", "cell_rise"): S0_PULLUP_UA, ("S1B", "SIN", "cell_fall"): S1B_PULLDOWN_UA}
+    weaker = min(estimates, key=estimates.get)
+    stronger = max(estimates, key=estimates.get)
+    assert table_slope_ns_per_pf(decoder_arc(*weaker)) > table_slope_ns_per_pf(decoder_arc(*stronger))

@@ -7,8 +7,9 @@ against a hand sum, and the internal energy of OP0 → OUT against a second, han
 simulation. `tests/test_crosschecks.py` holds the Liberty to the hand and
 second-simulation values below within a factor of 1.5, so a figure off by a factor of 2
 fails. A swapped edge fails the energy check by size and the delay check by order
-(section 1). A fourth check holds alder_gcdec_1's S0 rise from GC, into the select load of
-a word of 8 slices, to the RC of its series pull-up (section 4). A fifth holds the delays
+(section 1). A fourth check holds the load slopes of alder_gcdec_1's S0 rise through its
+NOR2's series pull-up and its S1B fall through its NAND2's series pull-down to those
+stacks' drive (section 4). A fifth holds the delays
 that the characteriser itself writes for a test inverter to the inverter's drive
 (section 5).
 
@@ -16,11 +17,10 @@ that the characteriser itself writes for a test inverter to the inverter's drive
 
 | figures | command | date |
 |---|---|---|
-| Liberty alder_typ_1p20V_25C | `make lib` (every drawn cell, three corners; issue 14) | 2026-12-20 |
+| Liberty alder_typ_1p20V_25C | `make lib` (every drawn cell, three corners; issue 16) | 2026-12-20 |
 | saturation currents of MI2N, MI2P | `ngspice -b idsat.sp`, deck in section 1 | 2026-12-20 |
 | second-simulation energies | `signoff sim signoff/alder.toml crosscheck_energy --corner typ_1p20V_25C` | 2026-12-20 |
-| current of alder_gcdec_1's S0 pull-up | `ngspice -b idsat_s0.sp`, deck in section 4 | 2026-12-20 |
-| alder_gcdec_1's devices and capacitors on S0 | `make gds CELLS=alder_gcdec_1`, `signoff extract signoff/alder.toml alder_gcdec_1`, then the command in section 4 | 2026-12-20 |
+| currents of alder_gcdec_1's S0 pull-up and S1B pull-down | `ngspice -b idsat_dec.sp`, deck in section 4 (issue 16) | 2026-12-20 |
 | saturation currents of t_inv's devices | `ngspice -b idsat_inv.sp`, deck in section 5 | 2026-12-20 |
 | t_inv's delays at one point | `run.characterise` as in `test_inverter_delay_in_ngspice_matches_its_drive` (`tests/test_char.py`) | 2026-12-20 |
 
@@ -178,110 +178,63 @@ averages OP1 = 0 and 1, and it steps at 1 ps where the characteriser's step foll
 truncation error up to 200 ps. It therefore catches a wrong sign, unit, window or load
 term, but not an error of the netlist or of the definition.
 
-## 4. Decoder S0 rise against its series pull-up
+## 4. Decoder S0 rise and S1B fall against their series stacks
 
-alder_gcdec_1 raises S0 when GC falls while SIN = 0. The pull-up is two parallel halves,
-each a series pair: MS0PA (gate GC) at VDD and MS0PB (gate SIN) at S0, 640 nm each,
-L 130 nm, so 1280 nm per device in all. In a word, S0 drives the S0 pins of 8
-alder_slice2f0_1 and the Metal2 wire across them. The check compares the Liberty's
-cell_rise of S0 from GC at that load with 0.69·R·C.
+alder_gcdec_1 (issue 16) makes S0 = NOR(SIN, GC) and S1B = NAND(SIN, GCB). S0 rises
+through two PMOS in series, MS0PB (gate GC) at VDD and MS0PA (gate SIN) at S0, 1160 nm
+each. S1B falls through two NMOS in series, MS1BNB (gate GCB) at S1B and MS1BNA (gate
+SIN) at VSS, 800 nm each. As in section 1, the delay per unit of extra load at the
+fastest input edge is the stack's alone, 0.69·R with R = (3/4)·VDD/I, and the slope
+leaves out the decoder's own capacitance on the net. The Liberty slope is the delay at
+0.3 pF less the delay at 0.18 pF, over 0.12 pF, at input slew 0.0186 ns: S0's cell_rise
+from GC and S1B's cell_fall from SIN.
 
-R is (3/4)·VDD/I, where I is the current of the whole pull-up into S0 held at VSS, with SIN
-and GC at VSS, from one DC operating point of the extracted decoder. The deck runs as in
-section 1, with `$PDK_ROOT` and the project's root written out.
+I is the current of the whole stack into its output held at the far rail, from one DC
+operating point of the extracted decoder (`signoff extract signoff/alder.toml
+alder_gcdec_1`). The deck runs as in section 1, with `$PDK_ROOT` and the project's root
+written out.
 
 ```
-current of alder_gcdec_1's S0 pull-up at VDD = 1.2 V, 25 C, mos_tt
+pull-up of S0 and pull-down of S1B of alder_gcdec_1 at VDD = 1.2 V, 25 C, mos_tt
 .lib '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib' mos_tt
 .include '$ROOT/build/extracted/alder_gcdec_1.spice'
 .temp 25
 vdd VDD 0 1.2
 vss VSS 0 0
-vsin SIN 0 0
-vgc GC 0 0
-vs0 S0 0 0
-xdec SIN GC S0 S0B S1 S1B GCB VDD VSS alder_gcdec_1
+
+* S0 held at VSS with SIN = GC = 0: the series pull-up MS0PA, MS0PB
+vsin_a SIN_A 0 0
+vgc_a GC_A 0 0
+vs0_a S0_A 0 0
+xa SIN_A GC_A S0_A S0B_A S1_A S1B_A GCB_A VDD VSS alder_gcdec_1
+
+* S1B held at VDD with SIN = 1, GC = 0 (GCB = 1): the series pull-down of NAND2 S1B
+vsin_b SIN_B 0 1.2
+vgc_b GC_B 0 0
+vs1b_b S1B_B 0 1.2
+xb SIN_B GC_B S0_B S0B_B S1_B S1B_B GCB_B VDD VSS alder_gcdec_1
 .control
 op
-let i_pullup = i(vs0)
-print i_pullup
+let i_s0_pullup = i(vs0_a)
+let i_s1b_pulldown = -i(vs1b_b)
+print i_s0_pullup i_s1b_pulldown
 .endc
 .end
 ```
 
-I is 126.85 uA, so R is 7.095 kOhm.
+| figure | stack | I (uA) | R (kOhm) | hand 0.69·R (ns/pF) | Liberty (ns/pF) | Liberty / hand |
+|---|---|---|---|---|---|---|
+| S0 cell_rise slope from GC | MS0PA, MS0PB in series | 113.92 | 7.900 | 5.451 | 5.539 | 1.02 |
+| S1B cell_fall slope from SIN | MS1BNA, MS1BNB in series | 167.29 | 5.380 | 3.712 | 3.727 | 1.00 |
 
-C has three parts. The Liberty table is read at the first two, the load outside the cell;
-the third lies inside the cell, where the table's delays already hold it, but an RC
-estimate must count it.
+The Liberty slopes come from S0's cell_rise of 1.03037 and 1.6951 ns and S1B's cell_fall
+of 0.697215 and 1.14449 ns at 0.18 and 0.3 pF. The two estimates differ by a factor of
+1.47, just inside the tolerance, so the test also holds their order: the weaker stack,
+S0's PMOS pair, must give the steeper slope.
 
-| term | inputs | fF |
-|---|---|---|
-| slices' S0 pins | 8 × alder_slice2f0_1 S0 rise_capacitance, 1.41628 fF (Liberty, typ_1p20V_25C) | 11.330 |
-| Metal2 wire | 8 × 5.28 µm × 1.69121e-4 pF/µm, the flow's layer RC for Metal2 | 7.144 |
-| the decoder's own S0 | hand sum below | 7.52 |
-| sum | | 25.99 |
-
-The decoder's own S0 capacitance follows the rules of section 2, with its model values,
-and with the device sizes, areas, perimeters and capacitors of the decoder's extracted
-netlist, made by `make gds CELLS=alder_gcdec_1` and
-`signoff extract signoff/alder.toml alder_gcdec_1` (2026-12-20). GC and S0B swing
-against S0, so overlaps and wiring to them count twice.
-
-| term | inputs | fF |
-|---|---|---|
-| select inverter channels | MB0N 2 × 300 nm, MB0P 2 × 500 nm | 2.051 |
-| select inverter overlaps | source side once, S0B side twice | 1.428 |
-| NOR2 junctions on S0 | four NMOS halves of 300 nm, A 0.057 µm², P 0.68 µm; two MS0PB halves of 640 nm, A 0.1216 µm², P 1.02 µm | 0.566 |
-| NOR2 overlaps on S0 | NMOS with gate SIN once, with gate GC twice; MS0PB once | 0.934 |
-| wiring on S0 | 1.896 fF to the other nets (below); the 0.563 fF to GC and the 0.081 fF to S0B again | 2.540 |
-| sum | | 7.52 |
-
-The wiring term is the extracted capacitors between S0 and another net:
-
-| net | fF |
-|---|---|
-| GC | 0.5630 |
-| S0B | 0.0806 |
-| SIN | 0.0876 |
-| SINB | 0.0146 |
-| VDD | 0.4385 |
-| VSS | 0.6894 |
-| X0A, X0B | 0.0224 |
-| sum | 1.896 |
-
-The extracted netlist names SINB `sinb` and X0A and X0B `net_2_53_2_635` and
-`net_3_55_2_635`. This command, run in the project's root, lists the capacitors and
-adds them, those to GC and S0B twice:
-
-```
-awk '$1 ~ /^Cw/ && ($2 == "S0" || $3 == "S0") {
-       other = ($2 == "S0") ? $3 : $2; twice = (other == "GC" || other == "S0B")
-       printf "%-16s %.4f fF%s\n", other, $4 * 1e15, twice ? ", twice" : ""
-       sum += $4 * (1 + twice) }
-     END { printf "wiring on S0 %.4f fF\n", sum * 1e15 }' build/extracted/alder_gcdec_1.spice
-```
-
-MS0PB's channels and the two inner nodes X0A and X0B are left out: they lie inside the
-pull-up, charged from VDD through MS0PA. By the same rules they would add 3.45 fF
-(channels 1.783, junctions 0.539, overlaps to GC twice 0.735, overlaps to SIN 0.367,
-wiring 0.022).
-
-The Liberty figure is alder_gcdec_1's S0 cell_rise from GC at input slew 0.0186 ns, the
-table's fastest edge, as in section 1, interpolated linearly in load between 0.001 and
-0.0234 pF to the 18.47 fF outside the cell.
-
-| figure | R (kOhm) | C (fF) | hand 0.69·R·C (ns) | Liberty (ns) | Liberty / hand |
-|---|---|---|---|---|---|
-| S0 cell_rise from GC | 7.095 | 25.99 | 0.1273 | 0.1395 | 1.10 |
-
-The decoder's own capacitance is more than a quarter of C. Without it the estimate would be
-0.0904 ns, and the Liberty 1.54 times that, outside the test's tolerance for a correct
-table; with the inner nodes counted whole it would be 0.1441 ns, and the Liberty 0.97 of
-it. The estimate has no term for the input edge, so the check reads the fastest edge;
-at the word's 0.0966 ns the table gives 0.1647 ns, 1.29 times the estimate. A Liberty
-figure twice as large (0.279 ns) or half as large (0.070 ns) lies outside the factor of
-1.5.
+Until issue 16 this section held the inverter-complement decoder's S0 rise at a word's
+select load, with a hand sum of the decoder's own capacitance on S0; that decoder is
+gone, and the slope form needs no such sum.
 
 ## 5. Test inverter delay against its drive
 
