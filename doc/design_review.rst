@@ -64,23 +64,21 @@ First review
      - high
      - Slice functions on their own pins; select and GC arcs are the project's own test:
        alder_gcdec_1 driving 8 slices in ngspice against OpenSTA.
-     - alder_slice2f0_1's Liberty function is written on its own pins. Its S0 and S1
-       arcs move the decoder's outputs together (the least legal group, for example S0,
-       S0B and GC from the gated state), so OpenSTA can time through the selects;
-       sign-off notes them as not simulated. The word bench (``benches/word.sp``, spec
-       row ``word_gap`` in ``signoff/alder.toml``, ``signoff run`` of 2026-12-20 in
-       issue 8) runs the extracted alder_gcdec_1 into 8 extracted slices on Metal2 and
-       compares the far OUT with OpenSTA on the committed Liberty
-       (``python3 -m alder.word``, ``tests/test_word.py``). SIN to OUT agrees within
-       7.1 to 10.5 %, GC rising to OUT rising within 7.8 to 10.7 %, OpenSTA fast. GC to
-       OUT falling is 23 to 29 % slow in OpenSTA, which times it through the decoder's
-       S1 while MN1 pulls N1 down from GC directly. Open: both gaps, in the pending row
-       ``alder:spec:word_gap``; the rising edges miss because the S1 arc moves S1B with
-       S1 while the decoder's S1B falls 115 ps later. ``signoff sim signoff/alder.toml
-       select_skew --corner typ_1p20V_25C`` of 2026-12-20 (issue 15; bench
-       ``benches/select_skew.sp``, extracted slice, edges of 0.0966 ns and 0.0234 pF on
-       OUT) gives 191.7 ps from S1 to OUT rising with S1B together and 281.3 ps with
-       S1B 115 ps late.
+     - alder_slice2f0_1's Liberty function is written on its own pins, GC among them
+       (issue 16). Its S0, S1 and GC arcs move the decoder's outputs together (the least
+       legal group, for example S0, S0B and GC from the gated state), so OpenSTA can
+       time through the selects; sign-off notes them as not simulated. The word bench
+       (``benches/word.sp``, spec row ``word_gap`` in ``signoff/alder.toml``) runs the
+       extracted alder_gcdec_1 into 8 extracted slices on Metal2 and compares the far
+       OUT with OpenSTA on the committed Liberty (``python3 -m alder.word``,
+       ``tests/test_word.py``). In ``signoff run`` of 2026-12-20 (issue 16) SIN to OUT
+       falling and GC to OUT rising agree within 4.2 to 9.2 %; SIN to OUT rising and GC
+       to OUT falling are 25 to 29 % slow in OpenSTA (row R12). Open in the pending row
+       ``alder:spec:word_gap``. With the inverter-complement decoder of issue 8, S1B
+       fell 115 ps after S1: ``signoff sim signoff/alder.toml select_skew --corner
+       typ_1p20V_25C`` of 2026-12-20 (issue 15; bench ``benches/select_skew.sp``,
+       extracted slice, edges of 0.0966 ns and 0.0234 pF on OUT) gives 191.7 ps from S1
+       to OUT rising with S1B together and 281.3 ps with S1B 115 ps late.
    * - R5
      - The routed block's one-of-each instances are deleted as dead logic.
      - ORFS's floorplan removes a mux2_1 whose output is open.
@@ -123,12 +121,31 @@ First review
        mux2_1 S to X plus and2_1.
      - high
      - A SIN-to-OUT budget at 8 slices; one decoder per at most N slices.
-     - Not met. alder_gcdec_1 is sized for 8 slices (``cells/alder_gcdec_1.cdl`` gives
-       the reasons); in the word bench of issue 8 SIN to OUT at the far slice takes
-       502 ps rising and 389 ps falling at typ_1p20V_25C, against 240 and 239 ps for
-       sg13g2_mux2_1 S to X into sg13g2_and2_1 at the same 0.0234 pF (796 and 612 ps
-       against 369 and 371 ps at slow_1p08V_125C). Open in the pending row
-       ``review1:R8:word_delay_budget``; N, and the study's slack rows, follow from it.
+     - Not met. In ``signoff run signoff/alder.toml`` of 2026-12-20 (issue 16; word
+       bench ``benches/word.sp``, SIN and GC from sg13g2_inv_1, extracted cells on
+       Metal2, 0.0234 pF on each OUT) the far OUT takes, in ps, SIN rising / falling and
+       GC falling / rising to OUT:
+
+       ==================  ===============  ===============  ===============
+       word                typ_1p20V_25C    slow_1p08V_125C  fast_1p32V_m40C
+       ==================  ===============  ===============  ===============
+       kit, nor4_1         448 / 402        691 / 631        300 / 276
+                           270 / 304        420 / 467        183 / 202
+       alder 8, nor4_1     397 / 396        621 / 621        265 / 264
+                           347 / 476        541 / 751        237 / 319
+       alder 8, inv_1      366 / 373        568 / 582        245 / 248
+                           364 / 446        567 / 700        250 / 301
+       alder 4, nor4_1     403 / 373        625 / 582        269 / 255
+                           383 / 458        599 / 721        259 / 307
+       alder 4, inv_1      372 / 350        574 / 545        251 / 240
+                           397 / 430        619 / 673        269 / 291
+       ==================  ===============  ===============  ===============
+
+       The kit word with operands on inv_1 is within 3 ps of its nor4_1 row. With the
+       NAND-complement alder_gcdec_1 SIN to OUT is faster than the kit word at every
+       corner; GC to OUT is 28 to 61 % slower at 8 slices and 41 to 54 % at 4, where two
+       decoders load GC's inverter. No decoder for 4 slices fits the word's 223.2 um2
+       (CDL of alder_gcdec_1). Open in the pending row ``review1:R8:word_delay_budget``.
    * - R9
      - The power study drops N1's charge, which the operand driver supplies through the
        transmission gate.
@@ -257,9 +274,16 @@ changed.
      - The word's gap row (at most 10 %) holds the slices' select and GC arcs to the
        decoder as it drives them; where it is missed, those arcs are characterised with
        the complements offset by the decoder's measured delay.
-     - Open: issue 16 (decoder with parallel complements) builds the NAND decoder and
-       the offset arcs. The gap is measured by ``benches/word.sp`` and stays in the
-       pending row ``alder:spec:word_gap``.
+     - Issue 16. alder_gcdec_1 makes S0B and S1B with NAND2s, at most two stages from
+       SIN and GC, and the slice's function is written with GC, so its Liberty has GC
+       arcs through MN1; its select and GC arcs move the partners together. OpenSTA's
+       worst path still runs through the decoder's S1 and keeps the slice's slowest S1
+       table, which serves moves that the decoder makes at different partner times: the
+       gap stays in the pending row ``alder:spec:word_gap``. Offsetting the partners by
+       the decoder's delays, the issue's fallback, was built and run at
+       typ_1p20V_25C (``make lib`` and ``signoff sim signoff/alder.toml word`` of
+       2026-12-20 on branch i16 at a122a85, not merged): the gap grew from 28.5 % with
+       the partners together to 49.85 %, so the offsets were taken out again.
    * - R13
      - SIN changing while GC rises makes S1B (or S0B) dip below VDD, which inverted
        complements could not do.
@@ -269,8 +293,15 @@ changed.
      - The decoder's Liberty carries SIN's setup and hold to GC rising, the hold cells'
        latch groups carry them too, the study's SDC applies them, and a bench moves SIN
        a set time after GC.
-     - Open: issue 16, item 4 (the decoder's constraint and its bench); the hold cells
-       follow in the hold-family issue.
+     - Issue 16. alder_gcdec_1's Liberty carries SIN's setup and hold to GC rising
+       (``alder/char/constraint.py``, ``tests/test_constraint.py``; README, section
+       *Cells drawn so far*). In ``signoff sim signoff/alder.toml sin_after_gc --corner
+       typ_1p20V_25C`` of 2026-12-20 (bench ``benches/sin_after_gc.sp``), behind a GC
+       edge of 0.0186 ns OUT stays within 0.004 % of VDD of VSS for SIN at any time from
+       0 ps after GC; behind a GC edge of 1.263 ns, SIN rising at 0 ps takes the far
+       OUT to 71.9 % of VDD and at 50 ps leaves it within 0.003 %. The own-decoder cells
+       keep inverted complements, which GC holds, and carry no such constraint. Open:
+       the hold cells' latch groups and the study's SDC.
    * - R14
      - CI at ten cells overruns the specification's 60 minutes if ``make libcheck``
        re-runs a 3 x 3 corner of every table.
@@ -310,8 +341,10 @@ changed.
        GC drives the decoder's inputs (14 to 27 fF), 100 to 145 ps behind an inv_1.
      - medium
      - SIN and GC are driven by sg13g2_inv_1 in both words.
-     - Open: issue 16, item 3 (the word bench with inv_1 drivers and the kit's GC path).
-
+     - Issue 16. ``benches/word.sp`` drives SIN and GC of every word, alder and kit,
+       from its own sg13g2_inv_1, and measures from the inverters' common input ramps;
+       ``python3 -m alder.word`` gives OpenSTA the same drivers. The figures are in row
+       R8.
 
 Reading of the whole project (issue 15)
 ---------------------------------------

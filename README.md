@@ -56,8 +56,8 @@ utilisation, the detailed router's and the antenna check's violations and the wo
 setup and hold slack, and fails on any routing or antenna violation, on negative slack,
 and on a figure that it cannot read: sign-off's `routed` check runs only the kit's DRC
 and LVS on `build/block/6_final.gds`, and no antenna rules. In `make block` of
-2026-12-20 (issue 15) the block met its 3.0 ns clock at typ_1p20V_25C with 1.263 ns of
-setup slack and 0.397 ns of hold slack, on 7,803.7 um2 of core at 52.1 % utilisation,
+2026-12-20 (issue 16) the block met its 3.0 ns clock at typ_1p20V_25C with 1.415 ns of
+setup slack and 0.403 ns of hold slack, on 7,803.7 um2 of core at 52.2 % utilisation,
 with no routing or antenna violation.
 
 Liberty is made apart from these, before it is committed:
@@ -94,28 +94,29 @@ sign-off also checks a kit-cell table halfway between its points. The kit refere
 holds sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_1 (whose output rises through three
 series PMOS), sg13g2_mux2_1 and sg13g2_and2_1.
 
-`make lib` of 2026-12-20 (issue 14), from scratch, on 5 workers, took 9.3 min (556 s of
+`make lib` of 2026-12-20 (issue 16), from scratch, on 8 workers, took 8.7 min (517 s of
 characterisation):
 
 | cell | corner | simulations | CPU s | longest process (s) |
 |---|---|---|---|---|
-| alder_gcdec_1 | typ_1p20V_25C | 190 | 81 | 53 |
-| alder_gcdec_1 | slow_1p08V_125C | 253 | 89 | 55 |
-| alder_gcdec_1 | fast_1p32V_m40C | 162 | 71 | 42 |
-| alder_mux2f0_1 | typ_1p20V_25C | 692 | 295 | 95 |
-| alder_mux2f0_1 | slow_1p08V_125C | 692 | 286 | 98 |
-| alder_mux2f0_1 | fast_1p32V_m40C | 692 | 266 | 90 |
-| alder_mux2f0_2 | typ_1p20V_25C | 692 | 358 | 123 |
-| alder_mux2f0_2 | slow_1p08V_125C | 692 | 396 | 133 |
-| alder_mux2f0_2 | fast_1p32V_m40C | 692 | 317 | 111 |
-| alder_slice2f0_1 | typ_1p20V_25C | 666 | 156 | 55 |
-| alder_slice2f0_1 | slow_1p08V_125C | 666 | 169 | 59 |
-| alder_slice2f0_1 | fast_1p32V_m40C | 666 | 158 | 58 |
+| alder_gcdec_1 | typ_1p20V_25C | 1,058 | 307 | 268 |
+| alder_gcdec_1 | slow_1p08V_125C | 1,141 | 300 | 244 |
+| alder_gcdec_1 | fast_1p32V_m40C | 1,058 | 301 | 256 |
+| alder_mux2f0_1 | typ_1p20V_25C | 692 | 259 | 92 |
+| alder_mux2f0_1 | slow_1p08V_125C | 692 | 240 | 76 |
+| alder_mux2f0_1 | fast_1p32V_m40C | 692 | 240 | 84 |
+| alder_mux2f0_2 | typ_1p20V_25C | 692 | 325 | 111 |
+| alder_mux2f0_2 | slow_1p08V_125C | 692 | 306 | 96 |
+| alder_mux2f0_2 | fast_1p32V_m40C | 692 | 294 | 99 |
+| alder_slice2f0_1 | typ_1p20V_25C | 890 | 214 | 70 |
+| alder_slice2f0_1 | slow_1p08V_125C | 890 | 199 | 60 |
+| alder_slice2f0_1 | fast_1p32V_m40C | 890 | 200 | 60 |
 
 A simulation is one copy of the cell through one transient. The twelve fragments took
-7,165 simulations and 2,642 CPU s, 220 CPU s per cell and corner, within the plan's 400.
-The decoder's count differs between corners because its windows were doubled where its
-outputs had not settled.
+10,079 simulations and 3,185 CPU s, 265 CPU s per cell and corner, within the plan's
+400. The decoder's longest process is its setup and hold, 896 simulations of its own;
+its count differs between corners because its windows were doubled where its outputs had
+not settled. The slice's GC arcs add 224 simulations to each of its fragments.
 
 ### Characterisation in CI
 
@@ -124,7 +125,8 @@ cells would not fit the specification's 60 minutes on two cores. CI runs `make
 libcheck` instead. It extracts every drawn cell from the layout just built and re-runs,
 with the same characteriser, one point of every table of every arc of every drawn cell
 at every corner: the middle slew and the middle load (0.3294 ns, 0.0648 pF), with the
-pins' own energy at the middle slew, and every pin capacitance and leakage state at
+pins' own energy at the middle slew, the decoder's setup and hold of SIN at their middle
+point (1.263 ns, 1.263 ns), and every pin capacitance and leakage state at
 typ_1p20V_25C. A delay or slew table's value at that point is taken at the side state
 that was slowest there when the committed table was made, which the committed Liberty
 records in each timing group (`alder_slowest_cell_rise` and its three siblings, declared
@@ -194,33 +196,54 @@ Liberty apart. In `signoff run signoff/alder.toml --only faults` of 2026-12-20 (
 
 ## Cells drawn so far
 
-Sizes from `make` and `signoff run signoff/alder.toml` of 2026-12-20 (issue 8); the four
-cells pass the kit's DRC, LVS, the LEF and abutment checks there. Every pin that only
-reaches gates is a Metal1 bar 0.21 um wide, room for a Via1 with its enclosures: with
-0.16 um bars the detailed router found no access point on alder_mux2f0_1's SIN and
-alder_slice2f0_1's S0 and S0B, and the slice needs one site more for the wider bars.
+Sizes from `make` of 2026-12-20 (issue 16 for alder_gcdec_1, issue 8 for the others); the
+four cells pass the kit's DRC, LVS, the LEF and abutment checks in `signoff run
+signoff/alder.toml` of the same issues. Every pin that only reaches gates is a Metal1 bar
+0.21 um wide, room for a Via1 with its enclosures: with 0.16 um bars the detailed router
+found no access point on alder_mux2f0_1's SIN and alder_slice2f0_1's S0 and S0B, and the
+slice needs one site more for the wider bars.
 
 | cell | function | sites | area (um2) | against the kit cells it replaces |
 |---|---|---|---|---|
-| alder_slice2f0_1 | OUT = S0&OP0 \| S1&OP1 (force-0 slice; GC pulls N1 to VSS) | 11 | 19.958 | mux2_1 + and2_1: 15 sites, 27.216 um2 |
-| alder_gcdec_1 | S0 = !(SIN\|GC), S1 = !(!SIN\|GC), S0B, S1B their complements, GCB = !GC | 19 | 34.474 | inv_1 + 2 nor2_1 + 3 inv_1: 20 sites, 36.288 um2 |
+| alder_slice2f0_1 | OUT = !GC & (S0&OP0 \| S1&OP1) (force-0 slice; GC pulls N1 to VSS) | 11 | 19.958 | mux2_1 + and2_1: 15 sites, 27.216 um2 |
+| alder_gcdec_1 | S0 = !(SIN\|GC), S1 = !(!SIN\|GC), S0B = NAND(!SIN, !GC), S1B = NAND(SIN, !GC), GCB = !GC | 23 | 41.731 | inv_1 + 2 nor2_1 + 3 inv_1: 20 sites, 36.288 um2 |
 | alder_mux2f0_1 | OUT = !GC & (SIN ? OP1 : OP0), own decoder | 26 | 47.174 | mux2_1 + and2_1: 15 sites, 27.216 um2 |
 | alder_mux2f0_2 | as alder_mux2f0_1, drive 2 | 30 | 54.432 | mux2_2 + and2_2: 17 sites, 30.845 um2 |
 
 The own-decoder cells are larger than the pairs they replace, as the architecture expects
 of a cell that carries a whole decoder; the saving is per word. A word of 8 slices and
-one decoder takes 194.1 um2 against 223.2 um2 for 8 mux2_1 + and2_1 and the inverter
+one decoder takes 201.4 um2 against 223.2 um2 for 8 mux2_1 + and2_1 and the inverter
 for GCB.
 
+alder_gcdec_1 makes each complement with its own NAND2 (issue 16), so that every select
+is at most two gate stages from SIN and from GC; its CDL gives the sizing sweep
+(`benches/decoder_sizing.py`) that chose it. The own-decoder cells keep S0B and S1B
+inverted from S0 and S1: with the NAND2s the generator found no clean layout for
+alder_mux2f0_1 in 55 column orders at spreads 2 to 7 (issue 16), since each gate's
+output joins its NMOS and PMOS across the channel and the cell's other nets can pass it
+only on GatPoly.
+
 The four cells have Liberty at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C
-(`lib/`, from `make lib` of 2026-12-20, issue 8) and Verilog models (`verilog/`);
-sign-off's logic, liberty and arcs checks pass for all four at the three corners. The
-slice's S0 and S1 arcs move the decoder's outputs together, as `legal` in
+(`lib/`, from `make lib` of 2026-12-20, issue 16) and Verilog models (`verilog/`). The
+slice's function is written with GC, so its Liberty has GC arcs through MN1 beside the
+S0 and S1 arcs. Its S0, S1 and GC arcs move the decoder's outputs together, as `legal` in
 `signoff/alder.toml` allows, with OP0 and OP1 held by sg13g2_nor4_1 (at 1) and
 sg13g2_nand4_1 (at 0), the kit's weakest drive-1 pull-up and pull-down; sign-off
-simulates only its OP0 and OP1 arcs. The decoder's select inverters follow S0 and S1,
-which carry the same load, so its runs settle for 15 ns after each edge where the
-others take 6 ns.
+simulates only its OP0 and OP1 arcs, and notes the others as not simulated.
+
+alder_gcdec_1's Liberty carries SIN's setup and hold to GC rising
+(`non_seq_setup_rising` and `non_seq_hold_rising` on pin SIN, on the kit's
+CONSTRAINT_4x4 index of SIN's slew by GC's; `alder/char/constraint.py`). A SIN edge
+that comes before GCB has fallen pulls down the complement that it selects
+(S1B = NAND(SIN, GCB), S0B = NAND(SINB, GCB)), opening that transmission gate's PMOS
+after gating has begun. The hold is the earliest SIN edge after GC, both at 50 %, at
+which that complement stays within 10 % of VDD; the setup is the latest SIN edge before
+GC at which it still comes within 10 % of VSS. Each is found by bisection in 12 steps
+with every output loaded by 0.0234 pF, and written on the safe side of the last step.
+`make libcheck` re-makes the point at 1.263 ns and 1.263 ns the same way. Sign-off's
+arcs check does not simulate these groups; the bench `benches/sin_after_gc.sp` shows
+them in a force-0 word. The own-decoder cells have none: their complements follow S0
+and S1, which GC holds low.
 
 Two benches run on the extracted netlists at every corner. `benches/forced.sp` raises
 GC while the selected operand is 1 and then toggles OP0 and OP1 out of phase at
