@@ -24,8 +24,7 @@ SLEWS_NS = (0.0186, 0.51636, 1.263, 2.5074)
 TEMPLATE = "CONSTRAINT_4x4"
 
 # every output at the kit's index load nearest a word's select net (eight slices' gates
-# and Metal2, about 17 fF); a cell with its own decoder is judged on the complement
-# inside it, which nothing outside loads
+# and Metal2, about 17 fF)
 LOAD_PF = 0.0234
 
 # The bracket runs from SIN's edge ending MARGIN_NS before GC's begins to SIN's edge
@@ -187,7 +186,7 @@ def deck(cell: CellView, corner: Corner, models: Path, offsets: dict[Key, float]
             elif port in cell.outputs:
                 nodes.append(f"o{probe.tag}_{port}".lower())
             elif port in cell.inputs:
-                # an operand of a cell with its own decoder, at 1 as a PMOS passes it
+                # any other input at 1, the level that a PMOS passes
                 nodes.append("d")
             else:
                 raise CharError(f"{cell.name}: port {port} is neither input, output nor supply")
