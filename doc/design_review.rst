@@ -282,7 +282,7 @@ changed.
        gap stays in the pending row ``alder:spec:word_gap``. Offsetting the partners by
        the decoder's delays, the issue's fallback, was built and run at
        typ_1p20V_25C (``make lib`` and ``signoff sim signoff/alder.toml word`` of
-       2026-12-20 on branch i16 at a122a85, not merged): the gap grew from 28.5 % with
+       2026-12-20 at a122a85, taken out again in 5bd8cc0): the gap grew from 28.5 % with
        the partners together to 49.85 %, so the offsets were taken out again.
    * - R13
      - SIN changing while GC rises makes S1B (or S0B) dip below VDD, which inverted
