@@ -282,8 +282,8 @@ changed.
        gap stays in the pending row ``alder:spec:word_gap``. Offsetting the partners by
        the decoder's delays, the issue's fallback, was built and run at
        typ_1p20V_25C (``make lib`` and ``signoff sim signoff/alder.toml word`` of
-       2026-12-20 at a122a85, taken out again in 5bd8cc0): the gap grew from 28.5 % with
-       the partners together to 49.85 %, so the offsets were taken out again.
+       2026-12-20 at a122a85): the gap grew from 28.5 % with the partners together to
+       49.85 %, so 5bd8cc0 took the offsets out again.
    * - R13
      - SIN changing while GC rises makes S1B (or S0B) dip below VDD, which inverted
        complements could not do.
