@@ -222,10 +222,11 @@ def word_delays(measures: Mapping[str, float]) -> dict[str, float]:
     return out
 
 
-def parse_ngspice(text: str) -> dict[str, float]:
-    """The word bench's far-OUT delays in ns, one `name = number` line each."""
+def read_delays(text: str, names: Mapping[str, str]) -> dict[str, float]:
+    """Delays in ns from a bench's log, one `name = number` line each; `names` says what
+    each measures, for the message when one is missing."""
     found = {}
-    for name, what in measure_names().items():
+    for name, what in names.items():
         lines = [l for l in text.splitlines() if re.match(rf"^\s*{name}\s*=", l)]
         if not lines:
             raise WordError(f"{name}: no ngspice measure in the bench's log ({what})")
@@ -235,10 +236,15 @@ def parse_ngspice(text: str) -> dict[str, float]:
         if not m:
             raise WordError(f"{name}: ngspice measure failed: {lines[0].strip()!r}")
         value = float(m.group(1))
-        if not value > 0:
-            raise WordError(f"{name}: ngspice delay {value} ns is not positive")
+        if not value > 0 or math.isinf(value):
+            raise WordError(f"{name}: ngspice delay {value} ns is not positive and finite")
         found[name] = value
     return found
+
+
+def parse_ngspice(text: str) -> dict[str, float]:
+    """The word bench's far-OUT delays in ns."""
+    return read_delays(text, measure_names())
 
 
 def gap_word(measures: Mapping[str, float]) -> dict[str, float]:

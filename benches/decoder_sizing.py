@@ -1,13 +1,14 @@
 from __future__ import annotations
 
 import argparse
-import math
 import re
 import subprocess
 import sys
 from collections.abc import Mapping, Sequence
 from dataclasses import dataclass
 from pathlib import Path
+
+from alder.word import WordError, read_delays
 
 CELL = "alder_gcdec_1"
 BENCH = "decoder_sizing"
@@ -117,21 +118,10 @@ def order(s: Sizing) -> list[tuple[str, str]]:
 
 def parse_measures(text: str, names: Sequence[str] = MEASURES) -> dict[str, float]:
     """One `name = number` line per measure in the bench's log, in ns."""
-    found = {}
-    for name in names:
-        lines = [l for l in text.splitlines() if re.match(rf"^\s*{name}\s*=", l)]
-        if not lines:
-            raise SweepError(f"{name}: no measure in the bench's log")
-        if len(lines) > 1:
-            raise SweepError(f"{name}: measure printed {len(lines)} times")
-        m = re.match(rf"^\s*{name}\s*=\s*({_NUMBER})\s*$", lines[0])
-        if not m:
-            raise SweepError(f"{name}: measure failed: {lines[0].strip()!r}")
-        value = float(m.group(1))
-        if not value > 0 or math.isinf(value):
-            raise SweepError(f"{name}: delay {value} ns is not positive")
-        found[name] = value
-    return found
+    try:
+        return read_delays(text, {name: "decoder_sizing" for name in names})
+    except WordError as e:
+        raise SweepError(str(e)) from None
 
 
 def parse_area(lef: str) -> float:

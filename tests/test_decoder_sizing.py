@@ -39,19 +39,19 @@ def test_log_gives_every_measure():
 def test_missing_measure_fails_naming_it():
     values = figures(1.2)
     del values["kit_gc_out_rise"]
-    with pytest.raises(SweepError, match="^kit_gc_out_rise: no measure"):
+    with pytest.raises(SweepError, match="^kit_gc_out_rise: no ngspice measure"):
         sizing.parse_measures(log(values))
 
 
 def test_failed_measure_fails_naming_it():
     text = log(figures(1.2)).replace("gc_out_fall_4", "gc_out_fall_4 = failed\nnothing", 1)
-    with pytest.raises(SweepError, match="^gc_out_fall_4: measure failed"):
+    with pytest.raises(SweepError, match="^gc_out_fall_4: ngspice measure failed"):
         sizing.parse_measures(text)
 
 
 def test_measure_printed_twice_fails():
     values = figures(1.2)
-    with pytest.raises(SweepError, match="^sin_out_rise: measure printed 2 times"):
+    with pytest.raises(SweepError, match="^sin_out_rise: ngspice measure printed 2 times"):
         sizing.parse_measures(log(values) + "sin_out_rise = 1e-1\n")
 
 

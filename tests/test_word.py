@@ -119,6 +119,13 @@ def test_absent_ngspice_measure_stops_naming_it(name):
         word.parse_ngspice(text)
 
 
+@pytest.mark.parametrize("value", ["0", "-1e-10", "1e400"])
+def test_a_delay_that_is_not_positive_and_finite_stops_naming_it(value):
+    text = f"tpd_sin_out_rise = {value}\n"
+    with pytest.raises(WordError, match="^tpd_sin_out_rise: ngspice delay .* is not positive and finite"):
+        word.read_delays(text, {"tpd_sin_out_rise": "SIN to OUT"})
+
+
 def hand_measures() -> dict[str, float]:
     return word.word_delays(word.parse_ngspice((CASES / "run.log").read_text()))
 

@@ -4,7 +4,8 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
-from .bench import MAX_STEP_PS, OPTIONS, SLEW_HIGH, SLEW_LOW, START_NS, STEP_PS, CellView
+from . import bench
+from .bench import MAX_STEP_PS, OPTIONS, SLEW_HIGH, SLEW_LOW, START_NS, STEP_PS, CellView, Grid
 from .spice import CharError, Corner, header, run, values
 
 # SIN's setup and hold to GC rising on the decoder.  With NAND complements
@@ -21,6 +22,7 @@ SETUP_LEVEL = 0.1
 
 # the kit's CONSTRAINT_4x4 index, SIN's slew by GC's
 SLEWS_NS = (0.0186, 0.51636, 1.263, 2.5074)
+GRID = Grid(SLEWS_NS, SLEWS_NS)
 TEMPLATE = "CONSTRAINT_4x4"
 
 # every output at the kit's index load nearest a word's select net (eight slices' gates
@@ -239,8 +241,9 @@ def characterise(cell: CellView, corner: Corner, folder: Path, models: Path,
 
 
 def middle() -> Point:
-    """The point that `make libcheck` re-runs."""
-    return len(SLEWS_NS) // 2, len(SLEWS_NS) // 2
+    """The point that `make libcheck` re-runs, by the rule of every other table."""
+    point = bench.middle(GRID)
+    return point.slew, point.load
 
 
 def _index(values) -> str:

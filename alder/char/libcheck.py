@@ -115,7 +115,6 @@ def _setup_hold(pin: Group, name: str, fresh: Fresh) -> None:
         raise CharError(f"{pin.where}: the committed setup and hold and the fresh run disagree: the run "
                         f"{which} setup and hold of {name}")
     sides = {kind: side for side, kind in constraint.TIMING_TYPES.items()}
-    grid = Grid(constraint.SLEWS_NS, constraint.SLEWS_NS)
     sin, gc = constraint.middle()
     for timing in timings:
         kind = str(timing.attributes.get("timing_type"))
@@ -124,7 +123,7 @@ def _setup_hold(pin: Group, name: str, fresh: Fresh) -> None:
                             f"characteriser makes")
         tables = getattr(made, sides[kind])
         for table_name, rise in (("rise_constraint", True), ("fall_constraint", False)):
-            _replace(_table(timing, table_name, grid), sin, gc, tables[rise][sin][gc])
+            _replace(_table(timing, table_name, constraint.GRID), sin, gc, tables[rise][sin][gc])
 
 
 def _leakage(cell: Group, static: StaticResult) -> None:
