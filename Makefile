@@ -86,7 +86,7 @@ $(BLOCKDB): $(LIBGDS) $(LIBLEF:$(BUILD)/%=%) $(TYPLIB) $(wildcard block/*.mk blo
 	cp $(FLOWRUN)/6_final.odb $@
 	$(PYTHON) -m alder.block $@ --route-log $(FLOWLOG)/5_2_route.log --metrics $(FLOWLOG)/6_report.json
 
-pytest:
+pytest: extract
 	$(PYTHON) -m pytest -q tests
 
 # the library's verdict is the last line

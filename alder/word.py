@@ -100,6 +100,14 @@ def verilog() -> str:
     return "\n".join(lines) + "\n"
 
 
+def disabled(decoder: str) -> list[str]:
+    """The decoder's arcs from GC to the selects, which a word is timed without: the slice's
+    GC arc carries each move that GC makes with the selects' lag behind it, and the select
+    arcs carry the moves that SIN makes, so a path from GC through a select would time a GC
+    move again with a SIN move's table (review row R12)."""
+    return [f"set_disable_timing -from GC -to {pin} [get_cells {decoder}]" for pin in SELECTS]
+
+
 def script(libraries: Sequence[Path], netlist: Path) -> str:
     lines = ["set_cmd_units -time ns -capacitance pF"]
     lines += [f"read_liberty {{{path}}}" for path in libraries]
@@ -108,6 +116,7 @@ def script(libraries: Sequence[Path], netlist: Path) -> str:
               f"set_input_transition {SLEW_NS} [get_ports {{SINN GCN}}]",
               f"set_load {LOAD_PF} [get_ports OUT_*]",
               f"set_load {WIRE_PF:.6g} [get_nets {{{' '.join(SELECTS)} GC}}]"]
+    lines += disabled("decoder")
     for arc in ARCS:
         lines += [f'puts "arc {arc.name}"',
                   f"report_checks -{arc.port_edge}_from [get_ports {arc.port}] "

@@ -13,3 +13,9 @@ set non_clock_inputs [all_inputs -no_clocks]
 
 set_input_delay [expr $clk_period * $clk_io_pct] -clock $clk_name $non_clock_inputs
 set_output_delay [expr $clk_period * $clk_io_pct] -clock $clk_name [all_outputs]
+
+# the slices' GC arcs carry the selects' lag behind GC, so the decoder's GC arcs to the
+# selects would count it twice (README, Cells drawn so far)
+foreach pin {S0 S0B S1 S1B} {
+  set_disable_timing -from GC -to $pin [get_cells decode]
+}

@@ -3,10 +3,10 @@ Design review
 
 Each finding of the design review of the architecture (one round, R1 to R11), of the
 second review of the plan (issue 5, cases 1 to 3), of the second project review (R12 to
-R16) and of the reading of the whole project in issue 15 (R17 to R19), with the case
-that fails, its severity, the fix or the reason for none, and the test or run that
-covers it. Runs are
-named by their command and date; a figure comes from that run.
+R16), of the reading of the whole project in issue 15 (R17 to R19) and of the work on the
+decoder in issue 16 (R20), with the case that fails, its severity, the fix or the reason
+for none, and the test or run that covers it. Runs are named by their command and date;
+a figure comes from that run.
 
 Severity: *high*, a cell, a view or a study figure can be wrong while every check
 passes; *medium*, a step fails loudly or costs more than its budget; *low*, the plan or
@@ -65,20 +65,18 @@ First review
      - Slice functions on their own pins; select and GC arcs are the project's own test:
        alder_gcdec_1 driving 8 slices in ngspice against OpenSTA.
      - alder_slice2f0_1's Liberty function is written on its own pins, GC among them
-       (issue 16). Its S0, S1 and GC arcs move the decoder's outputs together (the least
-       legal group, for example S0, S0B and GC from the gated state), so OpenSTA can
-       time through the selects; sign-off notes them as not simulated. The word bench
+       (issue 16). Its S0, S1 and GC arcs move the decoder's other outputs at the
+       decoder's delays in an 8-slice word (row R12), so OpenSTA can time through the
+       selects; sign-off notes them as not simulated. The word bench
        (``benches/word.sp``, spec row ``word_gap`` in ``signoff/alder.toml``) runs the
        extracted alder_gcdec_1 into 8 extracted slices on Metal2 and compares the far
        OUT with OpenSTA on the committed Liberty (``python3 -m alder.word``,
-       ``tests/test_word.py``). In ``signoff run`` of 2026-12-20 (issue 16) SIN to OUT
-       falling and GC to OUT rising agree within 4.2 to 9.2 %; SIN to OUT rising and GC
-       to OUT falling are 25 to 29 % slow in OpenSTA (row R12). Open in the pending row
-       ``alder:spec:word_gap``. With the inverter-complement decoder of issue 8, S1B
-       fell 115 ps after S1: ``signoff sim signoff/alder.toml select_skew --corner
-       typ_1p20V_25C`` of 2026-12-20 (issue 15; bench ``benches/select_skew.sp``,
-       extracted slice, edges of 0.0966 ns and 0.0234 pF on OUT) gives 191.7 ps from S1
-       to OUT rising with S1B together and 281.3 ps with S1B 115 ps late.
+       ``tests/test_word.py``); the gaps are in row R12. With the inverter-complement
+       decoder of issue 8, S1B fell 115 ps after S1: ``signoff sim signoff/alder.toml
+       select_skew --corner typ_1p20V_25C`` of 2026-12-20 (issue 15; bench
+       ``benches/select_skew.sp``, extracted slice, edges of 0.0966 ns and 0.0234 pF on
+       OUT) gives 191.7 ps from S1 to OUT rising with S1B together and 281.3 ps with S1B
+       115 ps late.
    * - R5
      - The routed block's one-of-each instances are deleted as dead logic.
      - ORFS's floorplan removes a mux2_1 whose output is open.
@@ -276,14 +274,26 @@ changed.
        the complements offset by the decoder's measured delay.
      - Issue 16. alder_gcdec_1 makes S0B and S1B with NAND2s, at most two stages from
        SIN and GC, and the slice's function is written with GC, so its Liberty has GC
-       arcs through MN1; its select and GC arcs move the partners together. OpenSTA's
-       worst path still runs through the decoder's S1 and keeps the slice's slowest S1
-       table, which serves moves that the decoder makes at different partner times: the
-       gap stays in the pending row ``alder:spec:word_gap``. Offsetting the partners by
-       the decoder's delays, the issue's fallback, was built and run at
-       typ_1p20V_25C (``make lib`` and ``signoff sim signoff/alder.toml word`` of
-       2026-12-20 at a122a85): the gap grew from 28.5 % with the partners together to
-       49.85 %, so 5bd8cc0 took the offsets out again.
+       arcs through MN1. With the partners moving together, OpenSTA's worst path ran
+       through the decoder's S1 and the slice's S1 table, and SIN to OUT rising and GC
+       to OUT falling were 28.5 % and 25.9 % slow at typ_1p20V_25C (``signoff run`` at
+       83b2704). Offsetting the partners by the decoder's Liberty delays (a122a85, taken
+       out in 5bd8cc0) made it 49.85 %, for two reasons. The decoder's Liberty loads
+       every output alike, GCB too, which a force-0 word leaves open (row R20). And one
+       select table served moves with opposite leads: SIN moves S1B a stage before S1,
+       GC moves S1 a stage before S1B. The characteriser now measures the decoder's
+       delays in ngspice on the word's select loads with GCB open
+       (``alder/char/offsets.py``), gives each move that GC makes to the GC arc alone,
+       and leaves the select arcs the moves that SIN makes. A word is timed with the
+       decoder's GC arcs to the selects disabled, since the GC arc already carries the
+       selects' lag (README, *Cells drawn so far*; ``alder/word.py``,
+       ``block/constraint.sdc``). ``make lib`` and ``signoff sim signoff/alder.toml
+       word`` of 2026-12-20 (issue 16) at each corner give the word's gap at
+       typ_1p20V_25C 7.11 % (SIN to OUT rising), slow_1p08V_125C 7.61 % (SIN to OUT
+       rising) and fast_1p32V_m40C 9.17 % (GC to OUT rising), within the bound of 10 %.
+       ``tests/test_char.py`` holds the move rule and the decoder run,
+       ``tests/test_word.py`` the disabled arcs; *Characteriser cross-checks*, section 6,
+       holds the decoder's delays in the word to the word bench.
    * - R13
      - SIN changing while GC rises makes S1B (or S0B) dip below VDD, which inverted
        complements could not do.
@@ -404,6 +414,37 @@ showed it.
        signoff/alder.toml alder_gcdec_1`` of 2026-12-20: wiring 1.896 fF, of which
        0.563 fF to GC and 0.081 fF to S0B, each capacitor listed with the command that
        adds them; the own term is 7.52 fF.
-     - ``tests/test_crosschecks.py::test_decoder_s0_rise_matches_series_pullup_rc``: the
-       Liberty's 0.1395 ns is 1.10 times the estimate of 0.1273 ns; *Characteriser
-       cross-checks*, section 4. No second simulation of the term was made.
+     - Issue 16 replaced the check: *Characteriser cross-checks*, section 4, holds the
+       load slopes of the decoder's S0 rise and S1B fall to their series stacks, which
+       leave out the decoder's own capacitance and need no such term
+       (``tests/test_crosschecks.py::test_decoder_s0_rise_slope_matches_its_series_pullup``
+       and the two tests after it). No second simulation of the term was made.
+
+Found in issue 16
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 22 6 22 25
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R20
+     - The decoder's Liberty loads every output alike, GCB too, so its GC to S0B and S1B
+       tables hold GCB's load, which a force-0 word leaves open.
+     - alder_gcdec_1 at typ_1p20V_25C, GC falling, S1B at 0.018 pF: 283 ps from the
+       Liberty against 148 ps in the word bench (issue 16); the slice's offsets read
+       from the Liberty made the word's gap 49.85 %.
+     - high
+     - The slice's partner offsets come from an ngspice run of the extracted decoder
+       with each select on the word's load and GCB open. The Liberty keeps sign-off's
+       convention, every output on the table's load; a word's timing does not use its
+       GC to select arcs (row R12).
+     - ``make lib`` of 2026-12-20 (issue 16); *Characteriser cross-checks*, section 6:
+       the run's delays from GC and SIN to S1 and S1B are within 1.38 of the word
+       bench's, in the same order
+       (``tests/test_crosschecks.py::test_decoder_delay_in_the_word_matches_the_word_bench``).

@@ -8,6 +8,7 @@ import pytest
 from alder.char import bench, run, spice
 from alder.char.bench import CellView, Driver, Grid, Hold
 from alder.char.logic import arcs, moves
+from alder.char.offsets import offsets
 from alder.char.spice import CharError, Corner
 from alder.function import Expr, LogicError
 from alder.liberty import cells, parse_liberty, pins, table, timings
@@ -268,7 +269,7 @@ def test_inverter_delay_in_ngspice_matches_its_drive(tmp_path):
     assert delays[slower] > delays[faster], delays
 
 
-def test_merge_refuses_a_missing_fragment(tmp_path, capsys):
+def test_merge_refuses_a_missing_fragment(tmp_path, capsys, decoder_stand_in):
     from alder.char.__main__ import main
 
     argv, root = stale_case(tmp_path)
@@ -510,6 +511,34 @@ def test_kit_cell_function_comes_from_the_kit_liberty():
         cells.functions(config, "nokit_cell")
 
 
+def fake_measure(delays: dict[tuple[str, str, str], float] | None = None, ns_per_pf: float = 0.0):
+    """A stand-in for the decoder's ngspice run: (output, input, cell_rise or cell_fall) -> ns,
+    0.05 ns where not given, plus `ns_per_pf` times the output's load."""
+    from alder.char import offsets as module
+
+    delays = delays or {}
+
+    def measure(decoder, netlist, corner, loads, slew_ns):
+        found = {}
+        for before, after in module._events(decoder.inputs):
+            source = next(pin for pin in decoder.inputs if before[pin] != after[pin])
+            for pin, function in decoder.functions.items():
+                if function(before) != function(after):
+                    kind = "cell_rise" if function(after) else "cell_fall"
+                    found[(tuple(sorted(before.items())), tuple(sorted(after.items())), pin)] = \
+                        delays.get((pin, source, kind), 0.05) + ns_per_pf * loads.get(pin, 0.0)
+        return found
+
+    return measure
+
+
+@pytest.fixture
+def decoder_stand_in(monkeypatch):
+    from alder.char import offsets as module
+
+    monkeypatch.setattr(module, "measure", fake_measure())
+
+
 def stale_case(tmp_path) -> tuple[list[str], Path]:
     """A copy of the project's CDLs with netlists of their ports and up-to-date fragments of
     every drawn cell at typ, as `make lib` leaves them; returns main's arguments."""
@@ -529,22 +558,27 @@ def stale_case(tmp_path) -> tuple[list[str], Path]:
         (tmp_path / f"{cell}.spice").write_text(f".subckt {cell} {' '.join(ports)}\n* today's layout\n.ends\n")
         (tmp_path / f"{cell}.lef").write_text(f"MACRO {cell}\n  SIZE 5.28 BY 3.78 ;\nEND {cell}\n")
     corner = cells.corners(config)[TYP.name]
+    # the select loads for the slice's offsets from the committed Liberty
+    source = tmp_path / "committed_{corner}.lib"
+    Path(str(source).format(corner=TYP.name)).write_text((root / "lib" / f"alder_{TYP.name}.lib").read_text())
     for cell in names:
         view = cells.view(config, cell, tmp_path / f"{cell}.spice", [tmp_path / f"{cell}.lef"])
+        moved = offsets(view, corner, run.source_of(str(source), corner))
         folder = tmp_path / "frag" / TYP.name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / f"{cell}.lib").write_text(f"  cell ({cell}) {{\n  }}\n")
         (folder / f"{cell}.json").write_text(
-            f'{{"fingerprint": "{run.fingerprint(view, corner, bench.KIT_GRID)}"}}\n')
+            f'{{"fingerprint": "{run.fingerprint(view, corner, bench.KIT_GRID, moved)}"}}\n')
     argv = ["--config", str(tmp_path / "signoff" / "alder.toml"), "--cells", "alder_slice2f0_1",
             "--library-cells", *names, "--corners", TYP.name,
             "--netlist", str(tmp_path / "{cell}.spice"), "--lef", str(tmp_path / "{cell}.lef"),
             "--fragments", str(tmp_path / "frag"), "--work", str(tmp_path / "work"),
-            "--library", "alder_{corner}", "--out", str(tmp_path / "{library}.lib")]
+            "--library", "alder_{corner}", "--out", str(tmp_path / "{library}.lib"),
+            "--offsets", str(source)]
     return argv, tmp_path
 
 
-def test_merge_of_fragments_made_from_todays_netlists_writes_the_library(tmp_path):
+def test_merge_of_fragments_made_from_todays_netlists_writes_the_library(tmp_path, decoder_stand_in):
     from alder.char.__main__ import main
 
     argv, root = stale_case(tmp_path)
@@ -552,7 +586,7 @@ def test_merge_of_fragments_made_from_todays_netlists_writes_the_library(tmp_pat
     assert "cell (alder_mux2f0_1)" in (root / "alder_typ_1p20V_25C.lib").read_text()
 
 
-def test_merge_stops_on_the_stale_fragment_of_a_cell_whose_cdl_was_edited(tmp_path, capsys):
+def test_merge_stops_on_the_stale_fragment_of_a_cell_whose_cdl_was_edited(tmp_path, capsys, decoder_stand_in):
     from alder.char.__main__ import main
 
     # make lib CELLS=alder_slice2f0_1 after an edit of cells/alder_mux2f0_1.cdl: the mux is
@@ -568,7 +602,7 @@ def test_merge_stops_on_the_stale_fragment_of_a_cell_whose_cdl_was_edited(tmp_pa
     assert not (root / "alder_typ_1p20V_25C.lib").exists()
 
 
-def test_merge_stops_on_a_fragment_made_before_the_function_changed(tmp_path, capsys):
+def test_merge_stops_on_a_fragment_made_before_the_function_changed(tmp_path, capsys, decoder_stand_in):
     from alder.char.__main__ import main
 
     argv, root = stale_case(tmp_path)
@@ -577,3 +611,286 @@ def test_merge_stops_on_a_fragment_made_before_the_function_changed(tmp_path, ca
                                            "*.FUNCTION OUT = !GC&((SIN&OP0)|(!SIN&OP1))"))
     assert main(argv) == 1
     assert "alder_mux2f0_1 at typ_1p20V_25C: the fragment" in capsys.readouterr().err
+
+
+DECODER_FUNCTIONS = {"S0": "!(SIN|GC)", "S0B": "SIN|GC", "S1": "!(!SIN|GC)", "S1B": "!SIN|GC"}
+
+
+def word_liberty(path: Path, slice_cap_pf: float = 0.001,
+                 cells_in: tuple[str, ...] = ("alder_gcdec_1", "alder_slice2f0_1")) -> Path:
+    """A Liberty with the decoder's functions and a slice with pin capacitances only."""
+    decoder = ["  cell (alder_gcdec_1) {"]
+    for output, function in DECODER_FUNCTIONS.items():
+        decoder += [f"    pin ({output}) {{", '      direction : "output";', f'      function : "{function}";',
+                    "    }"]
+    decoder += [f'    pin ({pin}) {{\n      direction : "input";\n      capacitance : 0.005;\n    }}'
+                for pin in ("SIN", "GC")]
+    decoder.append("  }")
+    slice_pins = [f'    pin ({pin}) {{\n      direction : "input";\n      capacitance : {slice_cap_pf};\n    }}'
+                  for pin in SLICE_INPUTS]
+    groups = {"alder_gcdec_1": decoder, "alder_slice2f0_1": ["  cell (alder_slice2f0_1) {", *slice_pins, "  }"]}
+    path.write_text("library (word) {\n" + "\n".join(line for cell in cells_in for line in groups[cell]) + "\n}\n")
+    return path
+
+
+def gated_slice_view() -> CellView:
+    view = slice_view()
+    view.outputs = {"OUT": Expr("!GC&((S0&OP0)|(S1&OP1))")}
+    return view
+
+
+def s1_falls_with_gc(move) -> bool:
+    """S1 falls as GC rises, while OP1 = 1 and OP0 = 0: OUT falls."""
+    return (move.pin == "S1" and not move.rise and "GC" in move.group
+            and move.start["OP1"] and not move.start["OP0"])
+
+
+def sin_swaps_to_s1(move) -> bool:
+    """S1 rises as SIN rises, S0 falling, while OP1 = 1 and OP0 = 0: OUT rises."""
+    return (move.pin == "S1" and move.rise and "S0" in move.group
+            and move.start["OP1"] and not move.start["OP0"])
+
+
+def test_partners_of_a_select_take_the_decoder_delays_in_the_word(tmp_path, monkeypatch):
+    # SIN rises: S1B falls 0.07 ns later, S1 rises 0.18 ns later, so on S1's arc S1B leads
+    # by 0.11 ns; GC rises: S1 falls 0.1 ns later and S1B rises 0.25 ns later, on GC's arc
+    from alder.char import offsets as module
+
+    monkeypatch.setattr(module, "measure", fake_measure({
+        ("S1B", "SIN", "cell_fall"): 0.07, ("S1", "SIN", "cell_rise"): 0.18,
+        ("S1", "GC", "cell_fall"): 0.1, ("S1B", "GC", "cell_rise"): 0.25}))
+    found = offsets(gated_slice_view(), TYP, word_liberty(tmp_path / "word.lib"))
+    swap = next(m for m in found if sin_swaps_to_s1(m))
+    assert found[swap]["S1"] == 0.0 and found[swap]["S1B"] == pytest.approx(-0.11)
+    gc = next(m for m in found if m.pin == "GC" and m.rise and "S1" in m.group)
+    assert found[gc] == {"S1": pytest.approx(0.1), "S1B": pytest.approx(0.25), "GC": 0.0}
+    assert not any(m.pin in ("OP0", "OP1") for m in found)
+
+
+def test_a_move_that_gc_makes_belongs_to_the_gc_arc_alone(tmp_path, decoder_stand_in):
+    found = offsets(gated_slice_view(), TYP, word_liberty(tmp_path / "word.lib"))
+    assert not any(s1_falls_with_gc(m) for m in found)
+    assert all("GC" not in m.group for m in found if m.pin in ("S0", "S1"))
+    plan = bench.plan_arc(gated_slice_view(), "S1", TYP, ONE_POINT, found)
+    assert plan.copies and all(c.move.group == ("S0", "S0B", "S1", "S1B") for c in plan.copies)
+    gc = bench.plan_arc(gated_slice_view(), "GC", TYP, ONE_POINT, found)
+    assert {c.move.group for c in gc.copies} == {("S0", "S0B", "GC"), ("S1", "S1B", "GC")}
+    # without offsets (a cell that no decoder drives) every legal move stays
+    alone = bench.plan_arc(gated_slice_view(), "S1", TYP, ONE_POINT)
+    assert any("GC" in c.move.group for c in alone.copies)
+
+
+def test_select_loads_in_the_decoder_run_come_from_the_slice_capacitance(tmp_path, monkeypatch):
+    # 8 slices of 1 fF and the wire on each select, GCB open: the force-0 slice has no GCB
+    from alder.char import offsets as module
+    from alder.char.offsets import WORDS
+
+    seen = {}
+
+    def measure(decoder, netlist, corner, loads, slew_ns):
+        seen.update(loads=loads, slew=slew_ns, netlist=netlist)
+        return fake_measure()(decoder, netlist, corner, loads, slew_ns)
+
+    monkeypatch.setattr(module, "measure", measure)
+    offsets(gated_slice_view(), TYP, word_liberty(tmp_path / "word.lib", slice_cap_pf=0.002))
+    word = WORDS["alder_slice2f0_1"]
+    assert seen["loads"] == {pin: pytest.approx(8 * 0.002 + word.wire_pf) for pin in ("S0", "S0B", "S1", "S1B")}
+    assert seen["slew"] == 0.0966
+    assert seen["netlist"].name == "alder_gcdec_1.spice"
+
+
+def test_leading_and_trailing_partners_move_their_own_sources_in_the_deck():
+    move = next(m for m in moves("S1", SLICE_INPUTS, Expr(SLICE_LEGAL)) if s1_falls_with_gc(m))
+    forward = bench.reverse(move)
+    plan = bench.plan_arc(gated_slice_view(), "S1", TYP, ONE_POINT,
+                          {move: {"S1": 0.0, "S1B": 0.15, "GC": -0.1}, forward: {"S1": 0.0, "S1B": 0.08, "GC": -0.2}})
+    deck, _ = bench.arc_deck(plan, Path("models"), plan.points())
+    copy = next(c for c in plan.copies if c.move == forward)
+    lines = deck.splitlines()
+    # S1B rises on the first edge (S1's rise) 0.08 ns late, falls on the second 0.15 ns late
+    assert (f"vu{copy.tag}_s1b u{copy.tag}_s1b 0 pwl(0 {{vdd}} {{t1+8.000000e-11}} {{vdd}} {{t1+8.000000e-11+ramp}} 0 "
+            f"{{t2+1.500000e-10}} 0 {{t2+1.500000e-10+ramp}} {{vdd}})") in lines
+    assert (f"vu{copy.tag}_gc u{copy.tag}_gc 0 pwl(0 {{vdd}} {{t1-2.000000e-10}} {{vdd}} {{t1-2.000000e-10+ramp}} 0 "
+            f"{{t2-1.000000e-10}} 0 {{t2-1.000000e-10+ramp}} {{vdd}})") in lines
+    cell = next(line for line in lines if line.startswith(f"x{copy.tag} ")).split()
+    assert [cell[1 + SLICE_INPUTS.index(p)] for p in ("S1", "S1B", "GC")] == ["up", f"u{copy.tag}_s1b",
+                                                                               f"u{copy.tag}_gc"]
+    # the windows open 0.2 ns before each of S1's edges, and the first edge comes that much later
+    assert plan.lead() == pytest.approx(0.2) and plan.lag() == pytest.approx(0.15)
+    ramp, t1, t2, stop = bench.window(plan, plan.points()[0])
+    assert t1 - plan.lead() == pytest.approx(bench.START_NS)
+    assert f"trig v(up) val=0.6 rise=1 td={t1 - 0.2:.6g}n" in deck
+    assert f"trig v(up) val=0.6 fall=1 td={t2 - 0.2:.6g}n" in deck
+
+
+def test_moves_without_offsets_keep_one_source_and_todays_window():
+    plan = bench.plan_arc(gated_slice_view(), "S1", TYP, ONE_POINT)
+    deck, _ = bench.arc_deck(plan, Path("models"), plan.points())
+    assert "vu" not in deck.replace("vup up", "")
+    assert bench.window(plan, plan.points()[0]) == bench.ramp_times(0.0966, bench.settle_ns(0.0234))
+
+
+def test_fingerprint_follows_the_offsets(tmp_path):
+    netlist = tmp_path / "slice.spice"
+    netlist.write_text("* slice\n")
+    view = gated_slice_view()
+    view.netlist = netlist
+    move = next(m for m in moves("S1", SLICE_INPUTS, Expr(SLICE_LEGAL)) if s1_falls_with_gc(m))
+    first = run.fingerprint(view, TYP, ONE_POINT, {move: {"S1": 0.0, "S1B": 0.15, "GC": -0.1}})
+    assert run.fingerprint(view, TYP, ONE_POINT, {move: {"S1": 0.0, "S1B": 0.15, "GC": -0.1}}) == first
+    assert run.fingerprint(view, TYP, ONE_POINT, {move: {"S1": 0.0, "S1B": 0.151, "GC": -0.1}}) != first
+    assert run.fingerprint(view, TYP, ONE_POINT) != first
+
+
+def test_missing_offset_source_fails_naming_the_cell_and_its_arcs(tmp_path, decoder_stand_in):
+    with pytest.raises(CharError, match=r"alder_slice2f0_1 arcs S0, S1, GC at typ_1p20V_25C: .*no Liberty"):
+        offsets(gated_slice_view(), TYP, tmp_path / "none.lib")
+    with pytest.raises(CharError, match=r"alder_slice2f0_1 arcs S0, S1, GC .* no Liberty named"):
+        offsets(gated_slice_view(), TYP, None)
+    # a library made for the slice alone has no decoder
+    alone = word_liberty(tmp_path / "alone.lib", cells_in=("alder_slice2f0_1",))
+    with pytest.raises(CharError, match=r"alder_slice2f0_1 arcs .* has no cell alder_gcdec_1"):
+        offsets(gated_slice_view(), TYP, alone)
+
+
+def test_decoder_run_that_misses_an_output_fails_naming_the_slice_arc(tmp_path, monkeypatch):
+    from alder.char import offsets as module
+
+    def measure(decoder, netlist, corner, loads, slew_ns):
+        found = fake_measure()(decoder, netlist, corner, loads, slew_ns)
+        return {key: value for key, value in found.items() if key[2] != "S1B"}
+
+    monkeypatch.setattr(module, "measure", measure)
+    with pytest.raises(CharError, match=r"alder_slice2f0_1 arc S0 .*gave no delay of alder_gcdec_1 to S1B"):
+        offsets(gated_slice_view(), TYP, word_liberty(tmp_path / "word.lib"))
+
+
+def test_decoder_run_without_its_netlist_fails_naming_the_slice_arcs(tmp_path):
+    view = gated_slice_view()
+    view.netlist = tmp_path / "alder_slice2f0_1.spice"
+    with pytest.raises(CharError, match=r"alder_slice2f0_1 arcs S0, S1, GC at typ_1p20V_25C: .*"
+                                        r"no extracted netlist .*alder_gcdec_1\.spice"):
+        offsets(view, TYP, word_liberty(tmp_path / "word.lib"))
+
+
+def test_make_lib_characterises_a_slice_again_when_its_merge_moves_the_offsets(tmp_path, monkeypatch):
+    import json
+
+    import alder.char.__main__ as entry
+
+    from alder.char import offsets as module
+
+    # the slice's fresh fragment has S1 at twice today's capacitance, so the merged Liberty
+    # gives a heavier select net and later partners than the one that it was made from
+    monkeypatch.setattr(module, "measure", fake_measure(ns_per_pf=5.0))
+    argv, root = stale_case(tmp_path)
+    out = str(root / "{library}.lib")
+    argv[argv.index("--offsets") + 1] = out.replace("{library}", "alder_{corner}")
+    committed = (Path(__file__).resolve().parents[1] / "lib" / f"alder_{TYP.name}.lib").read_text()
+    (root / f"alder_{TYP.name}.lib").write_text(committed)
+    groups = committed.split("\n  cell (")[1:]
+    for group in groups:
+        name = group.split(")")[0]
+        text = "  cell (" + group.rsplit("\n}", 1)[0] + "\n"
+        if name == "alder_slice2f0_1":
+            assert text.count("capacitance : 0.00137263;") == 1
+            text = text.replace("capacitance : 0.00137263;", "capacitance : 0.00274526;")
+        (root / "frag" / TYP.name / f"{name}.lib").write_text(text)
+    calls = []
+
+    def characterise(views, corners, fragments, work, workers, grid, source=None):
+        calls.append(sorted(views))
+        for name, view in views.items():
+            for corner in corners:
+                moved = offsets(view, corner, run.source_of(source, corner))
+                (fragments / corner.name / f"{name}.json").write_text(
+                    json.dumps({"fingerprint": run.fingerprint(view, corner, grid, moved)}))
+        return {}
+
+    monkeypatch.setattr(entry, "characterise", characterise)
+    assert entry.main(argv) == 0
+    assert calls == [["alder_slice2f0_1"], ["alder_slice2f0_1"]]
+    assert "capacitance : 0.00274526;" in (root / f"alder_{TYP.name}.lib").read_text()
+
+
+def test_make_lib_stops_naming_the_slice_arc_when_its_merge_gives_no_decoder(tmp_path, monkeypatch, capsys,
+                                                                             decoder_stand_in):
+    import alder.char.__main__ as entry
+
+    argv, root = stale_case(tmp_path)
+    argv[argv.index("--offsets") + 1] = str(root / "alder_{corner}.lib")
+    committed = (Path(__file__).resolve().parents[1] / "lib" / f"alder_{TYP.name}.lib").read_text()
+    (root / f"alder_{TYP.name}.lib").write_text(committed)
+    # today's fragments are empty groups, so the merged Liberty gives the slice no decoder delays
+    monkeypatch.setattr(entry, "characterise", lambda *args, **kwargs: {})
+    assert entry.main(argv) == 1
+    assert re.search(r"alder_slice2f0_1 arc S0 .*: S0 is neither an input nor an output of alder_gcdec_1",
+                     capsys.readouterr().err)
+
+
+def test_slice_without_a_select_pin_in_the_liberty_fails(tmp_path, decoder_stand_in):
+    source = word_liberty(tmp_path / "word.lib")
+    text = source.read_text()
+    assert text.count('pin (S1B) {\n      direction : "input"') == 1
+    source.write_text(text.replace('pin (S1B) {\n      direction : "input"', 'pin (S1X) {\n      direction : "input"'))
+    with pytest.raises(CharError, match=r"alder_slice2f0_1 arcs .* gives alder_slice2f0_1 no pin S1B"):
+        offsets(gated_slice_view(), TYP, source)
+
+
+def test_garbled_select_capacitance_fails(tmp_path, decoder_stand_in):
+    source = word_liberty(tmp_path / "word.lib", slice_cap_pf=0.001)
+    select = 'pin (S0) {\n      direction : "input";\n      capacitance : 0.001;'
+    text = source.read_text()
+    assert text.count(select) == 1
+    source.write_text(text.replace(select, select.replace("0.001", "much")))
+    with pytest.raises(CharError, match=r"alder_slice2f0_1 arcs .*pin S0 has no capacitance that can be read"):
+        offsets(gated_slice_view(), TYP, source)
+
+
+def t_gcdec():
+    from alder.char import offsets as module
+
+    functions = {pin: Expr(text) for pin, text in DECODER_FUNCTIONS.items()}
+    functions["GCB"] = Expr("!GC")
+    return module._Decoder("t_gcdec", ["SIN", "GC"], functions, {})
+
+
+def test_decoder_run_moves_one_input_at_a_time_from_the_level_the_last_event_left():
+    from alder.char import offsets as module
+
+    deck, measures = module.decoder_deck(t_gcdec(), Path(__file__).parent / "cases" / "char" / "t_gcdec.spice",
+                                         TYP, Path("models"), {"S1": 0.01}, 0.0966)
+    events = module._events(["SIN", "GC"])
+    assert len(events) == 8
+
+    def level(pin: str, at_ns: float) -> bool:
+        line = next(l for l in deck.splitlines() if l.startswith(f"v{pin.lower()} "))
+        words = line[line.index("pwl(") + 4:-1].split()
+        points = [(float(t.rstrip("n")), v == "{vdd}") for t, v in zip(words[::2], words[1::2])]
+        return [v for t, v in points if t <= at_ns][-1]
+
+    # each input sits at the event's start level just before it and at its end level after the ramp
+    for k, (before, after) in enumerate(events):
+        t = (k + 1) * module.EVENT_NS
+        assert {pin: level(pin, t - 0.01) for pin in before} == before
+        assert {pin: level(pin, t + 0.5) for pin in after} == after
+    assert "cs1 s1 0 0.01p" in deck and "cgcb" not in deck and "cs0 " not in deck
+    assert len([m for m in measures if m[2] == "GCB"]) == 4
+
+
+def test_decoder_delays_in_ngspice_put_each_select_one_stage_behind_its_complement():
+    from alder.char import offsets as module
+
+    netlist = Path(__file__).parent / "cases" / "char" / "t_gcdec.spice"
+    loads = {pin: 0.0181 for pin in ("S0", "S0B", "S1", "S1B")}
+    found = module.measure(t_gcdec(), netlist, TYP, loads, 0.0966)
+
+    def delay(before, after, pin):
+        return found[(tuple(sorted(before.items())), tuple(sorted(after.items())), pin)]
+
+    low, sin, gc = {"SIN": False, "GC": False}, {"SIN": True, "GC": False}, {"SIN": True, "GC": True}
+    # SIN rising: S1B one NAND2 after SIN, S1 after SINB's inverter and the NOR2
+    assert 0.02 < delay(low, sin, "S1B") < delay(low, sin, "S1") < 0.5
+    # GC rising: S1 one NOR2 after GC, S1B after GCB's inverter and the NAND2
+    assert 0.02 < delay(sin, gc, "S1") < delay(sin, gc, "S1B") < 0.5
+    assert all(0 < value < 1 for value in found.values())

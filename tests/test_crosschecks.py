@@ -139,3 +139,52 @@ def test_decoder_edges_of_the_weaker_stack_are_the_slower():
     weaker = min(estimates, key=estimates.get)
     stronger = max(estimates, key=estimates.get)
     assert table_slope_ns_per_pf(decoder_arc(*weaker)) > table_slope_ns_per_pf(decoder_arc(*stronger))
+
+
+# the decoder's delays in the 8-slice word from its own SIN or GC pin, ns, from the word
+# bench (Characteriser cross-checks, section 6): (input, its edge, output) -> delay
+WORD_BENCH_DECODER_NS = {
+    ("SIN", "rise", "S1B"): 0.0879, ("SIN", "rise", "S1"): 0.1650,
+    ("SIN", "fall", "S1B"): 0.0855, ("SIN", "fall", "S1"): 0.1407,
+    ("GC", "rise", "S1"): 0.1147, ("GC", "rise", "S1B"): 0.1628,
+    ("GC", "fall", "S1"): 0.1314, ("GC", "fall", "S1B"): 0.1478,
+}
+
+
+@lru_cache(maxsize=None)
+def decoder_in_the_word() -> dict[tuple[str, str, str], float]:
+    from alder.char import cells
+    from alder.char import offsets as module
+
+    root = Path(__file__).resolve().parents[1]
+    netlist = root / "build" / "extracted" / "alder_gcdec_1.spice"
+    assert netlist.is_file(), f"{netlist} is missing (make extract)"
+    config = cells.read_config(root / "signoff" / "alder.toml")
+    corner = cells.corners(config)["typ_1p20V_25C"]
+    view = cells.view(config, CELL, root / "build" / "extracted" / f"{CELL}.spice",
+                      [root / "lef" / f"{CELL}.lef"])
+    word = module.WORDS[CELL]
+    decoder, loads = module._read(word, view, LIBERTY, "cross-check")
+    found = {}
+    for (before, after, pin), delay in module.measure(decoder, netlist, corner, loads, word.slew_ns).items():
+        before, after = dict(before), dict(after)
+        source = "SIN" if before["SIN"] != after["SIN"] else "GC"
+        # SIN moves with GC low; GC moves with SIN high, where S1 and S1B switch
+        if source == "SIN" and before["GC"] or source == "GC" and not before["SIN"]:
+            continue
+        found[(source, "rise" if after[source] else "fall", pin)] = delay
+    return found
+
+
+@pytest.mark.parametrize("key", sorted(WORD_BENCH_DECODER_NS))
+def test_decoder_delay_in_the_word_matches_the_word_bench(key):
+    assert within(decoder_in_the_word()[key], WORD_BENCH_DECODER_NS[key])
+
+
+@pytest.mark.parametrize("source, edge", [("SIN", "rise"), ("SIN", "fall"), ("GC", "rise"), ("GC", "fall")])
+def test_decoder_in_the_word_keeps_the_bench_order_of_select_and_complement(source, edge):
+    # SIN reaches S1B through one NAND2 and S1 through an inverter and a NOR2; GC the reverse
+    found = decoder_in_the_word()
+    first, second = ("S1B", "S1") if source == "SIN" else ("S1", "S1B")
+    assert WORD_BENCH_DECODER_NS[(source, edge, first)] < WORD_BENCH_DECODER_NS[(source, edge, second)]
+    assert found[(source, edge, first)] < found[(source, edge, second)]

@@ -175,3 +175,21 @@ def test_a_missing_committed_liberty_fails(tmp_path, capsys):
     assert code == 1
     assert "no committed Liberty" in capsys.readouterr().err
     assert not list(tmp_path.glob("out_*"))
+
+
+def test_a_committed_liberty_without_the_decoder_fails_naming_the_slice_arcs(tmp_path, capsys):
+    # the slice's select and GC arcs are re-made with the decoder's delays from the committed Liberty
+    root = Path(__file__).resolve().parents[1]
+    ports = "OP0 OP1 S0 S0B S1 S1B GC OUT VDD VSS"
+    (tmp_path / "alder_slice2f0_1.spice").write_text(f".subckt alder_slice2f0_1 {ports}\n.ends\n")
+    (tmp_path / "alder_slice2f0_1.lef").write_text("MACRO alder_slice2f0_1\n  SIZE 5.28 BY 3.78 ;\nEND alder_slice2f0_1\n")
+    (tmp_path / "alone_typ_1p20V_25C.lib").write_text(
+        "library (alone) {\n  cell (alder_slice2f0_1) {\n  }\n}\n")
+    code = main(["--config", str(root / "signoff" / "alder.toml"), "--cells", "alder_slice2f0_1",
+                 "--corners", "typ_1p20V_25C", "--netlist", str(tmp_path / "{cell}.spice"),
+                 "--lef", str(tmp_path / "{cell}.lef"), "--committed", str(tmp_path / "alone_{corner}.lib"),
+                 "--out", str(tmp_path / "out_{corner}.lib"), "--work", str(tmp_path / "work")])
+    assert code == 1
+    assert re.search(r"alder_slice2f0_1 arcs S0, S1, GC at typ_1p20V_25C: .*has no cell alder_gcdec_1",
+                     capsys.readouterr().err)
+    assert not (tmp_path / "work").exists()

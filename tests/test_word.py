@@ -14,24 +14,13 @@ ALDER = CASES / "alder_word.lib"
 ALDER_NO_GC_ARC = CASES / "alder_word_no_gc_arc.lib"
 CORNER = "typ_1p20V_25C"
 
-# the hand-written cases: inv_1 driver, decoder S1 and slice S1 -> OUT, in ns
+# the hand-written cases: inv_1 driver, then decoder S1 and slice S1 -> OUT for SIN, slice
+# GC -> OUT for GC (the decoder's GC arcs to the selects are disabled), in ns
 STA = {"sin_out_rise": 0.04 + 0.14 + 0.2, "sin_out_fall": 0.03 + 0.15 + 0.18,
-       "gc_out_fall": 0.04 + 0.105 + 0.18, "gc_out_rise": 0.03 + 0.12 + 0.2}
+       "gc_out_fall": 0.04 + 0.25, "gc_out_rise": 0.03 + 0.3}
 NGSPICE = {"sin_out_rise": 0.4, "sin_out_fall": 0.3, "gc_out_fall": 0.3, "gc_out_rise": 0.35}
 KIT_NGSPICE = {"nor4": {"sin_out_rise": 0.25, "sin_out_fall": 0.25, "gc_out_fall": 0.2, "gc_out_rise": 0.25},
                "inv1": {"sin_out_rise": 0.24, "sin_out_fall": 0.26, "gc_out_fall": 0.2, "gc_out_rise": 0.25}}
-
-# a slice GC arc (GC rising -> OUT falling, GC falling -> OUT rising) for the function with GC
-GC_ARC = """      timing () {
-        related_pin : "GC";
-        timing_sense : negative_unate;
-        cell_rise (scalar) { values ("%s"); }
-        rise_transition (scalar) { values ("0.1"); }
-        cell_fall (scalar) { values ("%s"); }
-        fall_transition (scalar) { values ("0.1"); }
-      }
-"""
-
 
 @pytest.fixture(scope="module")
 def report(tmp_path_factory) -> str:
@@ -40,12 +29,11 @@ def report(tmp_path_factory) -> str:
 
 def with_gc_arc(folder: Path, rise: float, fall: float) -> Path:
     text = ALDER.read_text()
-    function = 'function : "(S0&OP0)|(S1&OP1)";'
-    assert text.count(function) == 1
-    text = text.replace(function, 'function : "!GC&((S0&OP0)|(S1&OP1))";')
-    last = text.rindex("    }\n  }\n}")
+    arc = 'related_pin : "GC";\n        timing_sense : negative_unate;\n        cell_rise (scalar) { values ("0.3"); }'
+    assert text.count(arc) == 1 and text.count('cell_fall (scalar) { values ("0.25"); }') == 1
+    text = text.replace(arc, arc.replace("0.3", str(rise))).replace('values ("0.25")', f'values ("{fall}")')
     path = folder / "alder_word_gc_arc.lib"
-    path.write_text(text[:last] + GC_ARC % (rise, fall) + text[last:])
+    path.write_text(text)
     return path
 
 
@@ -53,11 +41,20 @@ def test_opensta_reads_each_arc_from_the_drivers_input(report):
     assert word.parse_sta(report) == pytest.approx(STA, abs=1e-6)
 
 
-@pytest.mark.parametrize("rise, fall", [(0.45, 0.4), (0.25, 0.2)])
-def test_gc_path_is_the_later_of_the_slices_gc_arc_and_the_decoder(tmp_path, rise, fall):
+@pytest.mark.parametrize("rise, fall", [(0.45, 0.4), (0.05, 0.04)])
+def test_gc_path_is_the_slices_gc_arc_alone(tmp_path, rise, fall):
+    # at 0.05 and 0.04 ns a path through the decoder's S1 (0.12 and 0.105 ns, then the
+    # slice's S1 table) would be later, were the decoder's GC arcs not disabled
     found = word.parse_sta(word.run_sta([KIT, with_gc_arc(tmp_path, rise, fall)], tmp_path))
-    assert found["gc_out_rise"] == pytest.approx(max(0.03 + rise, STA["gc_out_rise"]), abs=1e-6)
-    assert found["gc_out_fall"] == pytest.approx(max(0.04 + fall, STA["gc_out_fall"]), abs=1e-6)
+    assert found["gc_out_rise"] == pytest.approx(0.03 + rise, abs=1e-6)
+    assert found["gc_out_fall"] == pytest.approx(0.04 + fall, abs=1e-6)
+
+
+def test_script_disables_the_decoders_gc_arcs_to_every_select():
+    text = word.script([KIT, ALDER], Path("word.v"))
+    for pin in ("S0", "S0B", "S1", "S1B"):
+        assert f"set_disable_timing -from GC -to {pin} [get_cells decoder]" in text
+    assert text.index("set_disable_timing") > text.index("link_design word")
 
 
 def test_ngspice_log_gives_each_words_far_delay():
@@ -89,8 +86,9 @@ def test_gap_is_relative_to_ngspice():
     pct = word.gaps(STA, NGSPICE)
     assert pct["sin_out_rise"] == pytest.approx(5.0)
     assert pct["sin_out_fall"] == pytest.approx(20.0)
-    assert pct["gc_out_fall"] == pytest.approx(100 * 0.025 / 0.3)
-    assert pct["gc_out_rise"] == pytest.approx(0.0)
+    # OpenSTA under ngspice counts as much as over it
+    assert pct["gc_out_fall"] == pytest.approx(100 * 0.01 / 0.3)
+    assert pct["gc_out_rise"] == pytest.approx(100 * 0.02 / 0.35)
 
 
 @pytest.mark.parametrize("pct", [
@@ -102,6 +100,7 @@ def test_word_gap_is_the_largest_arc_in_either_order(pct):
 
 
 def test_missing_opensta_path_stops_naming_the_arc(tmp_path):
+    # a slice without a GC arc leaves GC no path, the decoder's GC arcs being disabled
     with pytest.raises(WordError, match="^gc_out_fall: OpenSTA found no path"):
         word.parse_sta(word.run_sta([KIT, ALDER_NO_GC_ARC], tmp_path))
 
@@ -222,7 +221,7 @@ def test_post_prints_the_largest_gap_and_the_kit_comparison(tmp_path, monkeypatc
     assert word.main(["gap", "--root", str(root)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["gap_pct"]) == pytest.approx(20.0)
-    assert float(printed["liberty_gc_out_fall"]) == pytest.approx(0.325)
+    assert float(printed["liberty_gc_out_fall"]) == pytest.approx(0.29)
     assert float(printed["gc_out_fall_vs_kit_alder8_inv1_pct"]) == pytest.approx(55.0)
     assert float(printed["sin_out_rise_alder4_nor4"]) == pytest.approx(0.34)
     assert float(printed["sin_out_fall_alder4_nor4"]) == pytest.approx(0.26)

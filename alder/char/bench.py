@@ -1,6 +1,6 @@
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from ..function import Expr
@@ -120,11 +120,13 @@ def middle(grid: Grid) -> Point:
     return Point(len(grid.slews_ns) // 2, len(grid.loads_pf) // 2)
 
 
-def ramp_times(slew_ns: float, settle: float) -> tuple[float, float, float, float]:
+def ramp_times(slew_ns: float, settle: float, lead: float = 0.0, lag: float = 0.0) -> tuple[float, float, float, float]:
+    """The ramp and the related pin's two edges; partners may move `lead` ns before an edge
+    and `lag` ns after it, so each window opens `lead` before its edge."""
     ramp = slew_ns / (SLEW_HIGH - SLEW_LOW)
-    t1 = START_NS
-    t2 = t1 + ramp + settle
-    stop = t2 + ramp + settle
+    t1 = START_NS + lead
+    t2 = t1 + ramp + lag + settle + lead
+    stop = t2 + ramp + lag + settle
     return ramp, t1, t2, stop
 
 
@@ -213,6 +215,25 @@ class ArcPlan:
     copies: list[Copy]
     arcs: list
     quiet: bool = False
+    offsets: dict = field(default_factory=dict)
+
+    def partners(self, copy: Copy) -> dict[str, tuple[float, float]]:
+        """The pins of a copy that do not move with the related pin's edges: each one's
+        offset in ns on the first edge (the move) and on the second (its reverse)."""
+        first = self.offsets.get(copy.move, {})
+        second = self.offsets.get(reverse(copy.move), {})
+        found = {}
+        for pin in copy.move.group:
+            pair = (first.get(pin, 0.0), second.get(pin, 0.0))
+            if pin != copy.move.pin and pair != (0.0, 0.0):
+                found[pin] = pair
+        return found
+
+    def lead(self) -> float:
+        return max([0.0] + [-o for copy in self.copies for pair in self.partners(copy).values() for o in pair])
+
+    def lag(self) -> float:
+        return max([0.0] + [o for copy in self.copies for pair in self.partners(copy).values() for o in pair])
 
     def label(self) -> str:
         what = "quiet moves of" if self.quiet else "arc"
@@ -231,8 +252,13 @@ def reverse(move: Move) -> Move:
     return Move(move.pin, not move.rise, tuple(move.end.items()), move.group)
 
 
-def plan_arc(cell: CellView, pin: str, corner: Corner, grid: Grid) -> ArcPlan:
+def plan_arc(cell: CellView, pin: str, corner: Corner, grid: Grid, offsets: dict | None = None) -> ArcPlan:
     found = cell.arcs(pin)
+    if offsets:
+        # a move with partners that the offsets leave out belongs to another pin's arc
+        found = [replace(arc, moves=tuple((move, after) for move, after in arc.moves
+                                          if len(move.group) == 1 or move in offsets))
+                 for arc in found]
     legal_moves = moves(pin, cell.inputs, cell.legal)
     rising: list[Move] = []
     for arc in found:
@@ -250,20 +276,27 @@ def plan_arc(cell: CellView, pin: str, corner: Corner, grid: Grid) -> ArcPlan:
             if function(move.start) != function(move.end):
                 switching[output] = function(move.end)
         copies.append(Copy(str(j), move, switching))
-    return ArcPlan(cell, pin, corner, grid, copies, found)
+    return ArcPlan(cell, pin, corner, grid, copies, found, offsets=offsets or {})
 
 
-def plan_quiet(cell: CellView, pin: str, corner: Corner, grid: Grid) -> ArcPlan | None:
+def plan_quiet(cell: CellView, pin: str, corner: Corner, grid: Grid, offsets: dict | None = None) -> ArcPlan | None:
     quiet = [move for move in quiet_moves(pin, cell.outputs, cell.inputs, cell.legal) if move.rise]
     if not quiet:
         return None
     copies = [Copy(f"q{j}", move, {}) for j, move in enumerate(quiet)]
-    return ArcPlan(cell, pin, corner, grid, copies, [], quiet=True)
+    return ArcPlan(cell, pin, corner, grid, copies, [], quiet=True, offsets=offsets or {})
 
 
 def window(plan: ArcPlan, point: Point) -> tuple[float, float, float, float]:
     load = plan.grid.loads_pf[point.load]
-    return ramp_times(plan.grid.slews_ns[point.slew], settle_ns(load, point.tries))
+    return ramp_times(plan.grid.slews_ns[point.slew], settle_ns(load, point.tries), plan.lead(), plan.lag())
+
+
+def edges(plan: ArcPlan, point: Point) -> tuple[tuple[int, float, float], tuple[int, float, float]]:
+    """Each edge's window: from `lead` before the related pin's edge to the next window."""
+    ramp, t1, t2, stop = window(plan, point)
+    lead = plan.lead()
+    return (1, t1 - lead, t2 - lead), (2, t2 - lead, stop)
 
 
 def key(point: Point, copy: Copy) -> str:
@@ -272,12 +305,10 @@ def key(point: Point, copy: Copy) -> str:
 
 def _measures(plan: ArcPlan, point: Point) -> tuple[list[str], list[str]]:
     vdd = plan.corner.vdd
-    ramp, t1, t2, stop = window(plan, point)
     lines, names = [], []
-    edge_windows = ((1, t1, t2), (2, t2, stop))
     for copy in plan.copies:
         at = key(point, copy)
-        for edge, start, end in edge_windows:
+        for edge, start, end in edges(plan, point):
             trigger = "rise" if edge == 1 else "fall"
             for output, up in copy.switching.items():
                 rises = up if edge == 1 else not up
@@ -304,7 +335,7 @@ def _measures(plan: ArcPlan, point: Point) -> tuple[list[str], list[str]]:
             names.append(name)
         # leakage from the settled start; at a window's end a large load still draws charge
         name = f"i0_{at}"
-        lines.append(f"meas tran {name} find i(vd{copy.tag}) at={t1 - 0.001:.6g}n")
+        lines.append(f"meas tran {name} find i(vd{copy.tag}) at={edges(plan, point)[0][1] - 0.001:.6g}n")
         names.append(name)
     return lines, names
 
@@ -322,6 +353,14 @@ def arc_deck(plan: ArcPlan, models: Path, points: list[Point]) -> tuple[str, lis
     out.append("* the related pin and the pins that move with it: rise at t1, fall at t2")
     out.append("vup up 0 pwl(0 0 {t1} 0 {t1+ramp} {vdd} {t2} {vdd} {t2+ramp} 0)")
     out.append("vdn dn 0 pwl(0 {vdd} {t1} {vdd} {t1+ramp} 0 {t2} 0 {t2+ramp} {vdd})")
+    moved = [(copy, pin, pair) for copy in plan.copies for pin, pair in plan.partners(copy).items()]
+    if moved:
+        out.append("* partners as the word's decoder drives them: offsets in s after the related pin's edges")
+    for copy, pin, (first, second) in moved:
+        low, high = ("{vdd}", "0") if copy.move.start[pin] else ("0", "{vdd}")
+        one, two = f"{first * 1e-9:+.6e}", f"{second * 1e-9:+.6e}"
+        out.append(f"vu{copy.tag}_{pin} u{copy.tag}_{pin} 0 pwl(0 {low} {{t1{one}}} {low} {{t1{one}+ramp}} {high} "
+                   f"{{t2{two}}} {high} {{t2{two}+ramp}} {low})".lower())
     held = cell.held(plan.pin)
     drivers = {}
     if held:
@@ -338,6 +377,7 @@ def arc_deck(plan: ArcPlan, models: Path, points: list[Point]) -> tuple[str, lis
         out.append("vdrv drv 0 {vdd}")
     for copy in plan.copies:
         moving = {pin: ("up" if not copy.move.start[pin] else "dn") for pin in copy.move.group}
+        moving.update({pin: f"u{copy.tag}_{pin}".lower() for pin in plan.partners(copy)})
         nodes = _connect(cell, copy.move, copy.tag, moving, {pin: f"h{copy.tag}_{pin}".lower() for pin in held})
         out.append(f"* {copy.move.pin} rises from {_state(copy.move.start)}")
         out.append(f"x{copy.tag} {' '.join(nodes)} {cell.name}")
@@ -426,8 +466,8 @@ def _energy(plan: ArcPlan, point: Point, copy: Copy, edge: int, got: dict[str, f
     energy is under 1 % of the load's C·V², so the two charges are integrated over the
     same time points, where their sampling errors cancel."""
     vdd = plan.corner.vdd
-    ramp, t1, t2, stop = window(plan, point)
-    span = (t2 - t1) if edge == 1 else (stop - t2)
+    _, start, end = edges(plan, point)[edge - 1]
+    span = end - start
     at = key(point, copy)
     charge = got[f"e{edge}_{at}"]
     leak = got[f"i0_{at}"]

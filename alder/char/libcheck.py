@@ -17,6 +17,7 @@ from . import cells, constraint
 from .bench import DELAY_TABLES, KIT_GRID, POWER_TABLES, ArcResult, Grid, PinEnergy, StaticResult, middle
 from .liberty import SLOWEST, _num
 from .logic import when
+from .offsets import offsets
 from .run import gather, jobs_of, run_jobs
 from .spice import CharError, kit_root
 
@@ -225,8 +226,10 @@ def main(argv: list[str] | None = None) -> int:
         jobs = []
         for corner in corners:
             for cell, view in views.items():
+                # the offsets of a cell in a word come from the committed Liberty, as in `make lib`
+                moved = offsets(view, corner, Path(args.committed.format(corner=corner.name)))
                 jobs += jobs_of(view, corner, KIT_GRID, args.work / corner.name / cell, models,
-                                sample=True, static=corner.name == args.static_corner)
+                                sample=True, static=corner.name == args.static_corner, moved=moved)
         start = time.monotonic()
         results = run_jobs(jobs, args.jobs)
         cpu = sum(outcome[2] for got in results.values() for outcome in got.values())

@@ -6,11 +6,12 @@ import resource
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import bench, constraint, liberty
 from .bench import KIT_GRID, SETTLE_TRIES, CellView, Grid, Point
+from .offsets import Offsets, offsets
 from .spice import CharError, Corner, kit_root, run, values
 
 
@@ -24,6 +25,7 @@ class Job:
     models: Path
     quiet: bool = False    # the pin's moves that switch no output
     sample: bool = False   # the middle point alone (`make libcheck`)
+    offsets: Offsets = field(default_factory=dict)
     setup_hold: bool = False    # SIN's setup and hold to GC rising
 
 
@@ -33,8 +35,8 @@ def _key(job: Job) -> tuple:
 
 def _plan(job: Job):
     if job.quiet:
-        return bench.plan_quiet(job.cell, job.pin, job.corner, job.grid)
-    return bench.plan_arc(job.cell, job.pin, job.corner, job.grid)
+        return bench.plan_quiet(job.cell, job.pin, job.corner, job.grid, job.offsets)
+    return bench.plan_arc(job.cell, job.pin, job.corner, job.grid, job.offsets)
 
 
 def _sweep(job: Job, plan) -> tuple[dict[str, float], list[Point], int]:
@@ -91,12 +93,14 @@ def _work(job: Job):
 
 
 def jobs_of(cell: CellView, corner: Corner, grid: Grid, base: Path, models: Path,
-            sample: bool = False, static: bool = True) -> list[Job]:
+            sample: bool = False, static: bool = True, moved: Offsets | None = None) -> list[Job]:
     jobs = []
+    moved = moved or {}
     for pin in cell.arc_pins():
-        jobs.append(Job(cell, corner, grid, pin, base / pin, models, sample=sample))
+        jobs.append(Job(cell, corner, grid, pin, base / pin, models, sample=sample, offsets=moved))
         if bench.plan_quiet(cell, pin, corner, grid) is not None:
-            jobs.append(Job(cell, corner, grid, pin, base / f"{pin}_quiet", models, quiet=True, sample=sample))
+            jobs.append(Job(cell, corner, grid, pin, base / f"{pin}_quiet", models, quiet=True, sample=sample,
+                            offsets=moved))
     if constraint.applies(cell):
         jobs.append(Job(cell, corner, grid, constraint.PIN, base / "constraint", models, sample=sample,
                         setup_hold=True))
@@ -144,7 +148,7 @@ def sources() -> list[Path]:
     return sorted(Path(__file__).parent.glob("*.py")) + [package / "function.py", package / "liberty.py"]
 
 
-def fingerprint(cell: CellView, corner: Corner, grid: Grid) -> str:
+def fingerprint(cell: CellView, corner: Corner, grid: Grid, moved: Offsets | None = None) -> str:
     h = hashlib.sha256()
     h.update(Path(cell.netlist).read_bytes())
     for source in sources():
@@ -153,6 +157,7 @@ def fingerprint(cell: CellView, corner: Corner, grid: Grid) -> str:
     h.update(repr((grid, corner, {o: f.text for o, f in cell.outputs.items()},
                    cell.legal.text if cell.legal else None,
                    cell.ports, cell.area_um2, sorted(cell.drivers.items()))).encode())
+    h.update(repr(sorted((repr(move), sorted(pins.items())) for move, pins in (moved or {}).items())).encode())
     for name in cell.driver_cells():
         # a driver that cannot be read stops its arc's run, which names the arc
         try:
@@ -162,8 +167,14 @@ def fingerprint(cell: CellView, corner: Corner, grid: Grid) -> str:
     return h.hexdigest()
 
 
-def stale(cell: CellView, corner: Corner, grid: Grid, out: Path) -> str | None:
-    """Why the cell's fragment at the corner cannot be merged as it is, or None."""
+def source_of(pattern: str | None, corner: Corner) -> Path | None:
+    """The Liberty that gives the offsets at a corner, from a pattern with {corner}."""
+    return Path(pattern.format(corner=corner.name)) if pattern else None
+
+
+def stale(cell: CellView, corner: Corner, grid: Grid, out: Path, source: str | None = None) -> str | None:
+    """Why the cell's fragment at the corner cannot be merged as it is, or None; `source`
+    names the Liberty, {corner} in it, that gives the offsets of a cell in a word."""
     frag = out / corner.name / f"{cell.name}.lib"
     stamp = out / corner.name / f"{cell.name}.json"
     if not frag.is_file() or not stamp.is_file():
@@ -172,24 +183,25 @@ def stale(cell: CellView, corner: Corner, grid: Grid, out: Path) -> str | None:
         made = json.loads(stamp.read_text()).get("fingerprint")
     except json.JSONDecodeError:
         return f"{stamp} cannot be read"
-    if made != fingerprint(cell, corner, grid):
-        return (f"the fragment {frag} was made from another netlist, function, grid or "
-                f"characteriser than today's")
+    if made != fingerprint(cell, corner, grid, offsets(cell, corner, source_of(source, corner))):
+        return (f"the fragment {frag} was made from another netlist, function, grid, decoder "
+                f"delay or characteriser than today's")
     return None
 
 
 def characterise(views: dict[str, CellView], corners: list[Corner], out: Path, work: Path,
-                 workers: int, grid: Grid = KIT_GRID, log=sys.stderr) -> dict:
+                 workers: int, grid: Grid = KIT_GRID, log=sys.stderr, source: str | None = None) -> dict:
     """Writes out/CORNER/CELL.lib fragments, re-running only those whose fingerprint changed."""
     models = kit_root() / "models"
     jobs, keys = [], {}
     for corner in corners:
         for name, cell in views.items():
-            if stale(cell, corner, grid, out) is None:
+            if stale(cell, corner, grid, out, source) is None:
                 print(f"{name} {corner.name}: fragment up to date", file=log)
                 continue
-            keys[(name, corner.name)] = fingerprint(cell, corner, grid)
-            jobs += jobs_of(cell, corner, grid, work / corner.name / name, models)
+            moved = offsets(cell, corner, source_of(source, corner))
+            keys[(name, corner.name)] = fingerprint(cell, corner, grid, moved)
+            jobs += jobs_of(cell, corner, grid, work / corner.name / name, models, moved=moved)
     results = run_jobs(jobs, workers, log)
     summary = {}
     for (name, corner_name), key in keys.items():

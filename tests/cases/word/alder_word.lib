@@ -150,7 +150,7 @@ library (alder_word) {
     }
     pin (OUT) {
       direction : output;
-      function : "(S0&OP0)|(S1&OP1)";
+      function : "!GC&((S0&OP0)|(S1&OP1))";
       timing () {
         related_pin : "OP0";
         timing_sense : positive_unate;
@@ -181,6 +181,14 @@ library (alder_word) {
         cell_rise (scalar) { values ("0.2"); }
         rise_transition (scalar) { values ("0.1"); }
         cell_fall (scalar) { values ("0.18"); }
+        fall_transition (scalar) { values ("0.1"); }
+      }
+      timing () {
+        related_pin : "GC";
+        timing_sense : negative_unate;
+        cell_rise (scalar) { values ("0.3"); }
+        rise_transition (scalar) { values ("0.1"); }
+        cell_fall (scalar) { values ("0.25"); }
         fall_transition (scalar) { values ("0.1"); }
       }
     }

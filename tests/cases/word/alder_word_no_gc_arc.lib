@@ -36,6 +36,14 @@ library (alder_word_no_gc_arc) {
         cell_fall (scalar) { values ("0.08"); }
         fall_transition (scalar) { values ("0.1"); }
       }
+      timing () {
+        related_pin : "GC";
+        timing_sense : negative_unate;
+        cell_rise (scalar) { values ("0.10"); }
+        rise_transition (scalar) { values ("0.1"); }
+        cell_fall (scalar) { values ("0.09"); }
+        fall_transition (scalar) { values ("0.1"); }
+      }
     }
     pin (S0B) {
       direction : output;
@@ -66,6 +74,14 @@ library (alder_word_no_gc_arc) {
         cell_rise (scalar) { values ("0.14"); }
         rise_transition (scalar) { values ("0.1"); }
         cell_fall (scalar) { values ("0.15"); }
+        fall_transition (scalar) { values ("0.1"); }
+      }
+      timing () {
+        related_pin : "GC";
+        timing_sense : negative_unate;
+        cell_rise (scalar) { values ("0.12"); }
+        rise_transition (scalar) { values ("0.1"); }
+        cell_fall (scalar) { values ("0.105"); }
         fall_transition (scalar) { values ("0.1"); }
       }
     }

@@ -1,0 +1,268 @@
+from __future__ import annotations
+
+import functools
+import itertools
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import liberty
+from ..function import Expr
+from ..liberty import LibertyError
+from ..word import SLEW_NS, SLICES, WIRE_PF
+from . import spice
+from .bench import DELAY_AT, MAX_STEP_PS, OPTIONS, SLEW_HIGH, SLEW_LOW, STEP_PS, CellView, subckt
+from .logic import Move, moves
+from .spice import CharError, Corner
+
+# a move's pins as the word drives them: each moving pin's edge in ns after the related pin's
+Offsets = dict[Move, dict[str, float]]
+
+
+@dataclass(frozen=True)
+class Word:
+    """The decoder that drives a cell's select pins, and the word bench's net around it:
+    `fanout` copies of the cell on each select net, `wire_pf` of Metal2 on it, and the
+    decoder's inputs driven at `slew_ns`.  The cell's other pins of the decoder's
+    input names (GC) come straight from the word's input, with no delay."""
+
+    decoder: str
+    fanout: int
+    wire_pf: float
+    slew_ns: float
+
+
+# the slices' select and GC arcs are made with their partners as the word bench drives
+# them, so that OpenSTA's sum of decoder and slice is the word's delay (review row R12)
+WORDS = {
+    "alder_slice2f0_1": Word("alder_gcdec_1", SLICES, WIRE_PF, SLEW_NS),
+}
+
+
+@dataclass
+class _Decoder:
+    name: str
+    inputs: list[str]
+    functions: dict[str, Expr]
+    pins: dict[str, liberty.Group]
+
+    def drives(self, vector: dict[str, bool], pins) -> dict[str, bool]:
+        return {pin: vector[pin] if pin in self.inputs else self.functions[pin](vector) for pin in pins}
+
+
+# the time between two events of the decoder's run, long enough for every output to settle
+EVENT_NS = 2.0
+
+
+def _events(inputs: list[str]) -> list[tuple[dict[str, bool], dict[str, bool]]]:
+    """Every single-input event of the decoder, in an order that one transient can run:
+    each input rises and falls with every level of the others."""
+    found = []
+    for held in itertools.product((False, True), repeat=len(inputs) - 1):
+        for mover in inputs:
+            others = [pin for pin in inputs if pin != mover]
+            low = dict(zip(others, held), **{mover: False})
+            high = dict(low, **{mover: True})
+            found += [(low, high), (high, low)]
+    return found
+
+
+def decoder_deck(decoder: "_Decoder", netlist: Path, corner: Corner, models: Path, loads: dict[str, float],
+                 slew_ns: float) -> tuple[str, list[tuple[dict[str, bool], dict[str, bool], str, str]]]:
+    """One transient of the extracted decoder, each output on its load in the word, the
+    events of `_events` EVENT_NS apart; returns the deck and, for each measure, the event
+    and the output it times."""
+    found = subckt(netlist, decoder.name)
+    if found is None:
+        raise CharError(f"{decoder.name}: {netlist} has no .subckt {decoder.name}")
+    ports = found[0]
+    ramp = slew_ns / (SLEW_HIGH - SLEW_LOW)
+    events = _events(decoder.inputs)
+    out = [spice.header(f"{decoder.name}: delays in the word at {corner.name}", corner, netlist, models), OPTIONS]
+    out.append("vdd vdd 0 {vdd}")
+    for pin in decoder.inputs:
+        level = events[0][0][pin]
+        points = [f"0 {'{vdd}' if level else 0}"]
+        for k, (before, after) in enumerate(events):
+            t = (k + 1) * EVENT_NS
+            # the levels that the next event starts from, set half a period before it
+            for when, new in ((t - EVENT_NS / 2, before[pin]), (t, after[pin])):
+                if new != level:
+                    points += [f"{when:g}n {'{vdd}' if level else 0}", f"{when + ramp:.6g}n {'{vdd}' if new else 0}"]
+                    level = new
+        out.append(f"v{pin} {pin} 0 pwl({' '.join(points)})".lower())
+    nodes = []
+    for port in ports:
+        if port in decoder.inputs or port in decoder.functions:
+            nodes.append(port.lower())
+        elif port.upper() == "VDD":
+            nodes.append("vdd")
+        elif port.upper() == "VSS":
+            nodes.append("0")
+        else:
+            raise CharError(f"{decoder.name}: port {port} is neither input, output nor supply")
+    out.append(f"x0 {' '.join(nodes)} {decoder.name}")
+    for pin in decoder.functions:
+        if loads.get(pin, 0.0) > 0:
+            out.append(f"c{pin} {pin} 0 {loads[pin]:.6g}p".lower())
+    stop = (len(events) + 1) * EVENT_NS
+    out += [".control", f"tran {STEP_PS}p {stop:g}n 0 {MAX_STEP_PS}p"]
+    measures = []
+    for k, (before, after) in enumerate(events):
+        source = next(pin for pin in decoder.inputs if before[pin] != after[pin])
+        trigger = "rise" if after[source] else "fall"
+        at = (k + 1) * EVENT_NS - 0.001
+        for pin, function in decoder.functions.items():
+            if function(before) == function(after):
+                continue
+            target = "rise" if function(after) else "fall"
+            name = f"d{k}_{pin}".lower()
+            out.append(f"meas tran {name} trig v({source.lower()}) val={DELAY_AT * corner.vdd:.6g} {trigger}=1 "
+                       f"td={at:.6g}n targ v({pin.lower()}) val={DELAY_AT * corner.vdd:.6g} {target}=1 td={at:.6g}n")
+            measures.append((before, after, pin, name))
+    out += [".endc", ".end"]
+    return "\n".join(out) + "\n", measures
+
+
+@functools.lru_cache(maxsize=None)
+def _measured(name: str, netlist_text: str, netlist: str, corner: Corner, loads: tuple, slew_ns: float,
+              inputs: tuple, functions: tuple) -> tuple:
+    decoder = _Decoder(name, list(inputs), {pin: Expr(text) for pin, text in functions}, {})
+    models = spice.kit_root() / "models"
+    text, measures = decoder_deck(decoder, Path(netlist), corner, models, dict(loads), slew_ns)
+    label = f"{name} in the word at {corner.name}"
+    with tempfile.TemporaryDirectory(prefix="alder_decoder_") as folder:
+        got = spice.values(spice.run(text, Path(folder), label, models), [m[3] for m in measures], label)
+    return tuple((tuple(sorted(before.items())), tuple(sorted(after.items())), pin, got[measure] * 1e9)
+                 for before, after, pin, measure in measures)
+
+
+def measure(decoder: "_Decoder", netlist: Path, corner: Corner, loads: dict[str, float],
+            slew_ns: float) -> dict[tuple, float]:
+    """The decoder's delay in ns to each output that an event switches, in the word: its
+    outputs on the word's loads and the others open (GCB in a force-0 word), its inputs at
+    `slew_ns`.  Keyed by (before, after, output), the vectors as sorted item tuples."""
+    if not netlist.is_file():
+        raise CharError(f"{decoder.name}: no extracted netlist {netlist}")
+    # the deck runs in a folder of its own
+    netlist = netlist.resolve()
+    text = netlist.read_text()
+    found = _measured(decoder.name, text, str(netlist), corner, tuple(sorted(loads.items())), slew_ns,
+                      tuple(decoder.inputs), tuple(sorted((p, f.text) for p, f in decoder.functions.items())))
+    for before, after, pin, delay in found:
+        if not delay > 0:
+            raise CharError(f"{decoder.name} in the word at {corner.name}: delay to {pin} from "
+                            f"{dict(before)} to {dict(after)} is {delay:.4g} ns, not positive")
+    return {(before, after, pin): delay for before, after, pin, delay in found}
+
+
+def _read(word: Word, cell: CellView, source: Path, label: str) -> tuple[_Decoder, dict[str, float]]:
+    if not source.is_file():
+        raise CharError(f"{label}: no Liberty {source}, which gives {word.decoder}'s functions and the "
+                        f"select loads")
+    try:
+        found = liberty.cells(liberty.read_liberty(source))
+        for name in (word.decoder, cell.name):
+            if name not in found:
+                raise CharError(f"{label}: {source} has no cell {name}")
+        pins = liberty.pins(found[word.decoder])
+        inputs = [pin for pin, group in pins.items() if liberty.direction(group) == "input"]
+        functions = {pin: Expr(liberty.function(group)) for pin, group in pins.items()
+                     if liberty.direction(group) == "output" and liberty.function(group)}
+        loads = {}
+        for pin, group in liberty.pins(found[cell.name]).items():
+            if pin in functions:
+                try:
+                    capacitance = float(group.attributes["capacitance"])
+                except (KeyError, ValueError):
+                    raise CharError(f"{label}: {group.where} has no capacitance that can be read") from None
+                loads[pin] = word.fanout * capacitance + word.wire_pf
+        for pin in cell.inputs:
+            if pin in functions and pin not in loads:
+                raise CharError(f"{label}: {source} gives {cell.name} no pin {pin}")
+    except LibertyError as error:
+        raise CharError(f"{label}: {error}") from None
+    return _Decoder(word.decoder, inputs, functions, pins), loads
+
+
+def _arc(cell: CellView, move: Move) -> str:
+    return f"{cell.name} arc {move.pin} ({'rising' if move.rise else 'falling'} with {', '.join(move.group)})"
+
+
+def _driven(decoder: _Decoder, cell: CellView, move: Move) -> list[str]:
+    driven = [pin for pin in cell.inputs if pin in cell.legal.pins]
+    for pin in driven:
+        if pin not in decoder.inputs and pin not in decoder.functions:
+            raise CharError(f"{_arc(cell, move)}: {pin} is neither an input nor an output of {decoder.name}")
+    return driven
+
+
+def _move(decoder: _Decoder, delays: dict[tuple, float], cell: CellView, move: Move) -> dict[str, float] | None:
+    arc = _arc(cell, move)
+    driven = _driven(decoder, cell, move)
+    vectors = [dict(zip(decoder.inputs, bits))
+               for bits in itertools.product((False, True), repeat=len(decoder.inputs))]
+    start = {pin: move.start[pin] for pin in driven}
+    end = {pin: move.end[pin] for pin in driven}
+    events = [(a, b) for a in vectors for b in vectors
+              if decoder.drives(a, driven) == start and decoder.drives(b, driven) == end
+              and sum(a[pin] != b[pin] for pin in decoder.inputs) == 1]
+    if len(events) != 1:
+        raise CharError(f"{arc}: {len(events)} single input events of {decoder.name} make this move, not one")
+    before, after = events[0]
+    source = next(pin for pin in decoder.inputs if before[pin] != after[pin])
+    if source in move.group and source != move.pin:
+        return None
+    times = {}
+    for pin in move.group:
+        if pin == source:
+            times[pin] = 0.0
+        elif pin in decoder.functions:
+            key = (tuple(sorted(before.items())), tuple(sorted(after.items())), pin)
+            if key not in delays:
+                raise CharError(f"{arc}: the word's run gave no delay of {decoder.name} to {pin}")
+            times[pin] = delays[key]
+        else:
+            raise CharError(f"{arc}: {pin} moves, but {source} of {decoder.name} does not move it")
+    return {pin: round(times[pin] - times[move.pin], 6) for pin in move.group}
+
+
+def offsets(cell: CellView, corner: Corner, source: Path | None) -> Offsets:
+    """Each legal move's partner edges, in ns after the related pin's, as the decoder of the
+    cell's word drives them at `corner`: the decoder's delays in ngspice on its extracted
+    netlist beside the cell's, each select on the word's load (fanout times the cell's pin
+    capacitance in the Liberty `source`, plus the wire), its inputs at the word's slew.
+    The decoder's Liberty cannot give them: its tables load every output alike, GCB too,
+    which a force-0 word leaves open, and GC to S1B came out 283 ps there against 148 ps
+    in the word bench at typ_1p20V_25C.  Empty for a cell that no decoder drives.
+
+    A move that the decoder makes from an input that the cell also has (GC) belongs to that
+    input's arc alone and is left out here, so the select arcs hold only the moves that SIN
+    makes: a select's table serves one lead, and the GC arc carries the selects' lag behind
+    GC.  The word is timed with the decoder's GC arcs to the selects disabled, which would
+    count that lag twice (review row R12)."""
+    word = WORDS.get(cell.name)
+    if word is None:
+        return {}
+    if cell.legal is None:
+        raise CharError(f"{cell.name}: driven by {word.decoder} but given no legal expression")
+    grouped = [move for pin in cell.arc_pins() for move in moves(pin, cell.inputs, cell.legal)
+               if len(move.group) > 1]
+    label = (f"{cell.name} arcs {', '.join(dict.fromkeys(move.pin for move in grouped))} at {corner.name}: "
+             f"their partners' offsets")
+    if source is None:
+        raise CharError(f"{label}: no Liberty named for the select loads")
+    decoder, loads = _read(word, cell, source, label)
+    for move in grouped:
+        _driven(decoder, cell, move)
+    netlist = Path(cell.netlist).parent / f"{word.decoder}.spice"
+    try:
+        delays = measure(decoder, netlist, corner, loads, word.slew_ns)
+    except CharError as error:
+        raise CharError(f"{label}: {error}") from None
+    found = {}
+    for move in grouped:
+        times = _move(decoder, delays, cell, move)
+        if times is not None:
+            found[move] = times
+    return found

@@ -56,9 +56,10 @@ utilisation, the detailed router's and the antenna check's violations and the wo
 setup and hold slack, and fails on any routing or antenna violation, on negative slack,
 and on a figure that it cannot read: sign-off's `routed` check runs only the kit's DRC
 and LVS on `build/block/6_final.gds`, and no antenna rules. In `make block` of
-2026-12-20 (issue 16) the block met its 3.0 ns clock at typ_1p20V_25C with 1.415 ns of
-setup slack and 0.403 ns of hold slack, on 7,803.7 um2 of core at 52.2 % utilisation,
-with no routing or antenna violation.
+2026-12-20 (issue 16, after the slice's arcs took the decoder's delays and the block's
+constraints disabled the decoder's GC arcs to the selects) the block met its 3.0 ns clock
+at typ_1p20V_25C with 1.342 ns of setup slack and 0.401 ns of hold slack, on 7,803.7 um2
+of core at 52.2 % utilisation, with no routing or antenna violation.
 
 Liberty is made apart from these, before it is committed:
 
@@ -94,29 +95,31 @@ sign-off also checks a kit-cell table halfway between its points. The kit refere
 holds sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_1 (whose output rises through three
 series PMOS), sg13g2_mux2_1 and sg13g2_and2_1.
 
-`make lib` of 2026-12-20 (issue 16), from scratch, on 8 workers, took 8.7 min (517 s of
-characterisation):
+`make lib` of 2026-12-20 (issue 16, after the slice's arcs took the decoder's delays in
+the word), from scratch, on 8 workers, took 10.8 min (639 s of characterisation):
 
 | cell | corner | simulations | CPU s | longest process (s) |
 |---|---|---|---|---|
-| alder_gcdec_1 | typ_1p20V_25C | 1,058 | 307 | 268 |
-| alder_gcdec_1 | slow_1p08V_125C | 1,141 | 300 | 244 |
-| alder_gcdec_1 | fast_1p32V_m40C | 1,058 | 301 | 256 |
-| alder_mux2f0_1 | typ_1p20V_25C | 692 | 259 | 92 |
-| alder_mux2f0_1 | slow_1p08V_125C | 692 | 240 | 76 |
-| alder_mux2f0_1 | fast_1p32V_m40C | 692 | 240 | 84 |
-| alder_mux2f0_2 | typ_1p20V_25C | 692 | 325 | 111 |
-| alder_mux2f0_2 | slow_1p08V_125C | 692 | 306 | 96 |
-| alder_mux2f0_2 | fast_1p32V_m40C | 692 | 294 | 99 |
-| alder_slice2f0_1 | typ_1p20V_25C | 890 | 214 | 70 |
-| alder_slice2f0_1 | slow_1p08V_125C | 890 | 199 | 60 |
-| alder_slice2f0_1 | fast_1p32V_m40C | 890 | 200 | 60 |
+| alder_gcdec_1 | typ_1p20V_25C | 1,058 | 396 | 347 |
+| alder_gcdec_1 | slow_1p08V_125C | 1,141 | 435 | 349 |
+| alder_gcdec_1 | fast_1p32V_m40C | 1,058 | 395 | 335 |
+| alder_mux2f0_1 | typ_1p20V_25C | 692 | 301 | 111 |
+| alder_mux2f0_1 | slow_1p08V_125C | 692 | 313 | 102 |
+| alder_mux2f0_1 | fast_1p32V_m40C | 692 | 325 | 114 |
+| alder_mux2f0_2 | typ_1p20V_25C | 692 | 422 | 143 |
+| alder_mux2f0_2 | slow_1p08V_125C | 692 | 391 | 132 |
+| alder_mux2f0_2 | fast_1p32V_m40C | 692 | 412 | 138 |
+| alder_slice2f0_1 | typ_1p20V_25C | 694 | 237 | 107 |
+| alder_slice2f0_1 | slow_1p08V_125C | 694 | 221 | 101 |
+| alder_slice2f0_1 | fast_1p32V_m40C | 694 | 213 | 90 |
 
 A simulation is one copy of the cell through one transient. The twelve fragments took
-10,079 simulations and 3,185 CPU s, 265 CPU s per cell and corner, within the plan's
+9,491 simulations and 4,061 CPU s, 338 CPU s per cell and corner, within the plan's
 400. The decoder's longest process is its setup and hold, 896 simulations of its own;
 its count differs between corners because its windows were doubled where its outputs had
-not settled. The slice's GC arcs add 224 simulations to each of its fragments.
+not settled. The slice's select arcs hold only the moves that SIN makes, and its GC arcs
+the moves that GC makes; each of its fragments adds one decoder run in ngspice for the
+partners' edges.
 
 ### Characterisation in CI
 
@@ -226,10 +229,27 @@ only on GatPoly.
 The four cells have Liberty at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C
 (`lib/`, from `make lib` of 2026-12-20, issue 16) and Verilog models (`verilog/`). The
 slice's function is written with GC, so its Liberty has GC arcs through MN1 beside the
-S0 and S1 arcs. Its S0, S1 and GC arcs move the decoder's outputs together, as `legal` in
-`signoff/alder.toml` allows, with OP0 and OP1 held by sg13g2_nor4_1 (at 1) and
-sg13g2_nand4_1 (at 0), the kit's weakest drive-1 pull-up and pull-down; sign-off
-simulates only its OP0 and OP1 arcs, and notes the others as not simulated.
+S0 and S1 arcs. Those arcs move the decoder's other outputs as alder_gcdec_1 drives them
+in a word of 8 slices (`alder/char/offsets.py`): each partner's edge comes at the
+decoder's delay from its SIN or GC pin, which the characteriser measures in ngspice on
+the extracted decoder with each select on the word's load (8 slice pins and the Metal2
+wire), GCB open and both inputs at 0.0966 ns. A move that GC makes belongs to the GC arc
+alone, its selects following GC; the S0 and S1 arcs hold the moves that SIN makes. OP0
+and OP1 are held by sg13g2_nor4_1 (at 1) and sg13g2_nand4_1 (at 0), the kit's weakest
+drive-1 pull-up and pull-down. Sign-off simulates only the slice's OP0 and OP1 arcs, and
+notes the others as not simulated; the word bench below holds them to ngspice.
+
+A word is timed with the decoder's arcs from GC to the selects disabled, as OpenSTA
+takes them:
+
+```
+foreach pin {S0 S0B S1 S1B} { set_disable_timing -from GC -to $pin [get_cells DECODER] }
+```
+
+The slice's GC arc already holds the selects' lag behind GC, so a path from GC through a
+select would count that lag twice, with a table made for SIN's moves. The word bench's
+OpenSTA run (`alder/word.py`) and the block's constraints (`block/constraint.sdc`) do
+so.
 
 alder_gcdec_1's Liberty carries SIN's setup and hold to GC rising
 (`non_seq_setup_rising` and `non_seq_hold_rising` on pin SIN, on the kit's
@@ -264,9 +284,9 @@ of VDD, was:
 | alder_mux2f0_2 | 0.034 | 0.051 | 0.025 |
 | alder_slice2f0_1 behind alder_gcdec_1 | 0.033 | 0.049 | 0.027 |
 
-The word's gaps between OpenSTA and ngspice, and the word's delay against the kit's
-mux2_1 and and2_1, are in the review table (R4, R8): both are over their bounds and in
-`signoff/pending`.
+The word's gap between OpenSTA and ngspice is within its bound of 10 % at every corner
+(review row R12). The word's delay against the kit's mux2_1 and and2_1 is over its budget
+and in `signoff/pending` (review row R8).
 
 ## Documents and tests
 

@@ -11,7 +11,8 @@ fails. A swapped edge fails the energy check by size and the delay check by orde
 NOR2's series pull-up and its S1B fall through its NAND2's series pull-down to those
 stacks' drive (section 4). A fifth holds the delays
 that the characteriser itself writes for a test inverter to the inverter's drive
-(section 5).
+(section 5). A sixth holds the decoder's delays in a word, from which the characteriser
+places the slice's partner edges, to the same delays in the word bench (section 6).
 
 ## Runs
 
@@ -23,6 +24,8 @@ that the characteriser itself writes for a test inverter to the inverter's drive
 | currents of alder_gcdec_1's S0 pull-up and S1B pull-down | `ngspice -b idsat_dec.sp`, deck in section 4 (issue 16) | 2026-12-20 |
 | saturation currents of t_inv's devices | `ngspice -b idsat_inv.sp`, deck in section 5 | 2026-12-20 |
 | t_inv's delays at one point | `run.characterise` as in `test_inverter_delay_in_ngspice_matches_its_drive` (`tests/test_char.py`) | 2026-12-20 |
+| alder_gcdec_1's delays in the word, characteriser's run | `offsets.measure` as in `test_decoder_delay_in_the_word_matches_the_word_bench` (`tests/test_crosschecks.py`; issue 16) | 2026-12-20 |
+| alder_gcdec_1's delays in the word bench | `signoff sim signoff/alder.toml word --corner typ_1p20V_25C` (issue 16) | 2026-12-20 |
 
 The runs use the kit's typical models (`cornerMOSlv.lib`, section `mos_tt`, which
 leaves TOXO, TOXOVO and the junction values of `sg13g2_moslv_parm.lib` unscaled) at
@@ -278,3 +281,37 @@ print idsat_n idsat_p
 The two estimates differ by a factor of 1.22, inside the tolerance, so the test also
 holds the order: the edge of the weaker device, here the PMOS, must be the slower. The
 characteriser's rise is 1.25 times its fall.
+
+## 6. Decoder delays in the word against the word bench
+
+The slice's S0, S1 and GC arcs move their partners at alder_gcdec_1's delays in a word of
+8 slices (`alder/char/offsets.py`). The characteriser takes those delays from one ngspice
+run of the extracted decoder alone: each select on 8 times the slice's pin capacitance in
+the committed Liberty plus 7.14 fF of Metal2 (S0 18.47 fF, S0B 18.23 fF, S1 18.12 fF,
+S1B 14.96 fF at typ_1p20V_25C), GCB open, SIN and GC as straight ramps of 0.0966 ns from
+20 to 80 %. The word bench measures the same delays on the decoder of its 8-slice word on
+sg13g2_nor4_1 and sg13g2_nand4_1 (measures `dec_*` in `benches/word.sp`), from the
+decoder's own SIN or GC pin, which sg13g2_inv_1 drives, to its outputs, which carry the
+slices through the Metal2 RC sections. Both are taken at 50 % of VDD. SIN moves with GC
+low; GC moves with SIN high, where S1 and S1B switch.
+
+| input edge | output | characteriser's run (ps) | word bench (ps) | run / bench |
+|---|---|---|---|---|
+| SIN rising | S1B falling | 112.3 | 87.9 | 1.28 |
+| SIN rising | S1 rising | 203.7 | 165.0 | 1.23 |
+| SIN falling | S1B rising | 118.2 | 85.5 | 1.38 |
+| SIN falling | S1 falling | 175.4 | 140.7 | 1.25 |
+| GC rising | S1 falling | 120.7 | 114.7 | 1.05 |
+| GC rising | S1B rising | 159.9 | 162.8 | 0.98 |
+| GC falling | S1 rising | 157.9 | 131.4 | 1.20 |
+| GC falling | S1B falling | 164.3 | 147.8 | 1.11 |
+
+The SIN delays of the run are the longer ones because the word's SIN, driven by
+sg13g2_inv_1 into the decoder alone, switches faster than the run's 0.0966 ns ramp:
+OpenSTA gives it 0.054 ns rising. The offsets are differences of these delays, and the
+leading output is the same in both: S1B for SIN, S1 for GC. `tests/test_crosschecks.py`
+runs the characteriser's decoder run on the extracted decoder and holds each delay to the
+word bench's within a factor of 1.5, and each pair to the word bench's order, so a
+swapped input or a missing load fails. The table's run figures are the test's values of
+2026-12-20.
+
