@@ -617,18 +617,21 @@ DECODER_FUNCTIONS = {"S0": "!(SIN|GC)", "S0B": "SIN|GC", "S1": "!(!SIN|GC)", "S1
 
 
 def word_liberty(path: Path, slice_cap_pf: float = 0.001,
-                 cells_in: tuple[str, ...] = ("alder_gcdec_1", "alder_slice2f0_1")) -> Path:
-    """A Liberty with the decoder's functions and a slice with pin capacitances only."""
+                 cells_in: tuple[str, ...] = ("alder_gcdec_1", "alder_slice2f0_1"),
+                 slice_inputs: list[str] = SLICE_INPUTS) -> Path:
+    """A Liberty with the decoder's functions and a slice with pin capacitances only; the
+    slice is the last name of `cells_in`."""
     decoder = ["  cell (alder_gcdec_1) {"]
-    for output, function in DECODER_FUNCTIONS.items():
+    for output, function in {**DECODER_FUNCTIONS, "GCB": "!GC"}.items():
         decoder += [f"    pin ({output}) {{", '      direction : "output";', f'      function : "{function}";',
                     "    }"]
     decoder += [f'    pin ({pin}) {{\n      direction : "input";\n      capacitance : 0.005;\n    }}'
                 for pin in ("SIN", "GC")]
     decoder.append("  }")
     slice_pins = [f'    pin ({pin}) {{\n      direction : "input";\n      capacitance : {slice_cap_pf};\n    }}'
-                  for pin in SLICE_INPUTS]
-    groups = {"alder_gcdec_1": decoder, "alder_slice2f0_1": ["  cell (alder_slice2f0_1) {", *slice_pins, "  }"]}
+                  for pin in slice_inputs]
+    name = cells_in[-1]
+    groups = {"alder_gcdec_1": decoder, name: [f"  cell ({name}) {{", *slice_pins, "  }"]}
     path.write_text("library (word) {\n" + "\n".join(line for cell in cells_in for line in groups[cell]) + "\n}\n")
     return path
 
@@ -894,3 +897,30 @@ def test_decoder_delays_in_ngspice_put_each_select_one_stage_behind_its_compleme
     # GC rising: S1 one NOR2 after GC, S1B after GCB's inverter and the NAND2
     assert 0.02 < delay(sin, gc, "S1") < delay(sin, gc, "S1B") < 0.5
     assert all(0 < value < 1 for value in found.values())
+
+
+def force1_slice_view() -> CellView:
+    from alder.char.cells import DRIVERS
+
+    inputs = ["OP0", "OP1", "S0", "S0B", "S1", "S1B", "GCB"]
+    return CellView("alder_slice2f1_1", inputs + ["OUT", "VDD", "VSS"], inputs,
+                    {"OUT": Expr("!GCB|(S0&OP0)|(S1&OP1)")},
+                    Expr("(S0 ^ S0B) & (S1 ^ S1B) & !(S0 & S1) & !(GCB ^ (S0 | S1))"), Path("none.spice"),
+                    19.9584, drivers=DRIVERS["alder_slice2f1_1"], kit_netlist=spice.kit_cells())
+
+
+def test_a_move_that_gc_makes_belongs_to_the_gcb_arc_in_a_force_1_slice(tmp_path, monkeypatch):
+    # GC rises: GCB falls 0.04 ns later, S1 falls 0.1 ns later and S1B rises 0.25 ns later,
+    # so on GCB's arc S1 trails by 0.06 ns and S1B by 0.21 ns
+    from alder.char import offsets as module
+
+    monkeypatch.setattr(module, "measure", fake_measure({
+        ("GCB", "GC", "cell_fall"): 0.04, ("S1", "GC", "cell_fall"): 0.1, ("S1B", "GC", "cell_rise"): 0.25}))
+    view = force1_slice_view()
+    source = word_liberty(tmp_path / "word.lib", cells_in=("alder_gcdec_1", view.name), slice_inputs=view.inputs)
+    found = offsets(view, TYP, source)
+    gated = next(m for m in found if m.pin == "GCB" and not m.rise and "S1" in m.group)
+    assert found[gated] == {"GCB": 0.0, "S1": pytest.approx(0.06), "S1B": pytest.approx(0.21)}
+    assert all("GCB" not in m.group for m in found if m.pin in ("S0", "S1"))
+    plan = bench.plan_arc(force1_slice_view(), "GCB", TYP, ONE_POINT, found)
+    assert {c.move.group for c in plan.copies} == {("S0", "S0B", "GCB"), ("S1", "S1B", "GCB")}

@@ -22,6 +22,7 @@ WEAKEST = Hold(Driver("sg13g2_nor4_1", "Y", "VSS"), Driver("sg13g2_nand4_1", "Y"
 # the cells with their own decoder, keep ideal sources, as sign-off re-simulates them
 DRIVERS = {
     "alder_slice2f0_1": {"OP0": WEAKEST, "OP1": WEAKEST},
+    "alder_slice2f1_1": {"OP0": WEAKEST, "OP1": WEAKEST},
 }
 
 

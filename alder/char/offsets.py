@@ -24,19 +24,27 @@ class Word:
     """The decoder that drives a cell's select pins, and the word bench's net around it:
     `fanout` copies of the cell on each select net, `wire_pf` of Metal2 on it, and the
     decoder's inputs driven at `slew_ns`.  The cell's other pins of the decoder's
-    input names (GC) come straight from the word's input, with no delay."""
+    input names (GC) come straight from the word's input, with no delay.  `gate` is the
+    cell's gating pin, GC itself or the decoder's GCB, whose arc holds every move that
+    GC makes."""
 
     decoder: str
     fanout: int
     wire_pf: float
     slew_ns: float
+    gate: str
 
 
-# the slices' select and GC arcs are made with their partners as the word bench drives
-# them, so that OpenSTA's sum of decoder and slice is the word's delay (review row R12)
+# the slices' select and gating arcs are made with their partners as the word bench
+# drives them, so that OpenSTA's sum of decoder and slice is the word's delay (review
+# row R12)
 WORDS = {
-    "alder_slice2f0_1": Word("alder_gcdec_1", SLICES, WIRE_PF, SLEW_NS),
+    "alder_slice2f0_1": Word("alder_gcdec_1", SLICES, WIRE_PF, SLEW_NS, "GC"),
+    "alder_slice2f1_1": Word("alder_gcdec_1", SLICES, WIRE_PF, SLEW_NS, "GCB"),
 }
+
+# the decoder's input whose moves belong to the gating pin's arc
+GATING = "GC"
 
 
 @dataclass
@@ -162,13 +170,17 @@ def _read(word: Word, cell: CellView, source: Path, label: str) -> tuple[_Decode
                         f"select loads")
     try:
         found = liberty.cells(liberty.read_liberty(source))
-        for name in (word.decoder, cell.name):
-            if name not in found:
-                raise CharError(f"{label}: {source} has no cell {name}")
+        if word.decoder not in found:
+            raise CharError(f"{label}: {source} has no cell {word.decoder}")
         pins = liberty.pins(found[word.decoder])
         inputs = [pin for pin, group in pins.items() if liberty.direction(group) == "input"]
         functions = {pin: Expr(liberty.function(group)) for pin, group in pins.items()
                      if liberty.direction(group) == "output" and liberty.function(group)}
+        if cell.name not in found:
+            # a cell characterised for the first time: the wire alone, until the merge gives
+            # its pins' capacitance and `make lib` characterises it again
+            return _Decoder(word.decoder, inputs, functions, pins), {
+                pin: word.wire_pf for pin in cell.inputs if pin in functions}
         loads = {}
         for pin, group in liberty.pins(found[cell.name]).items():
             if pin in functions:
@@ -197,7 +209,8 @@ def _driven(decoder: _Decoder, cell: CellView, move: Move) -> list[str]:
     return driven
 
 
-def _move(decoder: _Decoder, delays: dict[tuple, float], cell: CellView, move: Move) -> dict[str, float] | None:
+def _move(decoder: _Decoder, delays: dict[tuple, float], word: Word, cell: CellView,
+          move: Move) -> dict[str, float] | None:
     arc = _arc(cell, move)
     driven = _driven(decoder, cell, move)
     vectors = [dict(zip(decoder.inputs, bits))
@@ -211,7 +224,7 @@ def _move(decoder: _Decoder, delays: dict[tuple, float], cell: CellView, move: M
         raise CharError(f"{arc}: {len(events)} single input events of {decoder.name} make this move, not one")
     before, after = events[0]
     source = next(pin for pin in decoder.inputs if before[pin] != after[pin])
-    if source in move.group and source != move.pin:
+    if source == GATING and move.pin != word.gate:
         return None
     times = {}
     for pin in move.group:
@@ -236,11 +249,11 @@ def offsets(cell: CellView, corner: Corner, source: Path | None) -> Offsets:
     which a force-0 word leaves open, and GC to S1B came out 283 ps there against 148 ps
     in the word bench at typ_1p20V_25C.  Empty for a cell that no decoder drives.
 
-    A move that the decoder makes from an input that the cell also has (GC) belongs to that
-    input's arc alone and is left out here, so the select arcs hold only the moves that SIN
-    makes: a select's table serves one lead, and the GC arc carries the selects' lag behind
-    GC.  The word is timed with the decoder's GC arcs to the selects disabled, which would
-    count that lag twice (review row R12)."""
+    A move that the decoder makes from GC belongs to the gating pin's arc alone (GC, or GCB
+    in a force-1 word) and is left out of the others, so the select arcs hold only the
+    moves that SIN makes: a select's table serves one lead, and the gating arc carries the
+    selects' lag behind GC.  The word is timed with the decoder's GC arcs to the selects
+    disabled, which would count that lag twice (review row R12)."""
     word = WORDS.get(cell.name)
     if word is None:
         return {}
@@ -262,7 +275,7 @@ def offsets(cell: CellView, corner: Corner, source: Path | None) -> Offsets:
         raise CharError(f"{label}: {error}") from None
     found = {}
     for move in grouped:
-        times = _move(decoder, delays, cell, move)
+        times = _move(decoder, delays, word, cell, move)
         if times is not None:
             found[move] = times
     return found

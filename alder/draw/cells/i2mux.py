@@ -15,6 +15,15 @@ SLICE2F0 = Family(spread=2, order=[
     ("MI2N", "MI2P"),
 ])
 
+# The force-1 slice: the force-0 slice's order with MP1 in MN1's column.
+SLICE2F1 = Family(spread=2, order=[
+    ("MT1N", "MT1P"),
+    ("MT0N", "MT0P"),
+    (None, "MP1"),
+    ("MI1N", "MI1P"),
+    ("MI2N", "MI2P"),
+])
+
 # The own-decoder cell, mirrored round the SIN inverter: each transmission gate beside
 # the inverter that makes its PMOS select, the two NOR2s back to back round the SIN
 # inverter so that SIN and SINB stay short, MN1 beside the GC pull-downs; the output
@@ -39,6 +48,14 @@ MUX2F0 = Family(spread=3, order=[
 # Drive 2: the same order, INV1 and INV2 in fingers.
 MUX2F0_2 = Family(spread=3, order=MUX2F0.order[:-2] + [("MI2N", "MI2P")])
 
+# The force-1 own-decoder cell: alder_mux2f0_1's order without MN1, the GC inverter and
+# MP1 at the left end, so that GCB runs one column from the inverter to MP1's gate.  Of
+# eleven orders tried on 2026-12-20, nine found no clean layout at spreads 2 to 7: the two
+# in MN1's place, MP1 beside either transmission gate, the two at the right end, before
+# INV2, split round the SIN inverter or MP1 first.  GC inverter first at the left end, and
+# MP1 then the GC inverter between TG1 and INV1, route at 29 sites.
+MUX2F1 = Family(spread=2, order=[("MGN", "MGP"), (None, "MP1")] + MUX2F0.order[:7] + MUX2F0.order[8:])
+
 # The shared decoder, NAND complements: NOR2 S0, NAND2 S1B, the SIN and GC inverters,
 # NAND2 S0B, NOR2 S1, so that GCB stays in the middle and only GC reaches both ends.
 # The decoder of today's CDL routes at spread 5 and not at 2 to 4 or 6 (trials of
@@ -60,7 +77,9 @@ GCDEC = Family(spread=5, order=[
 
 FAMILIES = {
     "alder_slice2f0_1": SLICE2F0,
+    "alder_slice2f1_1": SLICE2F1,
     "alder_mux2f0_1": MUX2F0,
     "alder_mux2f0_2": MUX2F0_2,
+    "alder_mux2f1_1": MUX2F1,
     "alder_gcdec_1": GCDEC,
 }
