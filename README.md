@@ -199,9 +199,9 @@ Liberty apart. In `signoff run signoff/alder.toml --only faults` of 2026-12-20 (
 
 ## Cells drawn so far
 
-Sizes from `make` of 2026-12-20 (issue 16 for alder_gcdec_1, issue 8 for the others); the
-four cells pass the kit's DRC, LVS, the LEF and abutment checks in `signoff run
-signoff/alder.toml` of the same issues. Every pin that only reaches gates is a Metal1 bar
+Sizes from `make` of 2026-12-20 (issue 17 for the force-1 cells, issue 16 for
+alder_gcdec_1, issue 8 for the others); the six cells pass the kit's DRC, LVS, the LEF and
+abutment checks in `signoff run signoff/alder.toml` of the same issues. Every pin that only reaches gates is a Metal1 bar
 0.21 um wide, room for a Via1 with its enclosures: with 0.16 um bars the detailed router
 found no access point on alder_mux2f0_1's SIN and alder_slice2f0_1's S0 and S0B, and the
 slice needs one site more for the wider bars.
@@ -209,14 +209,16 @@ slice needs one site more for the wider bars.
 | cell | function | sites | area (um2) | against the kit cells it replaces |
 |---|---|---|---|---|
 | alder_slice2f0_1 | OUT = !GC & (S0&OP0 \| S1&OP1) (force-0 slice; GC pulls N1 to VSS) | 11 | 19.958 | mux2_1 + and2_1: 15 sites, 27.216 um2 |
-| alder_gcdec_1 | S0 = !(SIN\|GC), S1 = !(!SIN\|GC), S0B = NAND(!SIN, !GC), S1B = NAND(SIN, !GC), GCB = !GC | 23 | 41.731 | inv_1 + 2 nor2_1 + 3 inv_1: 20 sites, 36.288 um2 |
+| alder_gcdec_1 | S0 = !(SIN\|GC), S1 = !(!SIN\|GC), S0B = NAND(!SIN, !GC), S1B = NAND(SIN, !GC), GCB = !GC | 23 | 41.731 | 2 inv_1 + 2 nor2_1 + 2 nand2_1: 22 sites, 39.917 um2 |
 | alder_mux2f0_1 | OUT = !GC & (SIN ? OP1 : OP0), own decoder | 26 | 47.174 | mux2_1 + and2_1: 15 sites, 27.216 um2 |
 | alder_mux2f0_2 | as alder_mux2f0_1, drive 2 | 30 | 54.432 | mux2_2 + and2_2: 17 sites, 30.845 um2 |
+| alder_slice2f1_1 | OUT = !GCB \| S0&OP0 \| S1&OP1 (force-1 slice; MP1 on GCB pulls N1 to VDD) | 11 | 19.958 | mux2_1 + or2_1: 15 sites, 27.216 um2 |
+| alder_mux2f1_1 | OUT = GC \| (SIN ? OP1 : OP0), own decoder with a GC inverter for GCB | 29 | 52.618 | mux2_1 + or2_1: 15 sites, 27.216 um2 |
 
 The own-decoder cells are larger than the pairs they replace, as the architecture expects
 of a cell that carries a whole decoder; the saving is per word. A word of 8 slices and
-one decoder takes 201.4 um2 against 223.2 um2 for 8 mux2_1 + and2_1 and the inverter
-for GCB.
+one decoder takes 201.4 um2, force-0 or force-1, against 223.2 um2 for 8 mux2_1 + and2_1
+and the inverter for GCB, and 217.7 um2 for 8 mux2_1 + or2_1, which GC drives directly.
 
 alder_gcdec_1 makes each complement with its own NAND2 (issue 16), so that every select
 is at most two gate stages from SIN and from GC; its CDL gives the sizing sweep
