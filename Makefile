@@ -13,6 +13,7 @@ LIBLEF  := $(LIBRARY:%=$(BUILD)/lef/%.lef)
 DRAW    := $(wildcard alder/draw/*.py alder/draw/cells/*.py)
 CHAR    := $(wildcard alder/char/*.py) alder/function.py alder/liberty.py
 TYPLIB  := lib/alder_typ_1p20V_25C.lib
+SHEETS  := $(LIBRARY:%=$(BUILD)/datasheets/%.md)
 CHECKED := $(CORNERS:%=$(BUILD)/lib/alder_%.lib)
 EXTRACT := $(SIGNOFF) extract signoff/alder.toml $(LIBRARY)
 KITREF  := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_1 sg13g2_mux2_1 sg13g2_and2_1
@@ -22,10 +23,10 @@ FLOWRUN := $(BLOCK)/results/ihp-sg13g2/alder_block/base
 FLOWLOG := $(BLOCK)/logs/ihp-sg13g2/alder_block/base
 BLOCKDB := $(BLOCK)/6_final.odb
 
-.PHONY: all gds lef verilog views extract lib libcheck kitref block test pytest signoff clean
+.PHONY: all gds lef verilog views datasheets extract lib libcheck kitref block test pytest signoff clean
 .DELETE_ON_ERROR:
 
-all: gds lef verilog
+all: gds lef verilog $(SHEETS)
 
 gds: $(GDS)
 lef: $(LEF)
@@ -43,6 +44,16 @@ views: lef verilog
 	mkdir -p lef verilog
 	cp $(LEF) lef/
 	cp $(BUILD)/verilog/*.v verilog/
+
+# datasheets of every drawn cell from the committed Liberty and LEF and the kit's Liberty,
+# the kit's cells in series timed by OpenSTA; `make datasheets` copies them into datasheets/
+$(SHEETS) &: $(wildcard lib/alder_*.lib) $(LIBRARY:%=lef/%.lef) $(wildcard alder/views/*.py) alder/liberty.py alder/function.py
+	rm -rf $(BUILD)/datasheets
+	$(PYTHON) -m alder.views datasheet --out $(BUILD)/datasheets $(LIBRARY)
+
+datasheets: $(SHEETS)
+	mkdir -p datasheets
+	cp $(SHEETS) datasheets/
 
 # every drawn cell, so that a merge sees each fragment against today's netlist
 extract: $(LIBGDS)
@@ -90,7 +101,7 @@ pytest: extract
 	$(PYTHON) -m pytest -q tests
 
 # the library's verdict is the last line
-signoff: gds lef verilog $(CHECKED) $(BLOCKDB)
+signoff: gds lef verilog $(SHEETS) $(CHECKED) $(BLOCKDB)
 	$(SIGNOFF) run signoff/kitref.toml
 	$(SIGNOFF) run signoff/alder.toml
 

@@ -22,7 +22,7 @@ any other tool that is missing.
 | the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | layer map, layout rules, models, the kit's cells |
 | OpenROAD flow scripts in `$FLOW_HOME` (platform ihp-sg13g2), with `openroad` and `yosys` | `make block` |
 | `signoff`, with KLayout, Magic, Netgen and ngspice | extraction, `make lib`, `make libcheck`, `make test` |
-| OpenSTA (`sta`) | the word bench's timing (`python3 -m alder.word`) |
+| OpenSTA (`sta`) | the word bench's timing (`python3 -m alder.word`), the kit's cells in the datasheets |
 | Icarus Verilog (`iverilog`, `vvp`) | the Verilog model tests |
 | pdftotext (poppler-utils) | the tests that read the kit's layout rules |
 
@@ -41,10 +41,13 @@ installs it for itself); pytest runs the tests.
     make test     # unit tests, then the project's sign-off
 
 `make` also writes the Verilog models (`build/verilog/CELL.v`) from the committed typical
-Liberty. `make test` runs the unit tests and then sign-off, whose last line is the
+Liberty, and the datasheets (`build/datasheets/CELL.md`) from the committed Liberty and LEF
+and the kit's Liberty. `make test` runs the unit tests and then sign-off, whose last line is the
 verdict. Before sign-off it makes what sign-off reads where that is older than its
 sources: `make libcheck` (section *Characterisation in CI*) and `make block`. `make
-views` copies the built LEF and Verilog into the committed `lef/` and `verilog/`.
+views` copies the built LEF and Verilog into the committed `lef/` and `verilog/`, and `make
+datasheets` the datasheets into `datasheets/`; sign-off's `rebuilt` check compares each
+committed view with the one just built.
 `.ci/run` runs `make`, `make libcheck`, `make block` and `make test`, printing each
 step's time.
 
@@ -289,6 +292,16 @@ The word's gap between OpenSTA and ngspice is within its bound of 10 % at every 
 and in `signoff/pending` (review row R8).
 
 ## Documents and tests
+
+`datasheets/CELL.md` is each drawn cell's datasheet: function, pins, area, delay,
+transition and energy at the kit's reference point (0.0966 ns, 0.0234 pF) and leakage in the
+gated and the active state, each against the kit cells that the cell replaces (for a slice
+and the decoder, per bit of a word of 8 slices with its share of one alder_gcdec_1). The
+writer (`alder/views/datasheet.py`) keeps, by cell, what each datasheet says beyond the
+Liberty and LEF and the kit cells it is set against, so a newly drawn cell needs a row
+there. The kit's cells in series are timed by OpenSTA on a netlist of those cells. The
+datasheets of `make datasheets` of 2026-12-20 (issue 17) are made from the Liberty of `make
+lib` of 2026-12-20 (issue 16).
 
 `doc/design_review.rst` is the review table: each finding of the design reviews, with its
 failing case, severity, fix and the test or run that covers it. `doc/crosschecks.md`
