@@ -19,16 +19,7 @@ SLEW_NS = 0.0966
 LOAD_PF = 0.0234
 FAR = f"slice_{SLICES}"
 SELECTS = ("S0", "S0B", "S1", "S1B")
-
-# the bench's words of 8 bits: alder_gcdec_1 into 8 slices, two alder_gcdec_1 into 4 each,
-# and the kit's mux2_1 into and2_1, each with operands held by nor4_1 and nand4_1 (nor4)
-# or by inv_1 (inv1); the far bits whose OUT the bench measures
-WORDS = ("alder8", "alder4")
-KIT = "kit"
 DRIVERS = ("nor4", "inv1")
-FAR_BITS = {"alder8": (8,), "alder4": (4, 8), KIT: (8,)}
-# the operand drivers that the slice's Liberty arcs assume
-GAP_WORD = "alder8_nor4"
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _ARRIVAL = re.compile(rf"^\s*({_NUMBER})\s+data arrival time\s*$")
@@ -60,21 +51,69 @@ class Arc:
         return f"{self.signal} {self.signal_edge} ({self.port} {self.port_edge}) -> far OUT {self.end_edge}"
 
 
-# the far slice holds OP0 = 0, OP1 = 1
-ARCS = (
+@dataclass(frozen=True)
+class Family:
+    """The slices of one force: the cell, its gating pin (GC itself, or the decoder's GCB),
+    the arcs that the bench's edges make at the far OUT, and the far slice's OP0 and OP1."""
+
+    slice: str
+    gate: str
+    arcs: tuple[Arc, ...]
+    far_operands: tuple[int, int]
+
+    def operands(self, index: int) -> tuple[int, int]:
+        """OP0, OP1 of slice `index` (1 next to the decoder), as the word bench holds them:
+        the far slice's, swapped on every other slice."""
+        op0, op1 = self.far_operands
+        return (op0, op1) if (SLICES - index) % 2 == 0 else (op1, op0)
+
+
+# the far slice holds OP0 = 0, OP1 = 1, so that SIN rising raises OUT
+FORCE0 = Family("alder_slice2f0_1", "GC", (
     Arc("sin_out_rise", "SIN", "rise", "rise"),
     Arc("sin_out_fall", "SIN", "fall", "fall"),
     Arc("gc_out_fall", "GC", "rise", "fall"),
     Arc("gc_out_rise", "GC", "fall", "rise"),
-)
+), (0, 1))
+
+# the far slice holds OP0 = 1, OP1 = 0, so that OUT is 0 while SIN = 1 and GC rising raises it
+FORCE1 = Family("alder_slice2f1_1", "GCB", (
+    Arc("sin_out_fall", "SIN", "rise", "fall"),
+    Arc("sin_out_rise", "SIN", "fall", "rise"),
+    Arc("gc_out_rise", "GC", "rise", "rise"),
+    Arc("gc_out_fall", "GC", "fall", "fall"),
+), (1, 0))
 
 
-def operands(index: int) -> tuple[int, int]:
-    """OP0, OP1 of slice `index` (1 next to the decoder), as the word bench holds them."""
-    return (0, 1) if index % 2 == 0 else (1, 0)
+@dataclass(frozen=True)
+class Word:
+    """A word of 8 bits in the bench, run once with operands on each of DRIVERS: its force,
+    the bits whose OUT the bench measures, and for an alder word the kit word of the same
+    force that it is held against."""
+
+    name: str
+    family: Family
+    far_bits: tuple[int, ...] = (SLICES,)
+    kit: str | None = None
 
 
-def verilog() -> str:
+# alder_gcdec_1 into 8 slices of either force, two alder_gcdec_1 into 4 slices of force 0,
+# and the kit's mux2_1 into and2_1 (force 0) or or2_1 (force 1), each with operands held by
+# nor4_1 and nand4_1 (nor4) or by inv_1 (inv1)
+WORDS = {word.name: word for word in (
+    Word("alder8", FORCE0, kit="kit"),
+    Word("alder4", FORCE0, (4, SLICES), kit="kit"),
+    Word("kit", FORCE0),
+    Word("alder8f1", FORCE1, kit="kitf1"),
+    Word("kitf1", FORCE1),
+)}
+
+# the words that OpenSTA times, on the operand drivers that the slices' Liberty arcs assume
+TIMED = ("alder8", "alder8f1")
+TIMED_DRIVERS = "nor4"
+
+
+def verilog(family: Family) -> str:
     outs = [f"OUT_{i}" for i in range(1, SLICES + 1)]
     lines = [f"module word (SINN, GCN, {', '.join(outs)});",
              "  input SINN, GCN;",
@@ -86,7 +125,7 @@ def verilog() -> str:
              "  alder_gcdec_1 decoder (.SIN(SIN), .GC(GC), .S0(S0), .S0B(S0B), .S1(S1), "
              ".S1B(S1B), .GCB(GCB));"]
     for i in range(1, SLICES + 1):
-        for pin, level in zip(("OP0", "OP1"), operands(i)):
+        for pin, level in zip(("OP0", "OP1"), family.operands(i)):
             net = f"{pin}_{i}"
             if level:
                 lines.append(f"  sg13g2_nor4_1 drive_{net} (.Y({net}), .A(1'b0), .B(1'b0), "
@@ -94,8 +133,8 @@ def verilog() -> str:
             else:
                 lines.append(f"  sg13g2_nand4_1 drive_{net} (.Y({net}), .A(1'b1), .B(1'b1), "
                              ".C(1'b1), .D(1'b1));")
-        lines.append(f"  alder_slice2f0_1 slice_{i} (.OP0(OP0_{i}), .OP1(OP1_{i}), .S0(S0), "
-                     f".S0B(S0B), .S1(S1), .S1B(S1B), .GC(GC), .OUT(OUT_{i}));")
+        lines.append(f"  {family.slice} slice_{i} (.OP0(OP0_{i}), .OP1(OP1_{i}), .S0(S0), "
+                     f".S0B(S0B), .S1(S1), .S1B(S1B), .{family.gate}({family.gate}), .OUT(OUT_{i}));")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 
@@ -104,20 +143,21 @@ def disabled(decoder: str) -> list[str]:
     """The decoder's arcs from GC to the selects, which a word is timed without: the slice's
     GC arc carries each move that GC makes with the selects' lag behind it, and the select
     arcs carry the moves that SIN makes, so a path from GC through a select would time a GC
-    move again with a SIN move's table (review row R12)."""
+    move again with a SIN move's table (review row R12). GC to GCB stays: it is a force-1
+    word's path to its slices' gating pin."""
     return [f"set_disable_timing -from GC -to {pin} [get_cells {decoder}]" for pin in SELECTS]
 
 
-def script(libraries: Sequence[Path], netlist: Path) -> str:
+def script(family: Family, libraries: Sequence[Path], netlist: Path) -> str:
     lines = ["set_cmd_units -time ns -capacitance pF"]
     lines += [f"read_liberty {{{path}}}" for path in libraries]
     lines += [f"read_verilog {{{netlist}}}",
               "link_design word",
               f"set_input_transition {SLEW_NS} [get_ports {{SINN GCN}}]",
               f"set_load {LOAD_PF} [get_ports OUT_*]",
-              f"set_load {WIRE_PF:.6g} [get_nets {{{' '.join(SELECTS)} GC}}]"]
+              f"set_load {WIRE_PF:.6g} [get_nets {{{' '.join(SELECTS)} {family.gate}}}]"]
     lines += disabled("decoder")
-    for arc in ARCS:
+    for arc in family.arcs:
         lines += [f'puts "arc {arc.name}"',
                   f"report_checks -{arc.port_edge}_from [get_ports {arc.port}] "
                   f"-{arc.end_edge}_to [get_ports OUT_{SLICES}] -unconstrained -digits 6"]
@@ -125,8 +165,8 @@ def script(libraries: Sequence[Path], netlist: Path) -> str:
     return "\n".join(lines) + "\n"
 
 
-def run_sta(libraries: Sequence[Path], folder: Path) -> str:
-    """Runs OpenSTA on the word in `folder`; returns its report."""
+def run_sta(word: Word, libraries: Sequence[Path], folder: Path) -> str:
+    """Runs OpenSTA on `word`, one decoder and its slices, in `folder`; returns its report."""
     if shutil.which("sta") is None:
         raise WordError("OpenSTA (sta) is not on PATH")
     for path in libraries:
@@ -134,8 +174,9 @@ def run_sta(libraries: Sequence[Path], folder: Path) -> str:
             raise WordError(f"Liberty missing: {path}")
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "word.v"
-    netlist.write_text(verilog())
-    (folder / "word.tcl").write_text(script([Path(p).resolve() for p in libraries], netlist.resolve()))
+    netlist.write_text(verilog(word.family))
+    (folder / "word.tcl").write_text(script(word.family, [Path(p).resolve() for p in libraries],
+                                            netlist.resolve()))
     proc = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "word.tcl"], cwd=folder,
                           capture_output=True, text=True)
     text = proc.stdout + proc.stderr
@@ -143,60 +184,62 @@ def run_sta(libraries: Sequence[Path], folder: Path) -> str:
     problems = [line.strip() for line in text.splitlines() if re.match(r"^\s*(Warning|Error)\b", line)]
     if proc.returncode != 0 or problems:
         detail = "; ".join(problems[:3]) or f"exit {proc.returncode}"
-        raise WordError(f"OpenSTA failed: {detail} (log: {folder / 'sta.log'})")
+        raise WordError(f"{word.name}: OpenSTA failed: {detail} (log: {folder / 'sta.log'})")
     return text
 
 
-def parse_sta(text: str) -> dict[str, float]:
-    """Arrival time at the far OUT for every arc, from report_checks' full paths."""
+def parse_sta(word: Word, text: str) -> dict[str, float]:
+    """Arrival time at the far OUT for every arc of `word`, from report_checks' full paths."""
     sections: dict[str, list[str]] = {}
     current: list[str] | None = None
     for line in text.splitlines():
         head = re.match(r"^arc (\S+)$", line.strip())
         if head:
             if head.group(1) in sections:
-                raise WordError(f"{head.group(1)}: OpenSTA report printed twice")
+                raise WordError(f"{head.group(1)}_{word.name}: OpenSTA report printed twice")
             current = sections.setdefault(head.group(1), [])
         elif line.strip() == "end of arcs":
             current = None
         elif current is not None:
             current.append(line)
     if not sections:
-        raise WordError("no arc in the OpenSTA report")
+        raise WordError(f"{word.name}: no arc in the OpenSTA report")
     if not any(line.strip() == "end of arcs" for line in text.splitlines()):
         last = list(sections)[-1]
-        raise WordError(f"{last}: OpenSTA report ends inside this arc's report")
+        raise WordError(f"{last}_{word.name}: OpenSTA report ends inside this arc's report")
     found = {}
-    for arc in ARCS:
+    for arc in word.family.arcs:
         if arc.name not in sections:
-            raise WordError(f"{arc.name}: no OpenSTA report ({arc.describe()})")
-        found[arc.name] = _arrival(arc, sections[arc.name])
+            raise WordError(f"{arc.name}_{word.name}: no OpenSTA report ({arc.describe()})")
+        found[arc.name] = _arrival(word, arc, sections[arc.name])
     return found
 
 
-def _arrival(arc: Arc, lines: list[str]) -> float:
+def _arrival(word: Word, arc: Arc, lines: list[str]) -> float:
+    name = f"{arc.name}_{word.name}"
     body = "\n".join(lines)
     if "No paths found" in body:
-        raise WordError(f"{arc.name}: OpenSTA found no path {arc.describe()}")
+        raise WordError(f"{name}: OpenSTA found no path {arc.describe()}")
     starts = [l for l in lines if l.startswith("Startpoint:")]
     ends = [l for l in lines if l.startswith("Endpoint:")]
     if starts != [f"Startpoint: {arc.port} (input port)"] or ends != [f"Endpoint: OUT_{SLICES} (output port)"]:
-        raise WordError(f"{arc.name}: OpenSTA report is not one path {arc.describe()}")
+        raise WordError(f"{name}: OpenSTA report is not one path {arc.describe()}")
     begin = rf"^\s*{_NUMBER}\s+{_NUMBER}\s+{re.escape(_EDGE[arc.port_edge])} {arc.port} \(in\)\s*$"
     driver = (rf"^\s*{_NUMBER}\s+{_NUMBER}\s+{re.escape(_EDGE[arc.signal_edge])} "
               rf"drive_{arc.signal.lower()}/Y \(sg13g2_inv_1\)\s*$")
-    end = rf"^\s*{_NUMBER}\s+{_NUMBER}\s+{re.escape(_EDGE[arc.end_edge])} {FAR}/OUT \(alder_slice2f0_1\)\s*$"
+    end = (rf"^\s*{_NUMBER}\s+{_NUMBER}\s+{re.escape(_EDGE[arc.end_edge])} "
+           rf"{FAR}/OUT \({word.family.slice}\)\s*$")
     for pattern, what in ((begin, f"{arc.port} {arc.port_edge}"),
                           (driver, f"drive_{arc.signal.lower()}/Y {arc.signal_edge}"),
-                          (end, f"{FAR}/OUT {arc.end_edge}")):
+                          (end, f"{FAR}/OUT {arc.end_edge} on {word.family.slice}")):
         if sum(1 for l in lines if re.match(pattern, l)) != 1:
-            raise WordError(f"{arc.name}: OpenSTA path lacks {what}")
+            raise WordError(f"{name}: OpenSTA path lacks {what}")
     arrivals = [m.group(1) for m in (_ARRIVAL.match(l) for l in lines) if m]
     if len(arrivals) != 1:
-        raise WordError(f"{arc.name}: {len(arrivals)} data arrival times in the OpenSTA report, expected 1")
+        raise WordError(f"{name}: {len(arrivals)} data arrival times in the OpenSTA report, expected 1")
     value = float(arrivals[0])
     if not value > 0:
-        raise WordError(f"{arc.name}: OpenSTA arrival {value} ns is not positive")
+        raise WordError(f"{name}: OpenSTA arrival {value} ns is not positive")
     return value
 
 
@@ -204,12 +247,12 @@ def measure_names() -> dict[str, str]:
     """Every far-OUT delay that the bench prints, in ns, with what it measures; a word with
     two far bits names the bit."""
     names = {}
-    for word, bits in FAR_BITS.items():
+    for word in WORDS.values():
         for drivers in DRIVERS:
-            for bit in bits:
-                suffix = f"_{word}_{drivers}" + (f"_bit{bit}" if len(bits) > 1 else "")
-                for arc in ARCS:
-                    names[f"{arc.name}{suffix}"] = (f"{word} word, operands on {drivers}, bit {bit}: "
+            for bit in word.far_bits:
+                suffix = f"_{word.name}_{drivers}" + (f"_bit{bit}" if len(word.far_bits) > 1 else "")
+                for arc in word.family.arcs:
+                    names[f"{arc.name}{suffix}"] = (f"{word.name} word, operands on {drivers}, bit {bit}: "
                                                     f"{arc.describe()}")
     return names
 
@@ -217,13 +260,13 @@ def measure_names() -> dict[str, str]:
 def word_delays(measures: Mapping[str, float]) -> dict[str, float]:
     """Each word's delay for every arc and operand driver: the slower of its far bits."""
     out = {}
-    for word, bits in FAR_BITS.items():
+    for word in WORDS.values():
         for drivers in DRIVERS:
-            for arc in ARCS:
-                name = f"{arc.name}_{word}_{drivers}"
+            for arc in word.family.arcs:
+                name = f"{arc.name}_{word.name}_{drivers}"
                 values = []
-                for bit in bits:
-                    measure = name + (f"_bit{bit}" if len(bits) > 1 else "")
+                for bit in word.far_bits:
+                    measure = name + (f"_bit{bit}" if len(word.far_bits) > 1 else "")
                     if measure not in measures:
                         raise WordError(f"{measure}: no ngspice delay")
                     values.append(measures[measure])
@@ -256,21 +299,21 @@ def parse_ngspice(text: str) -> dict[str, float]:
     return read_delays(text, measure_names())
 
 
-def gap_word(measures: Mapping[str, float]) -> dict[str, float]:
-    """The delays of the word that OpenSTA times, by arc."""
+def timed_delays(word: Word, delays: Mapping[str, float]) -> dict[str, float]:
+    """The ngspice delays of a word that OpenSTA times, by arc."""
     out = {}
-    for arc in ARCS:
-        name = f"{arc.name}_{GAP_WORD}"
-        if name not in measures:
+    for arc in word.family.arcs:
+        name = f"{arc.name}_{word.name}_{TIMED_DRIVERS}"
+        if name not in delays:
             raise WordError(f"{name}: no ngspice delay")
-        out[arc.name] = measures[name]
+        out[arc.name] = delays[name]
     return out
 
 
-def gaps(liberty: Mapping[str, float], ngspice: Mapping[str, float]) -> dict[str, float]:
+def gaps(arcs: Sequence[Arc], liberty: Mapping[str, float], ngspice: Mapping[str, float]) -> dict[str, float]:
     """|liberty - ngspice| / ngspice in % for every arc."""
     out = {}
-    for arc in ARCS:
+    for arc in arcs:
         for source, values in (("OpenSTA", liberty), ("ngspice", ngspice)):
             if arc.name not in values:
                 raise WordError(f"{arc.name}: no {source} delay")
@@ -280,24 +323,26 @@ def gaps(liberty: Mapping[str, float], ngspice: Mapping[str, float]) -> dict[str
     return out
 
 
-def against_kit(measures: Mapping[str, float]) -> dict[str, float]:
+def against_kit(delays: Mapping[str, float]) -> dict[str, float]:
     """(alder - kit) / kit in % for every arc, alder word and operand driver, the kit word
-    with the same drivers; then the largest over the arcs, above 0 where alder is slower."""
+    of the same force with the same drivers; then the largest over the arcs, above 0 where
+    alder is slower."""
     out = {}
-    for word in WORDS:
+    for word in (word for word in WORDS.values() if word.kit):
         for drivers in DRIVERS:
             pcts = []
-            for arc in ARCS:
-                alder_name, kit_name = f"{arc.name}_{word}_{drivers}", f"{arc.name}_{KIT}_{drivers}"
+            for arc in word.family.arcs:
+                alder_name = f"{arc.name}_{word.name}_{drivers}"
+                kit_name = f"{arc.name}_{word.kit}_{drivers}"
                 for name in (alder_name, kit_name):
-                    if name not in measures:
+                    if name not in delays:
                         raise WordError(f"{name}: no ngspice delay")
-                    if not measures[name] > 0:
-                        raise WordError(f"{name}: ngspice delay {measures[name]} ns is not positive")
-                pct = (measures[alder_name] - measures[kit_name]) / measures[kit_name] * 100
-                out[f"{arc.name}_vs_kit_{word}_{drivers}_pct"] = pct
+                    if not delays[name] > 0:
+                        raise WordError(f"{name}: ngspice delay {delays[name]} ns is not positive")
+                pct = (delays[alder_name] - delays[kit_name]) / delays[kit_name] * 100
+                out[f"{arc.name}_vs_kit_{word.name}_{drivers}_pct"] = pct
                 pcts.append(pct)
-            out[f"worst_vs_kit_{word}_{drivers}_pct"] = max(pcts)
+            out[f"worst_vs_kit_{word.name}_{drivers}_pct"] = max(pcts)
     return out
 
 
@@ -322,37 +367,54 @@ def libraries(corner: str, root: Path) -> list[Path]:
 
 @dataclass(frozen=True)
 class Gap:
-    liberty: dict[str, float]
-    ngspice: dict[str, float]
-    pct: dict[str, float]
+    """One corner's figures: OpenSTA's and ngspice's delays and their gap in %, each by timed
+    word and arc; every word's delays by arc and drivers; the alder words against the kit's."""
+
+    liberty: dict[str, dict[str, float]]
+    ngspice: dict[str, dict[str, float]]
+    pct: dict[str, dict[str, float]]
     delays: dict[str, float]
     kit: dict[str, float]
 
+    def word_pct(self, word: str) -> float:
+        if not self.pct.get(word):
+            raise WordError(f"{word}: no gap")
+        return max(self.pct[word].values())
+
     @property
     def worst_pct(self) -> float:
-        return max(self.pct.values())
+        """The largest gap over every timed word and arc."""
+        if not self.pct:
+            raise WordError("no word's gap")
+        return max(self.word_pct(word) for word in self.pct)
 
 
 def corner_gap(log: Path, libraries: Sequence[Path], work: Path) -> Gap:
     if not log.is_file():
         raise WordError(f"the word bench's log is missing: {log}")
     delays = word_delays(parse_ngspice(log.read_text()))
-    ngspice = gap_word(delays)
     kit = against_kit(delays)
-    liberty = parse_sta(run_sta(libraries, work))
-    return Gap(liberty, ngspice, gaps(liberty, ngspice), delays, kit)
+    liberty, ngspice, pct = {}, {}, {}
+    for name in TIMED:
+        word = WORDS[name]
+        ngspice[name] = timed_delays(word, delays)
+        liberty[name] = parse_sta(word, run_sta(word, libraries, work / name))
+        pct[name] = gaps(word.family.arcs, liberty[name], ngspice[name])
+    return Gap(liberty, ngspice, pct, delays, kit)
 
 
 def _print_gap(gap: Gap, prefix: str = "") -> None:
-    for arc in ARCS:
-        print(f"{prefix}liberty_{arc.name} = {gap.liberty[arc.name]:.6g}")
-        print(f"{prefix}gap_{arc.name}_pct = {gap.pct[arc.name]:.4g}")
+    for name in TIMED:
+        for arc in WORDS[name].family.arcs:
+            print(f"{prefix}liberty_{arc.name}_{name} = {gap.liberty[name][arc.name]:.6g}")
+            print(f"{prefix}gap_{arc.name}_{name}_pct = {gap.pct[name][arc.name]:.4g}")
+        print(f"{prefix}gap_{name}_pct = {gap.word_pct(name):.4g}")
     print(f"{prefix}gap_pct = {gap.worst_pct:.4g}")
     # the bench prints the delays of a word with one far bit itself
-    for word in (word for word, bits in FAR_BITS.items() if len(bits) > 1):
+    for word in (word for word in WORDS.values() if len(word.far_bits) > 1):
         for drivers in DRIVERS:
-            for arc in ARCS:
-                name = f"{arc.name}_{word}_{drivers}"
+            for arc in word.family.arcs:
+                name = f"{arc.name}_{word.name}_{drivers}"
                 print(f"{prefix}{name} = {gap.delays[name]:.6g}")
     for name, pct in gap.kit.items():
         print(f"{prefix}{name} = {pct:.4g}")
@@ -360,8 +422,9 @@ def _print_gap(gap: Gap, prefix: str = "") -> None:
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m alder.word",
-                                 description="Liberty (OpenSTA) against ngspice for a word of 8 slices "
-                                             "behind one decoder, and the alder words against the kit's")
+                                 description="Liberty (OpenSTA) against ngspice for the words of 8 slices "
+                                             "behind one decoder, force 0 and force 1, and the alder "
+                                             "words against the kit's")
     sub = ap.add_subparsers(dest="command", required=True)
     one = sub.add_parser("gap", help="one corner; as the word bench's post, from $SIGNOFF_DIR and $SIGNOFF_CORNER")
     one.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))

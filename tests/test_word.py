@@ -12,7 +12,12 @@ CASES = Path(__file__).resolve().parent / "cases" / "word"
 KIT = CASES / "kit_word.lib"
 ALDER = CASES / "alder_word.lib"
 ALDER_NO_GC_ARC = CASES / "alder_word_no_gc_arc.lib"
+ALDER_NO_GCB_ARC = CASES / "alder_word_no_gcb_arc.lib"
+# as the committed Liberty stands until alder_slice2f1_1 is characterised
+ALDER_FORCE0 = CASES / "alder_word_force0.lib"
 CORNER = "typ_1p20V_25C"
+FORCE0 = word.WORDS["alder8"]
+FORCE1 = word.WORDS["alder8f1"]
 
 # the hand-written cases: inv_1 driver, then decoder S1 and slice S1 -> OUT for SIN, slice
 # GC -> OUT for GC (the decoder's GC arcs to the selects are disabled), in ns
@@ -21,10 +26,24 @@ STA = {"sin_out_rise": 0.04 + 0.14 + 0.2, "sin_out_fall": 0.03 + 0.15 + 0.18,
 NGSPICE = {"sin_out_rise": 0.4, "sin_out_fall": 0.3, "gc_out_fall": 0.3, "gc_out_rise": 0.35}
 KIT_NGSPICE = {"nor4": {"sin_out_rise": 0.25, "sin_out_fall": 0.25, "gc_out_fall": 0.2, "gc_out_rise": 0.25},
                "inv1": {"sin_out_rise": 0.24, "sin_out_fall": 0.26, "gc_out_fall": 0.2, "gc_out_rise": 0.25}}
+# the force-1 word: SIN rising lowers the far OUT through the decoder's S0 and the slice's
+# S0; GC goes through the decoder's GCB and the slice's GCB arc
+STA_F1 = {"sin_out_fall": 0.04 + 0.08 + 0.2, "sin_out_rise": 0.03 + 0.1 + 0.22,
+          "gc_out_rise": 0.04 + 0.05 + 0.16, "gc_out_fall": 0.03 + 0.05 + 0.27}
+NGSPICE_F1 = {"sin_out_fall": 0.3, "sin_out_rise": 0.28, "gc_out_rise": 0.24, "gc_out_fall": 0.4}
+KIT_F1_NGSPICE = {"nor4": {"sin_out_fall": 0.26, "sin_out_rise": 0.27, "gc_out_rise": 0.15, "gc_out_fall": 0.2},
+                  "inv1": {"sin_out_fall": 0.25, "sin_out_rise": 0.26, "gc_out_rise": 0.15, "gc_out_fall": 0.19}}
+FORCE1_MEASURES = [name for name in word.measure_names() if "f1_" in name]
+
 
 @pytest.fixture(scope="module")
 def report(tmp_path_factory) -> str:
-    return word.run_sta([KIT, ALDER], tmp_path_factory.mktemp("sta"))
+    return word.run_sta(FORCE0, [KIT, ALDER], tmp_path_factory.mktemp("sta"))
+
+
+@pytest.fixture(scope="module")
+def report_f1(tmp_path_factory) -> str:
+    return word.run_sta(FORCE1, [KIT, ALDER], tmp_path_factory.mktemp("sta_f1"))
 
 
 def with_gc_arc(folder: Path, rise: float, fall: float) -> Path:
@@ -38,34 +57,62 @@ def with_gc_arc(folder: Path, rise: float, fall: float) -> Path:
 
 
 def test_opensta_reads_each_arc_from_the_drivers_input(report):
-    assert word.parse_sta(report) == pytest.approx(STA, abs=1e-6)
+    assert word.parse_sta(FORCE0, report) == pytest.approx(STA, abs=1e-6)
+
+
+def test_opensta_times_the_force1_word_through_gcb(report_f1):
+    assert word.parse_sta(FORCE1, report_f1) == pytest.approx(STA_F1, abs=1e-6)
 
 
 @pytest.mark.parametrize("rise, fall", [(0.45, 0.4), (0.05, 0.04)])
 def test_gc_path_is_the_slices_gc_arc_alone(tmp_path, rise, fall):
     # at 0.05 and 0.04 ns a path through the decoder's S1 (0.12 and 0.105 ns, then the
     # slice's S1 table) would be later, were the decoder's GC arcs not disabled
-    found = word.parse_sta(word.run_sta([KIT, with_gc_arc(tmp_path, rise, fall)], tmp_path))
+    found = word.parse_sta(FORCE0, word.run_sta(FORCE0, [KIT, with_gc_arc(tmp_path, rise, fall)], tmp_path))
     assert found["gc_out_rise"] == pytest.approx(0.03 + rise, abs=1e-6)
     assert found["gc_out_fall"] == pytest.approx(0.04 + fall, abs=1e-6)
 
 
-def test_script_disables_the_decoders_gc_arcs_to_every_select():
-    text = word.script([KIT, ALDER], Path("word.v"))
+@pytest.mark.parametrize("family", [word.FORCE0, word.FORCE1])
+def test_script_disables_the_decoders_gc_arcs_to_every_select_and_keeps_gcb(family):
+    text = word.script(family, [KIT, ALDER], Path("word.v"))
     for pin in ("S0", "S0B", "S1", "S1B"):
         assert f"set_disable_timing -from GC -to {pin} [get_cells decoder]" in text
+    assert "-to GCB" not in text
     assert text.index("set_disable_timing") > text.index("link_design word")
+
+
+@pytest.mark.parametrize("family, gate", [(word.FORCE0, "GC"), (word.FORCE1, "GCB")])
+def test_the_gating_net_carries_the_wire_like_the_selects(family, gate):
+    text = word.script(family, [KIT, ALDER], Path("word.v"))
+    assert f"[get_nets {{S0 S0B S1 S1B {gate}}}]" in text
+
+
+def test_force1_netlist_gates_every_slice_with_gcb_and_holds_the_far_slice_at_op0():
+    text = word.verilog(word.FORCE1)
+    assert text.count("alder_slice2f1_1 slice_") == 8 and "alder_slice2f0_1" not in text
+    assert text.count(".GCB(GCB)") == 9 and ".GC(GC)" in text
+    assert "sg13g2_nor4_1 drive_OP0_8 " in text and "sg13g2_nand4_1 drive_OP1_8 " in text
+    assert "sg13g2_nand4_1 drive_OP0_7 " in text and "sg13g2_nor4_1 drive_OP1_7 " in text
+
+
+def test_force0_netlist_holds_the_far_slice_at_op1():
+    text = word.verilog(word.FORCE0)
+    assert text.count("alder_slice2f0_1 slice_") == 8 and text.count(".GC(GC)") == 9
+    assert "sg13g2_nand4_1 drive_OP0_8 " in text and "sg13g2_nor4_1 drive_OP1_8 " in text
 
 
 def test_ngspice_log_gives_each_words_far_delay():
     found = word.parse_ngspice((CASES / "run.log").read_text())
-    assert len(found) == 32
+    assert len(found) == 48
     assert found["gc_out_rise_alder4_inv1_bit8"] == pytest.approx(0.28)
     delays = word.word_delays(found)
-    assert word.gap_word(delays) == pytest.approx(NGSPICE)
-    for drivers, kit in KIT_NGSPICE.items():
-        for arc, delay in kit.items():
-            assert delays[f"{arc}_kit_{drivers}"] == pytest.approx(delay)
+    assert word.timed_delays(FORCE0, delays) == pytest.approx(NGSPICE)
+    assert word.timed_delays(FORCE1, delays) == pytest.approx(NGSPICE_F1)
+    for kit, values in (("kit", KIT_NGSPICE), ("kitf1", KIT_F1_NGSPICE)):
+        for drivers, arcs in values.items():
+            for arc, delay in arcs.items():
+                assert delays[f"{arc}_{kit}_{drivers}"] == pytest.approx(delay)
 
 
 @pytest.mark.parametrize("bit4, bit8", [(0.33, 0.34), (0.34, 0.33)])
@@ -83,7 +130,7 @@ def test_missing_far_bit_stops_naming_it():
 
 
 def test_gap_is_relative_to_ngspice():
-    pct = word.gaps(STA, NGSPICE)
+    pct = word.gaps(word.FORCE0.arcs, STA, NGSPICE)
     assert pct["sin_out_rise"] == pytest.approx(5.0)
     assert pct["sin_out_fall"] == pytest.approx(20.0)
     # OpenSTA under ngspice counts as much as over it
@@ -96,13 +143,42 @@ def test_gap_is_relative_to_ngspice():
     {"sin_out_rise": 10.1, "sin_out_fall": 9.9, "gc_out_fall": 0.0, "gc_out_rise": 2.0},
 ])
 def test_word_gap_is_the_largest_arc_in_either_order(pct):
-    assert word.Gap({}, {}, pct, {}, {}).worst_pct == 10.1
+    assert word.Gap({}, {}, {"alder8": pct}, {}, {}).worst_pct == 10.1
+
+
+@pytest.mark.parametrize("force0, force1, worst", [
+    (10.1, 9.9, 10.1),
+    (9.9, 10.1, 10.1),
+])
+@pytest.mark.parametrize("order", [("alder8", "alder8f1"), ("alder8f1", "alder8")])
+def test_gap_is_the_largest_over_both_words_in_either_order(force0, force1, worst, order):
+    by_word = {"alder8": {"sin_out_rise": force0, "gc_out_fall": 1.0},
+               "alder8f1": {"sin_out_fall": 2.0, "gc_out_rise": force1}}
+    gap = word.Gap({}, {}, {name: by_word[name] for name in order}, {}, {})
+    assert gap.worst_pct == worst
+    assert gap.word_pct("alder8") == force0 and gap.word_pct("alder8f1") == force1
+
+
+def test_gap_without_a_word_fails():
+    with pytest.raises(WordError, match="no word's gap"):
+        word.Gap({}, {}, {}, {}, {}).worst_pct
 
 
 def test_missing_opensta_path_stops_naming_the_arc(tmp_path):
     # a slice without a GC arc leaves GC no path, the decoder's GC arcs being disabled
-    with pytest.raises(WordError, match="^gc_out_fall: OpenSTA found no path"):
-        word.parse_sta(word.run_sta([KIT, ALDER_NO_GC_ARC], tmp_path))
+    with pytest.raises(WordError, match="^gc_out_fall_alder8: OpenSTA found no path"):
+        word.parse_sta(FORCE0, word.run_sta(FORCE0, [KIT, ALDER_NO_GC_ARC], tmp_path))
+
+
+def test_force1_slice_without_its_gcb_arc_leaves_gc_no_path(tmp_path):
+    with pytest.raises(WordError, match="^gc_out_rise_alder8f1: OpenSTA found no path"):
+        word.parse_sta(FORCE1, word.run_sta(FORCE1, [KIT, ALDER_NO_GCB_ARC], tmp_path))
+
+
+def test_liberty_without_the_force1_slice_stops_naming_it(tmp_path):
+    assert word.parse_sta(FORCE0, word.run_sta(FORCE0, [KIT, ALDER_FORCE0], tmp_path / "f0")) == pytest.approx(STA)
+    with pytest.raises(WordError, match="^alder8f1: OpenSTA failed: .*alder_slice2f1_1"):
+        word.run_sta(FORCE1, [KIT, ALDER_FORCE0], tmp_path / "f1")
 
 
 def test_failed_ngspice_measure_stops_naming_it():
@@ -111,7 +187,7 @@ def test_failed_ngspice_measure_stops_naming_it():
 
 
 @pytest.mark.parametrize("name", ["gc_out_rise_alder8_nor4", "sin_out_fall_kit_inv1", "gc_out_fall_kit_nor4",
-                                  "sin_out_rise_alder4_nor4_bit8"])
+                                  "sin_out_rise_alder4_nor4_bit8"] + FORCE1_MEASURES)
 def test_absent_ngspice_measure_stops_naming_it(name):
     text = "\n".join(l for l in (CASES / "run.log").read_text().splitlines() if not l.startswith(f"{name} "))
     with pytest.raises(WordError, match=f"^{name}: no ngspice measure"):
@@ -146,11 +222,27 @@ def test_worst_against_the_kit_is_the_largest_arc_in_either_order(rise, fall, wo
     assert pct["worst_vs_kit_alder4_nor4_pct"] == pytest.approx(worst)
 
 
-def test_missing_kit_delay_stops_naming_it():
+def test_force1_word_is_held_against_the_kits_force1_word():
+    pct = word.against_kit(hand_measures())
+    assert pct["sin_out_fall_vs_kit_alder8f1_nor4_pct"] == pytest.approx(100 * (0.3 - 0.26) / 0.26)
+    assert pct["sin_out_rise_vs_kit_alder8f1_inv1_pct"] == pytest.approx(100 * (0.27 - 0.26) / 0.26)
+    assert pct["worst_vs_kit_alder8f1_nor4_pct"] == pytest.approx(100 * (0.4 - 0.2) / 0.2)
+    assert pct["worst_vs_kit_alder8f1_inv1_pct"] == pytest.approx(100 * (0.38 - 0.19) / 0.19)
+
+
+@pytest.mark.parametrize("name", ["gc_out_rise_kit_inv1", "gc_out_fall_kitf1_nor4", "sin_out_fall_kitf1_inv1"])
+def test_missing_kit_delay_stops_naming_it(name):
     measures = hand_measures()
-    del measures["gc_out_rise_kit_inv1"]
-    with pytest.raises(WordError, match="^gc_out_rise_kit_inv1: no ngspice delay"):
+    del measures[name]
+    with pytest.raises(WordError, match=f"^{name}: no ngspice delay"):
         word.against_kit(measures)
+
+
+def test_missing_force1_delay_stops_the_gap_naming_it():
+    measures = hand_measures()
+    del measures["gc_out_fall_alder8f1_nor4"]
+    with pytest.raises(WordError, match="^gc_out_fall_alder8f1_nor4: no ngspice delay"):
+        word.timed_delays(FORCE1, measures)
 
 
 @pytest.mark.parametrize("gaps, worst", [
@@ -179,34 +271,51 @@ def test_unreadable_corner_gap_fails():
 ])
 def test_garbled_opensta_report_fails_naming_the_arc(report, old, new, arc):
     assert old in report
-    with pytest.raises(WordError, match=f"^{arc}: "):
-        word.parse_sta(report.replace(old, new, 1))
+    with pytest.raises(WordError, match=f"^{arc}_alder8: "):
+        word.parse_sta(FORCE0, report.replace(old, new, 1))
+
+
+@pytest.mark.parametrize("old, new, arc", [
+    ("v slice_8/OUT (alder_slice2f1_1)", "v slice_8/OUT (alder_slice2f0_1)", "sin_out_fall"),
+    ("^ drive_gc/Y (sg13g2_inv_1)", "^ GC (in)", "gc_out_rise"),
+    ("arc gc_out_fall", "arc gc_out_rise", "gc_out_rise"),
+    ("end of arcs", "", "gc_out_fall"),
+])
+def test_garbled_force1_report_fails_naming_the_arc(report_f1, old, new, arc):
+    assert old in report_f1
+    with pytest.raises(WordError, match=f"^{arc}_alder8f1: "):
+        word.parse_sta(FORCE1, report_f1.replace(old, new, 1))
+
+
+def test_force0_report_is_no_force1_report(report):
+    with pytest.raises(WordError, match="^sin_out_fall_alder8f1: "):
+        word.parse_sta(FORCE1, report)
 
 
 def test_empty_opensta_report_fails():
     with pytest.raises(WordError, match="no arc in the OpenSTA report"):
-        word.parse_sta("")
+        word.parse_sta(FORCE0, "")
 
 
 def test_missing_opensta_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(WordError, match="not on PATH"):
-        word.run_sta([KIT, ALDER], tmp_path)
+        word.run_sta(FORCE0, [KIT, ALDER], tmp_path)
 
 
 def test_missing_decoder_in_liberty_fails(tmp_path):
     # OpenSTA links an unknown cell as a black box with only a warning
     with pytest.raises(WordError, match="OpenSTA failed: Warning"):
-        word.run_sta([KIT], tmp_path)
+        word.run_sta(FORCE0, [KIT], tmp_path)
 
 
-def signoff_run(tmp_path, monkeypatch, log: Path) -> Path:
+def signoff_run(tmp_path, monkeypatch, log: Path, alder: Path = ALDER) -> Path:
     """A project root and kit with the hand-written Liberty, and a run folder as sign-off leaves it."""
     kit = tmp_path / "pdk" / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
     kit.mkdir(parents=True)
     shutil.copy(KIT, kit / f"sg13g2_stdcell_{CORNER}.lib")
     (tmp_path / "root" / "lib").mkdir(parents=True)
-    shutil.copy(ALDER, tmp_path / "root" / "lib" / f"alder_{CORNER}.lib")
+    shutil.copy(alder, tmp_path / "root" / "lib" / f"alder_{CORNER}.lib")
     run = tmp_path / "run"
     run.mkdir()
     shutil.copy(log, run / "run.log")
@@ -220,12 +329,17 @@ def test_post_prints_the_largest_gap_and_the_kit_comparison(tmp_path, monkeypatc
     root = signoff_run(tmp_path, monkeypatch, CASES / "run.log")
     assert word.main(["gap", "--root", str(root)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["gap_pct"]) == pytest.approx(20.0)
-    assert float(printed["liberty_gc_out_fall"]) == pytest.approx(0.29)
+    assert float(printed["gap_alder8_pct"]) == pytest.approx(20.0)
+    assert float(printed["gap_alder8f1_pct"]) == pytest.approx(25.0)
+    assert float(printed["gap_pct"]) == pytest.approx(25.0)
+    assert float(printed["liberty_gc_out_fall_alder8"]) == pytest.approx(0.29)
+    assert float(printed["liberty_gc_out_rise_alder8f1"]) == pytest.approx(0.25)
+    assert float(printed["gap_gc_out_fall_alder8f1_pct"]) == pytest.approx(12.5)
     assert float(printed["gc_out_fall_vs_kit_alder8_inv1_pct"]) == pytest.approx(55.0)
+    assert float(printed["gc_out_rise_vs_kit_alder8f1_nor4_pct"]) == pytest.approx(60.0)
     assert float(printed["sin_out_rise_alder4_nor4"]) == pytest.approx(0.34)
     assert float(printed["sin_out_fall_alder4_nor4"]) == pytest.approx(0.26)
-    assert len([name for name in printed if "_vs_kit_" in name]) == 2 * 2 * 5
+    assert len([name for name in printed if "_vs_kit_" in name]) == 3 * 2 * 5
 
 
 def test_post_with_a_failed_measure_exits_non_zero_naming_it(tmp_path, monkeypatch, capsys):
@@ -234,3 +348,11 @@ def test_post_with_a_failed_measure_exits_non_zero_naming_it(tmp_path, monkeypat
     captured = capsys.readouterr()
     assert "gap_pct" not in captured.out
     assert "sin_out_fall_alder8_nor4" in captured.err
+
+
+def test_post_on_a_liberty_without_the_force1_slice_exits_non_zero_naming_it(tmp_path, monkeypatch, capsys):
+    root = signoff_run(tmp_path, monkeypatch, CASES / "run.log", ALDER_FORCE0)
+    assert word.main(["gap", "--root", str(root)]) == 1
+    captured = capsys.readouterr()
+    assert "gap_pct" not in captured.out
+    assert "alder_slice2f1_1" in captured.err

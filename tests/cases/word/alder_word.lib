@@ -193,4 +193,79 @@ library (alder_word) {
       }
     }
   }
+  cell (alder_slice2f1_1) {
+    area : 20;
+    pin (S0) {
+      direction : input;
+      capacitance : 0.0014;
+    }
+    pin (S0B) {
+      direction : input;
+      capacitance : 0.0014;
+    }
+    pin (S1) {
+      direction : input;
+      capacitance : 0.0014;
+    }
+    pin (S1B) {
+      direction : input;
+      capacitance : 0.0014;
+    }
+    pin (GCB) {
+      direction : input;
+      capacitance : 0.0014;
+    }
+    pin (OP0) {
+      direction : input;
+      capacitance : 0.006;
+    }
+    pin (OP1) {
+      direction : input;
+      capacitance : 0.006;
+    }
+    pin (OUT) {
+      direction : output;
+      function : "!GCB|(S0&OP0)|(S1&OP1)";
+      timing () {
+        related_pin : "OP0";
+        timing_sense : positive_unate;
+        cell_rise (scalar) { values ("0.15"); }
+        rise_transition (scalar) { values ("0.1"); }
+        cell_fall (scalar) { values ("0.13"); }
+        fall_transition (scalar) { values ("0.1"); }
+      }
+      timing () {
+        related_pin : "OP1";
+        timing_sense : positive_unate;
+        cell_rise (scalar) { values ("0.15"); }
+        rise_transition (scalar) { values ("0.1"); }
+        cell_fall (scalar) { values ("0.13"); }
+        fall_transition (scalar) { values ("0.1"); }
+      }
+      timing () {
+        related_pin : "S0";
+        timing_sense : positive_unate;
+        cell_rise (scalar) { values ("0.22"); }
+        rise_transition (scalar) { values ("0.1"); }
+        cell_fall (scalar) { values ("0.2"); }
+        fall_transition (scalar) { values ("0.1"); }
+      }
+      timing () {
+        related_pin : "S1";
+        timing_sense : positive_unate;
+        cell_rise (scalar) { values ("0.21"); }
+        rise_transition (scalar) { values ("0.1"); }
+        cell_fall (scalar) { values ("0.19"); }
+        fall_transition (scalar) { values ("0.1"); }
+      }
+      timing () {
+        related_pin : "GCB";
+        timing_sense : negative_unate;
+        cell_rise (scalar) { values ("0.16"); }
+        rise_transition (scalar) { values ("0.1"); }
+        cell_fall (scalar) { values ("0.27"); }
+        fall_transition (scalar) { values ("0.1"); }
+      }
+    }
+  }
 }

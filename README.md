@@ -249,7 +249,8 @@ foreach pin {S0 S0B S1 S1B} { set_disable_timing -from GC -to $pin [get_cells DE
 The slice's GC arc already holds the selects' lag behind GC, so a path from GC through a
 select would count that lag twice, with a table made for SIN's moves. The word bench's
 OpenSTA run (`alder/word.py`) and the block's constraints (`block/constraint.sdc`) do
-so.
+so. The decoder's arc from GC to GCB stays: it is a force-1 word's path from GC to its
+slices' gating pin.
 
 alder_gcdec_1's Liberty carries SIN's setup and hold to GC rising
 (`non_seq_setup_rising` and `non_seq_hold_rising` on pin SIN, on the kit's
@@ -267,16 +268,8 @@ and S1, which GC holds low.
 
 Two benches run on the extracted netlists at every corner. `benches/forced.sp` raises
 GC while the selected operand is 1 and then toggles OP0 and OP1 out of phase at
-500 MHz for 20 cycles (spec row forced0). `benches/word.sp` runs words of 8 bits on
-Metal2: alder_gcdec_1 into 8 slices, two alder_gcdec_1 into 4 slices each, and 8
-sg13g2_mux2_1 into sg13g2_and2_1 with GC through sg13g2_inv_1; each word has SIN and GC
-from its own sg13g2_inv_1 and its operands held by sg13g2_nor4_1 and sg13g2_nand4_1 or
-by sg13g2_inv_1. Its post, `python3 -m
-alder.word`, compares the 8-slice word on nor4_1 and nand4_1 with OpenSTA's worst path
-through the committed Liberty (spec row word_gap, in `signoff/alder.toml`), and each
-alder word with the kit's on the same drivers (figures `*_vs_kit_*_pct`). In `make test`
-of 2026-12-20 (issue 8) OUT's largest excursion from VSS in the forced-level bench, in %
-of VDD, was:
+500 MHz for 20 cycles (spec row forced0). In `make test` of 2026-12-20 (issue 8) OUT's
+largest excursion from VSS, in % of VDD, was:
 
 | cell | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|
@@ -284,9 +277,55 @@ of VDD, was:
 | alder_mux2f0_2 | 0.034 | 0.051 | 0.025 |
 | alder_slice2f0_1 behind alder_gcdec_1 | 0.033 | 0.049 | 0.027 |
 
-The word's gap between OpenSTA and ngspice is within its bound of 10 % at every corner
-(review row R12). The word's delay against the kit's mux2_1 and and2_1 is over its budget
-and in `signoff/pending` (review row R8).
+`benches/word.sp` runs words of 8 bits side by side, with select, GC and GCB nets on
+Metal2 at the slice's pitch:
+
+| word | force | cells | gating |
+|---|---|---|---|
+| alder8 | 0 | alder_gcdec_1 into 8 alder_slice2f0_1 | GC to every slice |
+| alder4 | 0 | two alder_gcdec_1 into 4 alder_slice2f0_1 each | GC to every slice and both decoders |
+| kit | 0 | 8 sg13g2_mux2_1 S -> X into sg13g2_and2_1 A -> X | GC through sg13g2_inv_1 into and2_1 B |
+| alder8f1 | 1 | alder_gcdec_1 into 8 alder_slice2f1_1 | the decoder's GCB to every slice |
+| kitf1 | 1 | 8 sg13g2_mux2_1 S -> X into sg13g2_or2_1 A -> X | GC straight into or2_1 B |
+
+Each word is in the bench twice, with its operands held by sg13g2_nor4_1 and
+sg13g2_nand4_1 (nor4) and by sg13g2_inv_1 (inv1), and each copy has SIN and GC from its
+own sg13g2_inv_1. The far
+slice holds OP0 = 0 and OP1 = 1 in a force-0 word, OP0 = 1 and OP1 = 0 in a force-1 word
+(so that its OUT is 0 before GC rises), and SIN rising, GC rising, GC falling and SIN
+falling each move its OUT. The bench's post, `python3 -m alder.word`, times alder8 and
+alder8f1 on nor4 with OpenSTA through the committed Liberty and prints each arc's gap to
+ngspice; `gap_pct`, the larger of the two words' largest gaps, is spec row word_gap (in
+`signoff/alder.toml`). It also compares each alder word with the kit word of its force
+on the same drivers (figures `*_vs_kit_*_pct`).
+
+The force-0 word's gap between OpenSTA and ngspice is within its bound of 10 % at every
+corner (review row R12). The force-1 word's gap cannot be had until the committed Liberty
+holds alder_slice2f1_1: the post stops naming the cell, so row word_gap is in
+`signoff/pending`. The force-0 word's delay against the kit's mux2_1 and and2_1 is over
+its budget and in `signoff/pending` (review row R8).
+
+The force-1 words' far OUT took, in ps (ngspice on the deck as `signoff sim
+signoff/alder.toml word --corner CORNER` writes it, 2026-12-20, issue 17):
+
+| word | corner | SIN rising | SIN falling | GC rising | GC falling |
+|---|---|---|---|---|---|
+| alder8f1, nor4 | typ_1p20V_25C | 431.5 | 447.5 | 435.6 | 416.7 |
+| kitf1, nor4 | typ_1p20V_25C | 536.6 | 438.3 | 266.6 | 269.4 |
+| alder8f1, inv1 | typ_1p20V_25C | 405.3 | 411.8 | 434.7 | 387.6 |
+| kitf1, inv1 | typ_1p20V_25C | 533.2 | 435.7 | 266.6 | 269.4 |
+| alder8f1, nor4 | slow_1p08V_125C | 678.6 | 701.0 | 714.2 | 654.3 |
+| kitf1, nor4 | slow_1p08V_125C | 833.0 | 687.5 | 400.5 | 412.3 |
+| alder8f1, inv1 | slow_1p08V_125C | 635.3 | 642.4 | 712.7 | 606.0 |
+| kitf1, inv1 | slow_1p08V_125C | 827.2 | 682.9 | 400.5 | 412.3 |
+| alder8f1, nor4 | fast_1p32V_m40C | 287.1 | 297.2 | 292.0 | 277.7 |
+| kitf1, nor4 | fast_1p32V_m40C | 354.3 | 300.9 | 182.2 | 189.6 |
+| alder8f1, inv1 | fast_1p32V_m40C | 269.4 | 275.5 | 291.1 | 258.3 |
+| kitf1, inv1 | fast_1p32V_m40C | 352.3 | 299.4 | 182.2 | 189.6 |
+
+As in force 0, the alder word is faster than the kit's from SIN (except SIN falling on
+nor4 at typ and slow, 2 % slower) and 36 to 78 % slower from GC, whose path in the kit
+word is one or2_1.
 
 ## Documents and tests
 
