@@ -13,29 +13,38 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "forced.sp"
 LIMITS = ROOT / "signoff" / "alder.limits.toml"
 VDD = 1.2
-CELLS = ["mux2f0_1", "mux2f0_2", "slice2f0_1"]
+CELLS = {"f0": ["mux2f0_1", "mux2f0_2", "slice2f0_1"], "f1": ["mux2f1_1", "slice2f1_1"]}
+ROWS = {"f0": "forced0", "f1": "forced1"}
+EVERY = [(force, cell) for force, cells in CELLS.items() for cell in cells]
+# the levels at which each force holds its operands before they toggle
+RESTING = {"f0": {"op0": "{vdd}", "op1": "0"}, "f1": {"op0": "0", "op1": "{vdd}"}}
 
 
-def limit_pct() -> float:
-    rows = [row for row in tomllib.loads(LIMITS.read_text())["spec"] if row["name"] == "forced0"]
-    assert len(rows) == 1, "alder.limits.toml has no single spec row forced0"
-    assert rows[0]["figure"] == "forced.f0_dev_pct"
+def limit_pct(force: str) -> float:
+    rows = [row for row in tomllib.loads(LIMITS.read_text())["spec"] if row["name"] == ROWS[force]]
+    assert len(rows) == 1, f"alder.limits.toml has no single spec row {ROWS[force]}"
+    assert rows[0]["figure"] == f"forced.{force}_dev_pct"
     return float(rows[0]["max"])
 
 
 def stubs(leak: dict[str, float], stuck: str = "") -> str:
-    """Behavioural cells: OUT passes the selected operand until GC rises, then leaks a
-    share of OP0 while gated; the stuck cell never passes its operand."""
+    """Behavioural cells: OUT passes the selected operand until GC rises, then sits at
+    its forced rail less a share of OP0; the stuck cell never passes its operand."""
     gate = "v(GC,VSS)/v(VDD,VSS)"
+    gate_b = "v(VDD,GCB)/v(VDD,VSS)"
     select = "(v(SIN,VSS)*v(OP1,VSS) + v(VDD,SIN)*v(OP0,VSS))/v(VDD,VSS)"
     slices = "(v(S0,VSS)*v(OP0,VSS) + v(S1,VSS)*v(OP1,VSS))/v(VDD,VSS)"
 
-    def out(cell: str, passes: str) -> str:
-        passed = "0" if cell == stuck else passes
-        return f"bout OUT VSS v='{passed} + {leak[cell]:.6g}*{gate}*v(OP0,VSS)'"
+    def out(cell: str, gated: str, passes: str) -> str:
+        if cell in CELLS["f0"]:
+            passed = "0" if cell == stuck else passes
+            return f"bout OUT VSS v='{passed} + {leak[cell]:.6g}*{gated}*v(OP0,VSS)'"
+        passed = f"(1 - {gated})*v(VDD,VSS)" if cell == stuck else passes
+        return f"bout OUT VSS v='{passed} + {gated}*(v(VDD,VSS) - {leak[cell]:.6g}*v(OP0,VSS))'"
 
     mux = [f".subckt alder_{cell} OP0 OP1 SIN GC OUT VDD VSS\n"
-           f"{out(cell, f'(1 - {gate})*{select}')}\n.ends" for cell in ("mux2f0_1", "mux2f0_2")]
+           f"{out(cell, gate, f'(1 - {gate})*{select}')}\n.ends"
+           for cell in ("mux2f0_1", "mux2f0_2", "mux2f1_1")]
     return "\n".join([
         *mux,
         ".subckt alder_gcdec_1 SIN GC S0 S0B S1 S1B GCB VDD VSS",
@@ -46,7 +55,10 @@ def stubs(leak: dict[str, float], stuck: str = "") -> str:
         "bgcb GCB VSS v='v(VDD,GC)'",
         ".ends",
         ".subckt alder_slice2f0_1 OP0 OP1 S0 S0B S1 S1B GC OUT VDD VSS",
-        out("slice2f0_1", slices),
+        out("slice2f0_1", gate, slices),
+        ".ends",
+        ".subckt alder_slice2f1_1 OP0 OP1 S0 S0B S1 S1B GCB OUT VDD VSS",
+        out("slice2f1_1", gate_b, slices),
         ".ends",
     ])
 
@@ -88,49 +100,53 @@ def run(tmp_path: Path, leak: dict[str, float], deck: str = "", stuck: str = "")
     return figures(text)
 
 
-def no_figure(got: dict, cell: str) -> bool:
-    return got.get(f"f0_dev_pct_{cell}") == [None] and None in got.get("f0_dev_pct", [])
+def within() -> dict[str, float]:
+    return {cell: 0.99 * limit_pct(force) / 100 for force, cell in EVERY}
 
 
-def test_out_just_within_the_limit_passes(tmp_path):
-    within = 0.99 * limit_pct()
-    got = run(tmp_path, {cell: within / 100 for cell in CELLS})
-    assert len(got["f0_dev_pct"]) == 3
-    for value in got["f0_dev_pct"] + [got[f"f0_dev_pct_{cell}"][0] for cell in CELLS]:
-        assert value == pytest.approx(within, rel=1e-3)
-        assert value <= limit_pct()
+def no_figure(got: dict, force: str, cell: str) -> bool:
+    return got.get(f"{force}_dev_pct_{cell}") == [None] and None in got.get(f"{force}_dev_pct", [])
 
 
-@pytest.mark.parametrize("past", CELLS)
-def test_out_just_past_the_limit_fails(tmp_path, past):
-    leak = {cell: 0.99 * limit_pct() / 100 for cell in CELLS} | {past: 1.01 * limit_pct() / 100}
-    got = run(tmp_path, leak)
-    assert max(got["f0_dev_pct"]) > limit_pct()
-    assert got[f"f0_dev_pct_{past}"][0] > limit_pct()
-    assert all(got[f"f0_dev_pct_{cell}"][0] <= limit_pct() for cell in CELLS if cell != past)
+@pytest.mark.parametrize("force", CELLS)
+def test_out_just_within_the_limit_passes(tmp_path, force):
+    got = run(tmp_path, within())
+    assert len(got[f"{force}_dev_pct"]) == len(CELLS[force])
+    for value in got[f"{force}_dev_pct"] + [got[f"{force}_dev_pct_{cell}"][0] for cell in CELLS[force]]:
+        assert value == pytest.approx(0.99 * limit_pct(force), rel=1e-3)
+        assert value <= limit_pct(force)
 
 
-@pytest.mark.parametrize("cell", CELLS)
-def test_gc_that_never_rises_gives_no_figure(tmp_path, cell):
+@pytest.mark.parametrize("force, past", EVERY)
+def test_out_just_past_the_limit_fails(tmp_path, force, past):
+    got = run(tmp_path, within() | {past: 1.01 * limit_pct(force) / 100})
+    assert max(got[f"{force}_dev_pct"]) > limit_pct(force)
+    assert got[f"{force}_dev_pct_{past}"][0] > limit_pct(force)
+    assert all(got[f"{force}_dev_pct_{cell}"][0] <= limit_pct(force) for cell in CELLS[force] if cell != past)
+
+
+@pytest.mark.parametrize("force, cell", EVERY)
+def test_gc_that_never_rises_gives_no_figure(tmp_path, force, cell):
     deck = held(DECK.read_text(), f"vgc_{cell}", "0")
-    assert no_figure(run(tmp_path, {c: 0.0 for c in CELLS}, deck), cell)
+    assert no_figure(run(tmp_path, {c: 0.0 for _, c in EVERY}, deck), force, cell)
 
 
-@pytest.mark.parametrize("cell", CELLS)
-@pytest.mark.parametrize("operand, level", [("op0", "{vdd}"), ("op1", "0")])
-def test_operand_that_never_toggles_gives_no_figure(tmp_path, cell, operand, level):
-    deck = held(DECK.read_text(), f"v{operand}_{cell}", level)
-    assert no_figure(run(tmp_path, {c: 0.0 for c in CELLS}, deck), cell)
+@pytest.mark.parametrize("force, cell", EVERY)
+@pytest.mark.parametrize("operand", ["op0", "op1"])
+def test_operand_that_never_toggles_gives_no_figure(tmp_path, force, cell, operand):
+    deck = held(DECK.read_text(), f"v{operand}_{cell}", RESTING[force][operand])
+    assert no_figure(run(tmp_path, {c: 0.0 for _, c in EVERY}, deck), force, cell)
 
 
-@pytest.mark.parametrize("cell", CELLS)
-def test_out_not_at_1_before_gc_gives_no_figure(tmp_path, cell):
-    assert no_figure(run(tmp_path, {c: 0.0 for c in CELLS}, stuck=cell), cell)
+@pytest.mark.parametrize("force, cell", EVERY)
+def test_out_not_at_the_selected_level_before_gc_gives_no_figure(tmp_path, force, cell):
+    assert no_figure(run(tmp_path, {c: 0.0 for _, c in EVERY}, stuck=cell), force, cell)
 
 
 def test_missing_cell_gives_no_figure(tmp_path):
-    cells = re.sub(r"(?s)\.subckt alder_gcdec_1 .*?\.ends", "", stubs({c: 0.0 for c in CELLS}))
+    cells = re.sub(r"(?s)\.subckt alder_gcdec_1 .*?\.ends", "", stubs({c: 0.0 for _, c in EVERY}))
     code, text = simulate(tmp_path / "run", DECK.read_text(), cells)
     got = figures(text)
     assert code != 0 or re.search(r"(?mi)^\s*error", text)
-    assert not [v for v in got.get("f0_dev_pct", []) if v is not None]
+    for force in CELLS:
+        assert not [v for v in got.get(f"{force}_dev_pct", []) if v is not None]

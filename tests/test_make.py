@@ -64,7 +64,7 @@ def test_a_built_copy_draws_nothing_again(built):
 
 
 def test_every_fault_of_the_specification_that_is_built_is_tried():
-    assert len(BUILT) == 3
+    assert len(BUILT) == 5
 
 
 @pytest.mark.parametrize("fault, cell", BUILT)

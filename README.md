@@ -266,8 +266,10 @@ them in a force-0 word. The own-decoder cells have none: their complements follo
 and S1, which GC holds low.
 
 Two benches run on the extracted netlists at every corner. `benches/forced.sp` raises
-GC while the selected operand is 1 and then toggles OP0 and OP1 out of phase at
-500 MHz for 20 cycles (spec row forced0). `benches/word.sp` runs words of 8 bits on
+GC while the selected operand is at the rail opposite to the forced one (1 for the
+force-0 cells, 0 for the force-1 cells), so that MN1 or MP1 must move N1, and then
+toggles OP0 and OP1 out of phase at 500 MHz for 20 cycles (spec rows forced0 and
+forced1). `benches/word.sp` runs words of 8 bits on
 Metal2: alder_gcdec_1 into 8 slices, two alder_gcdec_1 into 4 slices each, and 8
 sg13g2_mux2_1 into sg13g2_and2_1 with GC through sg13g2_inv_1; each word has SIN and GC
 from its own sg13g2_inv_1 and its operands held by sg13g2_nor4_1 and sg13g2_nand4_1 or
@@ -283,6 +285,15 @@ of VDD, was:
 | alder_mux2f0_1 | 0.185 | 0.283 | 0.134 |
 | alder_mux2f0_2 | 0.034 | 0.051 | 0.025 |
 | alder_slice2f0_1 behind alder_gcdec_1 | 0.033 | 0.049 | 0.027 |
+
+In `signoff sim signoff/alder.toml forced --corner CORNER` of 2026-12-20 (issue 17) the
+force-0 figures came within 0.001 of those above, and OUT's largest excursion from VDD,
+in % of VDD, was:
+
+| cell | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
+|---|---|---|---|
+| alder_mux2f1_1 | 0.153 | 0.230 | 0.112 |
+| alder_slice2f1_1 behind alder_gcdec_1 | 0.040 | 0.060 | 0.029 |
 
 The word's gap between OpenSTA and ngspice is within its bound of 10 % at every corner
 (review row R12). The word's delay against the kit's mux2_1 and and2_1 is over its budget
