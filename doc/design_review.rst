@@ -287,10 +287,19 @@ changed.
        and leaves the select arcs the moves that SIN makes. A word is timed with the
        decoder's GC arcs to the selects disabled, since the GC arc already carries the
        selects' lag (README, *Cells drawn so far*; ``alder/word.py``,
-       ``block/constraint.sdc``). ``make lib`` and ``signoff sim signoff/alder.toml
-       word`` of 2026-12-20 (issue 16) at each corner give the word's gap at
-       typ_1p20V_25C 7.11 % (SIN to OUT rising), slow_1p08V_125C 7.61 % (SIN to OUT
-       rising) and fast_1p32V_m40C 9.17 % (GC to OUT rising), within the bound of 10 %.
+       ``block/constraint.sdc``). A force-1 word (issue 17) gives its moves from GC to
+       the slice's GCB arc in the same way. ``signoff sim signoff/alder.toml word`` of
+       2026-12-20 at each corner, on the Liberty of ``make lib`` of issue 17, gives the
+       gaps below, all within the bound of 10 %:
+
+       ===============  ===========================  ===========================
+       corner           force-0 word                 force-1 word
+       ===============  ===========================  ===========================
+       typ_1p20V_25C    7.11 % (SIN to OUT rising)   8.12 % (SIN to OUT rising)
+       slow_1p08V_125C  7.61 % (SIN to OUT rising)   7.73 % (SIN to OUT rising)
+       fast_1p32V_m40C  9.18 % (GC to OUT rising)    6.21 % (SIN to OUT rising)
+       ===============  ===========================  ===========================
+
        ``tests/test_char.py`` holds the move rule and the decoder run,
        ``tests/test_word.py`` the disabled arcs; *Characteriser cross-checks*, section 6,
        holds the decoder's delays in the word to the word bench.

@@ -124,6 +124,14 @@ not settled. The slice's select arcs hold only the moves that SIN makes, and its
 the moves that GC makes; each of its fragments adds one decoder run in ngspice for the
 partners' edges.
 
+`make lib` of 2026-12-20 in issue 17 added alder_mux2f1_1 and alder_slice2f1_1 (692 and
+694 simulations per corner) and re-made the other twelve fragments with groups equal to
+the ones above. It ran on 6 workers while other jobs shared the machine, 40.9 min in all,
+so its CPU seconds are not a budget figure. A slice that the Liberty does not yet hold
+has no pin capacitance for its select loads: the first pass took the wire alone, the
+merge wrote the slice's capacitance, and a second pass characterised alder_slice2f1_1
+again with it (227 s), after which no fragment was stale.
+
 ### Characterisation in CI
 
 The full grid stays in `make lib`, outside CI: re-characterising every table of ten
@@ -231,18 +239,20 @@ alder_mux2f0_1 in 55 column orders at spreads 2 to 7 (issue 16), since each gate
 output joins its NMOS and PMOS across the channel and the cell's other nets can pass it
 only on GatPoly.
 
-The four cells have Liberty at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C
-(`lib/`, from `make lib` of 2026-12-20, issue 16) and Verilog models (`verilog/`). The
-slice's function is written with GC, so its Liberty has GC arcs through MN1 beside the
-S0 and S1 arcs. Those arcs move the decoder's other outputs as alder_gcdec_1 drives them
-in a word of 8 slices (`alder/char/offsets.py`): each partner's edge comes at the
-decoder's delay from its SIN or GC pin, which the characteriser measures in ngspice on
-the extracted decoder with each select on the word's load (8 slice pins and the Metal2
-wire), GCB open and both inputs at 0.0966 ns. A move that GC makes belongs to the GC arc
-alone, its selects following GC; the S0 and S1 arcs hold the moves that SIN makes. OP0
-and OP1 are held by sg13g2_nor4_1 (at 1) and sg13g2_nand4_1 (at 0), the kit's weakest
-drive-1 pull-up and pull-down. Sign-off simulates only the slice's OP0 and OP1 arcs, and
-notes the others as not simulated; the word bench below holds them to ngspice.
+The six cells have Liberty at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C
+(`lib/`, from `make lib` of 2026-12-20, issue 17, whose groups of the four older cells
+equal those of issue 16's) and Verilog models (`verilog/`). Each slice's function is
+written with its gating pin, GC for alder_slice2f0_1 and GCB for alder_slice2f1_1, so its
+Liberty has gating arcs through MN1 or MP1 beside the S0 and S1 arcs. Those arcs move the
+decoder's other outputs as alder_gcdec_1 drives them in a word of 8 slices
+(`alder/char/offsets.py`): each partner's edge comes at the decoder's delay from its SIN
+or GC pin, which the characteriser measures in ngspice on the extracted decoder with each
+output that the slice takes on the word's load (8 slice pins and the Metal2 wire), the
+others open, and both inputs at 0.0966 ns. A move that GC makes belongs to the gating arc
+alone, its selects following GC (and GCB); the S0 and S1 arcs hold the moves that SIN
+makes. OP0 and OP1 are held by sg13g2_nor4_1 (at 1) and sg13g2_nand4_1 (at 0), the kit's
+weakest drive-1 pull-up and pull-down. Sign-off simulates only the slices' OP0 and OP1
+arcs, and notes the others as not simulated; the word bench below holds them to ngspice.
 
 A word is timed with the decoder's arcs from GC to the selects disabled, as OpenSTA
 takes them:
