@@ -5,11 +5,12 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from collections.abc import Mapping, Sequence
 from dataclasses import dataclass
 from pathlib import Path
+
+from . import sta
 
 SLICES = 8
 PITCH_UM = 5.28
@@ -177,15 +178,7 @@ def run_sta(word: Word, libraries: Sequence[Path], folder: Path) -> str:
     netlist.write_text(verilog(word.family))
     (folder / "word.tcl").write_text(script(word.family, [Path(p).resolve() for p in libraries],
                                             netlist.resolve()))
-    proc = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "word.tcl"], cwd=folder,
-                          capture_output=True, text=True)
-    text = proc.stdout + proc.stderr
-    (folder / "sta.log").write_text(text)
-    problems = [line.strip() for line in text.splitlines() if re.match(r"^\s*(Warning|Error)\b", line)]
-    if proc.returncode != 0 or problems:
-        detail = "; ".join(problems[:3]) or f"exit {proc.returncode}"
-        raise WordError(f"{word.name}: OpenSTA failed: {detail} (log: {folder / 'sta.log'})")
-    return text
+    return sta.run(folder, "word.tcl", word.name, WordError)
 
 
 def parse_sta(word: Word, text: str) -> dict[str, float]:

@@ -3,11 +3,10 @@ from __future__ import annotations
 import itertools
 import re
 import shutil
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import liberty
+from .. import liberty, sta
 from ..function import Expr, LogicError
 from ..liberty import Group
 from .tables import DatasheetError, greatest, power_groups, templates, voltage
@@ -144,15 +143,7 @@ def run_sta(kit: Kit, cells: dict[str, Group], library: Path, folder: Path) -> s
     netlist = folder / "pair.v"
     netlist.write_text(verilog(kit, cells))
     (folder / "pair.tcl").write_text(script(library.resolve(), netlist.resolve(), ports(kit, cells)))
-    proc = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "pair.tcl"], cwd=folder,
-                          capture_output=True, text=True)
-    text = proc.stdout + proc.stderr
-    (folder / "sta.log").write_text(text)
-    problems = [line.strip() for line in text.splitlines() if re.match(r"^\s*(Warning|Error)\b", line)]
-    if proc.returncode != 0 or problems:
-        detail = "; ".join(problems[:3]) or f"exit {proc.returncode}"
-        raise DatasheetError(f"{kit.name}: OpenSTA failed: {detail} (log: {folder / 'sta.log'})")
-    return text
+    return sta.run(folder, "pair.tcl", kit.name, DatasheetError)
 
 
 def _sections(text: str) -> dict[tuple[str, str], list[str]]:
