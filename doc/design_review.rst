@@ -83,8 +83,9 @@ First review
      - medium
      - Every extra instance on ports of its own.
      - ``block/rtl/alder_block.v`` feeds every alder instance from ports. In ``make
-       block`` of 2026-12-20 (issue 15) the final database holds 4 alder_mux2f0_1, 4
-       alder_mux2f0_2, 8 alder_slice2f0_1 and 1 alder_gcdec_1. Whether the block uses
+       block`` of 2026-12-20 (issue 17) the final database holds 4 alder_mux2f0_1, 4
+       alder_mux2f0_2, 2 alder_mux2f1_1, 8 alder_slice2f0_1, 2 alder_slice2f1_1 and 1
+       alder_gcdec_1. Whether the block uses
        every drawn cell is sign-off's ``routed`` check, which the project does not
        repeat; ``python3 -m alder.block`` prints the instances by master and fails on
        routing and antenna violations and negative slack (row R17).

@@ -54,15 +54,16 @@ step's time.
 `make block` places and routes the block in `block/` (ORFS, platform ihp-sg13g2, the
 flow under `$FLOW_HOME`) in `build/block/`: registered operand words, operand A through
 4 alder_mux2f0_1 and 4 alder_mux2f0_2, operand B through 8 alder_slice2f0_1 behind one
-alder_gcdec_1, and an 8-bit adder. It prints the instances by master, the core area and
-utilisation, the detailed router's and the antenna check's violations and the worst
-setup and hold slack, and fails on any routing or antenna violation, on negative slack,
-and on a figure that it cannot read: sign-off's `routed` check runs only the kit's DRC
-and LVS on `build/block/6_final.gds`, and no antenna rules. In `make block` of
-2026-12-20 (issue 16, after the slice's arcs took the decoder's delays and the block's
-constraints disabled the decoder's GC arcs to the selects) the block met its 3.0 ns clock
-at typ_1p20V_25C with 1.342 ns of setup slack and 0.401 ns of hold slack, on 7,803.7 um2
-of core at 52.2 % utilisation, with no routing or antenna violation.
+alder_gcdec_1, an 8-bit adder, and a 4-bit operand C through 2 alder_slice2f1_1 on the
+same decoder's GCB and 2 alder_mux2f1_1 into a registered AND. It prints the instances by
+master, the core area and utilisation, the detailed router's and the antenna check's
+violations and the worst setup and hold slack, and fails on any routing or antenna
+violation, on negative slack, and on a figure that it cannot read: sign-off's `routed`
+check runs only the kit's DRC and LVS on `build/block/6_final.gds`, and no antenna
+rules. In `make block` of 2026-12-20 (issue 17, with the block's constraints disabling
+the decoder's GC arcs to the selects) the block met its 3.0 ns clock at typ_1p20V_25C
+with 1.204 ns of setup slack and 0.369 ns of hold slack, on 9,253.4 um2 of core at
+51.8 % utilisation, with no routing or antenna violation.
 
 Liberty is made apart from these, before it is committed:
 
