@@ -209,6 +209,13 @@ or CELL's CDL, and leaves the other cells' layouts as the copy holds them
 Liberty apart. In `signoff run signoff/alder.toml --only faults` of 2026-12-20 (issue
 14) it was caught: 0.417 against 0.379079 ns.
 
+The force-1 faults tie MP1's gate to GC in alder_mux2f1_1: `mp1_gate_gc_layout` in the
+layout alone (the generator's path for that cell), `mp1_gate_gc_design` in the CDL, so in
+schematic and layout alike. In `signoff run signoff/alder.toml --only faults` of
+2026-12-20 (issue 17) LVS caught the first ("port GC also has 1 sg13_lv_pmos gate") and
+the logic check the second: with GC = 1 and the operands at 0, OUT stayed at 0 V where
+the model says 1.
+
 ## Cells drawn so far
 
 Sizes from `make` of 2026-12-20 (issue 17 for the force-1 cells, issue 16 for
