@@ -183,21 +183,12 @@ def run_sta(word: Word, libraries: Sequence[Path], folder: Path) -> str:
 
 def parse_sta(word: Word, text: str) -> dict[str, float]:
     """Arrival time at the far OUT for every arc of `word`, from report_checks' full paths."""
-    sections: dict[str, list[str]] = {}
-    current: list[str] | None = None
-    for line in text.splitlines():
-        head = re.match(r"^arc (\S+)$", line.strip())
-        if head:
-            if head.group(1) in sections:
-                raise WordError(f"{head.group(1)}_{word.name}: OpenSTA report printed twice")
-            current = sections.setdefault(head.group(1), [])
-        elif line.strip() == "end of arcs":
-            current = None
-        elif current is not None:
-            current.append(line)
+    sections, twice, ended = sta.sections(text, "arc", "end of arcs")
+    if twice:
+        raise WordError(f"{twice[0]}_{word.name}: OpenSTA report printed twice")
     if not sections:
         raise WordError(f"{word.name}: no arc in the OpenSTA report")
-    if not any(line.strip() == "end of arcs" for line in text.splitlines()):
+    if not ended:
         last = list(sections)[-1]
         raise WordError(f"{last}_{word.name}: OpenSTA report ends inside this arc's report")
     found = {}
@@ -210,13 +201,9 @@ def parse_sta(word: Word, text: str) -> dict[str, float]:
 
 def _arrival(word: Word, arc: Arc, lines: list[str]) -> float:
     name = f"{arc.name}_{word.name}"
-    body = "\n".join(lines)
-    if "No paths found" in body:
-        raise WordError(f"{name}: OpenSTA found no path {arc.describe()}")
-    starts = [l for l in lines if l.startswith("Startpoint:")]
-    ends = [l for l in lines if l.startswith("Endpoint:")]
-    if starts != [f"Startpoint: {arc.port} (input port)"] or ends != [f"Endpoint: OUT_{SLICES} (output port)"]:
-        raise WordError(f"{name}: OpenSTA report is not one path {arc.describe()}")
+    why = sta.not_one_path(lines, arc.port, f"OUT_{SLICES}")
+    if why:
+        raise WordError(f"{name}: OpenSTA {why} {arc.describe()}")
     begin = rf"^\s*{_NUMBER}\s+{_NUMBER}\s+{re.escape(_EDGE[arc.port_edge])} {arc.port} \(in\)\s*$"
     driver = (rf"^\s*{_NUMBER}\s+{_NUMBER}\s+{re.escape(_EDGE[arc.signal_edge])} "
               rf"drive_{arc.signal.lower()}/Y \(sg13g2_inv_1\)\s*$")

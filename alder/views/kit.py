@@ -147,34 +147,22 @@ def run_sta(kit: Kit, cells: dict[str, Group], library: Path, folder: Path) -> s
 
 
 def _sections(text: str) -> dict[tuple[str, str], list[str]]:
-    sections: dict[tuple[str, str], list[str]] = {}
-    current = None
-    ended = False
-    for line in text.splitlines():
-        head = re.match(r"^path (\S+) (rise|fall)$", line.strip())
-        if head:
-            key = (head.group(1), head.group(2))
-            if key in sections:
-                raise DatasheetError(f"{key[0]} to {OUTPUT} {key[1]}: OpenSTA report printed twice")
-            current = sections.setdefault(key, [])
-        elif line.strip() == "end of paths":
-            current, ended = None, True
-        elif current is not None:
-            current.append(line)
-    if sections and not ended:
-        port, edge = list(sections)[-1]
+    found, twice, ended = sta.sections(text, "path", "end of paths")
+    keyed = {tuple(key.split(" ", 1)): lines for key, lines in found.items()}
+    if twice:
+        port, edge = twice[0].split(" ", 1)
+        raise DatasheetError(f"{port} to {OUTPUT} {edge}: OpenSTA report printed twice")
+    if keyed and not ended:
+        port, edge = list(keyed)[-1]
         raise DatasheetError(f"{port} to {OUTPUT} {edge}: OpenSTA report ends inside this path")
-    return sections
+    return keyed
 
 
 def _path(port: str, edge: str, lines: list[str], kit: Kit, directions: dict[str, dict[str, str]]) -> TimedPath:
     what = f"{port} to {OUTPUT} {edge}"
-    if any("No paths found" in line for line in lines):
-        raise DatasheetError(f"{what}: OpenSTA found no path")
-    starts = [l for l in lines if l.startswith("Startpoint:")]
-    ends = [l for l in lines if l.startswith("Endpoint:")]
-    if starts != [f"Startpoint: {port} (input port)"] or ends != [f"Endpoint: {OUTPUT} (output port)"]:
-        raise DatasheetError(f"{what}: OpenSTA report is not one path from {port} to {OUTPUT}")
+    why = sta.not_one_path(lines, port, OUTPUT)
+    if why:
+        raise DatasheetError(f"{what}: OpenSTA {why}")
     cells = {i.name: i.cell for i in kit.instances}
     hops, pending, transition, arrival = [], None, None, None
     for line in lines:
