@@ -11,7 +11,7 @@ LEF     := $(CELLS:%=$(BUILD)/lef/%.lef)
 LIBGDS  := $(LIBRARY:%=$(BUILD)/gds/%.gds)
 LIBLEF  := $(LIBRARY:%=$(BUILD)/lef/%.lef)
 DRAW    := $(wildcard alder/draw/*.py alder/draw/cells/*.py)
-CHAR    := $(wildcard alder/char/*.py) alder/function.py alder/liberty.py
+CHAR    := $(wildcard alder/char/*.py) alder/function.py alder/liberty.py alder/word.py alder/draw/lef.py
 TYPLIB  := lib/alder_typ_1p20V_25C.lib
 SHEETS  := $(LIBRARY:%=$(BUILD)/datasheets/%.md)
 CHECKED := $(CORNERS:%=$(BUILD)/lib/alder_%.lib)
@@ -47,7 +47,8 @@ views: lef verilog
 
 # datasheets of every drawn cell from the committed Liberty and LEF and the kit's Liberty,
 # the kit's cells in series timed by OpenSTA; `make datasheets` copies them into datasheets/
-$(SHEETS) &: $(wildcard lib/alder_*.lib) $(LIBRARY:%=lef/%.lef) $(wildcard alder/views/*.py) alder/liberty.py alder/function.py
+$(SHEETS) &: $(wildcard lib/alder_*.lib) $(LIBRARY:%=lef/%.lef) $(wildcard alder/views/*.py) alder/liberty.py \
+            alder/function.py alder/sta.py alder/draw/lef.py
 	rm -rf $(BUILD)/datasheets
 	$(PYTHON) -m alder.views datasheet --out $(BUILD)/datasheets $(LIBRARY)
 

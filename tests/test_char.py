@@ -855,7 +855,7 @@ def t_gcdec():
 
     functions = {pin: Expr(text) for pin, text in DECODER_FUNCTIONS.items()}
     functions["GCB"] = Expr("!GC")
-    return module._Decoder("t_gcdec", ["SIN", "GC"], functions, {})
+    return module._Decoder("t_gcdec", ["SIN", "GC"], functions)
 
 
 def test_decoder_run_moves_one_input_at_a_time_from_the_level_the_last_event_left():

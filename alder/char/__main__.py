@@ -11,11 +11,11 @@ from ..liberty import LibertyError
 from . import cells, liberty
 from .bench import GRIDS
 from .run import characterise, stale
+from .spice import CharError
 
 # a merge can move the offsets of a cell in a word (its decoder's delays, its own pin
 # capacitance), so the cells that it left stale are characterised and merged again
 PASSES = 3
-from .spice import CharError
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -45,7 +45,7 @@ def main(argv: list[str] | None = None) -> int:
         grid = GRIDS[args.grid]
         source = args.offsets or args.out.replace("{library}", args.library)
         todo = args.cells
-        for attempt in range(PASSES):
+        for _ in range(PASSES):
             start = time.monotonic()
             summary = characterise({cell: views[cell] for cell in todo}, corners, args.fragments, args.work,
                                    args.jobs, grid, source=source)

@@ -7,6 +7,7 @@ from functools import lru_cache
 from pathlib import Path
 
 from .. import liberty
+from ..draw.lef import macro_area
 from ..function import Expr
 from .bench import CellView, Driver, Hold, subckt
 from .spice import CharError, Corner, kit_cells
@@ -81,10 +82,9 @@ def lef_area(cell: str, lefs: list[Path]) -> float:
     for path in lefs:
         if not path.is_file():
             continue
-        text = path.read_text()
-        m = re.search(rf"MACRO\s+{re.escape(cell)}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.S)
-        if m:
-            return round(float(m.group(1)) * float(m.group(2)), 6)
+        area = macro_area(path.read_text(), cell)
+        if area is not None:
+            return area
     raise CharError(f"{cell}: no LEF MACRO with a SIZE in {', '.join(str(p) for p in lefs)}")
 
 

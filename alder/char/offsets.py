@@ -52,7 +52,6 @@ class _Decoder:
     name: str
     inputs: list[str]
     functions: dict[str, Expr]
-    pins: dict[str, liberty.Group]
 
     def drives(self, vector: dict[str, bool], pins) -> dict[str, bool]:
         return {pin: vector[pin] if pin in self.inputs else self.functions[pin](vector) for pin in pins}
@@ -135,7 +134,7 @@ def decoder_deck(decoder: "_Decoder", netlist: Path, corner: Corner, models: Pat
 @functools.lru_cache(maxsize=None)
 def _measured(name: str, netlist_text: str, netlist: str, corner: Corner, loads: tuple, slew_ns: float,
               inputs: tuple, functions: tuple) -> tuple:
-    decoder = _Decoder(name, list(inputs), {pin: Expr(text) for pin, text in functions}, {})
+    decoder = _Decoder(name, list(inputs), {pin: Expr(text) for pin, text in functions})
     models = spice.kit_root() / "models"
     text, measures = decoder_deck(decoder, Path(netlist), corner, models, dict(loads), slew_ns)
     label = f"{name} in the word at {corner.name}"
@@ -179,7 +178,7 @@ def _read(word: Word, cell: CellView, source: Path, label: str) -> tuple[_Decode
         if cell.name not in found:
             # a cell characterised for the first time: the wire alone, until the merge gives
             # its pins' capacitance and `make lib` characterises it again
-            return _Decoder(word.decoder, inputs, functions, pins), {
+            return _Decoder(word.decoder, inputs, functions), {
                 pin: word.wire_pf for pin in cell.inputs if pin in functions}
         loads = {}
         for pin, group in liberty.pins(found[cell.name]).items():
@@ -194,25 +193,16 @@ def _read(word: Word, cell: CellView, source: Path, label: str) -> tuple[_Decode
                 raise CharError(f"{label}: {source} gives {cell.name} no pin {pin}")
     except LibertyError as error:
         raise CharError(f"{label}: {error}") from None
-    return _Decoder(word.decoder, inputs, functions, pins), loads
+    return _Decoder(word.decoder, inputs, functions), loads
 
 
 def _arc(cell: CellView, move: Move) -> str:
     return f"{cell.name} arc {move.pin} ({'rising' if move.rise else 'falling'} with {', '.join(move.group)})"
 
 
-def _driven(decoder: _Decoder, cell: CellView, move: Move) -> list[str]:
-    driven = [pin for pin in cell.inputs if pin in cell.legal.pins]
-    for pin in driven:
-        if pin not in decoder.inputs and pin not in decoder.functions:
-            raise CharError(f"{_arc(cell, move)}: {pin} is neither an input nor an output of {decoder.name}")
-    return driven
-
-
-def _move(decoder: _Decoder, delays: dict[tuple, float], word: Word, cell: CellView,
+def _move(decoder: _Decoder, delays: dict[tuple, float], word: Word, cell: CellView, driven: list[str],
           move: Move) -> dict[str, float] | None:
     arc = _arc(cell, move)
-    driven = _driven(decoder, cell, move)
     vectors = [dict(zip(decoder.inputs, bits))
                for bits in itertools.product((False, True), repeat=len(decoder.inputs))]
     start = {pin: move.start[pin] for pin in driven}
@@ -266,8 +256,11 @@ def offsets(cell: CellView, corner: Corner, source: Path | None) -> Offsets:
     if source is None:
         raise CharError(f"{label}: no Liberty named for the select loads")
     decoder, loads = _read(word, cell, source, label)
-    for move in grouped:
-        _driven(decoder, cell, move)
+    driven = [pin for pin in cell.inputs if pin in cell.legal.pins]
+    for pin in driven:
+        if pin not in decoder.inputs and pin not in decoder.functions:
+            raise CharError(f"{_arc(cell, grouped[0])}: {pin} is neither an input nor an output of "
+                            f"{decoder.name}")
     netlist = Path(cell.netlist).parent / f"{word.decoder}.spice"
     try:
         delays = measure(decoder, netlist, corner, loads, word.slew_ns)
@@ -275,7 +268,7 @@ def offsets(cell: CellView, corner: Corner, source: Path | None) -> Offsets:
         raise CharError(f"{label}: {error}") from None
     found = {}
     for move in grouped:
-        times = _move(decoder, delays, word, cell, move)
+        times = _move(decoder, delays, word, cell, driven, move)
         if times is not None:
             found[move] = times
     return found

@@ -9,6 +9,7 @@ that (after sg13g2_tech.lef) before this file.
 
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 from . import tech
@@ -162,3 +163,10 @@ def lef_text(cell: CellLayout, t: tech.Tech | None = None) -> str:
 
 def write_lef(cell: CellLayout, path, t: tech.Tech | None = None) -> None:
     Path(path).write_text(lef_text(cell, t))
+
+
+def macro_area(text: str, cell: str) -> float | None:
+    """The SIZE of MACRO `cell` in a LEF's text in um2, or None where the text has none."""
+    m = re.search(rf"^\s*MACRO\s+{re.escape(cell)}\s*$.*?^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;",
+                  text, re.S | re.M)
+    return round(float(m.group(1)) * float(m.group(2)), 6) if m else None

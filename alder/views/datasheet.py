@@ -2,11 +2,11 @@ from __future__ import annotations
 
 import itertools
 import os
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import liberty
+from ..draw.lef import macro_area
 from ..function import Expr, LogicError
 from ..liberty import Group
 from . import kit as kits
@@ -209,10 +209,10 @@ def lef_area(path: Path, cell: str) -> float:
         text = path.read_text()
     except OSError as error:
         raise DatasheetError(f"{path}: cannot be read: {error.strerror}") from None
-    m = re.search(rf"^\s*MACRO\s+{re.escape(cell)}\s*$.*?^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text, re.S | re.M)
-    if not m:
+    found = macro_area(text, cell)
+    if found is None:
         raise DatasheetError(f"{path}: no MACRO {cell} with a SIZE")
-    return float(m.group(1)) * float(m.group(2))
+    return found
 
 
 def area(cell: Group, lef: Path) -> float:
