@@ -215,8 +215,12 @@ far as the parts built so far allow.
        alder_slice2f0_1's S0 and S1 arcs with OP0 and OP1 held by them on their own
        supply (``alder/char/cells.py``, ``tests/test_char.py``), and the word bench
        holds every slice's operands by the same cells. Open: the own-decoder cells
-       keep ideal operand sources, since sign-off's arcs check re-simulates their SIN
-       and GC arcs with ideal sources; pending row ``review2:case1:own_decoder_arcs``.
+       (alder_mux2f0_1, alder_mux2f0_2, alder_mux2f1_1) keep ideal operand sources,
+       since sign-off's arcs check re-simulates their SIN and GC arcs with ideal
+       sources. The 15 ps above is the slice's S1 arc and does not size their miss:
+       with kit cells holding OP0 and OP1, their SIN arcs and their arcs of GC falling
+       are optimistic and fail the specification's 5 % or 2 ps at every corner, the
+       more so the weaker the driver. Pending row ``review2:case1:own_decoder_arcs``.
    * - 2
      - alder_tbuf_2 has no arcs from GCB, which switches its pull-down.
      - GC falls and the decoder's GCB rises one loaded inverter later: STA reports Z

@@ -47,6 +47,7 @@ class Sheet:
     decoder: str | None = None
     timing: str = ""
     area: str = ""
+    delay: str = ""
 
 
 def own_decoder(slice: str) -> str:
@@ -54,8 +55,14 @@ def own_decoder(slice: str) -> str:
             f"the saving is per word (datasheet of {slice}).")
 
 
-OPERANDS = ("OP0 and OP1 reach N1 through a transmission gate, so an operand's driver charges N1: "
-            "that energy is in the pins' capacitance above (charge over swing), not in the cell's energy.")
+OPERANDS = ("OP0 and OP1 reach N1 through a transmission gate, so an operand's driver charges N1 when the "
+            "operand toggles: that energy is in the pins' capacitance above (charge over swing), not in the "
+            "cell's energy. On a toggle of SIN or of the selects, and of GC in a force-0 cell, the operand "
+            "drivers also charge N1 through the transmission gate that opens, which neither the pins' "
+            "capacitance nor the cell's energy holds, so those rows understate the toggle against the kit's.")
+IDEAL_OPERANDS = ("The SIN and GC arcs are made with ideal sources on OP0 and OP1: with kit cells holding OP0 "
+                  "and OP1, the SIN arcs and the arcs of GC falling are optimistic and fail the specification's "
+                  "5 % or 2 ps at every corner, the more so the weaker the driver.")
 SELECT_ARCS = ("The S0 and S1 arcs are made for the moves that alder_gcdec_1 gives the selects in a "
                "word of 8 slices, and hold only there; they are not given here. A word's SIN → OUT "
                "is the decoder's SIN arc to a select followed by the slice's select arc, and the "
@@ -71,19 +78,22 @@ SHEETS = {
         "(SIN = 0) or OP1 (SIN = 1). With GC = 1 both transmission gates are off and MN1 pulls N1, "
         "and so OUT, to 0, cut off from both operands.",
         "GC", {"OP0": "OP0", "OP1": "OP1", "SIN": "SIN", "GC": "GC"},
-        force0("sg13g2_mux2_1", "sg13g2_and2_1"), timing=OPERANDS, area=own_decoder("alder_slice2f0_1")),
+        force0("sg13g2_mux2_1", "sg13g2_and2_1"), timing=OPERANDS, area=own_decoder("alder_slice2f0_1"),
+        delay=IDEAL_OPERANDS),
     "alder_mux2f0_2": Sheet(
         "alder_mux2f0_1 with INV2 at drive 2: force-0 input-isolating multiplexer with its own "
         "decoder. While GC = 0, OUT follows OP0 (SIN = 0) or OP1 (SIN = 1). With GC = 1 both "
         "transmission gates are off and MN1 pulls N1, and so OUT, to 0.",
         "GC", {"OP0": "OP0", "OP1": "OP1", "SIN": "SIN", "GC": "GC"},
-        force0("sg13g2_mux2_2", "sg13g2_and2_2"), timing=OPERANDS, area=own_decoder("alder_slice2f0_1")),
+        force0("sg13g2_mux2_2", "sg13g2_and2_2"), timing=OPERANDS, area=own_decoder("alder_slice2f0_1"),
+        delay=IDEAL_OPERANDS),
     "alder_mux2f1_1": Sheet(
         "Force-1 input-isolating multiplexer with its own decoder. While GC = 0, OUT follows OP0 "
         "(SIN = 0) or OP1 (SIN = 1). With GC = 1 both transmission gates are off and MP1 pulls N1, "
         "and so OUT, to 1, cut off from both operands.",
         "GC", {"OP0": "OP0", "OP1": "OP1", "SIN": "SIN", "GC": "GC"},
-        force1("sg13g2_mux2_1", "sg13g2_or2_1"), timing=OPERANDS, area=own_decoder("alder_slice2f1_1")),
+        force1("sg13g2_mux2_1", "sg13g2_or2_1"), timing=OPERANDS, area=own_decoder("alder_slice2f1_1"),
+        delay=IDEAL_OPERANDS),
     "alder_slice2f0_1": Sheet(
         "Force-0 bit slice without a decoder: alder_gcdec_1 drives S0, S0B, S1 and S1B of a word's "
         "slices. While GC = 0 the decoder selects OP0 or OP1. With GC = 1 it turns both "
@@ -415,6 +425,8 @@ def _timing(cell: str, entry: Sheet, sources: Sources, kit_figures: dict[str, Ki
             rows.append(row + [_pair(delay), _pair(ours.transition), _pair(transition), energy,
                                f"{kit_energy * 1000:.2f}"])
     lines = _table(head, rows)
+    if entry.delay:
+        lines += ["", entry.delay]
     lines += ["", f"Delay runs from the input's 50 % to the output's, transition is the output's 20 to 80 %, "
                   f"each for the output rising and falling, at input slew {SLEW_NS} ns and load {LOAD_PF} pF, "
                   f"the kit's reference point; each is the greatest over the arc's timing groups. Energy per "

@@ -46,6 +46,8 @@ sg13g2_inv_1 (A = GC, Y = GCB) serves a whole word: it is on the kit's paths bel
 | GC → OUT | slow_1p08V_125C | 0.473 / 0.423 | 0.271 / 0.234 | 0.094 / 0.088 | 0.101 / 0.082 | 12.02 | 11.38 |
 | GC → OUT | fast_1p32V_m40C | 0.193 / 0.189 | 0.123 / 0.109 | 0.039 / 0.036 | 0.043 / 0.035 | 18.43 | 18.65 |
 
+The SIN and GC arcs are made with ideal sources on OP0 and OP1: with kit cells holding OP0 and OP1, the SIN arcs and the arcs of GC falling are optimistic and fail the specification's 5 % or 2 ps at every corner, the more so the weaker the driver.
+
 Delay runs from the input's 50 % to the output's, transition is the output's 20 to 80 %, each for the output rising and falling, at input slew 0.0966 ns and load 0.0234 pF, the kit's reference point; each is the greatest over the arc's timing groups. Energy per toggle is the mean of the two edges' internal energy, without the load's own.
 
 The kit columns are OpenSTA's path through sg13g2_mux2_2 + sg13g2_and2_2 in series, on a netlist of those cells at the same input slew and load; its energy adds each cell's internal energy at the slew and load of that path (the greatest over the cell's states) and C·V² of a net between them where it rises.
@@ -57,7 +59,7 @@ The kit columns are OpenSTA's path through sg13g2_mux2_2 + sg13g2_and2_2 in seri
 | SIN → OUT | sg13g2_mux2_2 S → X, sg13g2_and2_2 A → X |
 | GC → OUT | sg13g2_inv_1 A → Y, sg13g2_and2_2 B → X |
 
-OP0 and OP1 reach N1 through a transmission gate, so an operand's driver charges N1: that energy is in the pins' capacitance above (charge over swing), not in the cell's energy.
+OP0 and OP1 reach N1 through a transmission gate, so an operand's driver charges N1 when the operand toggles: that energy is in the pins' capacitance above (charge over swing), not in the cell's energy. On a toggle of SIN or of the selects, and of GC in a force-0 cell, the operand drivers also charge N1 through the transmission gate that opens, which neither the pins' capacitance nor the cell's energy holds, so those rows understate the toggle against the kit's.
 
 ## Leakage
 
