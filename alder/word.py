@@ -88,14 +88,23 @@ FORCE1 = Family("alder_slice2f1_1", "GCB", (
 
 @dataclass(frozen=True)
 class Word:
-    """A word of 8 bits in the bench, run once with operands on each of DRIVERS: its force,
-    the bits whose OUT the bench measures, and for an alder word the kit word of the same
-    force that it is held against."""
+    """A word of 8 bits in the bench, run once with operands on each of `drivers`: its
+    force, the bits whose OUT the bench measures, and for an alder word the kit word of the
+    same force that it is held against.  `gcb_slices` force-1 slices follow the 8 on the
+    selects and the decoder's GCB, each a pitch of Metal2 further on, and `gcb_pf` hangs on
+    GCB at the decoder."""
 
     name: str
     family: Family
     far_bits: tuple[int, ...] = (SLICES,)
     kit: str | None = None
+    drivers: tuple[str, ...] = DRIVERS
+    gcb_slices: int = 0
+    gcb_pf: float = 0.0
+
+    @property
+    def select_pf(self) -> float:
+        return (SLICES + self.gcb_slices) * PITCH_UM * METAL2_PF_PER_UM
 
 
 # alder_gcdec_1 into 8 slices of either force, two alder_gcdec_1 into 4 slices of force 0,
@@ -107,26 +116,38 @@ WORDS = {word.name: word for word in (
     Word("kit", FORCE0),
     Word("alder8f1", FORCE1, kit="kitf1"),
     Word("kitf1", FORCE1),
+    Word("alder8block", FORCE0, drivers=("nor4",), gcb_slices=2),
 )}
 
-# the words that OpenSTA times, on the operand drivers that the slices' Liberty arcs assume
+# the words that OpenSTA times, on the operand drivers that the slices' Liberty arcs assume:
+# the gap of TIMED is taken without its sign, that of LOADED signed, as OpenSTA's optimism
 TIMED = ("alder8", "alder8f1")
+LOADED = ("alder8block",)
 TIMED_DRIVERS = "nor4"
 
+# bench word_gcbmax: alder8 with GCB's max_capacitance in the committed Liberty on GCB
+GCBMAX = Word("alder8gcbmax", FORCE0, drivers=("nor4",), gcb_pf=0.3)
+# GCB's level before GC falls and before SIN falls, as a fraction of VDD, within which
+# GCB counts as settled
+SETTLED = 0.01
 
-def verilog(family: Family) -> str:
-    outs = [f"OUT_{i}" for i in range(1, SLICES + 1)]
+
+def verilog(word: Word) -> str:
+    family = word.family
+    count = SLICES + word.gcb_slices
+    outs = [f"OUT_{i}" for i in range(1, count + 1)]
     lines = [f"module word (SINN, GCN, {', '.join(outs)});",
              "  input SINN, GCN;",
              f"  output {', '.join(outs)};",
              f"  wire SIN, GC, {', '.join(SELECTS)}, GCB;",
-             f"  wire {', '.join(f'OP0_{i}, OP1_{i}' for i in range(1, SLICES + 1))};",
+             f"  wire {', '.join(f'OP0_{i}, OP1_{i}' for i in range(1, count + 1))};",
              "  sg13g2_inv_1 drive_sin (.A(SINN), .Y(SIN));",
              "  sg13g2_inv_1 drive_gc (.A(GCN), .Y(GC));",
              "  alder_gcdec_1 decoder (.SIN(SIN), .GC(GC), .S0(S0), .S0B(S0B), .S1(S1), "
              ".S1B(S1B), .GCB(GCB));"]
-    for i in range(1, SLICES + 1):
-        for pin, level in zip(("OP0", "OP1"), family.operands(i)):
+    for i in range(1, count + 1):
+        slice_family = family if i <= SLICES else FORCE1
+        for pin, level in zip(("OP0", "OP1"), slice_family.operands(i)):
             net = f"{pin}_{i}"
             if level:
                 lines.append(f"  sg13g2_nor4_1 drive_{net} (.Y({net}), .A(1'b0), .B(1'b0), "
@@ -134,8 +155,9 @@ def verilog(family: Family) -> str:
             else:
                 lines.append(f"  sg13g2_nand4_1 drive_{net} (.Y({net}), .A(1'b1), .B(1'b1), "
                              ".C(1'b1), .D(1'b1));")
-        lines.append(f"  {family.slice} slice_{i} (.OP0(OP0_{i}), .OP1(OP1_{i}), .S0(S0), "
-                     f".S0B(S0B), .S1(S1), .S1B(S1B), .{family.gate}({family.gate}), .OUT(OUT_{i}));")
+        lines.append(f"  {slice_family.slice} slice_{i} (.OP0(OP0_{i}), .OP1(OP1_{i}), .S0(S0), "
+                     f".S0B(S0B), .S1(S1), .S1B(S1B), .{slice_family.gate}({slice_family.gate}), "
+                     f".OUT(OUT_{i}));")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 
@@ -149,14 +171,21 @@ def disabled(decoder: str) -> list[str]:
     return [f"set_disable_timing -from GC -to {pin} [get_cells {decoder}]" for pin in SELECTS]
 
 
-def script(family: Family, libraries: Sequence[Path], netlist: Path) -> str:
+def script(word: Word, libraries: Sequence[Path], netlist: Path) -> str:
+    family = word.family
     lines = ["set_cmd_units -time ns -capacitance pF"]
     lines += [f"read_liberty {{{path}}}" for path in libraries]
     lines += [f"read_verilog {{{netlist}}}",
               "link_design word",
               f"set_input_transition {SLEW_NS} [get_ports {{SINN GCN}}]",
-              f"set_load {LOAD_PF} [get_ports OUT_*]",
-              f"set_load {WIRE_PF:.6g} [get_nets {{{' '.join(SELECTS)} {family.gate}}}]"]
+              f"set_load {LOAD_PF} [get_ports OUT_*]"]
+    if word.gcb_slices or word.gcb_pf:
+        gcb = (word.select_pf if word.gcb_slices else 0.0) + word.gcb_pf
+        lines += [f"set_load {word.select_pf:.6g} [get_nets {{{' '.join(SELECTS)}}}]",
+                  f"set_load {WIRE_PF:.6g} [get_nets GC]",
+                  f"set_load {gcb:.6g} [get_nets GCB]"]
+    else:
+        lines.append(f"set_load {WIRE_PF:.6g} [get_nets {{{' '.join(SELECTS)} {family.gate}}}]")
     lines += disabled("decoder")
     for arc in family.arcs:
         lines += [f'puts "arc {arc.name}"',
@@ -175,8 +204,8 @@ def run_sta(word: Word, libraries: Sequence[Path], folder: Path) -> str:
             raise WordError(f"Liberty missing: {path}")
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "word.v"
-    netlist.write_text(verilog(word.family))
-    (folder / "word.tcl").write_text(script(word.family, [Path(p).resolve() for p in libraries],
+    netlist.write_text(verilog(word))
+    (folder / "word.tcl").write_text(script(word, [Path(p).resolve() for p in libraries],
                                             netlist.resolve()))
     return sta.run(folder, "word.tcl", word.name, WordError)
 
@@ -228,7 +257,7 @@ def measure_names() -> dict[str, str]:
     two far bits names the bit."""
     names = {}
     for word in WORDS.values():
-        for drivers in DRIVERS:
+        for drivers in word.drivers:
             for bit in word.far_bits:
                 suffix = f"_{word.name}_{drivers}" + (f"_bit{bit}" if len(word.far_bits) > 1 else "")
                 for arc in word.family.arcs:
@@ -241,7 +270,7 @@ def word_delays(measures: Mapping[str, float]) -> dict[str, float]:
     """Each word's delay for every arc and operand driver: the slower of its far bits."""
     out = {}
     for word in WORDS.values():
-        for drivers in DRIVERS:
+        for drivers in word.drivers:
             for arc in word.family.arcs:
                 name = f"{arc.name}_{word.name}_{drivers}"
                 values = []
@@ -303,13 +332,27 @@ def gaps(arcs: Sequence[Arc], liberty: Mapping[str, float], ngspice: Mapping[str
     return out
 
 
+def optimism(arcs: Sequence[Arc], liberty: Mapping[str, float], ngspice: Mapping[str, float]) -> dict[str, float]:
+    """(ngspice - liberty) / ngspice in % for every arc: above 0 where OpenSTA is faster than
+    ngspice."""
+    out = {}
+    for arc in arcs:
+        for source, values in (("OpenSTA", liberty), ("ngspice", ngspice)):
+            if arc.name not in values:
+                raise WordError(f"{arc.name}: no {source} delay")
+        if not ngspice[arc.name] > 0:
+            raise WordError(f"{arc.name}: ngspice delay {ngspice[arc.name]} ns is not positive")
+        out[arc.name] = (ngspice[arc.name] - liberty[arc.name]) / ngspice[arc.name] * 100
+    return out
+
+
 def against_kit(delays: Mapping[str, float]) -> dict[str, float]:
     """(alder - kit) / kit in % for every arc, alder word and operand driver, the kit word
     of the same force with the same drivers; then the largest over the arcs, above 0 where
     alder is slower."""
     out = {}
     for word in (word for word in WORDS.values() if word.kit):
-        for drivers in DRIVERS:
+        for drivers in word.drivers:
             pcts = []
             for arc in word.family.arcs:
                 alder_name = f"{arc.name}_{word.name}_{drivers}"
@@ -347,14 +390,22 @@ def libraries(corner: str, root: Path) -> list[Path]:
 
 @dataclass(frozen=True)
 class Gap:
-    """One corner's figures: OpenSTA's and ngspice's delays and their gap in %, each by timed
-    word and arc; every word's delays by arc and drivers; the alder words against the kit's."""
+    """One corner's figures: OpenSTA's and ngspice's delays by timed word and arc, their gap
+    in % (TIMED) or OpenSTA's optimism in % (LOADED); every word's delays by arc and
+    drivers; the alder words against the kit's."""
 
     liberty: dict[str, dict[str, float]]
     ngspice: dict[str, dict[str, float]]
     pct: dict[str, dict[str, float]]
     delays: dict[str, float]
     kit: dict[str, float]
+    optimism: dict[str, dict[str, float]]
+
+    def word_optimism_pct(self, word: str) -> float:
+        """The largest optimism over the word's arcs."""
+        if not self.optimism.get(word):
+            raise WordError(f"{word}: no optimism")
+        return max(self.optimism[word].values())
 
     def word_pct(self, word: str) -> float:
         if not self.pct.get(word):
@@ -374,13 +425,16 @@ def corner_gap(log: Path, libraries: Sequence[Path], work: Path) -> Gap:
         raise WordError(f"the word bench's log is missing: {log}")
     delays = word_delays(parse_ngspice(log.read_text()))
     kit = against_kit(delays)
-    liberty, ngspice, pct = {}, {}, {}
-    for name in TIMED:
+    liberty, ngspice, pct, signed = {}, {}, {}, {}
+    for name in TIMED + LOADED:
         word = WORDS[name]
         ngspice[name] = timed_delays(word, delays)
         liberty[name] = parse_sta(word, run_sta(word, libraries, work / name))
-        pct[name] = gaps(word.family.arcs, liberty[name], ngspice[name])
-    return Gap(liberty, ngspice, pct, delays, kit)
+        if name in TIMED:
+            pct[name] = gaps(word.family.arcs, liberty[name], ngspice[name])
+        else:
+            signed[name] = optimism(word.family.arcs, liberty[name], ngspice[name])
+    return Gap(liberty, ngspice, pct, delays, kit, signed)
 
 
 def _print_gap(gap: Gap, prefix: str = "") -> None:
@@ -390,14 +444,56 @@ def _print_gap(gap: Gap, prefix: str = "") -> None:
             print(f"{prefix}gap_{arc.name}_{name}_pct = {gap.pct[name][arc.name]:.4g}")
         print(f"{prefix}gap_{name}_pct = {gap.word_pct(name):.4g}")
     print(f"{prefix}gap_pct = {gap.worst_pct:.4g}")
+    for name in LOADED:
+        _print_optimism(gap, WORDS[name], prefix)
     # the bench prints the delays of a word with one far bit itself
     for word in (word for word in WORDS.values() if len(word.far_bits) > 1):
-        for drivers in DRIVERS:
+        for drivers in word.drivers:
             for arc in word.family.arcs:
                 name = f"{arc.name}_{word.name}_{drivers}"
                 print(f"{prefix}{name} = {gap.delays[name]:.6g}")
     for name, pct in gap.kit.items():
         print(f"{prefix}{name} = {pct:.4g}")
+
+
+def _print_optimism(gap: Gap, word: Word, prefix: str = "") -> None:
+    for arc in word.family.arcs:
+        print(f"{prefix}liberty_{arc.name}_{word.name} = {gap.liberty[word.name][arc.name]:.6g}")
+        print(f"{prefix}optimism_{arc.name}_{word.name}_pct = {gap.optimism[word.name][arc.name]:.4g}")
+    print(f"{prefix}optimism_{word.name}_pct = {gap.word_optimism_pct(word.name):.4g}")
+
+
+def settled(text: str) -> dict[str, float]:
+    """GCB's levels from the word_gcbmax bench's log, as fractions of VDD; fails unless GCB
+    was within SETTLED of its rail before GC fell (gcb_low) and before SIN fell (gcb_high)."""
+    found = {}
+    for name, rail in (("gcb_low", 0.0), ("gcb_high", 1.0)):
+        lines = [l for l in text.splitlines() if re.match(rf"^\s*{name}\s*=", l)]
+        if len(lines) != 1:
+            raise WordError(f"{name}: {len(lines)} ngspice measures in the bench's log, expected 1")
+        m = re.match(rf"^\s*{name}\s*=\s*({_NUMBER})\s*$", lines[0])
+        if not m:
+            raise WordError(f"{name}: ngspice measure failed: {lines[0].strip()!r}")
+        found[name] = float(m.group(1))
+        if not abs(found[name] - rail) <= SETTLED:
+            raise WordError(f"{name}: GCB at {found[name]:.4g} of VDD, not within {SETTLED} of its rail: "
+                            f"it had not settled before the next edge")
+    return found
+
+
+def gcbmax_gap(log: Path, libraries: Sequence[Path], work: Path) -> Gap:
+    """The word_gcbmax bench's word: OpenSTA's optimism on each arc."""
+    if not log.is_file():
+        raise WordError(f"the word_gcbmax bench's log is missing: {log}")
+    text = log.read_text()
+    settled(text)
+    names = {f"{arc.name}_{GCBMAX.name}_{TIMED_DRIVERS}": f"{GCBMAX.name} word: {arc.describe()}"
+             for arc in GCBMAX.family.arcs}
+    delays = read_delays(text, names)
+    ngspice = timed_delays(GCBMAX, delays)
+    liberty = parse_sta(GCBMAX, run_sta(GCBMAX, libraries, work / GCBMAX.name))
+    signed = optimism(GCBMAX.family.arcs, liberty, ngspice)
+    return Gap({GCBMAX.name: liberty}, {GCBMAX.name: ngspice}, {}, delays, {}, {GCBMAX.name: signed})
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -411,6 +507,11 @@ def main(argv: list[str] | None = None) -> int:
     one.add_argument("--log", type=Path, help="the word bench's ngspice output (default $SIGNOFF_DIR/run.log)")
     one.add_argument("--work", type=Path, help="OpenSTA's folder (default $SIGNOFF_DIR/word_sta)")
     one.add_argument("--root", type=Path, default=Path.cwd())
+    loaded = sub.add_parser("gcbmax", help="the word_gcbmax bench's post, from $SIGNOFF_DIR and $SIGNOFF_CORNER")
+    loaded.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    loaded.add_argument("--log", type=Path, help="the bench's ngspice output (default $SIGNOFF_DIR/run.log)")
+    loaded.add_argument("--work", type=Path, help="OpenSTA's folder (default $SIGNOFF_DIR/word_sta)")
+    loaded.add_argument("--root", type=Path, default=Path.cwd())
     worst = sub.add_parser("worst", help="every corner from its own log; the largest gap")
     worst.add_argument("logs", nargs="+", metavar="CORNER=LOG")
     worst.add_argument("--work", type=Path, default=Path("build/word"))
@@ -418,7 +519,7 @@ def main(argv: list[str] | None = None) -> int:
     args = ap.parse_args(argv)
 
     try:
-        if args.command == "gap":
+        if args.command in ("gap", "gcbmax"):
             if not args.corner:
                 raise WordError("no corner: give --corner or set SIGNOFF_CORNER")
             folder = os.environ.get("SIGNOFF_DIR")
@@ -426,7 +527,10 @@ def main(argv: list[str] | None = None) -> int:
                 raise WordError("no run folder: give --log and --work or set SIGNOFF_DIR")
             log = args.log or Path(folder) / "run.log"
             work = args.work or Path(folder) / "word_sta"
-            _print_gap(corner_gap(log, libraries(args.corner, args.root), work))
+            if args.command == "gap":
+                _print_gap(corner_gap(log, libraries(args.corner, args.root), work))
+            else:
+                _print_optimism(gcbmax_gap(log, libraries(args.corner, args.root), work), GCBMAX)
             return 0
 
         by_corner = {}

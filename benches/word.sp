@@ -1,10 +1,13 @@
 words of alder_gcdec_1 and alder_slice2f0_1 or alder_slice2f1_1 against sg13g2_mux2_1 into sg13g2_and2_1 or sg13g2_or2_1
 
-* Ten words of 8 bits side by side. Force 0: alder_gcdec_1 into 8 alder_slice2f0_1
+* Eleven words of 8 bits side by side. Force 0: alder_gcdec_1 into 8 alder_slice2f0_1
 * (alder8); two alder_gcdec_1 into 4 slices each (alder4); 8 x sg13g2_mux2_1 S -> X into
 * sg13g2_and2_1 A -> X, with GC through sg13g2_inv_1 into and2_1 B (kit). Force 1:
 * alder_gcdec_1 into 8 alder_slice2f1_1 on the decoder's GCB (alder8f1); 8 x mux2_1 S -> X
-* into sg13g2_or2_1 A -> X, with GC straight into or2_1 B (kitf1). Each holds its operands
+* into sg13g2_or2_1 A -> X, with GC straight into or2_1 B (kitf1). Force 0 with a load on
+* the decoder's GCB, operands on nor4 alone: alder8 with two alder_slice2f1_1 on its
+* selects and GCB, as the block's decoder has them (alder8block; bench word_gcbmax
+* puts GCB's max_capacitance on alder8's GCB). Each holds its operands
 * by sg13g2_nor4_1 and sg13g2_nand4_1 (nor4) or by sg13g2_inv_1 (inv1), and has its own
 * sg13g2_inv_1 on SIN and on GC (review row R16), whose inputs SINN and GCN are the same
 * ramps for every word; every delay runs from SINN or GCN, so each word's load on its
@@ -367,6 +370,41 @@ xbit_7 SIN_7 GC_7 OUT_7 VDD VSS kit_f1_odd_inv1
 xbit_8 SIN_8 GC_8 OUT_8 VDD VSS kit_f1_even_inv1
 .ends
 
+* the block's word, whose decoder's GCB also carries operand C's two force-1 slices
+* (alder8block): alder8's decoder and slices, the selects and GCB carried on over bits 9
+* and 10, which hold alder_slice2f1_1
+.subckt alder8block_nor4 SINN GCN OUT_8 VDD VSS
+xsin SIN SINN VDD VSS sg13g2_inv_1
+xgc GC GCN VDD VSS sg13g2_inv_1
+xdec SIN GC S0 S0B S1 S1B GCB VDD VSS alder_gcdec_1
+xws0 S0 S0_1 S0_2 S0_3 S0_4 S0_5 S0_6 S0_7 S0_8 metal2_8
+xws0b S0B S0B_1 S0B_2 S0B_3 S0B_4 S0B_5 S0B_6 S0B_7 S0B_8 metal2_8
+xws1 S1 S1_1 S1_2 S1_3 S1_4 S1_5 S1_6 S1_7 S1_8 metal2_8
+xws1b S1B S1B_1 S1B_2 S1B_3 S1B_4 S1B_5 S1B_6 S1B_7 S1B_8 metal2_8
+xwgc GC GC_1 GC_2 GC_3 GC_4 GC_5 GC_6 GC_7 GC_8 metal2_8
+xwgcb GCB GCB_1 GCB_2 GCB_3 GCB_4 GCB_5 GCB_6 GCB_7 GCB_8 metal2_8
+xws0_9 S0_8 S0_9 metal2
+xws0_10 S0_9 S0_10 metal2
+xws0b_9 S0B_8 S0B_9 metal2
+xws0b_10 S0B_9 S0B_10 metal2
+xws1_9 S1_8 S1_9 metal2
+xws1_10 S1_9 S1_10 metal2
+xws1b_9 S1B_8 S1B_9 metal2
+xws1b_10 S1B_9 S1B_10 metal2
+xwgcb_9 GCB_8 GCB_9 metal2
+xwgcb_10 GCB_9 GCB_10 metal2
+xbit_1 S0_1 S0B_1 S1_1 S1B_1 GC_1 OUT_1 VDD VSS alder_odd_nor4
+xbit_2 S0_2 S0B_2 S1_2 S1B_2 GC_2 OUT_2 VDD VSS alder_even_nor4
+xbit_3 S0_3 S0B_3 S1_3 S1B_3 GC_3 OUT_3 VDD VSS alder_odd_nor4
+xbit_4 S0_4 S0B_4 S1_4 S1B_4 GC_4 OUT_4 VDD VSS alder_even_nor4
+xbit_5 S0_5 S0B_5 S1_5 S1B_5 GC_5 OUT_5 VDD VSS alder_odd_nor4
+xbit_6 S0_6 S0B_6 S1_6 S1B_6 GC_6 OUT_6 VDD VSS alder_even_nor4
+xbit_7 S0_7 S0B_7 S1_7 S1B_7 GC_7 OUT_7 VDD VSS alder_odd_nor4
+xbit_8 S0_8 S0B_8 S1_8 S1B_8 GC_8 OUT_8 VDD VSS alder_even_nor4
+xbit_9 S0_9 S0B_9 S1_9 S1B_9 GCB_9 OUT_9 VDD VSS alder_f1_odd_nor4
+xbit_10 S0_10 S0B_10 S1_10 S1B_10 GCB_10 OUT_10 VDD VSS alder_f1_even_nor4
+.ends
+
 xalder8_nor4 SINN GCN OUT8_ALDER8_NOR4 VDD VSS alder8_nor4
 xalder8_inv1 SINN GCN OUT8_ALDER8_INV1 VDD VSS alder8_inv1
 xalder4_nor4 SINN GCN OUT4_ALDER4_NOR4 OUT8_ALDER4_NOR4 VDD VSS alder4_nor4
@@ -377,6 +415,7 @@ xalder8f1_nor4 SINN GCN OUT8_ALDER8F1_NOR4 VDD VSS alder8f1_nor4
 xalder8f1_inv1 SINN GCN OUT8_ALDER8F1_INV1 VDD VSS alder8f1_inv1
 xkitf1_nor4 SINN GCN OUT8_KITF1_NOR4 VDD VSS kitf1_nor4
 xkitf1_inv1 SINN GCN OUT8_KITF1_INV1 VDD VSS kitf1_inv1
+xalder8block_nor4 SINN GCN OUT8_ALDER8BLOCK_NOR4 VDD VSS alder8block_nor4
 
 * 5 ps steps: on the word deck of d884f6b at typ_1p20V_25C (ngspice, 2026-12-20) they gave
 * the far OUT's delays of 1 ps steps within 0.2 ps, in a fifth of the time
@@ -481,6 +520,15 @@ xkitf1_inv1 SINN GCN OUT8_KITF1_INV1 VDD VSS kitf1_inv1
 .meas tran gc_out_rise_kitf1_inv1 param='tpd_gc_out_rise_kitf1_inv1*1e9'
 .meas tran gc_out_fall_kitf1_inv1 param='tpd_gc_out_fall_kitf1_inv1*1e9'
 .meas tran sin_out_rise_kitf1_inv1 param='tpd_sin_out_rise_kitf1_inv1*1e9'
+
+.meas tran tpd_sin_out_rise_alder8block_nor4 trig v(SINN) val='vdd/2' td={tsinr} fall=1 targ v(OUT8_ALDER8BLOCK_NOR4) val='vdd/2' td={tsinr} rise=1
+.meas tran tpd_gc_out_fall_alder8block_nor4 trig v(GCN) val='vdd/2' td={tgcr} fall=1 targ v(OUT8_ALDER8BLOCK_NOR4) val='vdd/2' td={tgcr} fall=1
+.meas tran tpd_gc_out_rise_alder8block_nor4 trig v(GCN) val='vdd/2' td={tgcf} rise=1 targ v(OUT8_ALDER8BLOCK_NOR4) val='vdd/2' td={tgcf} rise=1
+.meas tran tpd_sin_out_fall_alder8block_nor4 trig v(SINN) val='vdd/2' td={tsinf} rise=1 targ v(OUT8_ALDER8BLOCK_NOR4) val='vdd/2' td={tsinf} fall=1
+.meas tran sin_out_rise_alder8block_nor4 param='tpd_sin_out_rise_alder8block_nor4*1e9'
+.meas tran gc_out_fall_alder8block_nor4 param='tpd_gc_out_fall_alder8block_nor4*1e9'
+.meas tran gc_out_rise_alder8block_nor4 param='tpd_gc_out_rise_alder8block_nor4*1e9'
+.meas tran sin_out_fall_alder8block_nor4 param='tpd_sin_out_fall_alder8block_nor4*1e9'
 
 * alder8_nor4's decoder outputs at the far slice, from SINN or GCN
 .meas tran tpd_sin_s1_rise_alder8_nor4 trig v(SINN) val='vdd/2' td={tsinr} fall=1 targ v(xalder8_nor4.S1_8) val='vdd/2' td={tsinr} rise=1

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from alder import word
+from alder import liberty, word
 from alder.word import WordError
 
 CASES = Path(__file__).resolve().parent / "cases" / "word"
@@ -18,6 +18,10 @@ ALDER_FORCE0 = CASES / "alder_word_force0.lib"
 CORNER = "typ_1p20V_25C"
 FORCE0 = word.WORDS["alder8"]
 FORCE1 = word.WORDS["alder8f1"]
+BLOCK = word.WORDS["alder8block"]
+GCBMAX = word.GCBMAX
+GCBMAX_LOG = CASES / "gcbmax_run.log"
+ROOT = Path(__file__).resolve().parents[1]
 
 # the hand-written cases: inv_1 driver, then decoder S1 and slice S1 -> OUT for SIN, slice
 # GC -> OUT for GC (the decoder's GC arcs to the selects are disabled), in ns
@@ -73,23 +77,60 @@ def test_gc_path_is_the_slices_gc_arc_alone(tmp_path, rise, fall):
     assert found["gc_out_fall"] == pytest.approx(0.04 + fall, abs=1e-6)
 
 
-@pytest.mark.parametrize("family", [word.FORCE0, word.FORCE1])
-def test_script_disables_the_decoders_gc_arcs_to_every_select_and_keeps_gcb(family):
-    text = word.script(family, [KIT, ALDER], Path("word.v"))
+@pytest.mark.parametrize("timed", [FORCE0, FORCE1, BLOCK, GCBMAX])
+def test_script_disables_the_decoders_gc_arcs_to_every_select_and_keeps_gcb(timed):
+    text = word.script(timed, [KIT, ALDER], Path("word.v"))
     for pin in ("S0", "S0B", "S1", "S1B"):
         assert f"set_disable_timing -from GC -to {pin} [get_cells decoder]" in text
     assert "-to GCB" not in text
     assert text.index("set_disable_timing") > text.index("link_design word")
 
 
-@pytest.mark.parametrize("family, gate", [(word.FORCE0, "GC"), (word.FORCE1, "GCB")])
-def test_the_gating_net_carries_the_wire_like_the_selects(family, gate):
-    text = word.script(family, [KIT, ALDER], Path("word.v"))
-    assert f"[get_nets {{S0 S0B S1 S1B {gate}}}]" in text
+@pytest.mark.parametrize("timed, gate", [(FORCE0, "GC"), (FORCE1, "GCB")])
+def test_the_gating_net_carries_the_wire_like_the_selects(timed, gate):
+    text = word.script(timed, [KIT, ALDER], Path("word.v"))
+    assert f"set_load 0.00714367 [get_nets {{S0 S0B S1 S1B {gate}}}]" in text
+
+
+def test_the_block_words_selects_and_gcb_run_on_to_the_force1_slices():
+    text = word.script(BLOCK, [KIT, ALDER], Path("word.v"))
+    assert "set_load 0.00892959 [get_nets {S0 S0B S1 S1B}]" in text
+    assert "set_load 0.00714367 [get_nets GC]" in text
+    assert "set_load 0.00892959 [get_nets GCB]" in text
+
+
+def test_gcbmax_word_carries_gcbs_max_capacitance_alone():
+    text = word.script(GCBMAX, [KIT, ALDER], Path("word.v"))
+    assert "set_load 0.00714367 [get_nets {S0 S0B S1 S1B}]" in text
+    assert "set_load 0.3 [get_nets GCB]" in text
+
+
+def test_block_netlist_adds_two_force1_slices_on_the_selects_and_gcb():
+    text = word.verilog(BLOCK)
+    assert text.count("alder_slice2f0_1 slice_") == 8 and text.count("alder_slice2f1_1 slice_") == 2
+    assert "alder_slice2f1_1 slice_9 " in text and "alder_slice2f1_1 slice_10 " in text
+    assert text.count(".GCB(GCB)") == 3 and text.count(".GC(GC)") == 9
+    assert "sg13g2_nand4_1 drive_OP0_8 " in text and "sg13g2_nor4_1 drive_OP1_8 " in text
+
+
+def test_opensta_times_the_loaded_words_far_force0_out(tmp_path):
+    for timed in (BLOCK, GCBMAX):
+        found = word.parse_sta(timed, word.run_sta(timed, [KIT, ALDER], tmp_path / timed.name))
+        assert found == pytest.approx(STA, abs=1e-6)
+
+
+def test_deck_and_word_put_the_liberty_max_capacitance_of_gcb_on_gcb():
+    # the gcbmax word is the largest GCB load that the committed Liberty allows
+    deck = (ROOT / "benches" / "word_gcbmax.sp").read_text()
+    assert ".param tramp=0.161n cload=0.0234p cgcbmax=0.3p\n" in deck and GCBMAX.gcb_pf == 0.3
+    for corner in ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"):
+        cells = liberty.cells(liberty.read_liberty(ROOT / "lib" / f"alder_{corner}.lib"))
+        pin = liberty.pins(cells["alder_gcdec_1"])["GCB"]
+        assert float(pin.attributes["max_capacitance"]) == GCBMAX.gcb_pf
 
 
 def test_force1_netlist_gates_every_slice_with_gcb_and_holds_the_far_slice_at_op0():
-    text = word.verilog(word.FORCE1)
+    text = word.verilog(FORCE1)
     assert text.count("alder_slice2f1_1 slice_") == 8 and "alder_slice2f0_1" not in text
     assert text.count(".GCB(GCB)") == 9 and ".GC(GC)" in text
     assert "sg13g2_nor4_1 drive_OP0_8 " in text and "sg13g2_nand4_1 drive_OP1_8 " in text
@@ -97,14 +138,14 @@ def test_force1_netlist_gates_every_slice_with_gcb_and_holds_the_far_slice_at_op
 
 
 def test_force0_netlist_holds_the_far_slice_at_op1():
-    text = word.verilog(word.FORCE0)
+    text = word.verilog(FORCE0)
     assert text.count("alder_slice2f0_1 slice_") == 8 and text.count(".GC(GC)") == 9
     assert "sg13g2_nand4_1 drive_OP0_8 " in text and "sg13g2_nor4_1 drive_OP1_8 " in text
 
 
 def test_ngspice_log_gives_each_words_far_delay():
     found = word.parse_ngspice((CASES / "run.log").read_text())
-    assert len(found) == 48
+    assert len(found) == 52
     assert found["gc_out_rise_alder4_inv1_bit8"] == pytest.approx(0.28)
     delays = word.word_delays(found)
     assert word.timed_delays(FORCE0, delays) == pytest.approx(NGSPICE)
@@ -143,7 +184,7 @@ def test_gap_is_relative_to_ngspice():
     {"sin_out_rise": 10.1, "sin_out_fall": 9.9, "gc_out_fall": 0.0, "gc_out_rise": 2.0},
 ])
 def test_word_gap_is_the_largest_arc_in_either_order(pct):
-    assert word.Gap({}, {}, {"alder8": pct}, {}, {}).worst_pct == 10.1
+    assert word.Gap({}, {}, {"alder8": pct}, {}, {}, {}).worst_pct == 10.1
 
 
 @pytest.mark.parametrize("force0, force1, worst", [
@@ -154,14 +195,92 @@ def test_word_gap_is_the_largest_arc_in_either_order(pct):
 def test_gap_is_the_largest_over_both_words_in_either_order(force0, force1, worst, order):
     by_word = {"alder8": {"sin_out_rise": force0, "gc_out_fall": 1.0},
                "alder8f1": {"sin_out_fall": 2.0, "gc_out_rise": force1}}
-    gap = word.Gap({}, {}, {name: by_word[name] for name in order}, {}, {})
+    gap = word.Gap({}, {}, {name: by_word[name] for name in order}, {}, {}, {})
     assert gap.worst_pct == worst
     assert gap.word_pct("alder8") == force0 and gap.word_pct("alder8f1") == force1
 
 
 def test_gap_without_a_word_fails():
     with pytest.raises(WordError, match="no word's gap"):
-        word.Gap({}, {}, {}, {}, {}).worst_pct
+        word.Gap({}, {}, {}, {}, {}, {}).worst_pct
+
+
+def test_optimism_is_above_zero_where_opensta_is_faster():
+    pct = word.optimism(word.FORCE0.arcs, STA, NGSPICE)
+    assert pct["sin_out_rise"] == pytest.approx(5.0)
+    assert pct["sin_out_fall"] == pytest.approx(-20.0)
+    assert pct["gc_out_fall"] == pytest.approx(100 * 0.01 / 0.3)
+
+
+def test_optimism_just_past_five_percent_is_printed_past_it():
+    ngspice = dict(STA, gc_out_rise=STA["gc_out_rise"] / 0.9499)
+    assert word.optimism(word.FORCE0.arcs, STA, ngspice)["gc_out_rise"] == pytest.approx(5.01, abs=0.005)
+
+
+@pytest.mark.parametrize("fall, rise, worst", [(5.1, 4.9, 5.1), (4.9, 5.1, 5.1), (-3.0, -1.0, -1.0)])
+def test_word_optimism_is_the_largest_arc_in_either_order(fall, rise, worst):
+    arcs = {"sin_out_rise": -8.0, "gc_out_fall": fall, "gc_out_rise": rise, "sin_out_fall": -9.0}
+    gap = word.Gap({}, {}, {}, {}, {}, {"alder8block": arcs})
+    assert gap.word_optimism_pct("alder8block") == worst
+
+
+def test_word_optimism_without_the_word_fails():
+    with pytest.raises(WordError, match="alder8block: no optimism"):
+        word.Gap({}, {}, {}, {}, {}, {}).word_optimism_pct("alder8block")
+
+
+@pytest.mark.parametrize("low, high", [(0.0099, 0.9901), (-0.0099, 1.0099), (0.0, 1.0)])
+def test_gcb_settled_within_one_percent_of_each_rail(low, high):
+    assert word.settled(f"gcb_low = {low}\ngcb_high = {high}\n") == {"gcb_low": low, "gcb_high": high}
+
+
+@pytest.mark.parametrize("low, high, name", [(0.0101, 1.0, "gcb_low"), (-0.0101, 1.0, "gcb_low"),
+                                             (0.0, 0.9899, "gcb_high"), (0.0, 1.0101, "gcb_high")])
+def test_gcb_just_past_one_percent_of_its_rail_has_not_settled(low, high, name):
+    with pytest.raises(WordError, match=f"^{name}: GCB at .* had not settled"):
+        word.settled(f"gcb_low = {low}\ngcb_high = {high}\n")
+
+
+@pytest.mark.parametrize("text, name", [("gcb_high = 1.0\n", "gcb_low"), ("gcb_low = 0.0\n", "gcb_high"),
+                                        ("gcb_low = failed\ngcb_high = 1.0\n", "gcb_low"),
+                                        ("gcb_low = 0.0\ngcb_low = 0.0\ngcb_high = 1.0\n", "gcb_low")])
+def test_missing_or_garbled_gcb_level_fails_naming_it(text, name):
+    with pytest.raises(WordError, match=f"^{name}: "):
+        word.settled(text)
+
+
+def test_gcbmax_post_prints_the_optimism_of_each_arc(tmp_path, monkeypatch, capsys):
+    root = signoff_run(tmp_path, monkeypatch, GCBMAX_LOG)
+    assert word.main(["gcbmax", "--root", str(root)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["optimism_gc_out_rise_alder8gcbmax_pct"]) == pytest.approx(100 * 0.07 / 0.4)
+    assert float(printed["optimism_sin_out_fall_alder8gcbmax_pct"]) == pytest.approx(-20.0)
+    assert float(printed["optimism_alder8gcbmax_pct"]) == pytest.approx(100 * 0.07 / 0.4)
+    assert float(printed["liberty_gc_out_fall_alder8gcbmax"]) == pytest.approx(0.29)
+
+
+def test_gcbmax_post_on_an_unsettled_gcb_exits_non_zero(tmp_path, monkeypatch, capsys):
+    log = tmp_path / "unsettled.log"
+    log.write_text(GCBMAX_LOG.read_text().replace("gcb_low             =  1.00000e-03",
+                                                  "gcb_low             =  2.00000e-02"))
+    root = signoff_run(tmp_path, monkeypatch, log)
+    assert word.main(["gcbmax", "--root", str(root)]) == 1
+    captured = capsys.readouterr()
+    assert "optimism" not in captured.out and "gcb_low" in captured.err
+
+
+def test_gcbmax_post_without_a_measure_exits_non_zero_naming_it(tmp_path, monkeypatch, capsys):
+    log = tmp_path / "missing.log"
+    log.write_text("\n".join(l for l in GCBMAX_LOG.read_text().splitlines()
+                             if not l.startswith("gc_out_rise_alder8gcbmax_nor4")))
+    root = signoff_run(tmp_path, monkeypatch, log)
+    assert word.main(["gcbmax", "--root", str(root)]) == 1
+    assert "gc_out_rise_alder8gcbmax_nor4: no ngspice measure" in capsys.readouterr().err
+
+
+def test_missing_opensta_delay_stops_the_optimism_naming_the_arc():
+    with pytest.raises(WordError, match="^gc_out_rise: no OpenSTA delay"):
+        word.optimism(word.FORCE0.arcs, {k: v for k, v in STA.items() if k != "gc_out_rise"}, NGSPICE)
 
 
 def test_missing_opensta_path_stops_naming_the_arc(tmp_path):
@@ -187,7 +306,8 @@ def test_failed_ngspice_measure_stops_naming_it():
 
 
 @pytest.mark.parametrize("name", ["gc_out_rise_alder8_nor4", "sin_out_fall_kit_inv1", "gc_out_fall_kit_nor4",
-                                  "sin_out_rise_alder4_nor4_bit8"] + FORCE1_MEASURES)
+                                  "sin_out_rise_alder4_nor4_bit8", "gc_out_fall_alder8block_nor4"]
+                         + FORCE1_MEASURES)
 def test_absent_ngspice_measure_stops_naming_it(name):
     text = "\n".join(l for l in (CASES / "run.log").read_text().splitlines() if not l.startswith(f"{name} "))
     with pytest.raises(WordError, match=f"^{name}: no ngspice measure"):
@@ -340,6 +460,9 @@ def test_post_prints_the_largest_gap_and_the_kit_comparison(tmp_path, monkeypatc
     assert float(printed["sin_out_rise_alder4_nor4"]) == pytest.approx(0.34)
     assert float(printed["sin_out_fall_alder4_nor4"]) == pytest.approx(0.26)
     assert len([name for name in printed if "_vs_kit_" in name]) == 3 * 2 * 5
+    assert float(printed["optimism_gc_out_fall_alder8block_pct"]) == pytest.approx(100 * 0.03 / 0.32)
+    assert float(printed["optimism_alder8block_pct"]) == pytest.approx(100 * 0.03 / 0.32)
+    assert "optimism_alder8gcbmax_pct" not in printed
 
 
 def test_post_with_a_failed_measure_exits_non_zero_naming_it(tmp_path, monkeypatch, capsys):
