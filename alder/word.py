@@ -321,15 +321,7 @@ def timed_delays(word: Word, delays: Mapping[str, float]) -> dict[str, float]:
 
 def gaps(arcs: Sequence[Arc], liberty: Mapping[str, float], ngspice: Mapping[str, float]) -> dict[str, float]:
     """|liberty - ngspice| / ngspice in % for every arc."""
-    out = {}
-    for arc in arcs:
-        for source, values in (("OpenSTA", liberty), ("ngspice", ngspice)):
-            if arc.name not in values:
-                raise WordError(f"{arc.name}: no {source} delay")
-        if not ngspice[arc.name] > 0:
-            raise WordError(f"{arc.name}: ngspice delay {ngspice[arc.name]} ns is not positive")
-        out[arc.name] = abs(liberty[arc.name] - ngspice[arc.name]) / ngspice[arc.name] * 100
-    return out
+    return {arc: abs(pct) for arc, pct in optimism(arcs, liberty, ngspice).items()}
 
 
 def optimism(arcs: Sequence[Arc], liberty: Mapping[str, float], ngspice: Mapping[str, float]) -> dict[str, float]:

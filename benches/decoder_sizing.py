@@ -33,11 +33,12 @@ class SweepError(RuntimeError):
 class Sizing:
     name: str
     sin: tuple[int, int]        # SIN inverter, NMOS and PMOS W in nm
-    gc: tuple[int, int]         # GC inverter (GCB)
+    gc: tuple[int, int]         # GC inverter (GCBI, into the NAND2s)
     nor: tuple[int, int]        # each device of a NOR2 half (S0, S1)
     nand: tuple[int, int]       # each device of a NAND2 half (S0B, S1B)
     nor_halves: int = 1
     nand_halves: int = 1
+    gcb: tuple[int, int] = (420, 640)   # the GCB pin's own inverter on GC
 
 
 # fixed: 8 candidates from drive 1 to about drive 2, the NOR2s (SIN -> S1 rising) and the
@@ -65,13 +66,13 @@ def _inner(prefix: str, halves: int) -> list[str]:
 
 def devices(s: Sizing) -> list[str]:
     """CDL device lines: SIN and GC inverters, NOR2 S0 and S1 (GC at VDD, SIN or SINB at
-    the output), NAND2 S0B and S1B (SINB or SIN at VSS, GCB at the output).  In each gate
-    A is the device on SIN or SINB and B the one on GC or GCB."""
+    the output), NAND2 S0B and S1B (SINB or SIN at VSS, GCBI at the output), the GCB
+    driver.  In each gate A is the device on SIN or SINB and B the one on GC or GCBI."""
     n, p = "sg13_lv_nmos", "sg13_lv_pmos"
     out = [f"MDIN SINB SIN VSS VSS {n} w={s.sin[0]}n l=130n",
            f"MDIP SINB SIN VDD VDD {p} w={s.sin[1]}n l=130n",
-           f"MGN GCB GC VSS VSS {n} w={s.gc[0]}n l=130n",
-           f"MGP GCB GC VDD VDD {p} w={s.gc[1]}n l=130n"]
+           f"MGN GCBI GC VSS VSS {n} w={s.gc[0]}n l=130n",
+           f"MGP GCBI GC VDD VDD {p} w={s.gc[1]}n l=130n"]
     for sel, data in (("S0", "SIN"), ("S1", "SINB")):
         x = f"X{sel[1]}"
         for k, inner in zip(_suffixes(s.nor_halves), _inner(x, s.nor_halves)):
@@ -83,9 +84,11 @@ def devices(s: Sizing) -> list[str]:
         y = f"Y{sel[1]}"
         for k, inner in zip(_suffixes(s.nand_halves), _inner(y, s.nand_halves)):
             out += [f"M{sel}NA{k} {inner} {data} VSS VSS {n} w={s.nand[0]}n l=130n",
-                    f"M{sel}NB{k} {sel} GCB {inner} VSS {n} w={s.nand[0]}n l=130n",
+                    f"M{sel}NB{k} {sel} GCBI {inner} VSS {n} w={s.nand[0]}n l=130n",
                     f"M{sel}PA{k} {sel} {data} VDD VDD {p} w={s.nand[1]}n l=130n",
-                    f"M{sel}PB{k} {sel} GCB VDD VDD {p} w={s.nand[1]}n l=130n"]
+                    f"M{sel}PB{k} {sel} GCBI VDD VDD {p} w={s.nand[1]}n l=130n"]
+    out += [f"MGBN GCB GC VSS VSS {n} w={s.gcb[0]}n l=130n",
+            f"MGBP GCB GC VDD VDD {p} w={s.gcb[1]}n l=130n"]
     return out
 
 
@@ -101,9 +104,9 @@ def cdl(s: Sizing) -> str:
 
 
 def order(s: Sizing) -> list[tuple[str, str]]:
-    """Column order: NOR2 S0, NAND2 S1B, the SIN and GC inverters, NAND2 S0B, NOR2 S1, so
-    that GCB stays in the middle and only GC reaches both ends.  Halves of a gate
-    alternate mirrored, so that each NOR2 and NAND2 is one diffusion."""
+    """Column order: NOR2 S0, NAND2 S1B, the SIN and GC inverters, NAND2 S0B, NOR2 S1, the
+    GCB driver, so that GCBI stays in the middle and only GC reaches both ends.  Halves of
+    a gate alternate mirrored, so that each NOR2 and NAND2 is one diffusion."""
     def gate(sel: str, halves: int, first: str, second: str) -> list[tuple[str, str]]:
         cols = []
         for k, suffix in enumerate(_suffixes(halves)):
@@ -113,7 +116,8 @@ def order(s: Sizing) -> list[tuple[str, str]]:
         return cols
     return (gate("S0", s.nor_halves, "B", "A") + gate("S1B", s.nand_halves, "A", "B")
             + [("MDIN", "MDIP"), ("MGN", "MGP")]
-            + gate("S0B", s.nand_halves, "B", "A") + gate("S1", s.nor_halves, "A", "B"))
+            + gate("S0B", s.nand_halves, "B", "A") + gate("S1", s.nor_halves, "A", "B")
+            + [("MGBN", "MGBP")])
 
 
 def parse_measures(text: str, names: Sequence[str] = MEASURES) -> dict[str, float]:

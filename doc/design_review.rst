@@ -4,7 +4,7 @@ Design review
 Each finding of the design review of the architecture (one round, R1 to R11), of the
 second review of the plan (issue 5, cases 1 to 3), of the second project review (R12 to
 R16), of the reading of the whole project in issue 15 (R17 to R19) and of the work on the
-decoder in issue 16 (R20), with the case that fails, its severity, the fix or the reason
+decoder in issues 16 (R20) and 32 (R33), with the case that fails, its severity, the fix or the reason
 for none, and the test or run that covers it. Runs are named by their command and date;
 a figure comes from that run.
 
@@ -462,3 +462,23 @@ Found in issue 16
        the run's delays from GC and SIN to S1 and S1B are within 1.38 of the word
        bench's, in the same order
        (``tests/test_crosschecks.py::test_decoder_delay_in_the_word_matches_the_word_bench``).
+
+Found in issue 32
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 22 6 22 25
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R33
+     - A load on GCB slowed S0B and S1B, unseen by the force-0 slices' Liberty.
+     - The block's word: OpenSTA 6.3 to 14.0 % fast (word bench, 2026-12-21).
+     - high
+     - GCB has its own inverter; the NAND2s take GCBI.
+     - Rows word_gcb_block and word_gcb_max.

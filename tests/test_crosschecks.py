@@ -144,10 +144,10 @@ def test_decoder_edges_of_the_weaker_stack_are_the_slower():
 # the decoder's delays in the 8-slice word from its own SIN or GC pin, ns, from the word
 # bench (Characteriser cross-checks, section 6): (input, its edge, output) -> delay
 WORD_BENCH_DECODER_NS = {
-    ("SIN", "rise", "S1B"): 0.0879, ("SIN", "rise", "S1"): 0.1650,
-    ("SIN", "fall", "S1B"): 0.0855, ("SIN", "fall", "S1"): 0.1407,
-    ("GC", "rise", "S1"): 0.1147, ("GC", "rise", "S1B"): 0.1628,
-    ("GC", "fall", "S1"): 0.1314, ("GC", "fall", "S1B"): 0.1478,
+    ("SIN", "rise", "S1B"): 0.0874, ("SIN", "rise", "S1"): 0.1656,
+    ("SIN", "fall", "S1B"): 0.0842, ("SIN", "fall", "S1"): 0.1413,
+    ("GC", "rise", "S1"): 0.1201, ("GC", "rise", "S1B"): 0.1754,
+    ("GC", "fall", "S1"): 0.1338, ("GC", "fall", "S1B"): 0.1594,
 }
 
 

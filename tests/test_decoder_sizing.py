@@ -113,4 +113,4 @@ def test_each_candidate_is_the_decoder_in_its_column_order(candidate):
     assert sorted(named) == sorted(d.name for d in cell.devices)
     gates = {d.name: d.gate for d in cell.devices}
     assert all(gates[n] == gates[p] for n, p in sizing.order(candidate))
-    assert len(cell.devices) == 4 + 8 * (candidate.nor_halves + candidate.nand_halves)
+    assert len(cell.devices) == 6 + 8 * (candidate.nor_halves + candidate.nand_halves)

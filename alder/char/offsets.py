@@ -235,9 +235,9 @@ def offsets(cell: CellView, corner: Corner, source: Path | None) -> Offsets:
     cell's word drives them at `corner`: the decoder's delays in ngspice on its extracted
     netlist beside the cell's, each select on the word's load (fanout times the cell's pin
     capacitance in the Liberty `source`, plus the wire), its inputs at the word's slew.
-    The decoder's Liberty cannot give them: its tables load every output alike, GCB too,
-    which a force-0 word leaves open, and GC to S1B came out 283 ps there against 148 ps
-    in the word bench at typ_1p20V_25C.  Empty for a cell that no decoder drives.
+    The decoder's Liberty is not used for them: its tables load every output alike, where
+    a word loads each output with its own slices and wire (review row R20).  Empty for a
+    cell that no decoder drives.
 
     A move that the decoder makes from GC belongs to the gating pin's arc alone (GC, or GCB
     in a force-1 word) and is left out of the others, so the select arcs hold only the

@@ -110,9 +110,10 @@ SHEETS = {
         timing=f"{OPERANDS} {SELECT_ARCS}"),
     "alder_gcdec_1": Sheet(
         "Select decoder that a word of slices shares: two NOR2 make S0 and S1, two NAND2 their "
-        "complements S0B and S1B, and an inverter GCB, so that every select is at most two gate "
-        "stages from SIN and from GC. With GC = 1 both selects are 0, their complements 1 and GCB 0, "
-        "which turns every slice's transmission gates off.",
+        "complements S0B and S1B, so that every select is at most two gate stages from SIN and from "
+        "GC, and an inverter of its own drives GCB, so that a load on GCB does not slow S0B and S1B. "
+        "With GC = 1 both selects are 0, their complements 1 and GCB 0, which turns every slice's "
+        "transmission gates off.",
         "GC", {"SIN": None, "GC": None}, timing=DECODER_ARCS),
 }
 

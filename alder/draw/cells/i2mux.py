@@ -57,11 +57,13 @@ MUX2F0_2 = Family(spread=3, order=MUX2F0.order[:-2] + [("MI2N", "MI2P")])
 MUX2F1 = Family(spread=2, order=[("MGN", "MGP"), (None, "MP1")] + MUX2F0.order[:7] + MUX2F0.order[8:])
 
 # The shared decoder, NAND complements: NOR2 S0, NAND2 S1B, the SIN and GC inverters,
-# NAND2 S0B, NOR2 S1, so that GCB stays in the middle and only GC reaches both ends.
-# The decoder of today's CDL routes at spread 5 and not at 2 to 4 or 6 (trials of
-# 2026-12-20).  With smaller gates (candidate a of the sizing sweep) four other orders,
-# an inverter at an end, the NAND2s outside the NOR2s or the GC inverter first, did not
-# route at spreads 1 to 4 and were not tried further.
+# NAND2 S0B, NOR2 S1, so that GCBI stays in the middle and only GC reaches both ends,
+# then the GCB driver on GC beside NOR2 S1.  This order routes at spread 5 and not at 2
+# to 4; the GCB driver at the left end routed at none of spreads 2 to 5 (trials of
+# 2026-12-21).  Without the GCB driver the order routed at spread 5 and not at 2 to 4
+# or 6 (2026-12-20); with smaller gates (candidate a of the sizing sweep) four other
+# orders, an inverter at an end, the NAND2s outside the NOR2s or the GC inverter first,
+# did not route at spreads 1 to 4 and were not tried further.
 GCDEC = Family(spread=5, order=[
     ("MS0NB", "MS0PB"),
     ("MS0NA", "MS0PA"),
@@ -73,6 +75,7 @@ GCDEC = Family(spread=5, order=[
     ("MS0BNA", "MS0BPA"),
     ("MS1NA", "MS1PA"),
     ("MS1NB", "MS1PB"),
+    ("MGBN", "MGBP"),
 ])
 
 FAMILIES = {

@@ -60,10 +60,10 @@ master, the core area and utilisation, the detailed router's and the antenna che
 violations and the worst setup and hold slack, and fails on any routing or antenna
 violation, on negative slack, and on a figure that it cannot read: sign-off's `routed`
 check runs only the kit's DRC and LVS on `build/block/6_final.gds`, and no antenna
-rules. In `make block` of 2026-12-20 (issue 17, with the block's constraints disabling
+rules. In `make block` of 2026-12-21 (issue 32, with the block's constraints disabling
 the decoder's GC arcs to the selects) the block met its 3.0 ns clock at typ_1p20V_25C
-with 1.204 ns of setup slack and 0.369 ns of hold slack, on 9,253.4 um2 of core at
-51.8 % utilisation, with no routing or antenna violation.
+with 1.234 ns of setup slack and 0.374 ns of hold slack, on 9,253.4 um2 of core at
+51.9 % utilisation, with no routing or antenna violation.
 
 Liberty is made apart from these, before it is committed:
 
@@ -99,39 +99,41 @@ sign-off also checks a kit-cell table halfway between its points. The kit refere
 holds sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_1 (whose output rises through three
 series PMOS), sg13g2_mux2_1 and sg13g2_and2_1.
 
-`make lib` of 2026-12-20 (issue 16, after the slice's arcs took the decoder's delays in
-the word), from scratch, on 8 workers, took 10.8 min (639 s of characterisation):
+`make lib` of 2026-12-21 (issue 32, after alder_gcdec_1's GCB took an inverter of its
+own), from scratch, on 7 workers, took 11.7 min (695 s of characterisation):
 
 | cell | corner | simulations | CPU s | longest process (s) |
 |---|---|---|---|---|
-| alder_gcdec_1 | typ_1p20V_25C | 1,058 | 396 | 347 |
-| alder_gcdec_1 | slow_1p08V_125C | 1,141 | 435 | 349 |
-| alder_gcdec_1 | fast_1p32V_m40C | 1,058 | 395 | 335 |
-| alder_mux2f0_1 | typ_1p20V_25C | 692 | 301 | 111 |
-| alder_mux2f0_1 | slow_1p08V_125C | 692 | 313 | 102 |
-| alder_mux2f0_1 | fast_1p32V_m40C | 692 | 325 | 114 |
-| alder_mux2f0_2 | typ_1p20V_25C | 692 | 422 | 143 |
-| alder_mux2f0_2 | slow_1p08V_125C | 692 | 391 | 132 |
-| alder_mux2f0_2 | fast_1p32V_m40C | 692 | 412 | 138 |
-| alder_slice2f0_1 | typ_1p20V_25C | 694 | 237 | 107 |
-| alder_slice2f0_1 | slow_1p08V_125C | 694 | 221 | 101 |
-| alder_slice2f0_1 | fast_1p32V_m40C | 694 | 213 | 90 |
+| alder_gcdec_1 | typ_1p20V_25C | 1,058 | 388 | 340 |
+| alder_gcdec_1 | slow_1p08V_125C | 1,129 | 355 | 281 |
+| alder_gcdec_1 | fast_1p32V_m40C | 1,058 | 303 | 266 |
+| alder_mux2f0_1 | typ_1p20V_25C | 692 | 229 | 74 |
+| alder_mux2f0_1 | slow_1p08V_125C | 692 | 259 | 80 |
+| alder_mux2f0_1 | fast_1p32V_m40C | 692 | 188 | 66 |
+| alder_mux2f0_2 | typ_1p20V_25C | 692 | 280 | 94 |
+| alder_mux2f0_2 | slow_1p08V_125C | 692 | 300 | 98 |
+| alder_mux2f0_2 | fast_1p32V_m40C | 692 | 267 | 103 |
+| alder_mux2f1_1 | typ_1p20V_25C | 692 | 264 | 87 |
+| alder_mux2f1_1 | slow_1p08V_125C | 692 | 263 | 87 |
+| alder_mux2f1_1 | fast_1p32V_m40C | 692 | 261 | 91 |
+| alder_slice2f0_1 | typ_1p20V_25C | 694 | 187 | 90 |
+| alder_slice2f0_1 | slow_1p08V_125C | 694 | 168 | 66 |
+| alder_slice2f0_1 | fast_1p32V_m40C | 694 | 187 | 88 |
+| alder_slice2f1_1 | typ_1p20V_25C | 694 | 178 | 81 |
+| alder_slice2f1_1 | slow_1p08V_125C | 694 | 150 | 56 |
+| alder_slice2f1_1 | fast_1p32V_m40C | 694 | 174 | 75 |
 
-A simulation is one copy of the cell through one transient. The twelve fragments took
-9,491 simulations and 4,061 CPU s, 338 CPU s per cell and corner, within the plan's
-400. The decoder's longest process is its setup and hold, 896 simulations of its own;
-its count differs between corners because its windows were doubled where its outputs had
-not settled. The slice's select arcs hold only the moves that SIN makes, and its GC arcs
-the moves that GC makes; each of its fragments adds one decoder run in ngspice for the
-partners' edges.
-
-`make lib` of 2026-12-20 in issue 17 added alder_mux2f1_1 and alder_slice2f1_1 (692 and
-694 simulations per corner) and re-made the other twelve fragments with groups equal to
-the ones above. It ran on 6 workers while other jobs shared the machine, 40.9 min in all,
-so its CPU seconds are not a budget figure. A slice that the Liberty does not yet hold
-has no pin capacitance for its select loads: the first pass took the wire alone, the
-merge wrote the slice's capacitance, and a second pass characterised alder_slice2f1_1
-again with it (227 s), after which no fragment was stale.
+A simulation is one copy of the cell through one transient. The eighteen fragments took
+13,637 simulations and 4,402 CPU s, 245 CPU s per cell and corner, within the
+plan's 400. The decoder's longest process is its setup and hold, 896 simulations of its
+own; its count differs between corners because its windows were doubled where its
+outputs had not settled. The slices' select arcs hold only the moves that SIN makes, and
+their gating arcs the moves that GC makes; each of their fragments adds one decoder run
+in ngspice for the partners' edges. The three own-decoder cells, whose netlists did not
+change, came out with groups equal to those that issue 17 committed. A slice that the
+Liberty does not yet hold has no pin capacitance for its select loads: the first pass
+takes the wire alone, the merge writes the slice's capacitance, and a second `make lib`
+characterises the slice again with it.
 
 ### Characterisation in CI
 
@@ -218,9 +220,10 @@ the model says 1.
 
 ## Cells drawn so far
 
-Sizes from `make` of 2026-12-20 (issue 17 for the force-1 cells, issue 16 for
-alder_gcdec_1, issue 8 for the others); the six cells pass the kit's DRC, LVS, the LEF and
-abutment checks in `signoff run signoff/alder.toml` of the same issues. Every pin that only reaches gates is a Metal1 bar
+Sizes from `make` of 2026-12-21 for alder_gcdec_1 (issue 32) and of 2026-12-20 for the
+others (issue 17 for the force-1 cells, issue 8 for the rest); the six cells pass the
+kit's DRC, LVS, the LEF and abutment checks in `signoff run signoff/alder.toml` of the
+same issues. Every pin that only reaches gates is a Metal1 bar
 0.21 um wide, room for a Via1 with its enclosures: with 0.16 um bars the detailed router
 found no access point on alder_mux2f0_1's SIN and alder_slice2f0_1's S0 and S0B, and the
 slice needs one site more for the wider bars.
@@ -228,7 +231,7 @@ slice needs one site more for the wider bars.
 | cell | function | sites | area (um2) | against the kit cells it replaces |
 |---|---|---|---|---|
 | alder_slice2f0_1 | OUT = !GC & (S0&OP0 \| S1&OP1) (force-0 slice; GC pulls N1 to VSS) | 11 | 19.958 | mux2_1 + and2_1: 15 sites, 27.216 um2 |
-| alder_gcdec_1 | S0 = !(SIN\|GC), S1 = !(!SIN\|GC), S0B = NAND(!SIN, !GC), S1B = NAND(SIN, !GC), GCB = !GC | 23 | 41.731 | 2 inv_1 + 2 nor2_1 + 2 nand2_1: 22 sites, 39.917 um2 |
+| alder_gcdec_1 | S0 = !(SIN\|GC), S1 = !(!SIN\|GC), S0B = NAND(!SIN, !GC), S1B = NAND(SIN, !GC), GCB = !GC from an inverter of its own | 24 | 43.546 | 3 inv_1 + 2 nor2_1 + 2 nand2_1: 25 sites, 45.360 um2 |
 | alder_mux2f0_1 | OUT = !GC & (SIN ? OP1 : OP0), own decoder | 26 | 47.174 | mux2_1 + and2_1: 15 sites, 27.216 um2 |
 | alder_mux2f0_2 | as alder_mux2f0_1, drive 2 | 30 | 54.432 | mux2_2 + and2_2: 17 sites, 30.845 um2 |
 | alder_slice2f1_1 | OUT = !GCB \| S0&OP0 \| S1&OP1 (force-1 slice; MP1 on GCB pulls N1 to VDD) | 11 | 19.958 | mux2_1 + or2_1: 15 sites, 27.216 um2 |
@@ -236,20 +239,22 @@ slice needs one site more for the wider bars.
 
 The own-decoder cells are larger than the pairs they replace, as the architecture expects
 of a cell that carries a whole decoder; the saving is per word. A word of 8 slices and
-one decoder takes 201.4 um2, force-0 or force-1, against 223.2 um2 for 8 mux2_1 + and2_1
+one decoder takes 203.2 um2, force-0 or force-1, against 223.2 um2 for 8 mux2_1 + and2_1
 and the inverter for GCB, and 217.7 um2 for 8 mux2_1 + or2_1, which GC drives directly.
 
 alder_gcdec_1 makes each complement with its own NAND2 (issue 16), so that every select
 is at most two gate stages from SIN and from GC; its CDL gives the sizing sweep
-(`benches/decoder_sizing.py`) that chose it. The own-decoder cells keep S0B and S1B
+(`benches/decoder_sizing.py`) that chose it. The NAND2s take GC's complement from an
+inverter inside the cell (GCBI), and the GCB pin has an inverter of its own on GC
+(issue 32): a load on GCB, such as a word's force-1 slices, cannot slow S0B and S1B,
+which the force-0 slices' Liberty could not see. The own-decoder cells keep S0B and S1B
 inverted from S0 and S1: with the NAND2s the generator found no clean layout for
 alder_mux2f0_1 in 55 column orders at spreads 2 to 7 (issue 16), since each gate's
 output joins its NMOS and PMOS across the channel and the cell's other nets can pass it
 only on GatPoly.
 
 The six cells have Liberty at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C
-(`lib/`, from `make lib` of 2026-12-20, issue 17, whose groups of the four older cells
-equal those of issue 16's) and Verilog models (`verilog/`). Each slice's function is
+(`lib/`, from `make lib` of 2026-12-21, issue 32) and Verilog models (`verilog/`). Each slice's function is
 written with its gating pin, GC for alder_slice2f0_1 and GCB for alder_slice2f1_1, so its
 Liberty has gating arcs through MN1 or MP1 beside the S0 and S1 arcs. Those arcs move the
 decoder's other outputs as alder_gcdec_1 drives them in a word of 8 slices
@@ -257,7 +262,7 @@ decoder's other outputs as alder_gcdec_1 drives them in a word of 8 slices
 or GC pin, which the characteriser measures in ngspice on the extracted decoder with each
 output that the slice takes on the word's load (8 slice pins and the Metal2 wire), the
 others open, and both inputs at 0.0966 ns. A move that GC makes belongs to the gating arc
-alone, its selects following GC (and GCB); the S0 and S1 arcs hold the moves that SIN
+alone, its selects following GC; the S0 and S1 arcs hold the moves that SIN
 makes. OP0 and OP1 are held by sg13g2_nor4_1 (at 1) and sg13g2_nand4_1 (at 0), the kit's
 weakest drive-1 pull-up and pull-down. Sign-off simulates only the slices' OP0 and OP1
 arcs, and notes the others as not simulated; the word bench below holds them to ngspice.
@@ -278,8 +283,8 @@ slices' gating pin.
 alder_gcdec_1's Liberty carries SIN's setup and hold to GC rising
 (`non_seq_setup_rising` and `non_seq_hold_rising` on pin SIN, on the kit's
 CONSTRAINT_4x4 index of SIN's slew by GC's; `alder/char/constraint.py`). A SIN edge
-that comes before GCB has fallen pulls down the complement that it selects
-(S1B = NAND(SIN, GCB), S0B = NAND(SINB, GCB)), opening that transmission gate's PMOS
+that comes before GCBI has fallen pulls down the complement that it selects
+(S1B = NAND(SIN, GCBI), S0B = NAND(SINB, GCBI)), opening that transmission gate's PMOS
 after gating has begun. The hold is the earliest SIN edge after GC, both at 50 %, at
 which that complement stays within 10 % of VDD; the setup is the latest SIN edge before
 GC at which it still comes within 10 % of VSS. Each is found by bisection in 12 steps
@@ -321,42 +326,61 @@ Metal2 at the slice's pitch:
 | kit | 0 | 8 sg13g2_mux2_1 S -> X into sg13g2_and2_1 A -> X | GC through sg13g2_inv_1 into and2_1 B |
 | alder8f1 | 1 | alder_gcdec_1 into 8 alder_slice2f1_1 | the decoder's GCB to every slice |
 | kitf1 | 1 | 8 sg13g2_mux2_1 S -> X into sg13g2_or2_1 A -> X | GC straight into or2_1 B |
+| alder8block | 0 and 1 | alder8, and 2 alder_slice2f1_1 further on its selects and GCB, as in the block | GC to the 8 force-0 slices, the decoder's GCB to the 2 force-1 slices |
 
-Each word is in the bench twice, with its operands held by sg13g2_nor4_1 and
-sg13g2_nand4_1 (nor4) and by sg13g2_inv_1 (inv1), and each copy has SIN and GC from its
-own sg13g2_inv_1. The far
+Each word but alder8block is in the bench twice, with its operands held by sg13g2_nor4_1
+and sg13g2_nand4_1 (nor4) and by sg13g2_inv_1 (inv1); alder8block is on nor4 alone.
+Each copy has SIN and GC from its own sg13g2_inv_1. The far
 slice holds OP0 = 0 and OP1 = 1 in a force-0 word, OP0 = 1 and OP1 = 0 in a force-1 word
 (so that its OUT is 0 before GC rises), and SIN rising, GC rising, GC falling and SIN
 falling each move its OUT. The bench's post, `python3 -m alder.word`, times alder8 and
 alder8f1 on nor4 with OpenSTA through the committed Liberty and prints each arc's gap to
 ngspice; `gap_pct`, the larger of the two words' largest gaps, is spec row word_gap (in
 `signoff/alder.toml`). It also compares each alder word with the kit word of its force
-on the same drivers (figures `*_vs_kit_*_pct`).
+on the same drivers (figures `*_vs_kit_*_pct`). It times alder8block the same way and
+prints OpenSTA's optimism, (ngspice - OpenSTA) / ngspice with its sign, above 0 where
+OpenSTA is faster; the largest over the arcs to the far force-0 OUT is spec row
+word_gcb_block. The bench `benches/word_gcbmax.sp` runs alder8 on nor4 with GCB's
+max_capacitance in the Liberty, 0.3 pF, on the decoder's GCB, its edges 12 ns apart so
+that GCB settles (its post checks that GCB is within 1 % of its rail before GC and SIN
+fall), and its optimism is spec row word_gcb_max. Both rows hold OpenSTA to at most 5 %
+faster than ngspice.
 
-The gap between OpenSTA and ngspice is within its bound of 10 % at every corner for both
-words (review row R12). The force-0 word's delay against the kit's mux2_1 and and2_1 is
-over its budget and in `signoff/pending` (review row R8).
+In `signoff sim signoff/alder.toml word` and `word_gcbmax` of 2026-12-21 (issue 32), at
+each corner, the gap (|OpenSTA - ngspice| / ngspice, largest arc) and OpenSTA's optimism
+((ngspice - OpenSTA) / ngspice, largest arc, negative where OpenSTA is slower on every
+arc) were, in %:
 
-The force-1 words' far OUT took, in ps (ngspice on the deck as `signoff sim
-signoff/alder.toml word --corner CORNER` writes it, 2026-12-20, issue 17):
+| corner | gap, alder8 | gap, alder8f1 | optimism, alder8block | optimism, GCB on 0.3 pF |
+|---|---|---|---|---|
+| typ_1p20V_25C | 7.068 | 8.357 | 1.796 | 0.277 |
+| slow_1p08V_125C | 7.593 | 7.973 | 3.124 | 1.804 |
+| fast_1p32V_m40C | 9.576 | 6.423 | 1.352 | 0.4348 |
+
+word_gap is the larger gap of each corner, within its bound of 10 % (review row R12);
+word_gcb_block and word_gcb_max hold the optimism to 5 % (review row R33). The force-0
+word's delay against the kit's mux2_1 and and2_1 is over its budget and in
+`signoff/pending` (review row R8).
+
+The force-1 words' far OUT took, in ps (ngspice, the same runs):
 
 | word | corner | SIN rising | SIN falling | GC rising | GC falling |
 |---|---|---|---|---|---|
-| alder8f1, nor4 | typ_1p20V_25C | 431.5 | 447.5 | 435.6 | 416.7 |
+| alder8f1, nor4 | typ_1p20V_25C | 431.9 | 447.2 | 410.8 | 421.4 |
 | kitf1, nor4 | typ_1p20V_25C | 536.6 | 438.3 | 266.6 | 269.4 |
-| alder8f1, inv1 | typ_1p20V_25C | 405.3 | 411.8 | 434.7 | 387.6 |
+| alder8f1, inv1 | typ_1p20V_25C | 405.9 | 411.3 | 409.9 | 393.3 |
 | kitf1, inv1 | typ_1p20V_25C | 533.2 | 435.7 | 266.6 | 269.4 |
-| alder8f1, nor4 | slow_1p08V_125C | 678.6 | 701.0 | 714.2 | 654.3 |
+| alder8f1, nor4 | slow_1p08V_125C | 679.3 | 700.2 | 668.3 | 662.0 |
 | kitf1, nor4 | slow_1p08V_125C | 833.0 | 687.5 | 400.5 | 412.3 |
-| alder8f1, inv1 | slow_1p08V_125C | 635.3 | 642.4 | 712.7 | 606.0 |
+| alder8f1, inv1 | slow_1p08V_125C | 636.3 | 641.4 | 666.8 | 615.0 |
 | kitf1, inv1 | slow_1p08V_125C | 827.2 | 682.9 | 400.5 | 412.3 |
-| alder8f1, nor4 | fast_1p32V_m40C | 287.1 | 297.2 | 292.0 | 277.7 |
+| alder8f1, nor4 | fast_1p32V_m40C | 287.4 | 296.9 | 277.5 | 281.5 |
 | kitf1, nor4 | fast_1p32V_m40C | 354.3 | 300.9 | 182.2 | 189.6 |
-| alder8f1, inv1 | fast_1p32V_m40C | 269.4 | 275.5 | 291.1 | 258.3 |
+| alder8f1, inv1 | fast_1p32V_m40C | 269.7 | 275.1 | 276.8 | 262.9 |
 | kitf1, inv1 | fast_1p32V_m40C | 352.3 | 299.4 | 182.2 | 189.6 |
 
 As in force 0, the alder word is faster than the kit's from SIN (except SIN falling on
-nor4 at typ and slow, 2 % slower) and 36 to 78 % slower from GC, whose path in the kit
+nor4 at typ and slow, 2 % slower) and 39 to 67 % slower from GC, whose path in the kit
 word is one or2_1.
 
 ## Documents and tests
@@ -368,8 +392,8 @@ and the decoder, per bit of a word of 8 slices with its share of one alder_gcdec
 writer (`alder/views/datasheet.py`) keeps, by cell, what each datasheet says beyond the
 Liberty and LEF and the kit cells it is set against, so a newly drawn cell needs a row
 there. The kit's cells in series are timed by OpenSTA on a netlist of those cells. The
-datasheets of `make datasheets` of 2026-12-20 (issue 17) are made from the Liberty of `make
-lib` of 2026-12-20 (issue 16).
+datasheets of `make datasheets` of 2026-12-21 (issue 32) are made from the Liberty of `make
+lib` of the same day.
 
 `doc/design_review.rst` is the review table: each finding of the design reviews, with its
 failing case, severity, fix and the test or run that covers it. `doc/crosschecks.md`

@@ -27,10 +27,10 @@ alder_slice2f0_1 takes 19.958 um2. Per bit of a word of 8 slices behind one alde
 
 | cells | area per bit (um2) |
 |---|---|
-| alder_slice2f0_1 + 1/8 alder_gcdec_1 | 25.175 |
+| alder_slice2f0_1 + 1/8 alder_gcdec_1 | 25.402 |
 | sg13g2_mux2_1 + sg13g2_and2_1 | 27.216 |
 
-A bit of alder_slice2f0_1 with its share of alder_gcdec_1 is 7.5 % smaller than sg13g2_mux2_1 + sg13g2_and2_1.
+A bit of alder_slice2f0_1 with its share of alder_gcdec_1 is 6.7 % smaller than sg13g2_mux2_1 + sg13g2_and2_1.
 
 sg13g2_inv_1 (A = GC, Y = GCB) serves a whole word: it is on the kit's paths below, and in neither the kit's area nor its leakage.
 
@@ -44,9 +44,9 @@ sg13g2_inv_1 (A = GC, Y = GCB) serves a whole word: it is on the kit's paths bel
 | OP1 → OUT | typ_1p20V_25C | 0.181 / 0.163 | 0.254 / 0.255 | 0.107 / 0.084 | 0.105 / 0.080 | 4.99 | 16.88 |
 | OP1 → OUT | slow_1p08V_125C | 0.266 / 0.242 | 0.390 / 0.385 | 0.166 / 0.139 | 0.163 / 0.132 | 4.03 | 13.08 |
 | OP1 → OUT | fast_1p32V_m40C | 0.126 / 0.117 | 0.176 / 0.175 | 0.069 / 0.057 | 0.068 / 0.055 | 6.27 | 21.38 |
-| GC → OUT | typ_1p20V_25C | 0.402 / 0.235 | 0.194 / 0.169 | 0.108 / 0.084 | 0.105 / 0.080 | 4.99 | 10.80 |
-| GC → OUT | slow_1p08V_125C | 0.602 / 0.373 | 0.294 / 0.256 | 0.167 / 0.139 | 0.163 / 0.132 | 4.02 | 8.55 |
-| GC → OUT | fast_1p32V_m40C | 0.279 / 0.163 | 0.131 / 0.117 | 0.069 / 0.057 | 0.068 / 0.055 | 6.16 | 13.81 |
+| GC → OUT | typ_1p20V_25C | 0.406 / 0.236 | 0.194 / 0.169 | 0.108 / 0.084 | 0.105 / 0.080 | 4.99 | 10.80 |
+| GC → OUT | slow_1p08V_125C | 0.607 / 0.375 | 0.294 / 0.256 | 0.167 / 0.139 | 0.163 / 0.132 | 4.01 | 8.55 |
+| GC → OUT | fast_1p32V_m40C | 0.281 / 0.164 | 0.131 / 0.117 | 0.069 / 0.057 | 0.068 / 0.055 | 6.16 | 13.81 |
 
 Delay runs from the input's 50 % to the output's, transition is the output's 20 to 80 %, each for the output rising and falling, at input slew 0.0966 ns and load 0.0234 pF, the kit's reference point; each is the greatest over the arc's timing groups. Energy per toggle is the mean of the two edges' internal energy, without the load's own.
 
@@ -64,11 +64,11 @@ OP0 and OP1 reach N1 through a transmission gate, so an operand's driver charges
 
 | corner | state | alder_slice2f0_1 + 1/8 alder_gcdec_1 (pW) | sg13g2_mux2_1 + sg13g2_and2_1 (pW) |
 |---|---|---|---|
-| typ_1p20V_25C | active (not GC) | 166.4 | 403.4 |
-| typ_1p20V_25C | gated (GC) | 169.8 | 364.5 |
-| slow_1p08V_125C | active (not GC) | 899.8 | 1780.4 |
-| slow_1p08V_125C | gated (GC) | 1093.3 | 1604.3 |
-| fast_1p32V_m40C | active (not GC) | 310.5 | 888.5 |
-| fast_1p32V_m40C | gated (GC) | 285.7 | 799.2 |
+| typ_1p20V_25C | active (not GC) | 168.8 | 403.4 |
+| typ_1p20V_25C | gated (GC) | 175.5 | 364.5 |
+| slow_1p08V_125C | active (not GC) | 907.4 | 1780.4 |
+| slow_1p08V_125C | gated (GC) | 1126.9 | 1604.3 |
+| fast_1p32V_m40C | active (not GC) | 314.8 | 888.5 |
+| fast_1p32V_m40C | gated (GC) | 295.0 | 799.2 |
 
 Each figure is the mean over the states that the Liberty lists; the kit's over every level of its inputs, gated where GC.

@@ -27,10 +27,10 @@ alder_slice2f1_1 takes 19.958 um2. Per bit of a word of 8 slices behind one alde
 
 | cells | area per bit (um2) |
 |---|---|
-| alder_slice2f1_1 + 1/8 alder_gcdec_1 | 25.175 |
+| alder_slice2f1_1 + 1/8 alder_gcdec_1 | 25.402 |
 | sg13g2_mux2_1 + sg13g2_or2_1 | 27.216 |
 
-A bit of alder_slice2f1_1 with its share of alder_gcdec_1 is 7.5 % smaller than sg13g2_mux2_1 + sg13g2_or2_1.
+A bit of alder_slice2f1_1 with its share of alder_gcdec_1 is 6.7 % smaller than sg13g2_mux2_1 + sg13g2_or2_1.
 
 ## Delay, transition and energy at 0.0966 ns and 0.0234 pF
 
@@ -42,9 +42,9 @@ A bit of alder_slice2f1_1 with its share of alder_gcdec_1 is 7.5 % smaller than 
 | OP1 → OUT | typ_1p20V_25C | 0.184 / 0.166 | 0.242 / 0.299 | 0.107 / 0.084 | 0.103 / 0.087 | 5.11 | 17.51 |
 | OP1 → OUT | slow_1p08V_125C | 0.272 / 0.247 | 0.369 / 0.453 | 0.166 / 0.139 | 0.160 / 0.141 | 4.13 | 13.56 |
 | OP1 → OUT | fast_1p32V_m40C | 0.129 / 0.119 | 0.167 / 0.202 | 0.068 / 0.057 | 0.067 / 0.060 | 6.41 | 22.16 |
-| GCB → OUT | typ_1p20V_25C | 0.257 / 0.247 | 0.153 / 0.184 | 0.107 / 0.085 | 0.103 / 0.087 | 8.58 | 6.08 |
-| GCB → OUT | slow_1p08V_125C | 0.415 / 0.390 | 0.223 / 0.270 | 0.166 / 0.140 | 0.160 / 0.141 | 6.96 | 4.94 |
-| GCB → OUT | fast_1p32V_m40C | 0.178 / 0.164 | 0.106 / 0.128 | 0.069 / 0.058 | 0.067 / 0.060 | 10.54 | 7.62 |
+| GCB → OUT | typ_1p20V_25C | 0.258 / 0.266 | 0.153 / 0.184 | 0.107 / 0.085 | 0.103 / 0.087 | 8.63 | 6.08 |
+| GCB → OUT | slow_1p08V_125C | 0.414 / 0.417 | 0.223 / 0.270 | 0.166 / 0.140 | 0.160 / 0.141 | 6.97 | 4.94 |
+| GCB → OUT | fast_1p32V_m40C | 0.179 / 0.177 | 0.106 / 0.128 | 0.069 / 0.058 | 0.067 / 0.060 | 10.66 | 7.62 |
 
 Delay runs from the input's 50 % to the output's, transition is the output's 20 to 80 %, each for the output rising and falling, at input slew 0.0966 ns and load 0.0234 pF, the kit's reference point; each is the greatest over the arc's timing groups. Energy per toggle is the mean of the two edges' internal energy, without the load's own.
 
@@ -62,11 +62,11 @@ OP0 and OP1 reach N1 through a transmission gate, so an operand's driver charges
 
 | corner | state | alder_slice2f1_1 + 1/8 alder_gcdec_1 (pW) | sg13g2_mux2_1 + sg13g2_or2_1 (pW) |
 |---|---|---|---|
-| typ_1p20V_25C | active (not !GCB) | 165.8 | 369.9 |
-| typ_1p20V_25C | gated (!GCB) | 156.5 | 352.6 |
-| slow_1p08V_125C | active (not !GCB) | 902.6 | 1691.2 |
-| slow_1p08V_125C | gated (!GCB) | 861.4 | 1468.2 |
-| fast_1p32V_m40C | active (not !GCB) | 310.9 | 790.0 |
-| fast_1p32V_m40C | gated (!GCB) | 246.6 | 804.6 |
+| typ_1p20V_25C | active (not !GCB) | 168.2 | 369.9 |
+| typ_1p20V_25C | gated (!GCB) | 162.2 | 352.6 |
+| slow_1p08V_125C | active (not !GCB) | 910.2 | 1691.2 |
+| slow_1p08V_125C | gated (!GCB) | 895.0 | 1468.2 |
+| fast_1p32V_m40C | active (not !GCB) | 315.2 | 790.0 |
+| fast_1p32V_m40C | gated (!GCB) | 256.0 | 804.6 |
 
 Each figure is the mean over the states that the Liberty lists; the kit's over every level of its inputs, gated where GC.

@@ -18,14 +18,14 @@ places the slice's partner edges, to the same delays in the word bench (section 
 
 | figures | command | date |
 |---|---|---|
-| Liberty alder_typ_1p20V_25C | `make lib` (every drawn cell, three corners; issue 16) | 2026-12-20 |
+| Liberty alder_typ_1p20V_25C | `make lib` (every drawn cell, three corners; issue 32) | 2026-12-21 |
 | saturation currents of MI2N, MI2P | `ngspice -b idsat.sp`, deck in section 1 | 2026-12-20 |
 | second-simulation energies | `signoff sim signoff/alder.toml crosscheck_energy --corner typ_1p20V_25C` | 2026-12-20 |
-| currents of alder_gcdec_1's S0 pull-up and S1B pull-down | `ngspice -b idsat_dec.sp`, deck in section 4 (issue 16) | 2026-12-20 |
+| currents of alder_gcdec_1's S0 pull-up and S1B pull-down | `ngspice -b idsat_dec.sp`, deck in section 4 (issue 32) | 2026-12-21 |
 | saturation currents of t_inv's devices | `ngspice -b idsat_inv.sp`, deck in section 5 | 2026-12-20 |
 | t_inv's delays at one point | `run.characterise` as in `test_inverter_delay_in_ngspice_matches_its_drive` (`tests/test_char.py`) | 2026-12-20 |
-| alder_gcdec_1's delays in the word, characteriser's run | `offsets.measure` as in `test_decoder_delay_in_the_word_matches_the_word_bench` (`tests/test_crosschecks.py`; issue 16) | 2026-12-20 |
-| alder_gcdec_1's delays in the word bench | `signoff sim signoff/alder.toml word --corner typ_1p20V_25C` (issue 16) | 2026-12-20 |
+| alder_gcdec_1's delays in the word, characteriser's run | `offsets.measure` as in `test_decoder_delay_in_the_word_matches_the_word_bench` (`tests/test_crosschecks.py`; issue 32) | 2026-12-21 |
+| alder_gcdec_1's delays in the word bench | `signoff sim signoff/alder.toml word --corner typ_1p20V_25C` (issue 32) | 2026-12-21 |
 
 The runs use the kit's typical models (`cornerMOSlv.lib`, section `mos_tt`, which
 leaves TOXO, TOXOVO and the junction values of `sg13g2_moslv_parm.lib` unscaled) at
@@ -183,9 +183,10 @@ term, but not an error of the netlist or of the definition.
 
 ## 4. Decoder S0 rise and S1B fall against their series stacks
 
-alder_gcdec_1 (issue 16) makes S0 = NOR(SIN, GC) and S1B = NAND(SIN, GCB). S0 rises
+alder_gcdec_1 makes S0 = NOR(SIN, GC) and S1B = NAND(SIN, GCBI), GCBI being GC's
+complement inside the cell. S0 rises
 through two PMOS in series, MS0PB (gate GC) at VDD and MS0PA (gate SIN) at S0, 1160 nm
-each. S1B falls through two NMOS in series, MS1BNB (gate GCB) at S1B and MS1BNA (gate
+each. S1B falls through two NMOS in series, MS1BNB (gate GCBI) at S1B and MS1BNA (gate
 SIN) at VSS, 800 nm each. As in section 1, the delay per unit of extra load at the
 fastest input edge is the stack's alone, 0.69·R with R = (3/4)·VDD/I, and the slope
 leaves out the decoder's own capacitance on the net. The Liberty slope is the delay at
@@ -211,7 +212,7 @@ vgc_a GC_A 0 0
 vs0_a S0_A 0 0
 xa SIN_A GC_A S0_A S0B_A S1_A S1B_A GCB_A VDD VSS alder_gcdec_1
 
-* S1B held at VDD with SIN = 1, GC = 0 (GCB = 1): the series pull-down of NAND2 S1B
+* S1B held at VDD with SIN = 1, GC = 0 (GCBI = 1): the series pull-down of NAND2 S1B
 vsin_b SIN_B 0 1.2
 vgc_b GC_B 0 0
 vs1b_b S1B_B 0 1.2
@@ -230,8 +231,8 @@ print i_s0_pullup i_s1b_pulldown
 | S0 cell_rise slope from GC | MS0PA, MS0PB in series | 113.92 | 7.900 | 5.451 | 5.539 | 1.02 |
 | S1B cell_fall slope from SIN | MS1BNA, MS1BNB in series | 167.29 | 5.380 | 3.712 | 3.727 | 1.00 |
 
-The Liberty slopes come from S0's cell_rise of 1.03037 and 1.6951 ns and S1B's cell_fall
-of 0.697215 and 1.14449 ns at 0.18 and 0.3 pF. The two estimates differ by a factor of
+The Liberty slopes come from S0's cell_rise of 1.03131 and 1.69597 ns and S1B's cell_fall
+of 0.696892 and 1.14413 ns at 0.18 and 0.3 pF. The two estimates differ by a factor of
 1.47, just inside the tolerance, so the test also holds their order: the weaker stack,
 S0's PMOS pair, must give the steeper slope.
 
@@ -297,14 +298,14 @@ low; GC moves with SIN high, where S1 and S1B switch.
 
 | input edge | output | characteriser's run (ps) | word bench (ps) | run / bench |
 |---|---|---|---|---|
-| SIN rising | S1B falling | 112.3 | 87.9 | 1.28 |
-| SIN rising | S1 rising | 203.7 | 165.0 | 1.23 |
-| SIN falling | S1B rising | 118.2 | 85.5 | 1.38 |
-| SIN falling | S1 falling | 175.4 | 140.7 | 1.25 |
-| GC rising | S1 falling | 120.7 | 114.7 | 1.05 |
-| GC rising | S1B rising | 159.9 | 162.8 | 0.98 |
-| GC falling | S1 rising | 157.9 | 131.4 | 1.20 |
-| GC falling | S1B falling | 164.3 | 147.8 | 1.11 |
+| SIN rising | S1B falling | 111.8 | 87.4 | 1.28 |
+| SIN rising | S1 rising | 204.2 | 165.6 | 1.23 |
+| SIN falling | S1B rising | 117.0 | 84.2 | 1.39 |
+| SIN falling | S1 falling | 176.1 | 141.3 | 1.25 |
+| GC rising | S1 falling | 120.4 | 120.1 | 1.00 |
+| GC rising | S1B rising | 166.1 | 175.4 | 0.95 |
+| GC falling | S1 rising | 157.9 | 133.8 | 1.18 |
+| GC falling | S1B falling | 171.8 | 159.4 | 1.08 |
 
 The SIN delays of the run are the longer ones because the word's SIN, driven by
 sg13g2_inv_1 into the decoder alone, switches faster than the run's 0.0966 ns ramp:
@@ -313,5 +314,5 @@ leading output is the same in both: S1B for SIN, S1 for GC. `tests/test_crossche
 runs the characteriser's decoder run on the extracted decoder and holds each delay to the
 word bench's within a factor of 1.5, and each pair to the word bench's order, so a
 swapped input or a missing load fails. The table's run figures are the test's values of
-2026-12-20.
+2026-12-21, on the decoder whose GCB has an inverter of its own (issue 32).
 
