@@ -320,10 +320,10 @@ changed.
      - Issue 16. alder_gcdec_1's Liberty carries SIN's setup and hold to GC rising
        (``alder/char/constraint.py``, ``tests/test_constraint.py``; README, section
        *Cells drawn so far*). In ``signoff sim signoff/alder.toml sin_after_gc --corner
-       typ_1p20V_25C`` of 2026-12-20 (bench ``benches/sin_after_gc.sp``), behind a GC
-       edge of 0.0186 ns OUT stays within 0.004 % of VDD of VSS for SIN at any time from
-       0 ps after GC; behind a GC edge of 1.263 ns, SIN rising at 0 ps takes the far
-       OUT to 71.9 % of VDD and at 50 ps leaves it within 0.003 %. The own-decoder cells
+       typ_1p20V_25C`` of 2026-12-21 (bench ``benches/sin_after_gc.sp``, the decoder of
+       issue 32), behind a GC edge of 0.0186 ns OUT stays within 0.004 % of VDD of VSS
+       for SIN at any time from 0 ps after GC; behind a GC edge of 1.263 ns, SIN rising
+       at 0 ps takes the far OUT to 80.1 % of VDD and at 50 ps leaves it within 0.004 %. The own-decoder cells
        keep inverted complements, which GC holds, and carry no such constraint. Open:
        the hold cells' latch groups and the study's SDC.
    * - R14
@@ -477,8 +477,8 @@ Found in issue 32
      - fix
      - covered by
    * - R33
-     - A load on GCB slowed S0B and S1B, unseen by the force-0 slices' Liberty.
-     - The block's word: OpenSTA 6.3 to 14.0 % fast (word bench, 2026-12-21).
+     - A load on GCB slowed S0B and S1B, unseen by force-0 slices' Liberty.
+     - Block's word: OpenSTA 6.3 to 14.0 % fast (word bench, 2026-12-21).
      - high
      - GCB has its own inverter; the NAND2s take GCBI.
      - Rows word_gcb_block and word_gcb_max.

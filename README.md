@@ -160,36 +160,28 @@ lacks, and a recorded side state that is no move of the fresh run each stop it.
 
 ### CI budget
 
-The specification gives CI 60 minutes on two cores. A clean clone of main at 2cade0f,
-run on 2026-12-20 with `.ci/run` pinned to two cores (`taskset -c 0,1`), an empty HOME
-and CI=true, passed in 918 s. The ten-cell column scales each step by what grows with
-the library; it is a projection, not a run.
+The specification gives CI 60 minutes on two cores. A clean clone of main at f349171
+(issue 32), run on 2026-12-21 with `.ci/run` pinned to two cores (`taskset -c 0,1`), an
+empty HOME and CI=true, passed in 1,951 s (32.5 min) with six cells drawn:
 
-| step | four cells (s) | grows with | ten cells, projected (s) |
-|---|---|---|---|
-| apt, tools | 0 | nothing | 0 |
-| pip | 36 | nothing | 36 |
-| make | 33 | generation time per cell, x 2.5 | 85 |
-| make libcheck | 105 | related pins, 14 to about 41, x 2.9 | 305 |
-| make block | 197 | one more instance of each new cell, x 1.5 | 300 |
-| make test: pytest | 50 | tests per cell, x 2 | 100 |
-| make test: kit reference | 40 | nothing | 40 |
-| make test: sign-off of the library | 471 | see below | 1,250 |
-| in all | 918 | | 2,120 (35 min) |
+| step | six cells (s) |
+|---|---|
+| apt, tools | 0 |
+| pip | 12 |
+| make | 91 |
+| make libcheck | 226 |
+| make block | 216 |
+| make test | 1,407 |
+| in all | 1,951 |
 
-Inside the library's sign-off the checks run side by side; their own times added up to
-1,385 s in 471 s of wall time. Projected one by one: drc x 2.5 (280 s); abutment x 3.7,
-from 84 junctions to 312 for ten cells and the three kit cells (500 s); lvs, pex, lef,
-original, liberty and rebuilt x 2.5 (43 s); routed x 1.3 (160 s); logic and arcs x 3,
-as alder_mux4f0_1 has seven inputs (800 and 850 s); spec x 2.5 for the force-1,
-retention, mismatch and release rows (650 s); faults x 2 for eight faults instead of
-four (400 s). That is 3,683 s of checks, 1,250 s of wall time at the same overlap.
-Each fault now redraws only the cell that it damages, so the faults check took 186 s,
-against 1,075 s at 2b7ee60 when each fault redrew every cell. The fault
-`liberty_middle_point` came after that run; it runs `make libcheck` once more in its
-copy. `make -j1 -B gds` draws
-the four cells in 28.8 s on one core (2026-12-20): alder_gcdec_1 5.0 s, alder_mux2f0_1
-8.7 s, alder_mux2f0_2 9.1 s, alder_slice2f0_1 2.1 s.
+In `make test`, pytest took 178 s. Inside the library's sign-off the checks run side by
+side; their own times add up to 2,508 s: faults 704, arcs 491, spec 481, logic 414,
+abutment 216, routed 120, drc 64 and 18 for the rest. The four cells still to be drawn
+add to each per-cell check and to the spec rows of their benches; alder_mux4f0_1, with
+seven inputs, weighs most on logic and arcs. `make -j1 -B gds` draws the six cells in
+106 s on one core (2026-12-21): alder_mux2f1_1 76.8 s,
+alder_mux2f0_2 10.9 s, alder_mux2f0_1 9.4 s, alder_gcdec_1 5.4 s, alder_slice2f0_1 2.2 s,
+alder_slice2f1_1 1.6 s.
 
 ## Sign-off
 
@@ -298,18 +290,16 @@ Two benches run on the extracted netlists at every corner. `benches/forced.sp` r
 GC while the selected operand is at the rail opposite to the forced one (1 for the
 force-0 cells, 0 for the force-1 cells), so that MN1 or MP1 must move N1, and then
 toggles OP0 and OP1 out of phase at 500 MHz for 20 cycles (spec rows forced0 and
-forced1). In `make test` of 2026-12-20 (issue 8) OUT's largest excursion from VSS, in %
+forced1). In `make test` of 2026-12-21 (issue 32) OUT's largest excursion from VSS, in %
 of VDD, was:
 
 | cell | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|
 | alder_mux2f0_1 | 0.185 | 0.283 | 0.134 |
 | alder_mux2f0_2 | 0.034 | 0.051 | 0.025 |
-| alder_slice2f0_1 behind alder_gcdec_1 | 0.033 | 0.049 | 0.027 |
+| alder_slice2f0_1 behind alder_gcdec_1 | 0.034 | 0.049 | 0.027 |
 
-In `signoff sim signoff/alder.toml forced --corner CORNER` of 2026-12-20 (issue 17) the
-force-0 figures came within 0.001 of those above, and OUT's largest excursion from VDD,
-in % of VDD, was:
+and OUT's largest excursion from VDD, in % of VDD:
 
 | cell | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|
