@@ -283,20 +283,26 @@ def word_delays(measures: Mapping[str, float]) -> dict[str, float]:
     return out
 
 
+def read_measure(text: str, name: str, what: str) -> float:
+    """The number of the one `name = number` line in a bench's log; `what` says what it
+    measures, for the message when it is missing."""
+    lines = [l for l in text.splitlines() if re.match(rf"^\s*{name}\s*=", l)]
+    if not lines:
+        raise WordError(f"{name}: no ngspice measure in the bench's log ({what})")
+    if len(lines) > 1:
+        raise WordError(f"{name}: ngspice measure printed {len(lines)} times")
+    m = re.match(rf"^\s*{name}\s*=\s*({_NUMBER})\s*$", lines[0])
+    if not m:
+        raise WordError(f"{name}: ngspice measure failed: {lines[0].strip()!r}")
+    return float(m.group(1))
+
+
 def read_delays(text: str, names: Mapping[str, str]) -> dict[str, float]:
     """Delays in ns from a bench's log, one `name = number` line each; `names` says what
     each measures, for the message when one is missing."""
     found = {}
     for name, what in names.items():
-        lines = [l for l in text.splitlines() if re.match(rf"^\s*{name}\s*=", l)]
-        if not lines:
-            raise WordError(f"{name}: no ngspice measure in the bench's log ({what})")
-        if len(lines) > 1:
-            raise WordError(f"{name}: ngspice measure printed {len(lines)} times")
-        m = re.match(rf"^\s*{name}\s*=\s*({_NUMBER})\s*$", lines[0])
-        if not m:
-            raise WordError(f"{name}: ngspice measure failed: {lines[0].strip()!r}")
-        value = float(m.group(1))
+        value = read_measure(text, name, what)
         if not value > 0 or math.isinf(value):
             raise WordError(f"{name}: ngspice delay {value} ns is not positive and finite")
         found[name] = value
@@ -460,13 +466,7 @@ def settled(text: str) -> dict[str, float]:
     was within SETTLED of its rail before GC fell (gcb_low) and before SIN fell (gcb_high)."""
     found = {}
     for name, rail in (("gcb_low", 0.0), ("gcb_high", 1.0)):
-        lines = [l for l in text.splitlines() if re.match(rf"^\s*{name}\s*=", l)]
-        if len(lines) != 1:
-            raise WordError(f"{name}: {len(lines)} ngspice measures in the bench's log, expected 1")
-        m = re.match(rf"^\s*{name}\s*=\s*({_NUMBER})\s*$", lines[0])
-        if not m:
-            raise WordError(f"{name}: ngspice measure failed: {lines[0].strip()!r}")
-        found[name] = float(m.group(1))
+        found[name] = read_measure(text, name, f"GCB's level as a fraction of VDD, {rail:g} when settled")
         if not abs(found[name] - rail) <= SETTLED:
             raise WordError(f"{name}: GCB at {found[name]:.4g} of VDD, not within {SETTLED} of its rail: "
                             f"it had not settled before the next edge")
@@ -494,16 +494,13 @@ def main(argv: list[str] | None = None) -> int:
                                              "behind one decoder, force 0 and force 1, and the alder "
                                              "words against the kit's")
     sub = ap.add_subparsers(dest="command", required=True)
-    one = sub.add_parser("gap", help="one corner; as the word bench's post, from $SIGNOFF_DIR and $SIGNOFF_CORNER")
-    one.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
-    one.add_argument("--log", type=Path, help="the word bench's ngspice output (default $SIGNOFF_DIR/run.log)")
-    one.add_argument("--work", type=Path, help="OpenSTA's folder (default $SIGNOFF_DIR/word_sta)")
-    one.add_argument("--root", type=Path, default=Path.cwd())
-    loaded = sub.add_parser("gcbmax", help="the word_gcbmax bench's post, from $SIGNOFF_DIR and $SIGNOFF_CORNER")
-    loaded.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
-    loaded.add_argument("--log", type=Path, help="the bench's ngspice output (default $SIGNOFF_DIR/run.log)")
-    loaded.add_argument("--work", type=Path, help="OpenSTA's folder (default $SIGNOFF_DIR/word_sta)")
-    loaded.add_argument("--root", type=Path, default=Path.cwd())
+    for command, bench in (("gap", "word"), ("gcbmax", "word_gcbmax")):
+        one = sub.add_parser(command, help=f"one corner; as the {bench} bench's post, from $SIGNOFF_DIR and "
+                                           f"$SIGNOFF_CORNER")
+        one.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+        one.add_argument("--log", type=Path, help="the bench's ngspice output (default $SIGNOFF_DIR/run.log)")
+        one.add_argument("--work", type=Path, help="OpenSTA's folder (default $SIGNOFF_DIR/word_sta)")
+        one.add_argument("--root", type=Path, default=Path.cwd())
     worst = sub.add_parser("worst", help="every corner from its own log; the largest gap")
     worst.add_argument("logs", nargs="+", metavar="CORNER=LOG")
     worst.add_argument("--work", type=Path, default=Path("build/word"))

@@ -330,7 +330,8 @@ ngspice; `gap_pct`, the larger of the two words' largest gaps, is spec row word_
 on the same drivers (figures `*_vs_kit_*_pct`). It times alder8block the same way and
 prints OpenSTA's optimism, (ngspice - OpenSTA) / ngspice with its sign, above 0 where
 OpenSTA is faster; the largest over the arcs to the far force-0 OUT is spec row
-word_gcb_block. The bench `benches/word_gcbmax.sp` runs alder8 on nor4 with GCB's
+word_gcb_block. The bench `benches/word_gcbmax.sp` runs the same alder8 on nor4 (both
+decks include it and its parts from `benches/word_parts.sp`) with GCB's
 max_capacitance in the Liberty, 0.3 pF, on the decoder's GCB, its edges 12 ns apart so
 that GCB settles (its post checks that GCB is within 1 % of its rail before GC and SIN
 fall), and its optimism is spec row word_gcb_max. Both rows hold OpenSTA to at most 5 %
