@@ -17,7 +17,7 @@
 *    PMOS is the slow edge of SIN -> OUT; 1160 is near the widest PMOS finger that fits
 *    the row (1175).
 *  NAND2 (MS0BNA/NB, MS1BNA/NB 800; MS0BPA/PB, MS1BPA/PB 800): S1B falling through the
-*    series NMOS after GCB is the slow edge of GC -> OUT rising.
+*    series NMOS after GCBI is the slow edge of GC -> OUT rising.
 *  SIN and GC inverters (MDIN/MDIP, MGN/MGP) 420/640; the GCB driver (MGBN/MGBP)
 *    420/640, as MGN/MGP was when it drove the GCB pin too.
 *
