@@ -4,7 +4,7 @@ Design review
 Each finding of the design review of the architecture (one round, R1 to R11), of the
 second review of the plan (issue 5, cases 1 to 3), of the second project review (R12 to
 R16), of the reading of the whole project in issue 15 (R17 to R19) and of the work on the
-decoder in issues 16 (R20) and 32 (R33), with the case that fails, its severity, the fix or the reason
+decoder in issues 16 (R20), 32 (R33) and 36 (R34), with the case that fails, its severity, the fix or the reason
 for none, and the test or run that covers it. Runs are named by their command and date;
 a figure comes from that run.
 
@@ -482,3 +482,23 @@ Found in issue 32
      - high
      - GCB has its own inverter; the NAND2s take GCBI.
      - Rows word_gcb_block and word_gcb_max.
+
+Found in issue 36
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 22 6 22 25
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R34
+     - Slice arcs hold one word's decoder offsets and weakest holders.
+     - OpenSTA up to 15.9 % fast (bench word_context, 2026-12-21).
+     - high
+     - Open.
+     - Rows word_drivers, word_mixed, word_one.

@@ -66,7 +66,10 @@ IDEAL_OPERANDS = ("The SIN and GC arcs are made with ideal sources on OP0 and OP
 SELECT_ARCS = ("The S0 and S1 arcs are made for the moves that alder_gcdec_1 gives the selects in a "
                "word of 8 slices, and hold only there; they are not given here. A word's SIN → OUT "
                "is the decoder's SIN arc to a select followed by the slice's select arc, and the "
-               "GC arc holds the selects' lag behind GC.")
+               "GC arc holds the selects' lag behind GC. The select and gating arcs are made with "
+               "OP0 and OP1 on sg13g2_nor4_1 and sg13g2_nand4_1; with stronger holders, one slice "
+               "on the decoder or the block's word of 10 slices, OpenSTA is faster than ngspice by "
+               "more than the specification's 5 % (README, bench word_context).")
 DECODER_ARCS = ("A move's energy is shared among the outputs that it switches: a toggle of SIN costs the "
                 "sum of its four rows, one of GC the sum over the select, its complement and GCB. A word "
                 "is timed with the arcs from GC to the selects disabled, since a slice's GC arc holds the "

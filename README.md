@@ -256,8 +256,12 @@ output that the slice takes on the word's load (8 slice pins and the Metal2 wire
 others open, and both inputs at 0.0966 ns. A move that GC makes belongs to the gating arc
 alone, its selects following GC; the S0 and S1 arcs hold the moves that SIN
 makes. OP0 and OP1 are held by sg13g2_nor4_1 (at 1) and sg13g2_nand4_1 (at 0), the kit's
-weakest drive-1 pull-up and pull-down. Sign-off simulates only the slices' OP0 and OP1
-arcs, and notes the others as not simulated; the word bench below holds them to ngspice.
+weakest drive-1 pull-up and pull-down. The arcs hold in that word alone: with stronger
+operand holders, one slice on the decoder, or the block's word of 10 slices with 2 on GCB,
+OpenSTA is faster than ngspice by more than the specification's 5 % (bench
+`word_context`, below). Sign-off
+simulates only the slices' OP0 and OP1 arcs, and notes the others as not simulated; the
+word benches below hold them to ngspice.
 
 A word is timed with the decoder's arcs from GC to the selects disabled, as OpenSTA
 takes them:
@@ -352,6 +356,39 @@ word_gap is the larger gap of each corner, within its bound of 10 % (review row 
 word_gcb_block and word_gcb_max hold the optimism to 5 % (review row R33). The force-0
 word's delay against the kit's mux2_1 and and2_1 is over its budget and in
 `signoff/pending` (review row R8).
+
+`benches/word_context.sp` (written by `python3 -m alder.context deck`) runs words that
+the characterisation does not build, each with its own alder_gcdec_1, 7 fF on each select
+and on GCB where force-1 slices take it, every OUT into sg13g2_xor2_1 A and sg13g2_and2_1
+A, and SIN and GC from kit buffers fed by 0.1 ns ramps:
+
+| word | slices | operands held by | SIN and GC from |
+|---|---|---|---|
+| f0x8buf1, f0x8buf4, f0x8buf16 | 8 alder_slice2f0_1 | sg13g2_buf_1, buf_4, buf_16 | sg13g2_buf_1 |
+| blockbuf1 | 8 alder_slice2f0_1 and 2 alder_slice2f1_1 on GCB, as in the block | sg13g2_buf_1 | sg13g2_buf_1 |
+| blocknor4 | as blockbuf1 | sg13g2_nor4_1 and sg13g2_nand4_1 | sg13g2_buf_2 |
+| onef0, onef1 | one alder_slice2f0_1, or one alder_slice2f1_1 on GCB | sg13g2_nor4_1 and sg13g2_nand4_1 | sg13g2_buf_2 |
+
+Every slice holds OP0 = 0 and OP1 = 1, except the block's force-1 slices, which hold OP0 =
+1 and OP1 = 0. The bench starts at SIN = 1 and GC = 0; GC rises, GC falls, SIN falls and
+SIN rises, 1.5 ns apart. Each delay runs from the word's SIN or GC net to the slowest OUT
+that the edge moves. The post, `python3 -m alder.context post`, times each word with
+OpenSTA on the committed and the kit's Liberty, from the buffer's output, with the
+decoder's GC arcs to the selects disabled, and prints OpenSTA's optimism per arc and word.
+Rows word_drivers (the four words on buffers), word_mixed (blocknor4) and word_one (onef0
+and onef1) hold the largest optimism of their words to 5 %. In `signoff sim
+signoff/alder.toml word_context` of 2026-12-21 (issue 36) each row failed at every
+corner, in %:
+
+| corner | word_drivers | word_mixed | word_one |
+|---|---|---|---|
+| typ_1p20V_25C | 15.07 | 11.47 | 8.944 |
+| slow_1p08V_125C | 15.94 | 10.87 | 7.937 |
+| fast_1p32V_m40C | 10.91 | 12.78 | 8.96 |
+
+The largest arcs are GC rising to a force-0 OUT on sg13g2_buf_16 holders (word_drivers),
+GC falling to a force-1 OUT (word_mixed), and SIN rising with OP1 at 1 (word_one). The
+three rows are in `signoff/pending` (review row R34).
 
 The force-1 words' far OUT took, in ps (ngspice, the same runs):
 
