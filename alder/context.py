@@ -8,8 +8,8 @@ from collections.abc import Mapping, Sequence
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import sta
-from .word import SELECTS, WordError, libraries, optimism, read_delays
+from .word import (SELECTS, WordError, arc_sections, data_arrival, disabled, libraries, optimism, read_delays,
+                   time_netlist)
 
 WIRE_PF = 0.007
 RAMP_NS = 0.1
@@ -17,7 +17,6 @@ RAMP_NS = 0.1
 SLEW_NS = 0.6 * RAMP_NS
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-_ARRIVAL = re.compile(rf"^\s*({_NUMBER})\s+data arrival time\s*$")
 _EDGE = {"rise": "^", "fall": "v"}
 _OTHER = {"rise": "fall", "fall": "rise"}
 
@@ -55,14 +54,15 @@ class Arc:
 class Word:
     """One decoder with `slices`, each a (force, OP0, OP1), every OUT into sg13g2_xor2_1 A
     and sg13g2_and2_1 A; operands held by `holder`, SIN and GC from the kit buffers
-    `sin_driver` and `gc_driver`.  The bench starts at SIN = 1, GC = 0; GC rises, GC falls,
-    SIN falls, SIN rises."""
+    `sin_driver` and `gc_driver`, and `gc_pf` more on GC, as other cells' GC pins.  The
+    bench starts at SIN = 1, GC = 0; GC rises, GC falls, SIN falls, SIN rises."""
 
     name: str
     slices: tuple[tuple[int, int, int], ...]
     holder: str
     sin_driver: str
     gc_driver: str
+    gc_pf: float = 0.0
 
     def arcs(self) -> list[Arc]:
         """The arcs that move some OUT, each over the OUTs of its force that it moves."""
@@ -110,14 +110,16 @@ FORCE1_BIT = (1, 1, 0)
 BLOCK = (FORCE0_BIT,) * 8 + (FORCE1_BIT,) * 2
 
 # the words of the bench: 8 force-0 slices on kit buffers and holders of drive 1 to 16,
-# the block's word of 8 force-0 and 2 force-1 slices on buffers and on nor4, and one slice
-# of either force on the decoder
+# the block's word of 8 force-0 and 2 force-1 slices on buffers and on nor4, the latter
+# also with 0.05 pF more on GC from sg13g2_buf_1, as the block's other GC pins slow GC, and
+# one slice of either force on the decoder
 WORDS = {word.name: word for word in (
     Word("f0x8buf1", (FORCE0_BIT,) * 8, "buf1", "sg13g2_buf_1", "sg13g2_buf_1"),
     Word("f0x8buf4", (FORCE0_BIT,) * 8, "buf4", "sg13g2_buf_1", "sg13g2_buf_1"),
     Word("f0x8buf16", (FORCE0_BIT,) * 8, "buf16", "sg13g2_buf_1", "sg13g2_buf_1"),
     Word("blockbuf1", BLOCK, "buf1", "sg13g2_buf_1", "sg13g2_buf_1"),
     Word("blocknor4", BLOCK, "nor4", "sg13g2_buf_2", "sg13g2_buf_2"),
+    Word("blockslowgc", BLOCK, "nor4", "sg13g2_buf_2", "sg13g2_buf_1", gc_pf=0.05),
     Word("onef0", (FORCE0_BIT,), "nor4", "sg13g2_buf_2", "sg13g2_buf_2"),
     Word("onef1", ((1, 0, 1),), "nor4", "sg13g2_buf_2", "sg13g2_buf_2"),
 )}
@@ -125,7 +127,7 @@ WORDS = {word.name: word for word in (
 # the specification's rows: each the largest optimism over its words' arcs
 CASES = {
     "drivers": ("f0x8buf1", "f0x8buf4", "f0x8buf16", "blockbuf1"),
-    "mixed": ("blocknor4",),
+    "mixed": ("blocknor4", "blockslowgc"),
     "one": ("onef0", "onef1"),
 }
 
@@ -165,6 +167,8 @@ def deck() -> str:
         out += [f"c{pin} {pin} 0 {{wire}}" for pin in SELECTS]
         if word.gcb_loaded:
             out.append("cgcb GCB 0 {wire}")
+        if word.gc_pf:
+            out.append(f"cgc GC 0 {word.gc_pf * 1000:g}f")
         for i, (force, op0, op1) in enumerate(word.slices, 1):
             out += [f"xop0_{i} OP0_{i} VDD VSS hold_{word.holder}_{op0}",
                     f"xop1_{i} OP1_{i} VDD VSS hold_{word.holder}_{op1}",
@@ -211,12 +215,6 @@ def verilog(word: Word) -> str:
     return "\n".join(lines) + "\n"
 
 
-def disabled() -> list[str]:
-    """The decoder's arcs from GC to the selects, which a word is timed without, as the
-    README's `set_disable_timing` lines say."""
-    return [f"set_disable_timing -from GC -to {pin} [get_cells decoder]" for pin in SELECTS]
-
-
 def script(word: Word, libraries: Sequence[Path], netlist: Path) -> str:
     lines = ["set_cmd_units -time ns -capacitance pF"]
     lines += [f"read_liberty {{{path}}}" for path in libraries]
@@ -226,7 +224,9 @@ def script(word: Word, libraries: Sequence[Path], netlist: Path) -> str:
               f"set_load {WIRE_PF:g} [get_nets {{{' '.join(SELECTS)}}}]"]
     if word.gcb_loaded:
         lines.append(f"set_load {WIRE_PF:g} [get_nets GCB]")
-    lines += disabled()
+    if word.gc_pf:
+        lines.append(f"set_load {word.gc_pf:g} [get_nets GC]")
+    lines += disabled("decoder")
     for arc in word.arcs():
         ends = " ".join(f"OUT_{i}" for i in word.bits(arc))
         lines += [f'puts "arc {arc.name}"',
@@ -237,30 +237,15 @@ def script(word: Word, libraries: Sequence[Path], netlist: Path) -> str:
 
 
 def run_sta(word: Word, libraries: Sequence[Path], folder: Path) -> str:
-    for path in libraries:
-        if not Path(path).is_file():
-            raise WordError(f"Liberty missing: {path}")
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / "word.v"
-    netlist.write_text(verilog(word))
-    (folder / "word.tcl").write_text(script(word, [Path(p).resolve() for p in libraries], netlist.resolve()))
-    return sta.run(folder, "word.tcl", word.name, WordError)
+    return time_netlist(word.name, verilog(word), lambda libs, netlist: script(word, libs, netlist),
+                        libraries, folder)
 
 
 def parse_sta(word: Word, text: str) -> dict[str, float]:
     """OpenSTA's delay for every arc of `word`: the slowest OUT's arrival less the arrival
     at the driver's output, SIN or GC."""
-    sections, twice, ended = sta.sections(text, "arc", "end of arcs")
-    if twice:
-        raise WordError(f"{twice[0]}_{word.name}: OpenSTA report printed twice")
-    if not ended:
-        raise WordError(f"{word.name}: OpenSTA report ends before the end of its arcs")
-    found = {}
-    for arc in word.arcs():
-        if arc.name not in sections:
-            raise WordError(f"{arc.name}_{word.name}: no OpenSTA report ({arc.describe()})")
-        found[arc.name] = _delay(word, arc, sections[arc.name])
-    return found
+    sections = arc_sections(text, word.name, {arc.name: arc.describe() for arc in word.arcs()})
+    return {arc.name: _delay(word, arc, sections[arc.name]) for arc in word.arcs()}
 
 
 def _delay(word: Word, arc: Arc, lines: list[str]) -> float:
@@ -283,10 +268,7 @@ def _delay(word: Word, arc: Arc, lines: list[str]) -> float:
                      rf"slice_{end.group(1)}/OUT \(\w+\)\s*$")
     if sum(1 for line in lines if out.match(line)) != 1:
         raise WordError(f"{name}: OpenSTA path lacks slice_{end.group(1)}/OUT {arc.end_edge}")
-    arrivals = [float(m.group(1)) for m in (_ARRIVAL.match(line) for line in lines) if m]
-    if len(arrivals) != 1:
-        raise WordError(f"{name}: {len(arrivals)} data arrival times in the OpenSTA report, expected 1")
-    value = arrivals[0] - times[0]
+    value = data_arrival(lines, name) - times[0]
     if not value > 0:
         raise WordError(f"{name}: OpenSTA delay {value:.6g} ns from {arc.signal} is not positive")
     return value

@@ -197,6 +197,13 @@ def script(word: Word, libraries: Sequence[Path], netlist: Path) -> str:
 
 def run_sta(word: Word, libraries: Sequence[Path], folder: Path) -> str:
     """Runs OpenSTA on `word`, one decoder and its slices, in `folder`; returns its report."""
+    return time_netlist(word.name, verilog(word), lambda libs, netlist: script(word, libs, netlist),
+                        libraries, folder)
+
+
+def time_netlist(name: str, netlist_text: str, script_of, libraries: Sequence[Path], folder: Path) -> str:
+    """Writes the word's netlist and the script that `script_of(libraries, netlist)` gives
+    into `folder`, runs OpenSTA on them and returns its report."""
     if shutil.which("sta") is None:
         raise WordError("OpenSTA (sta) is not on PATH")
     for path in libraries:
@@ -204,28 +211,41 @@ def run_sta(word: Word, libraries: Sequence[Path], folder: Path) -> str:
             raise WordError(f"Liberty missing: {path}")
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "word.v"
-    netlist.write_text(verilog(word))
-    (folder / "word.tcl").write_text(script(word, [Path(p).resolve() for p in libraries],
-                                            netlist.resolve()))
-    return sta.run(folder, "word.tcl", word.name, WordError)
+    netlist.write_text(netlist_text)
+    (folder / "word.tcl").write_text(script_of([Path(p).resolve() for p in libraries], netlist.resolve()))
+    return sta.run(folder, "word.tcl", name, WordError)
 
 
 def parse_sta(word: Word, text: str) -> dict[str, float]:
     """Arrival time at the far OUT for every arc of `word`, from report_checks' full paths."""
+    sections = arc_sections(text, word.name, {arc.name: arc.describe() for arc in word.family.arcs})
+    return {arc.name: _arrival(word, arc, sections[arc.name]) for arc in word.family.arcs}
+
+
+def arc_sections(text: str, word: str, arcs: Mapping[str, str]) -> dict[str, list[str]]:
+    """The report's lines for each arc of `arcs` (name: what it times), as the script's
+    puts marked them; a section printed twice, a report that ends inside one, or a
+    missing arc fails."""
     sections, twice, ended = sta.sections(text, "arc", "end of arcs")
     if twice:
-        raise WordError(f"{twice[0]}_{word.name}: OpenSTA report printed twice")
+        raise WordError(f"{twice[0]}_{word}: OpenSTA report printed twice")
     if not sections:
-        raise WordError(f"{word.name}: no arc in the OpenSTA report")
+        raise WordError(f"{word}: no arc in the OpenSTA report")
     if not ended:
         last = list(sections)[-1]
-        raise WordError(f"{last}_{word.name}: OpenSTA report ends inside this arc's report")
-    found = {}
-    for arc in word.family.arcs:
-        if arc.name not in sections:
-            raise WordError(f"{arc.name}_{word.name}: no OpenSTA report ({arc.describe()})")
-        found[arc.name] = _arrival(word, arc, sections[arc.name])
-    return found
+        raise WordError(f"{last}_{word}: OpenSTA report ends inside this arc's report")
+    for name, what in arcs.items():
+        if name not in sections:
+            raise WordError(f"{name}_{word}: no OpenSTA report ({what})")
+    return sections
+
+
+def data_arrival(lines: list[str], name: str) -> float:
+    """The one data arrival time of a path's report."""
+    arrivals = [m.group(1) for m in (_ARRIVAL.match(l) for l in lines) if m]
+    if len(arrivals) != 1:
+        raise WordError(f"{name}: {len(arrivals)} data arrival times in the OpenSTA report, expected 1")
+    return float(arrivals[0])
 
 
 def _arrival(word: Word, arc: Arc, lines: list[str]) -> float:
@@ -243,10 +263,7 @@ def _arrival(word: Word, arc: Arc, lines: list[str]) -> float:
                           (end, f"{FAR}/OUT {arc.end_edge} on {word.family.slice}")):
         if sum(1 for l in lines if re.match(pattern, l)) != 1:
             raise WordError(f"{name}: OpenSTA path lacks {what}")
-    arrivals = [m.group(1) for m in (_ARRIVAL.match(l) for l in lines) if m]
-    if len(arrivals) != 1:
-        raise WordError(f"{name}: {len(arrivals)} data arrival times in the OpenSTA report, expected 1")
-    value = float(arrivals[0])
+    value = data_arrival(lines, name)
     if not value > 0:
         raise WordError(f"{name}: OpenSTA arrival {value} ns is not positive")
     return value

@@ -500,5 +500,5 @@ Found in issue 36
      - Slice arcs hold one word's decoder offsets and weakest holders.
      - OpenSTA up to 15.9 % fast (bench word_context, 2026-12-21).
      - high
-     - Open.
+     - Select arcs take the word that their slew names. Gating arcs: open.
      - Rows word_drivers, word_mixed, word_one.

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from alder.char import bench, run, spice
-from alder.char.bench import CellView, Driver, Grid, Hold
+from alder.char.bench import KIT_GRID, CellView, Driver, Grid, Hold
 from alder.char.logic import arcs, moves
 from alder.char.offsets import offsets
 from alder.char.spice import CharError, Corner
@@ -513,7 +513,8 @@ def test_kit_cell_function_comes_from_the_kit_liberty():
 
 def fake_measure(delays: dict[tuple[str, str, str], float] | None = None, ns_per_pf: float = 0.0):
     """A stand-in for the decoder's ngspice run: (output, input, cell_rise or cell_fall) -> ns,
-    0.05 ns where not given, plus `ns_per_pf` times the output's load."""
+    0.05 ns where not given, plus `ns_per_pf` times the output's load; each output's slew
+    0.02 ns and 2 ns per pF of its load."""
     from alder.char import offsets as module
 
     delays = delays or {}
@@ -525,8 +526,9 @@ def fake_measure(delays: dict[tuple[str, str, str], float] | None = None, ns_per
             for pin, function in decoder.functions.items():
                 if function(before) != function(after):
                     kind = "cell_rise" if function(after) else "cell_fall"
-                    found[(tuple(sorted(before.items())), tuple(sorted(after.items())), pin)] = \
-                        delays.get((pin, source, kind), 0.05) + ns_per_pf * loads.get(pin, 0.0)
+                    found[(tuple(sorted(before.items())), tuple(sorted(after.items())), pin)] = (
+                        delays.get((pin, source, kind), 0.05) + ns_per_pf * loads.get(pin, 0.0),
+                        0.02 + 2.0 * loads.get(pin, 0.0))
         return found
 
     return measure
@@ -656,18 +658,54 @@ def sin_swaps_to_s1(move) -> bool:
 
 def test_partners_of_a_select_take_the_decoder_delays_in_the_word(tmp_path, monkeypatch):
     # SIN rises: S1B falls 0.07 ns later, S1 rises 0.18 ns later, so on S1's arc S1B leads
-    # by 0.11 ns; GC rises: S1 falls 0.1 ns later and S1B rises 0.25 ns later, on GC's arc
+    # by 0.11 ns at every slew, with its own slew; GC rises: S1 falls 0.1 ns later and S1B
+    # rises 0.25 ns later, on GC's arc at GC's ramp
     from alder.char import offsets as module
 
     monkeypatch.setattr(module, "measure", fake_measure({
         ("S1B", "SIN", "cell_fall"): 0.07, ("S1", "SIN", "cell_rise"): 0.18,
         ("S1", "GC", "cell_fall"): 0.1, ("S1B", "GC", "cell_rise"): 0.25}))
-    found = offsets(gated_slice_view(), TYP, word_liberty(tmp_path / "word.lib"))
+    found = offsets(gated_slice_view(), TYP, word_liberty(tmp_path / "word.lib"), TWO_POINTS.slews_ns)
     swap = next(m for m in found if sin_swaps_to_s1(m))
-    assert found[swap]["S1"] == 0.0 and found[swap]["S1B"] == pytest.approx(-0.11)
+    # a variant for each slew of SIN, each with a partner map for each slew of the table
+    assert len(found[swap]) == 3 and all(len(variant) == 2 for variant in found[swap])
+    for partners in (p for variant in found[swap] for p in variant):
+        assert set(partners) == {"S0", "S0B", "S1B"}
+        assert partners["S1B"][0] == pytest.approx(-0.11) and partners["S1B"][1] > 0
     gc = next(m for m in found if m.pin == "GC" and m.rise and "S1" in m.group)
-    assert found[gc] == {"S1": pytest.approx(0.1), "S1B": pytest.approx(0.25), "GC": 0.0}
+    assert found[gc] == (({"S1": (pytest.approx(0.1), None), "S1B": (pytest.approx(0.25), None)},) * 2,)
     assert not any(m.pin in ("OP0", "OP1") for m in found)
+
+
+def test_select_partners_follow_the_word_that_the_related_selects_slew_names(tmp_path, monkeypatch):
+    # S1 and S1B each 0.1 ns plus 10 ns per pF: S1B leads S1 by nothing in any word, and
+    # the slews follow the word's load (1 fF of pin and 0.893 fF of wire per slice), so the
+    # table's two slews take the word of one slice (0.0186 ns is under its slew) and a
+    # word between 1 and 2 slices
+    from alder.char import offsets as module
+
+    monkeypatch.setattr(module, "measure", fake_measure({
+        ("S1B", "SIN", "cell_fall"): 0.1, ("S1", "SIN", "cell_rise"): 0.1}, ns_per_pf=10.0))
+    source = word_liberty(tmp_path / "word.lib")
+    found = offsets(gated_slice_view(), TYP, source, (0.0186, 0.0266))
+    swap = next(m for m in found if sin_swaps_to_s1(m))
+    light, heavier = found[swap][0]
+    per_slice = 0.001 + module.WORDS["alder_slice2f0_1"].wire_pf / 8
+    assert light["S1B"] == (pytest.approx(0.0), pytest.approx(0.02 + 2.0 * per_slice, abs=1e-6))
+    assert heavier["S1B"][1] == pytest.approx(0.0266, abs=1e-6)
+    assert heavier["S1B"][0] == pytest.approx(0.0)
+
+
+def test_slews_that_do_not_grow_with_the_word_fail_naming_the_arc(tmp_path, monkeypatch):
+    from alder.char import offsets as module
+
+    def measure(decoder, netlist, corner, loads, slew_ns):
+        return {key: (delay, 0.05) for key, (delay, _) in fake_measure()(decoder, netlist, corner, loads,
+                                                                          slew_ns).items()}
+
+    monkeypatch.setattr(module, "measure", measure)
+    with pytest.raises(CharError, match=r"alder_slice2f0_1 arc S0 .*slew does not grow with the word's slices"):
+        offsets(gated_slice_view(), TYP, word_liberty(tmp_path / "word.lib"))
 
 
 def test_a_move_that_gc_makes_belongs_to_the_gc_arc_alone(tmp_path, decoder_stand_in):
@@ -684,46 +722,73 @@ def test_a_move_that_gc_makes_belongs_to_the_gc_arc_alone(tmp_path, decoder_stan
 
 
 def test_select_loads_in_the_decoder_run_come_from_the_slice_capacitance(tmp_path, monkeypatch):
-    # 8 slices of 1 fF and the wire on each select, GCB open: the force-0 slice has no GCB
+    # 1 to 10 slices of 2 fF and a slice pitch of wire each on every select, GCB open: the
+    # force-0 slice has no GCB; the word of 8 carries the word bench's wire
     from alder.char import offsets as module
     from alder.char.offsets import WORDS
 
-    seen = {}
+    seen = []
 
     def measure(decoder, netlist, corner, loads, slew_ns):
-        seen.update(loads=loads, slew=slew_ns, netlist=netlist)
+        seen.append((loads, slew_ns, netlist))
         return fake_measure()(decoder, netlist, corner, loads, slew_ns)
 
     monkeypatch.setattr(module, "measure", measure)
     offsets(gated_slice_view(), TYP, word_liberty(tmp_path / "word.lib", slice_cap_pf=0.002))
     word = WORDS["alder_slice2f0_1"]
-    assert seen["loads"] == {pin: pytest.approx(8 * 0.002 + word.wire_pf) for pin in ("S0", "S0B", "S1", "S1B")}
-    assert seen["slew"] == 0.0966
-    assert seen["netlist"].name == "alder_gcdec_1.spice"
+    assert word.contexts == (1, 2, 4, 8, 10) and word.input_slews_ns == (0.0186, 0.0966, 0.3294)
+    # every word at each slew of SIN; GC's arc takes the word of 8 at 0.0966 ns among them
+    assert [(loads, slew) for loads, slew, _ in seen] == [
+        ({pin: pytest.approx(n * (0.002 + word.wire_pf / 8)) for pin in ("S0", "S0B", "S1", "S1B")}, slew)
+        for slew in word.input_slews_ns for n in word.contexts]
+    assert seen[3][0]["S1"] == pytest.approx(8 * 0.002 + word.wire_pf)
+    assert all(netlist.name == "alder_gcdec_1.spice" for _, _, netlist in seen)
 
 
 def test_leading_and_trailing_partners_move_their_own_sources_in_the_deck():
     move = next(m for m in moves("S1", SLICE_INPUTS, Expr(SLICE_LEGAL)) if s1_falls_with_gc(m))
     forward = bench.reverse(move)
     plan = bench.plan_arc(gated_slice_view(), "S1", TYP, ONE_POINT,
-                          {move: {"S1": 0.0, "S1B": 0.15, "GC": -0.1}, forward: {"S1": 0.0, "S1B": 0.08, "GC": -0.2}})
+                          {move: (({"S1B": (0.15, None), "GC": (-0.1, None)},),),
+                           forward: (({"S1B": (0.08, 0.12), "GC": (-0.2, None)},),)})
     deck, _ = bench.arc_deck(plan, Path("models"), plan.points())
     copy = next(c for c in plan.copies if c.move == forward)
     lines = deck.splitlines()
-    # S1B rises on the first edge (S1's rise) 0.08 ns late, falls on the second 0.15 ns late
-    assert (f"vu{copy.tag}_s1b u{copy.tag}_s1b 0 pwl(0 {{vdd}} {{t1+8.000000e-11}} {{vdd}} {{t1+8.000000e-11+ramp}} 0 "
-            f"{{t2+1.500000e-10}} 0 {{t2+1.500000e-10+ramp}} {{vdd}})") in lines
-    assert (f"vu{copy.tag}_gc u{copy.tag}_gc 0 pwl(0 {{vdd}} {{t1-2.000000e-10}} {{vdd}} {{t1-2.000000e-10+ramp}} 0 "
-            f"{{t2-1.000000e-10}} 0 {{t2-1.000000e-10+ramp}} {{vdd}})") in lines
+    # S1B rises on the first edge (S1's rise) 0.08 ns late at its own 0.12 ns slew, falls on
+    # the second 0.15 ns late at S1's ramp; each ramp starts so that its middle comes then
+    assert (f"vu{copy.tag}_s1b u{copy.tag}_s1b 0 pwl(0 {{vdd}} {{t1+pa_{copy.tag}_s1b}} {{vdd}} "
+            f"{{t1+pa_{copy.tag}_s1b+pb_{copy.tag}_s1b}} 0 {{t2+pc_{copy.tag}_s1b}} 0 "
+            f"{{t2+pc_{copy.tag}_s1b+pd_{copy.tag}_s1b}} {{vdd}})") in lines
+    ramp = 0.0966 / 0.6
+    starts = plan.starts(copy, 0)
+    assert starts["S1B"] == pytest.approx((0.08 + (ramp - 0.2) / 2, 0.2, 0.15, ramp))
+    assert starts["GC"] == pytest.approx((-0.2, ramp, -0.1, ramp))
+    params = dict(bench._partner_params(plan, 0))
+    assert params[f"pa_{copy.tag}_gc"] == pytest.approx(-0.2e-9)
+    assert f"alterparam pa_{copy.tag}_gc=-2.000000e-10" in lines
     cell = next(line for line in lines if line.startswith(f"x{copy.tag} ")).split()
     assert [cell[1 + SLICE_INPUTS.index(p)] for p in ("S1", "S1B", "GC")] == ["up", f"u{copy.tag}_s1b",
                                                                                f"u{copy.tag}_gc"]
     # the windows open 0.2 ns before each of S1's edges, and the first edge comes that much later
-    assert plan.lead() == pytest.approx(0.2) and plan.lag() == pytest.approx(0.15)
-    ramp, t1, t2, stop = bench.window(plan, plan.points()[0])
+    assert plan.lead() == pytest.approx(0.2)
+    assert plan.lag() == pytest.approx(max(0.15 + ramp, starts["S1B"][0] + 0.2))
+    ramp_, t1, t2, stop = bench.window(plan, plan.points()[0])
     assert t1 - plan.lead() == pytest.approx(bench.START_NS)
     assert f"trig v(up) val=0.6 rise=1 td={t1 - 0.2:.6g}n" in deck
     assert f"trig v(up) val=0.6 fall=1 td={t2 - 0.2:.6g}n" in deck
+
+
+def test_each_variant_of_a_move_runs_a_copy_and_the_slowest_makes_the_table():
+    move = next(m for m in moves("S1", SLICE_INPUTS, Expr(SLICE_LEGAL)) if s1_falls_with_gc(m))
+    forward = bench.reverse(move)
+    early = {"S1B": (0.0, None), "GC": (0.0, None)}
+    late = {"S1B": (0.1, None), "GC": (0.0, None)}
+    plan = bench.plan_arc(gated_slice_view(), "S1", TYP, ONE_POINT,
+                          {move: ((early,), (late,)), forward: ((early,), (late,))})
+    copies = [c for c in plan.copies if c.move == forward]
+    assert [c.variant for c in copies] == [0, 1] and copies[0].tag != copies[1].tag
+    with pytest.raises(CharError, match="its edges have 1 and 2 partner variants"):
+        bench.plan_arc(gated_slice_view(), "S1", TYP, ONE_POINT, {move: ((early,), (late,)), forward: ((early,),)})
 
 
 def test_moves_without_offsets_keep_one_source_and_todays_window():
@@ -872,9 +937,11 @@ def test_decoder_run_moves_one_input_at_a_time_from_the_level_the_last_event_lef
         points = [(float(t.rstrip("n")), v == "{vdd}") for t, v in zip(words[::2], words[1::2])]
         return [v for t, v in points if t <= at_ns][-1]
 
-    # each input sits at the event's start level just before it and at its end level after the ramp
+    # each input sits at the event's start level just before it and at its end level after the
+    # ramp; events come EVENT_NS and two ramps apart
+    period = module.EVENT_NS + 2 * 0.0966 / 0.6
     for k, (before, after) in enumerate(events):
-        t = (k + 1) * module.EVENT_NS
+        t = (k + 1) * period
         assert {pin: level(pin, t - 0.01) for pin in before} == before
         assert {pin: level(pin, t + 0.5) for pin in after} == after
     assert "cs1 s1 0 0.01p" in deck and "cgcb" not in deck and "cs0 " not in deck
@@ -889,14 +956,14 @@ def test_decoder_delays_in_ngspice_put_each_select_one_stage_behind_its_compleme
     found = module.measure(t_gcdec(), netlist, TYP, loads, 0.0966)
 
     def delay(before, after, pin):
-        return found[(tuple(sorted(before.items())), tuple(sorted(after.items())), pin)]
+        return found[(tuple(sorted(before.items())), tuple(sorted(after.items())), pin)][0]
 
     low, sin, gc = {"SIN": False, "GC": False}, {"SIN": True, "GC": False}, {"SIN": True, "GC": True}
     # SIN rising: S1B one NAND2 after SIN, S1 after SINB's inverter and the NOR2
     assert 0.02 < delay(low, sin, "S1B") < delay(low, sin, "S1") < 0.5
     # GC rising: S1 one NOR2 after GC, S1B after GCB's inverter and the NAND2
     assert 0.02 < delay(sin, gc, "S1") < delay(sin, gc, "S1B") < 0.5
-    assert all(0 < value < 1 for value in found.values())
+    assert all(0 < delay < 1 and 0 < slew < 1 for delay, slew in found.values())
 
 
 def force1_slice_view() -> CellView:
@@ -911,16 +978,33 @@ def force1_slice_view() -> CellView:
 
 def test_a_move_that_gc_makes_belongs_to_the_gcb_arc_in_a_force_1_slice(tmp_path, monkeypatch):
     # GC rises: GCB falls 0.04 ns later, S1 falls 0.1 ns later and S1B rises 0.25 ns later,
-    # so on GCB's arc S1 trails by 0.06 ns and S1B by 0.21 ns
+    # so on GCB's arc S1 trails by 0.06 ns and S1B by 0.21 ns, at GCB's ramp
     from alder.char import offsets as module
 
     monkeypatch.setattr(module, "measure", fake_measure({
         ("GCB", "GC", "cell_fall"): 0.04, ("S1", "GC", "cell_fall"): 0.1, ("S1B", "GC", "cell_rise"): 0.25}))
     view = force1_slice_view()
     source = word_liberty(tmp_path / "word.lib", cells_in=("alder_gcdec_1", view.name), slice_inputs=view.inputs)
-    found = offsets(view, TYP, source)
+    found = offsets(view, TYP, source, ONE_POINT.slews_ns)
     gated = next(m for m in found if m.pin == "GCB" and not m.rise and "S1" in m.group)
-    assert found[gated] == {"GCB": 0.0, "S1": pytest.approx(0.06), "S1B": pytest.approx(0.21)}
+    assert found[gated] == (({"S1": (pytest.approx(0.06), None), "S1B": (pytest.approx(0.21), None)},),)
     assert all("GCB" not in m.group for m in found if m.pin in ("S0", "S1"))
     plan = bench.plan_arc(force1_slice_view(), "GCB", TYP, ONE_POINT, found)
     assert {c.move.group for c in plan.copies} == {("S0", "S0B", "GCB"), ("S1", "S1B", "GCB")}
+
+
+@pytest.mark.parametrize("slew, weights", [
+    (0.019, {0: 1.0}), (0.02, {0: 1.0}), (0.0225, {0: 0.75, 1: 0.25}), (0.03, {1: 1.0}), (0.031, {1: 1.0})])
+def test_a_slew_picks_its_neighbouring_words_or_the_nearest_end(slew, weights):
+    from alder.char import offsets as module
+
+    found = module._tied([0.02, 0.03], slew, "arc", "S1")
+    assert found == {k: pytest.approx(w) for k, w in weights.items()}
+
+
+@pytest.mark.parametrize("slews", [[0.02, 0.02], [0.03, 0.02]])
+def test_slews_that_stand_still_or_fall_with_the_word_fail(slews):
+    from alder.char import offsets as module
+
+    with pytest.raises(CharError, match="S1's slew does not grow"):
+        module._tied(slews, 0.025, "arc", "S1")

@@ -79,10 +79,18 @@ def test_deck_gates_force1_slices_with_gcb_and_loads_gcb_only_where_they_are():
     assert "xslice_9 OP0_9 OP1_9 S0 S0B S1 S1B GCB OUT_9 VDD VSS alder_slice2f1_1" in block
     assert "cgcb GCB 0 {wire}" in block
     eight = text.split(".subckt word_f0x8buf1")[1].split(".ends")[0]
-    assert "cgcb" not in eight
+    assert "cgcb" not in eight and "cgc " not in eight
 
 
-@pytest.mark.parametrize("name", ["f0x8buf16", "blocknor4", "onef1"])
+def test_the_slow_gc_word_carries_its_extra_gc_load_in_both_simulators():
+    word = context.WORDS["blockslowgc"]
+    block = context.deck().split(".subckt word_blockslowgc")[1].split(".ends")[0]
+    assert "cgc GC 0 50f" in block and "xgc GC GCI VDD VSS sg13g2_buf_1" in block
+    assert "set_load 0.05 [get_nets GC]" in context.script(word, [ALDER], Path("word.v"))
+    assert "[get_nets GC]" not in context.script(context.WORDS["blocknor4"], [ALDER], Path("word.v"))
+
+
+@pytest.mark.parametrize("name", ["f0x8buf16", "blocknor4", "blockslowgc", "onef1"])
 def test_opensta_delay_runs_from_the_drivers_output(tmp_path, name):
     word = context.WORDS[name]
     found = context.parse_sta(word, context.run_sta(word, [kit(), ALDER], tmp_path))
@@ -127,7 +135,7 @@ def test_case_is_the_largest_optimism_of_its_words_in_either_order(first, second
 def test_report_without_its_end_fails(tmp_path):
     word = context.WORDS["onef1"]
     text = context.run_sta(word, [kit(), ALDER], tmp_path)
-    with pytest.raises(WordError, match="ends before the end of its arcs"):
+    with pytest.raises(WordError, match="report ends inside this arc's report"):
         context.parse_sta(word, text.replace("end of arcs", ""))
 
 

@@ -164,9 +164,10 @@ def decoder_in_the_word() -> dict[tuple[str, str, str], float]:
     view = cells.view(config, CELL, root / "build" / "extracted" / f"{CELL}.spice",
                       [root / "lef" / f"{CELL}.lef"])
     word = module.WORDS[CELL]
-    decoder, loads = module._read(word, view, LIBERTY, "cross-check")
+    decoder, capacitances = module._read(word, view, LIBERTY, "cross-check")
+    loads = module.loads(word, capacitances, word.fanout)
     found = {}
-    for (before, after, pin), delay in module.measure(decoder, netlist, corner, loads, word.slew_ns).items():
+    for (before, after, pin), (delay, _) in module.measure(decoder, netlist, corner, loads, word.slew_ns).items():
         before, after = dict(before), dict(after)
         source = "SIN" if before["SIN"] != after["SIN"] else "GC"
         # SIN moves with GC low; GC moves with SIN high, where S1 and S1B switch

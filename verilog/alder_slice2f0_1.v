@@ -18,9 +18,9 @@ module alder_slice2f0_1 (OUT, OP0, OP1, S0, S0B, S1, S1B, GC);
   specify
     (OP0 +=> OUT) = (0.1792, 0.1626);
     (OP1 +=> OUT) = (0.1807, 0.1634);
-    (S0 +=> OUT) = (0.2493, 0.2682);
-    (S1 +=> OUT) = (0.1474, 0.1808);
-    (GC -=> OUT) = (0.4058, 0.2364);
+    (S0 +=> OUT) = (0.2920, 0.2862);
+    (S1 +=> OUT) = (0.1575, 0.2101);
+    (GC -=> OUT) = (0.4059, 0.2364);
   endspecify
 endmodule
 `endcelldefine

@@ -199,6 +199,7 @@ class Copy:
     tag: str
     move: Move
     switching: dict[str, bool]  # output -> rises on the first edge
+    variant: int = 0            # which of the move's partner variants it runs
 
 
 @dataclass
@@ -217,23 +218,44 @@ class ArcPlan:
     quiet: bool = False
     offsets: dict = field(default_factory=dict)
 
-    def partners(self, copy: Copy) -> dict[str, tuple[float, float]]:
-        """The pins of a copy that do not move with the related pin's edges: each one's
-        offset in ns on the first edge (the move) and on the second (its reverse)."""
-        first = self.offsets.get(copy.move, {})
-        second = self.offsets.get(reverse(copy.move), {})
+    def partners(self, copy: Copy, slew: int) -> dict[str, tuple[float, float | None, float, float | None]]:
+        """The pins of a copy that do not move with the related pin's edges, at the grid's
+        slew `slew`: each one's 50 % crossing in ns after the related pin's and its own slew
+        (None: the related pin's) on the first edge (the move) and on the second (its
+        reverse)."""
+        first = _variant(self.offsets, copy.move, copy.variant, slew)
+        second = _variant(self.offsets, reverse(copy.move), copy.variant, slew)
         found = {}
         for pin in copy.move.group:
-            pair = (first.get(pin, 0.0), second.get(pin, 0.0))
-            if pin != copy.move.pin and pair != (0.0, 0.0):
-                found[pin] = pair
+            if pin == copy.move.pin:
+                continue
+            one = first.get(pin, (0.0, None))
+            two = second.get(pin, (0.0, None))
+            if one != (0.0, None) or two != (0.0, None):
+                found[pin] = (*one, *two)
+        return found
+
+    def starts(self, copy: Copy, slew: int) -> dict[str, tuple[float, float, float, float]]:
+        """Each partner's ramp on the first and on the second edge, as its start in ns after
+        the related pin's ramp starts and its full swing in ns."""
+        ramp = self.grid.slews_ns[slew] / (SLEW_HIGH - SLEW_LOW)
+        found = {}
+        for pin, (one, slew_one, two, slew_two) in self.partners(copy, slew).items():
+            edges = []
+            for offset, own in ((one, slew_one), (two, slew_two)):
+                swing = ramp if own is None else own / (SLEW_HIGH - SLEW_LOW)
+                edges += [offset + (ramp - swing) / 2, swing]
+            found[pin] = tuple(edges)
         return found
 
     def lead(self) -> float:
-        return max([0.0] + [-o for copy in self.copies for pair in self.partners(copy).values() for o in pair])
+        return max([0.0] + [-start for copy in self.copies for slew in range(len(self.grid.slews_ns))
+                            for one, _, two, _ in self.starts(copy, slew).values() for start in (one, two)])
 
     def lag(self) -> float:
-        return max([0.0] + [o for copy in self.copies for pair in self.partners(copy).values() for o in pair])
+        return max([0.0] + [start + swing for copy in self.copies for slew in range(len(self.grid.slews_ns))
+                            for a, b, c, d in self.starts(copy, slew).values()
+                            for start, swing in ((a, b), (c, d))])
 
     def label(self) -> str:
         what = "quiet moves of" if self.quiet else "arc"
@@ -250,6 +272,22 @@ class ArcPlan:
 
 def reverse(move: Move) -> Move:
     return Move(move.pin, not move.rise, tuple(move.end.items()), move.group)
+
+
+def _variant(offsets: dict, move: Move, variant: int, slew: int) -> dict:
+    variants = offsets.get(move)
+    if not variants:
+        return {}
+    return variants[variant][slew]
+
+
+def variants(offsets: dict, move: Move) -> int:
+    """How many partner variants a rising move and its reverse run; the two must agree."""
+    counts = {len(offsets.get(m) or ((),)) for m in (move, reverse(move))}
+    if len(counts) != 1:
+        raise CharError(f"move of {move.pin} from {_state(move.start)}: its edges have "
+                        f"{' and '.join(str(c) for c in sorted(counts))} partner variants")
+    return counts.pop()
 
 
 def plan_arc(cell: CellView, pin: str, corner: Corner, grid: Grid, offsets: dict | None = None) -> ArcPlan:
@@ -275,7 +313,8 @@ def plan_arc(cell: CellView, pin: str, corner: Corner, grid: Grid, offsets: dict
         for output, function in cell.outputs.items():
             if function(move.start) != function(move.end):
                 switching[output] = function(move.end)
-        copies.append(Copy(str(j), move, switching))
+        for k in range(variants(offsets or {}, move)):
+            copies.append(Copy(f"{j}v{k}" if k else str(j), move, switching, k))
     return ArcPlan(cell, pin, corner, grid, copies, found, offsets=offsets or {})
 
 
@@ -283,7 +322,8 @@ def plan_quiet(cell: CellView, pin: str, corner: Corner, grid: Grid, offsets: di
     quiet = [move for move in quiet_moves(pin, cell.outputs, cell.inputs, cell.legal) if move.rise]
     if not quiet:
         return None
-    copies = [Copy(f"q{j}", move, {}) for j, move in enumerate(quiet)]
+    copies = [Copy(f"q{j}v{k}" if k else f"q{j}", move, {}, k) for j, move in enumerate(quiet)
+              for k in range(variants(offsets or {}, move))]
     return ArcPlan(cell, pin, corner, grid, copies, [], quiet=True, offsets=offsets or {})
 
 
@@ -353,14 +393,16 @@ def arc_deck(plan: ArcPlan, models: Path, points: list[Point]) -> tuple[str, lis
     out.append("* the related pin and the pins that move with it: rise at t1, fall at t2")
     out.append("vup up 0 pwl(0 0 {t1} 0 {t1+ramp} {vdd} {t2} {vdd} {t2+ramp} 0)")
     out.append("vdn dn 0 pwl(0 {vdd} {t1} {vdd} {t1+ramp} 0 {t2} 0 {t2+ramp} {vdd})")
-    moved = [(copy, pin, pair) for copy in plan.copies for pin, pair in plan.partners(copy).items()]
+    moved = [(copy, pin) for copy in plan.copies for pin in plan.starts(copy, 0)]
     if moved:
-        out.append("* partners as the word's decoder drives them: offsets in s after the related pin's edges")
-    for copy, pin, (first, second) in moved:
+        out.append("* partners as the word's decoder drives them: each ramp's start after the related pin's "
+                   "and its swing, in s, set anew at each slew")
+        out.append(".param " + " ".join(f"{name}={value:.6e}" for name, value in _partner_params(plan, 0)))
+    for copy, pin in moved:
         low, high = ("{vdd}", "0") if copy.move.start[pin] else ("0", "{vdd}")
-        one, two = f"{first * 1e-9:+.6e}", f"{second * 1e-9:+.6e}"
-        out.append(f"vu{copy.tag}_{pin} u{copy.tag}_{pin} 0 pwl(0 {low} {{t1{one}}} {low} {{t1{one}+ramp}} {high} "
-                   f"{{t2{two}}} {high} {{t2{two}+ramp}} {low})".lower())
+        a, b, c, d = (f"p{k}_{copy.tag}_{pin}".lower() for k in "abcd")
+        out.append(f"vu{copy.tag}_{pin} u{copy.tag}_{pin} 0 pwl(0 {low} {{t1+{a}}} {low} {{t1+{a}+{b}}} {high} "
+                   f"{{t2+{c}}} {high} {{t2+{c}+{d}}} {low})".lower())
     held = cell.held(plan.pin)
     drivers = {}
     if held:
@@ -377,7 +419,7 @@ def arc_deck(plan: ArcPlan, models: Path, points: list[Point]) -> tuple[str, lis
         out.append("vdrv drv 0 {vdd}")
     for copy in plan.copies:
         moving = {pin: ("up" if not copy.move.start[pin] else "dn") for pin in copy.move.group}
-        moving.update({pin: f"u{copy.tag}_{pin}".lower() for pin in plan.partners(copy)})
+        moving.update({pin: f"u{copy.tag}_{pin}".lower() for pin in plan.starts(copy, 0)})
         nodes = _connect(cell, copy.move, copy.tag, moving, {pin: f"h{copy.tag}_{pin}".lower() for pin in held})
         out.append(f"* {copy.move.pin} rises from {_state(copy.move.start)}")
         out.append(f"x{copy.tag} {' '.join(nodes)} {cell.name}")
@@ -402,6 +444,7 @@ def arc_deck(plan: ArcPlan, models: Path, points: list[Point]) -> tuple[str, lis
         out.append(f"alterparam ramp={ramp:.6g}n")
         out.append(f"alterparam t2={t2:.6g}n")
         out.append(f"alterparam cload={grid.loads_pf[point.load]:g}p")
+        out += [f"alterparam {name}={value:.6e}" for name, value in _partner_params(plan, point.slew)]
         out.append("reset")
         out.append(f"tran {STEP_PS}p {stop:.6g}n 0 {MAX_STEP_PS}p")
         lines, got = _measures(plan, point)
@@ -411,6 +454,14 @@ def arc_deck(plan: ArcPlan, models: Path, points: list[Point]) -> tuple[str, lis
     out.append(".endc")
     out.append(".end")
     return "\n".join(out) + "\n", names
+
+
+def _partner_params(plan: ArcPlan, slew: int) -> list[tuple[str, float]]:
+    found = []
+    for copy in plan.copies:
+        for pin, values in plan.starts(copy, slew).items():
+            found += [(f"p{k}_{copy.tag}_{pin}".lower(), value * 1e-9) for k, value in zip("abcd", values)]
+    return found
 
 
 def _state(state: dict[str, bool]) -> str:
@@ -478,16 +529,19 @@ def _energy(plan: ArcPlan, point: Point, copy: Copy, edge: int, got: dict[str, f
 
 
 def read_arcs(plan: ArcPlan, got: dict[str, float], points: list[Point]) -> list[ArcResult]:
-    """Tables from one arc plan's runs: at each point the slowest move for delay and slew,
-    the mean of the moves for energy (each move's shared by the outputs it switches)."""
+    """Tables from one arc plan's runs: at each point the slowest move and partner variant
+    for delay and slew, the mean of the moves in their first variant for energy (each
+    move's shared by the outputs it switches)."""
     grid = plan.grid
     label = plan.label()
-    copy_of = {copy.move: copy for copy in plan.copies}
+    copies_of: dict[Move, list[Copy]] = {}
+    for copy in plan.copies:
+        copies_of.setdefault(copy.move, []).append(copy)
 
-    def edge_of(move: Move) -> tuple[Copy, int]:
+    def edge_of(move: Move) -> tuple[list[Copy], int]:
         if move.rise:
-            return copy_of[move], 1
-        return copy_of[reverse(move)], 2
+            return copies_of[move], 1
+        return copies_of[reverse(move)], 2
 
     results = []
     for arc in plan.arcs:
@@ -501,12 +555,12 @@ def read_arcs(plan: ArcPlan, got: dict[str, float], points: list[Point]) -> list
             for point in points:
                 delays, slews, energies = {}, {}, []
                 for move in pick:
-                    copy, edge = edge_of(move)
-                    measured = f"{edge}_{key(point, copy)}_{arc.output}".lower()
+                    copies, edge = edge_of(move)
+                    measured = [f"{edge}_{key(point, copy)}_{arc.output}".lower() for copy in copies]
                     side = when(move.side())
-                    delays[side] = got[f"d{measured}"] * 1e9
-                    slews[side] = got[f"t{measured}"] * 1e9
-                    energies.append(_energy(plan, point, copy, edge, got) / len(copy.switching))
+                    delays[side] = max(got[f"d{name}"] for name in measured) * 1e9
+                    slews[side] = max(got[f"t{name}"] for name in measured) * 1e9
+                    energies.append(_energy(plan, point, copies[0], edge, got) / len(copies[0].switching))
                 at = (point.slew, point.load)
                 sides[delay_table][at] = delays
                 sides[slew_table][at] = slews
@@ -522,8 +576,9 @@ def read_quiet(plan: ArcPlan, got: dict[str, float], points: list[Point]) -> Pin
     rise: list[float | None] = [None] * len(plan.grid.slews_ns)
     fall: list[float | None] = [None] * len(plan.grid.slews_ns)
     for point in points:
-        rise[point.slew] = sum(_energy(plan, point, copy, 1, got) for copy in plan.copies) / len(plan.copies)
-        fall[point.slew] = sum(_energy(plan, point, copy, 2, got) for copy in plan.copies) / len(plan.copies)
+        first = [copy for copy in plan.copies if copy.variant == 0]
+        rise[point.slew] = sum(_energy(plan, point, copy, 1, got) for copy in first) / len(first)
+        fall[point.slew] = sum(_energy(plan, point, copy, 2, got) for copy in first) / len(first)
     return PinEnergy(plan.pin, rise, fall)
 
 

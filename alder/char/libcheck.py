@@ -227,7 +227,7 @@ def main(argv: list[str] | None = None) -> int:
         for corner in corners:
             for cell, view in views.items():
                 # the offsets of a cell in a word come from the committed Liberty, as in `make lib`
-                moved = offsets(view, corner, Path(args.committed.format(corner=corner.name)))
+                moved = offsets(view, corner, Path(args.committed.format(corner=corner.name)), KIT_GRID.slews_ns)
                 jobs += jobs_of(view, corner, KIT_GRID, args.work / corner.name / cell, models,
                                 sample=True, static=corner.name == args.static_corner, moved=moved)
         start = time.monotonic()

@@ -157,7 +157,7 @@ def fingerprint(cell: CellView, corner: Corner, grid: Grid, moved: Offsets | Non
     h.update(repr((grid, corner, {o: f.text for o, f in cell.outputs.items()},
                    cell.legal.text if cell.legal else None,
                    cell.ports, cell.area_um2, sorted(cell.drivers.items()))).encode())
-    h.update(repr(sorted((repr(move), sorted(pins.items())) for move, pins in (moved or {}).items())).encode())
+    h.update(repr(sorted((repr(move), variants) for move, variants in (moved or {}).items())).encode())
     for name in cell.driver_cells():
         # a driver that cannot be read stops its arc's run, which names the arc
         try:
@@ -183,7 +183,8 @@ def stale(cell: CellView, corner: Corner, grid: Grid, out: Path, source: str | N
         made = json.loads(stamp.read_text()).get("fingerprint")
     except json.JSONDecodeError:
         return f"{stamp} cannot be read"
-    if made != fingerprint(cell, corner, grid, offsets(cell, corner, source_of(source, corner))):
+    moved = offsets(cell, corner, source_of(source, corner), grid.slews_ns)
+    if made != fingerprint(cell, corner, grid, moved):
         return (f"the fragment {frag} was made from another netlist, function, grid, decoder "
                 f"delay or characteriser than today's")
     return None
@@ -199,7 +200,7 @@ def characterise(views: dict[str, CellView], corners: list[Corner], out: Path, w
             if stale(cell, corner, grid, out, source) is None:
                 print(f"{name} {corner.name}: fragment up to date", file=log)
                 continue
-            moved = offsets(cell, corner, source_of(source, corner))
+            moved = offsets(cell, corner, source_of(source, corner), grid.slews_ns)
             keys[(name, corner.name)] = fingerprint(cell, corner, grid, moved)
             jobs += jobs_of(cell, corner, grid, work / corner.name / name, models, moved=moved)
     results = run_jobs(jobs, workers, log)

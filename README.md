@@ -60,9 +60,9 @@ master, the core area and utilisation, the detailed router's and the antenna che
 violations and the worst setup and hold slack, and fails on any routing or antenna
 violation, on negative slack, and on a figure that it cannot read: sign-off's `routed`
 check runs only the kit's DRC and LVS on `build/block/6_final.gds`, and no antenna
-rules. In `make block` of 2026-12-21 (issue 32, with the block's constraints disabling
+rules. In `make block` of 2026-12-21 (issue 36, with the block's constraints disabling
 the decoder's GC arcs to the selects) the block met its 3.0 ns clock at typ_1p20V_25C
-with 1.234 ns of setup slack and 0.374 ns of hold slack, on 9,253.4 um2 of core at
+with 1.185 ns of setup slack and 0.376 ns of hold slack, on 9,253.4 um2 of core at
 51.9 % utilisation, with no routing or antenna violation.
 
 Liberty is made apart from these, before it is committed:
@@ -99,41 +99,43 @@ sign-off also checks a kit-cell table halfway between its points. The kit refere
 holds sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_1 (whose output rises through three
 series PMOS), sg13g2_mux2_1 and sg13g2_and2_1.
 
-`make lib` of 2026-12-21 (issue 32, after alder_gcdec_1's GCB took an inverter of its
-own), from scratch, on 7 workers, took 11.7 min (695 s of characterisation):
+`make lib` of 2026-12-21 (issue 36, after the slices' select arcs took the word that their
+slew names), from scratch, on 8 workers, took 20.2 min (1,203 s of characterisation):
 
 | cell | corner | simulations | CPU s | longest process (s) |
 |---|---|---|---|---|
-| alder_gcdec_1 | typ_1p20V_25C | 1,058 | 388 | 340 |
-| alder_gcdec_1 | slow_1p08V_125C | 1,129 | 355 | 281 |
-| alder_gcdec_1 | fast_1p32V_m40C | 1,058 | 303 | 266 |
-| alder_mux2f0_1 | typ_1p20V_25C | 692 | 229 | 74 |
-| alder_mux2f0_1 | slow_1p08V_125C | 692 | 259 | 80 |
-| alder_mux2f0_1 | fast_1p32V_m40C | 692 | 188 | 66 |
-| alder_mux2f0_2 | typ_1p20V_25C | 692 | 280 | 94 |
-| alder_mux2f0_2 | slow_1p08V_125C | 692 | 300 | 98 |
-| alder_mux2f0_2 | fast_1p32V_m40C | 692 | 267 | 103 |
-| alder_mux2f1_1 | typ_1p20V_25C | 692 | 264 | 87 |
-| alder_mux2f1_1 | slow_1p08V_125C | 692 | 263 | 87 |
-| alder_mux2f1_1 | fast_1p32V_m40C | 692 | 261 | 91 |
-| alder_slice2f0_1 | typ_1p20V_25C | 694 | 187 | 90 |
-| alder_slice2f0_1 | slow_1p08V_125C | 694 | 168 | 66 |
-| alder_slice2f0_1 | fast_1p32V_m40C | 694 | 187 | 88 |
-| alder_slice2f1_1 | typ_1p20V_25C | 694 | 178 | 81 |
-| alder_slice2f1_1 | slow_1p08V_125C | 694 | 150 | 56 |
-| alder_slice2f1_1 | fast_1p32V_m40C | 694 | 174 | 75 |
+| alder_gcdec_1 | typ_1p20V_25C | 1,058 | 540 | 460 |
+| alder_gcdec_1 | slow_1p08V_125C | 1,129 | 496 | 403 |
+| alder_gcdec_1 | fast_1p32V_m40C | 1,058 | 491 | 426 |
+| alder_mux2f0_1 | typ_1p20V_25C | 692 | 386 | 125 |
+| alder_mux2f0_1 | slow_1p08V_125C | 692 | 341 | 126 |
+| alder_mux2f0_1 | fast_1p32V_m40C | 692 | 289 | 104 |
+| alder_mux2f0_2 | typ_1p20V_25C | 692 | 478 | 160 |
+| alder_mux2f0_2 | slow_1p08V_125C | 692 | 402 | 139 |
+| alder_mux2f0_2 | fast_1p32V_m40C | 692 | 404 | 155 |
+| alder_mux2f1_1 | typ_1p20V_25C | 692 | 404 | 126 |
+| alder_mux2f1_1 | slow_1p08V_125C | 692 | 347 | 103 |
+| alder_mux2f1_1 | fast_1p32V_m40C | 692 | 408 | 142 |
+| alder_slice2f0_1 | typ_1p20V_25C | 946 | 467 | 126 |
+| alder_slice2f0_1 | slow_1p08V_125C | 946 | 413 | 99 |
+| alder_slice2f0_1 | fast_1p32V_m40C | 946 | 505 | 138 |
+| alder_slice2f1_1 | typ_1p20V_25C | 946 | 390 | 110 |
+| alder_slice2f1_1 | slow_1p08V_125C | 946 | 388 | 100 |
+| alder_slice2f1_1 | fast_1p32V_m40C | 946 | 523 | 131 |
 
 A simulation is one copy of the cell through one transient. The eighteen fragments took
-13,637 simulations and 4,402 CPU s, 245 CPU s per cell and corner, within the
-plan's 400. The decoder's longest process is its setup and hold, 896 simulations of its
+15,149 simulations and 7,672 CPU s, 426 CPU s per cell and corner, over the plan's 400.
+The three own-decoder cells, whose decks did not change and whose groups came out equal to
+the committed ones, took 1.3 to 1.7 times the CPU s of the same decks in `make lib` of
+issue 32 on 7 workers; on 8 workers each ngspice run shares this machine's 8 cores with
+seven others. The decoder's longest process is its setup and hold, 896 simulations of its
 own; its count differs between corners because its windows were doubled where its
-outputs had not settled. The slices' select arcs hold only the moves that SIN makes, and
-their gating arcs the moves that GC makes; each of their fragments adds one decoder run
-in ngspice for the partners' edges. The three own-decoder cells, whose netlists did not
-change, came out with groups equal to those that issue 17 committed. A slice that the
-Liberty does not yet hold has no pin capacitance for its select loads: the first pass
-takes the wire alone, the merge writes the slice's capacitance, and a second `make lib`
-characterises the slice again with it.
+outputs had not settled. The slices' select arcs hold only the moves that SIN makes, each
+at three slews of SIN, and their gating arcs the moves that GC makes; each slice's
+fragment adds 15 decoder runs in ngspice for the partners' edges (5 words at 3 slews). A
+slice that the Liberty does not yet hold has no pin capacitance for its select loads: the
+first pass takes the wire alone, the merge writes the slice's capacitance, and a second
+`make lib` characterises the slice again with it.
 
 ### Characterisation in CI
 
@@ -246,20 +248,27 @@ output joins its NMOS and PMOS across the channel and the cell's other nets can 
 only on GatPoly.
 
 The six cells have Liberty at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C
-(`lib/`, from `make lib` of 2026-12-21, issue 32) and Verilog models (`verilog/`). Each slice's function is
-written with its gating pin, GC for alder_slice2f0_1 and GCB for alder_slice2f1_1, so its
-Liberty has gating arcs through MN1 or MP1 beside the S0 and S1 arcs. Those arcs move the
-decoder's other outputs as alder_gcdec_1 drives them in a word of 8 slices
+(`lib/`, from `make lib` of 2026-12-21, issue 36) and Verilog models (`verilog/`). Each
+slice's function is written with its gating pin, GC for alder_slice2f0_1 and GCB for
+alder_slice2f1_1, so its Liberty has gating arcs through MN1 or MP1 beside the S0 and S1
+arcs. Those arcs move the decoder's other outputs as alder_gcdec_1 drives them
 (`alder/char/offsets.py`): each partner's edge comes at the decoder's delay from its SIN
-or GC pin, which the characteriser measures in ngspice on the extracted decoder with each
-output that the slice takes on the word's load (8 slice pins and the Metal2 wire), the
-others open, and both inputs at 0.0966 ns. A move that GC makes belongs to the gating arc
-alone, its selects following GC; the S0 and S1 arcs hold the moves that SIN
-makes. OP0 and OP1 are held by sg13g2_nor4_1 (at 1) and sg13g2_nand4_1 (at 0), the kit's
-weakest drive-1 pull-up and pull-down. The arcs hold in that word alone: with stronger
-operand holders, one slice on the decoder, or the block's word of 10 slices with 2 on GCB,
-OpenSTA is faster than ngspice by more than the specification's 5 % (bench
-`word_context`, below). Sign-off
+or GC pin, which the characteriser measures in ngspice on the extracted decoder in words
+of 1, 2, 4, 8 and 10 slices, each output that the slice takes on that many slice pins and
+a slice pitch of Metal2 per slice, the others open.
+
+| arc | word | partners | SIN or GC |
+|---|---|---|---|
+| S0, S1 (moves that SIN makes) | at each slew of the table, the word whose related select has that slew, between the two nearest | each on its own slew | SIN at 0.0186, 0.0966 and 0.3294 ns, the slowest counting |
+| GC of alder_slice2f0_1, GCB of alder_slice2f1_1 (moves that GC makes) | 8 slices | at the gating pin's ramp | GC at 0.0966 ns |
+
+OpenSTA's slew on a select thus names the word for the select arcs: a word of one slice
+moves its selects against each other otherwise than a word of 8. A move that GC makes
+belongs to the gating arc alone, its selects following GC. OP0 and OP1 are held by
+sg13g2_nor4_1 (at 1) and sg13g2_nand4_1 (at 0), the kit's weakest drive-1 pull-up and
+pull-down. The gating arcs hold in a word of 8 slices on those holders alone: with
+stronger holders, or in the block's word of 10 slices with 2 on GCB, OpenSTA is faster
+than ngspice by more than the specification's 5 % (bench `word_context`, below). Sign-off
 simulates only the slices' OP0 and OP1 arcs, and notes the others as not simulated; the
 word benches below hold them to ngspice.
 
@@ -341,16 +350,16 @@ that GCB settles (its post checks that GCB is within 1 % of its rail before GC a
 fall), and its optimism is spec row word_gcb_max. Both rows hold OpenSTA to at most 5 %
 faster than ngspice.
 
-In `signoff sim signoff/alder.toml word` and `word_gcbmax` of 2026-12-21 (issue 32), at
+In `signoff sim signoff/alder.toml word` and `word_gcbmax` of 2026-12-21 (issue 36), at
 each corner, the gap (|OpenSTA - ngspice| / ngspice, largest arc) and OpenSTA's optimism
 ((ngspice - OpenSTA) / ngspice, largest arc, negative where OpenSTA is slower on every
 arc) were, in %:
 
 | corner | gap, alder8 | gap, alder8f1 | optimism, alder8block | optimism, GCB on 0.3 pF |
 |---|---|---|---|---|
-| typ_1p20V_25C | 7.068 | 8.357 | 1.796 | 0.277 |
-| slow_1p08V_125C | 7.593 | 7.973 | 3.124 | 1.804 |
-| fast_1p32V_m40C | 9.576 | 6.423 | 1.352 | 0.4348 |
+| typ_1p20V_25C | 7.075 | 4.235 | -0.6613 | -1.736 |
+| slow_1p08V_125C | 6.44 | 4.647 | 3.119 | 1.807 |
+| fast_1p32V_m40C | 9.579 | 7.878 | -3.641 | -4.747 |
 
 word_gap is the larger gap of each corner, within its bound of 10 % (review row R12);
 word_gcb_block and word_gcb_max hold the optimism to 5 % (review row R33). The force-0
@@ -367,6 +376,7 @@ A, and SIN and GC from kit buffers fed by 0.1 ns ramps:
 | f0x8buf1, f0x8buf4, f0x8buf16 | 8 alder_slice2f0_1 | sg13g2_buf_1, buf_4, buf_16 | sg13g2_buf_1 |
 | blockbuf1 | 8 alder_slice2f0_1 and 2 alder_slice2f1_1 on GCB, as in the block | sg13g2_buf_1 | sg13g2_buf_1 |
 | blocknor4 | as blockbuf1 | sg13g2_nor4_1 and sg13g2_nand4_1 | sg13g2_buf_2 |
+| blockslowgc | as blockbuf1, with 0.05 pF more on GC, as the block's other GC pins | sg13g2_nor4_1 and sg13g2_nand4_1 | SIN from sg13g2_buf_2, GC from sg13g2_buf_1 |
 | onef0, onef1 | one alder_slice2f0_1, or one alder_slice2f1_1 on GCB | sg13g2_nor4_1 and sg13g2_nand4_1 | sg13g2_buf_2 |
 
 Every slice holds OP0 = 0 and OP1 = 1, except the block's force-1 slices, which hold OP0 =
@@ -375,20 +385,23 @@ SIN rises, 1.5 ns apart. Each delay runs from the word's SIN or GC net to the sl
 that the edge moves. The post, `python3 -m alder.context post`, times each word with
 OpenSTA on the committed and the kit's Liberty, from the buffer's output, with the
 decoder's GC arcs to the selects disabled, and prints OpenSTA's optimism per arc and word.
-Rows word_drivers (the four words on buffers), word_mixed (blocknor4) and word_one (onef0
-and onef1) hold the largest optimism of their words to 5 %. In `signoff sim
-signoff/alder.toml word_context` of 2026-12-21 (issue 36) each row failed at every
-corner, in %:
+Rows word_drivers (the four words on buffers), word_mixed (blocknor4 and blockslowgc) and
+word_one (onef0 and onef1) hold the largest optimism of their words to 5 %. In `signoff sim
+signoff/alder.toml word_context` of 2026-12-21 (issue 36), on the Liberty of `make lib` of
+the same day, the rows gave, in %:
 
 | corner | word_drivers | word_mixed | word_one |
 |---|---|---|---|
-| typ_1p20V_25C | 15.07 | 11.47 | 8.944 |
-| slow_1p08V_125C | 15.94 | 10.87 | 7.937 |
-| fast_1p32V_m40C | 10.91 | 12.78 | 8.96 |
+| typ_1p20V_25C | 15.07 | 17.42 | 2.831 |
+| slow_1p08V_125C | 15.95 | 19.39 | 3.439 |
+| fast_1p32V_m40C | 10.91 | 14.13 | 0.2201 |
 
-The largest arcs are GC rising to a force-0 OUT on sg13g2_buf_16 holders (word_drivers),
-GC falling to a force-1 OUT (word_mixed), and SIN rising with OP1 at 1 (word_one). The
-three rows are in `signoff/pending` (review row R34).
+word_one is met. word_drivers and word_mixed fail at every corner, through the gating arcs
+alone: the largest arcs are GC rising to a force-0 OUT on sg13g2_buf_16 holders
+(word_drivers) and in blockslowgc (word_mixed), where MN1 fights the operand's holder
+through a transmission gate that the decoder turns off later than the arc holds; in
+blocknor4 the largest is GC falling to a force-1 OUT, whose selects carry 10 slices to
+GCB's 2. Both rows are in `signoff/pending` (review row R34).
 
 The force-1 words' far OUT took, in ps (ngspice, the same runs):
 
@@ -420,7 +433,7 @@ and the decoder, per bit of a word of 8 slices with its share of one alder_gcdec
 writer (`alder/views/datasheet.py`) keeps, by cell, what each datasheet says beyond the
 Liberty and LEF and the kit cells it is set against, so a newly drawn cell needs a row
 there. The kit's cells in series are timed by OpenSTA on a netlist of those cells. The
-datasheets of `make datasheets` of 2026-12-21 (issue 32) are made from the Liberty of `make
+datasheets of `make datasheets` of 2026-12-21 (issue 36) are made from the Liberty of `make
 lib` of the same day.
 
 `doc/design_review.rst` is the review table: each finding of the design reviews, with its
