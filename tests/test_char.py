@@ -1008,3 +1008,16 @@ def test_slews_that_stand_still_or_fall_with_the_word_fail(slews):
 
     with pytest.raises(CharError, match="S1's slew does not grow"):
         module._tied(slews, 0.025, "arc", "S1")
+
+
+def test_a_partner_at_the_related_pins_edge_at_one_slew_keeps_its_own_source_at_every_slew():
+    move = next(m for m in moves("S1", SLICE_INPUTS, Expr(SLICE_LEGAL)) if s1_falls_with_gc(m))
+    forward = bench.reverse(move)
+    level = {"S1B": (0.0, None), "GC": (0.0, None)}
+    later = {"S1B": (0.05, None), "GC": (0.0, None)}
+    plan = bench.plan_arc(gated_slice_view(), "S1", TYP, TWO_POINTS,
+                          {move: ((level, later),), forward: ((level, later),)})
+    copy = next(c for c in plan.copies if c.move == forward)
+    assert set(plan.starts(copy, 0)) == set(plan.starts(copy, 1)) == {"S1B", "GC"}
+    deck, _ = bench.arc_deck(plan, Path("models"), plan.points())
+    assert f"vu{copy.tag}_s1b " in deck and f"alterparam pa_{copy.tag}_s1b=5.000000e-11" in deck

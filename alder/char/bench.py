@@ -225,15 +225,8 @@ class ArcPlan:
         reverse)."""
         first = _variant(self.offsets, copy.move, copy.variant, slew)
         second = _variant(self.offsets, reverse(copy.move), copy.variant, slew)
-        found = {}
-        for pin in copy.move.group:
-            if pin == copy.move.pin:
-                continue
-            one = first.get(pin, (0.0, None))
-            two = second.get(pin, (0.0, None))
-            if one != (0.0, None) or two != (0.0, None):
-                found[pin] = (*one, *two)
-        return found
+        return {pin: (*first.get(pin, (0.0, None)), *second.get(pin, (0.0, None)))
+                for pin in copy.move.group if pin != copy.move.pin and (pin in first or pin in second)}
 
     def starts(self, copy: Copy, slew: int) -> dict[str, tuple[float, float, float, float]]:
         """Each partner's ramp on the first and on the second edge, as its start in ns after

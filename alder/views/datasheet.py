@@ -68,9 +68,10 @@ SELECT_ARCS = ("The S0 and S1 arcs are made for the moves that alder_gcdec_1 giv
                "SIN at 0.0186, 0.0966 and 0.3294 ns, the slowest counting; they are not given here. A "
                "word's SIN → OUT is the decoder's SIN arc to a select followed by the slice's select arc. "
                "The gating arc holds the selects' lag behind GC in a word of 8 slices. The select and "
-               "gating arcs are made with OP0 and OP1 on sg13g2_nor4_1 and sg13g2_nand4_1; with "
-               "stronger holders, or in the block's word of 10 slices, OpenSTA is faster than ngspice "
-               "from GC by more than the specification's 5 % (README, bench word_context).")
+               "gating arcs are made with OP0 and OP1 on sg13g2_nor4_1 and sg13g2_nand4_1. From GC, "
+               "OpenSTA is faster than ngspice by more than the specification's 5 % in a force-0 "
+               "slice with stronger holders or a slower GC, and in a force-1 slice in the block's word "
+               "of 10 slices with 2 on GCB (README, bench word_context).")
 DECODER_ARCS = ("A move's energy is shared among the outputs that it switches: a toggle of SIN costs the "
                 "sum of its four rows, one of GC the sum over the select, its complement and GCB. A word "
                 "is timed with the arcs from GC to the selects disabled, since a slice's GC arc holds the "

@@ -162,23 +162,25 @@ lacks, and a recorded side state that is no move of the fresh run each stop it.
 
 ### CI budget
 
-The specification gives CI 60 minutes on two cores. A clean clone of main at f349171
-(issue 32), run on 2026-12-21 with `.ci/run` pinned to two cores (`taskset -c 0,1`), an
-empty HOME and CI=true, passed in 1,951 s (32.5 min) with six cells drawn:
+The specification gives CI 60 minutes on two cores. A clean clone of main at cca4c4e
+(issue 36), run on 2026-12-21 with `.ci/run` pinned to two cores (`taskset -c 0,1`), an
+empty HOME and CI=true, passed in 2,986 s (49.8 min) with six cells drawn:
 
 | step | six cells (s) |
 |---|---|
 | apt, tools | 0 |
-| pip | 12 |
-| make | 91 |
-| make libcheck | 226 |
-| make block | 216 |
-| make test | 1,407 |
-| in all | 1,951 |
+| pip | 13 |
+| make | 93 |
+| make libcheck | 411 |
+| make block | 299 |
+| make test | 2,170 |
+| in all | 2,986 |
 
-In `make test`, pytest took 178 s. Inside the library's sign-off the checks run side by
-side; their own times add up to 2,508 s: faults 704, arcs 491, spec 481, logic 414,
-abutment 216, routed 120, drc 64 and 18 for the rest. The four cells still to be drawn
+In `make test`, pytest took 227 s. Inside the library's sign-off the checks run side by
+side; their own times add up to 3,820 s: faults 1,057, spec 844, arcs 734, logic 511,
+routed 240, abutment 212, drc 201 and 21 for the rest. Against the run of issue 32,
+`make libcheck` runs each slice's select arcs at three slews of SIN, and spec runs the
+bench word_context at every corner. The four cells still to be drawn
 add to each per-cell check and to the spec rows of their benches; alder_mux4f0_1, with
 seven inputs, weighs most on logic and arcs. `make -j1 -B gds` draws the six cells in
 106 s on one core (2026-12-21): alder_mux2f1_1 76.8 s,
@@ -266,9 +268,10 @@ OpenSTA's slew on a select thus names the word for the select arcs: a word of on
 moves its selects against each other otherwise than a word of 8. A move that GC makes
 belongs to the gating arc alone, its selects following GC. OP0 and OP1 are held by
 sg13g2_nor4_1 (at 1) and sg13g2_nand4_1 (at 0), the kit's weakest drive-1 pull-up and
-pull-down. The gating arcs hold in a word of 8 slices on those holders alone: with
-stronger holders, or in the block's word of 10 slices with 2 on GCB, OpenSTA is faster
-than ngspice by more than the specification's 5 % (bench `word_context`, below). Sign-off
+pull-down. The gating arcs hold in a word of 8 slices on those holders alone: OpenSTA is
+faster than ngspice by more than the specification's 5 % from GC in a force-0 slice with
+stronger holders or a slower GC, and in a force-1 slice in the block's word of 10 slices
+with 2 on GCB (bench `word_context`, below). Sign-off
 simulates only the slices' OP0 and OP1 arcs, and notes the others as not simulated; the
 word benches below hold them to ngspice.
 

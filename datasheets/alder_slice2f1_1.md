@@ -56,7 +56,7 @@ The kit columns are OpenSTA's path through sg13g2_mux2_1 + sg13g2_or2_1 in serie
 | OP1 → OUT | sg13g2_mux2_1 A1 → X, sg13g2_or2_1 A → X |
 | GCB → OUT | sg13g2_or2_1 B → X |
 
-OP0 and OP1 reach N1 through a transmission gate, so an operand's driver charges N1 when the operand toggles: that energy is in the pins' capacitance above (charge over swing), not in the cell's energy. On a toggle of SIN or of the selects, and of GC in a force-0 cell, the operand drivers also charge N1 through the transmission gate that opens, which neither the pins' capacitance nor the cell's energy holds, so those rows understate the toggle against the kit's. The S0 and S1 arcs are made for the moves that alder_gcdec_1 gives the selects in words of 1 to 10 slices: at each slew of the table, the word whose select has that slew, with SIN at 0.0186, 0.0966 and 0.3294 ns, the slowest counting; they are not given here. A word's SIN → OUT is the decoder's SIN arc to a select followed by the slice's select arc. The gating arc holds the selects' lag behind GC in a word of 8 slices. The select and gating arcs are made with OP0 and OP1 on sg13g2_nor4_1 and sg13g2_nand4_1; with stronger holders, or in the block's word of 10 slices, OpenSTA is faster than ngspice from GC by more than the specification's 5 % (README, bench word_context).
+OP0 and OP1 reach N1 through a transmission gate, so an operand's driver charges N1 when the operand toggles: that energy is in the pins' capacitance above (charge over swing), not in the cell's energy. On a toggle of SIN or of the selects, and of GC in a force-0 cell, the operand drivers also charge N1 through the transmission gate that opens, which neither the pins' capacitance nor the cell's energy holds, so those rows understate the toggle against the kit's. The S0 and S1 arcs are made for the moves that alder_gcdec_1 gives the selects in words of 1 to 10 slices: at each slew of the table, the word whose select has that slew, with SIN at 0.0186, 0.0966 and 0.3294 ns, the slowest counting; they are not given here. A word's SIN → OUT is the decoder's SIN arc to a select followed by the slice's select arc. The gating arc holds the selects' lag behind GC in a word of 8 slices. The select and gating arcs are made with OP0 and OP1 on sg13g2_nor4_1 and sg13g2_nand4_1. From GC, OpenSTA is faster than ngspice by more than the specification's 5 % in a force-0 slice with stronger holders or a slower GC, and in a force-1 slice in the block's word of 10 slices with 2 on GCB (README, bench word_context).
 
 ## Leakage
 
