@@ -4,9 +4,9 @@ Design review
 Each finding of the design review of the architecture (one round, R1 to R11), of the
 second review of the plan (issue 5, cases 1 to 3), of the second project review (R12 to
 R16), of the reading of the whole project in issue 15 (R17 to R19) and of the work on the
-decoder in issues 16 (R20), 32 (R33) and 36 (R34), with the case that fails, its severity, the fix or the reason
-for none, and the test or run that covers it. Runs are named by their command and date;
-a figure comes from that run.
+decoder in issues 16 (R20), 32 (R33), 36 (R34) and 39 (R35), with the case that fails, its
+severity, the fix or the reason for none, and the test or run that covers it. Runs are
+named by their command and date; a figure comes from that run.
 
 Severity: *high*, a cell, a view or a study figure can be wrong while every check
 passes; *medium*, a step fails loudly or costs more than its budget; *low*, the plan or
@@ -502,3 +502,23 @@ Found in issue 36
      - high
      - Select arcs take the word that their slew names. Gating arcs: open.
      - Rows word_drivers, word_mixed, word_one.
+
+Found in issue 39
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 22 6 22 25
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R35
+     - Select arcs kept the 10-slice word's offsets in wider words.
+     - 32 slices: OpenSTA 7.4 to 11.9 % fast (bench word_context, 2026-12-22).
+     - high
+     - Open.
+     - Row word_wide.

@@ -14,17 +14,22 @@ ALDER = ROOT / "tests" / "cases" / "word" / "alder_word.lib"
 CORNER = "typ_1p20V_25C"
 
 # the hand-written cases from the driver's output: the slice's GC arc alone for GC, the
-# decoder's S1 arc and the slice's S1 arc for SIN, the decoder's GCB arc and the slice's GCB
-# arc for GC in a force-1 slice, in ns
+# decoder's S1 arc and the slice's S1 arc for SIN where OUT follows SIN's edge, the decoder's
+# S0 arc and the slice's S0 arc where OUT takes the other edge, the decoder's GCB arc and the
+# slice's GCB arc for GC in a force-1 slice, in ns
 EXPECTED = {
     "gc_rise_f0_fall": 0.25,
     "gc_fall_f0_rise": 0.3,
     "sin_fall_f0_fall": 0.15 + 0.18,
     "sin_rise_f0_rise": 0.14 + 0.2,
+    "sin_fall_f0_rise": 0.1 + 0.21,
+    "sin_rise_f0_fall": 0.08 + 0.19,
     "gc_rise_f1_rise": 0.05 + 0.16,
     "gc_fall_f1_fall": 0.05 + 0.27,
     "sin_fall_f1_fall": 0.15 + 0.19,
     "sin_rise_f1_rise": 0.14 + 0.21,
+    "sin_fall_f1_rise": 0.1 + 0.22,
+    "sin_rise_f1_fall": 0.08 + 0.2,
 }
 
 
@@ -61,11 +66,28 @@ def test_force0_word_moves_every_out_on_each_edge():
     assert all(word.bits(arc) == list(range(1, 9)) for arc in word.arcs())
 
 
-def test_block_words_force1_slices_move_on_gc_alone():
+def test_block_words_force1_slices_take_the_other_edge_from_sin():
     word = context.WORDS["blocknor4"]
     force1 = [arc for arc in word.arcs() if arc.force == 1]
-    assert [arc.name for arc in force1] == ["gc_rise_f1_rise", "gc_fall_f1_fall"]
+    assert [arc.name for arc in force1] == ["gc_rise_f1_rise", "gc_fall_f1_fall", "sin_fall_f1_rise",
+                                            "sin_rise_f1_fall"]
     assert all(word.bits(arc) == [9, 10] for arc in force1)
+
+
+def test_wide_word_holds_gc_and_moves_every_other_out_each_way():
+    word = context.WORDS["f0x32nor4"]
+    assert [arc.name for arc in word.arcs()] == ["sin_fall_f0_fall", "sin_fall_f0_rise", "sin_rise_f0_rise",
+                                                 "sin_rise_f0_fall"]
+    assert word.bits(word.arcs()[0]) == list(range(2, 33, 2))
+    assert word.bits(word.arcs()[1]) == list(range(1, 33, 2))
+    wide = context.deck().split(".subckt word_f0x32nor4")[1].split(".ends")[0]
+    assert "xgc GC VSS VDD VSS sg13g2_buf_2" in wide
+    assert "cS0 S0 0 28f" in wide and "cgcb" not in wide
+    assert "xslice_32 " in wide and "xslice_33 " not in wide
+    text = context.script(word, [ALDER], Path("word.v"))
+    assert "set_load 0.028 [get_nets {S0 S0B S1 S1B}]" in text
+    assert "GCI" not in text.split("set_input_transition")[0] and "-rise_from [get_ports GCI]" not in text
+    assert "sg13g2_buf_2 drive_gc (.A(1'b0), .X(GC));" in context.verilog(word)
 
 
 def test_one_force1_slice_holding_op1_at_1_has_no_gc_arc():
@@ -77,7 +99,7 @@ def test_deck_gates_force1_slices_with_gcb_and_loads_gcb_only_where_they_are():
     text = context.deck()
     block = text.split(".subckt word_blocknor4")[1].split(".ends")[0]
     assert "xslice_9 OP0_9 OP1_9 S0 S0B S1 S1B GCB OUT_9 VDD VSS alder_slice2f1_1" in block
-    assert "cgcb GCB 0 {wire}" in block
+    assert "cgcb GCB 0 7f" in block
     eight = text.split(".subckt word_f0x8buf1")[1].split(".ends")[0]
     assert "cgcb" not in eight and "cgc " not in eight
 
@@ -90,7 +112,7 @@ def test_the_slow_gc_word_carries_its_extra_gc_load_in_both_simulators():
     assert "[get_nets GC]" not in context.script(context.WORDS["blocknor4"], [ALDER], Path("word.v"))
 
 
-@pytest.mark.parametrize("name", ["f0x8buf16", "blocknor4", "blockslowgc", "onef1"])
+@pytest.mark.parametrize("name", ["f0x8buf16", "blocknor4", "blockslowgc", "onef1", "f0x32nor4"])
 def test_opensta_delay_runs_from_the_drivers_output(tmp_path, name):
     word = context.WORDS[name]
     found = context.parse_sta(word, context.run_sta(word, [kit(), ALDER], tmp_path))

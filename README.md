@@ -371,8 +371,8 @@ word's delay against the kit's mux2_1 and and2_1 is over its budget and in
 
 `benches/word_context.sp` (written by `python3 -m alder.context deck`) runs words that
 the characterisation does not build, each with its own alder_gcdec_1, 7 fF on each select
-and on GCB where force-1 slices take it, every OUT into sg13g2_xor2_1 A and sg13g2_and2_1
-A, and SIN and GC from kit buffers fed by 0.1 ns ramps:
+and on GCB where force-1 slices take it (28 fF in the word of 32), every OUT into
+sg13g2_xor2_1 A and sg13g2_and2_1 A, and SIN and GC from kit buffers fed by 0.1 ns ramps:
 
 | word | slices | operands held by | SIN and GC from |
 |---|---|---|---|
@@ -381,15 +381,18 @@ A, and SIN and GC from kit buffers fed by 0.1 ns ramps:
 | blocknor4 | as blockbuf1 | sg13g2_nor4_1 and sg13g2_nand4_1 | sg13g2_buf_2 |
 | blockslowgc | as blockbuf1, with 0.05 pF more on GC, as the block's other GC pins | sg13g2_nor4_1 and sg13g2_nand4_1 | SIN from sg13g2_buf_2, GC from sg13g2_buf_1 |
 | onef0, onef1 | one alder_slice2f0_1, or one alder_slice2f1_1 on GCB | sg13g2_nor4_1 and sg13g2_nand4_1 | sg13g2_buf_2 |
+| f0x32nor4 | 32 alder_slice2f0_1 | sg13g2_nor4_1 and sg13g2_nand4_1 | SIN from sg13g2_buf_2; GC at 0 |
 
-Every slice holds OP0 = 0 and OP1 = 1, except the block's force-1 slices, which hold OP0 =
-1 and OP1 = 0. The bench starts at SIN = 1 and GC = 0; GC rises, GC falls, SIN falls and
-SIN rises, 1.5 ns apart. Each delay runs from the word's SIN or GC net to the slowest OUT
+Every slice holds OP0 = 0 and OP1 = 1, except the block's force-1 slices and every other
+slice of f0x32nor4, from the first, which hold OP0 = 1 and OP1 = 0. The bench starts at
+SIN = 1 and GC = 0; GC rises, GC falls, SIN falls and SIN rises, 1.5 ns apart; in
+f0x32nor4 GC stays at 0. Each delay runs from the word's SIN or GC net to the slowest OUT
 that the edge moves. The post, `python3 -m alder.context post`, times each word with
 OpenSTA on the committed and the kit's Liberty, from the buffer's output, with the
 decoder's GC arcs to the selects disabled, and prints OpenSTA's optimism per arc and word.
-Rows word_drivers (the four words on buffers), word_mixed (blocknor4 and blockslowgc) and
-word_one (onef0 and onef1) hold the largest optimism of their words to 5 %. In `signoff sim
+Rows word_drivers (the four words on buffers), word_mixed (blocknor4 and blockslowgc),
+word_one (onef0 and onef1) and word_wide (f0x32nor4) hold the largest optimism of their
+words to 5 %. In `signoff sim
 signoff/alder.toml word_context` of 2026-12-21 (issue 36), on the Liberty of `make lib` of
 the same day, the rows gave, in %:
 
