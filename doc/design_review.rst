@@ -4,8 +4,8 @@ Design review
 Each finding of the design review of the architecture (one round, R1 to R11), of the
 second review of the plan (issue 5, cases 1 to 3), of the second project review (R12 to
 R16), of the reading of the whole project in issue 15 (R17 to R19) and of the work on the
-decoder in issues 16 (R20), 32 (R33), 36 (R34) and 39 (R35), with the case that fails, its
-severity, the fix or the reason for none, and the test or run that covers it. Runs are
+decoder in issues 16 (R20), 32 (R33), 36 (R34) and 39 (R35, R36), with the case that fails,
+its severity, the fix or the reason for none, and the test or run that covers it. Runs are
 named by their command and date; a figure comes from that run.
 
 Severity: *high*, a cell, a view or a study figure can be wrong while every check
@@ -522,3 +522,9 @@ Found in issue 39
      - high
      - Open.
      - Row word_wide.
+   * - R36
+     - Pins' Metal1 runs 0.09 um from the cells' sides; a router via there meets a kit decap filled in after routing.
+     - Block on the select-arc mend's Liberty: M1.b, 0.145 um, alder_slice2f0_1 OP1 beside sg13g2_decap_4 (make block, 2026-12-22).
+     - medium
+     - Open: with a 160 nm Metal1 side keepout the generator finds no clean alder_mux2f1_1.
+     - Sign-off's routed check.
