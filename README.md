@@ -409,7 +409,14 @@ through a transmission gate that the decoder turns off later than the arc holds;
 blocknor4 the largest is GC falling to a force-1 OUT, whose selects carry 10 slices to
 GCB's 2. Both rows are in `signoff/pending` (review row R34).
 
-The force-1 words' far OUT took, in ps (ngspice, the same runs):
+word_wide fails too: in `signoff sim signoff/alder.toml word_context` of 2026-12-22 (issue
+39), on the same Liberty, it gave 10.49 % at typ_1p20V_25C, 11.85 % at slow_1p08V_125C and
+7.413 % at fast_1p32V_m40C, on the arcs to a falling OUT (OUT rising is pessimistic). Past
+the slew of the 10-slice word the select arcs keep that word's partner offsets, and the
+decoder moves the selects of 32 slices later against each other. The row is in
+`signoff/pending` (review row R35).
+
+The force-1 words' far OUT took, in ps (ngspice, the word bench's runs of 2026-12-21):
 
 | word | corner | SIN rising | SIN falling | GC rising | GC falling |
 |---|---|---|---|---|---|
