@@ -162,27 +162,26 @@ lacks, and a recorded side state that is no move of the fresh run each stop it.
 
 ### CI budget
 
-The specification gives CI 60 minutes on two cores. A clean clone of main at cca4c4e
-(issue 36), run on 2026-12-21 with `.ci/run` pinned to two cores (`taskset -c 0,1`), an
-empty HOME and CI=true, passed in 2,986 s (49.8 min) with six cells drawn:
+The specification gives CI 60 minutes on two cores. A clean clone of main at 17bc406
+(issue 39), run on 2026-12-22 with `.ci/run` pinned to two cores (`taskset -c 0,1`), an
+empty HOME and CI=true, passed in 1,779 s (29.6 min) with six cells drawn:
 
 | step | six cells (s) |
 |---|---|
 | apt, tools | 0 |
-| pip | 13 |
-| make | 93 |
-| make libcheck | 411 |
-| make block | 299 |
-| make test | 2,170 |
-| in all | 2,986 |
+| pip | 8 |
+| make | 60 |
+| make libcheck | 265 |
+| make block | 158 |
+| make test | 1,288 |
+| in all | 1,779 |
 
-In `make test`, pytest took 227 s. Inside the library's sign-off the checks run side by
-side; their own times add up to 3,820 s: faults 1,057, spec 844, arcs 734, logic 511,
-routed 240, abutment 212, drc 201 and 21 for the rest. Against the run of issue 32,
-`make libcheck` runs each slice's select arcs at three slews of SIN, and spec runs the
-bench word_context at every corner. The four cells still to be drawn
-add to each per-cell check and to the spec rows of their benches; alder_mux4f0_1, with
-seven inputs, weighs most on logic and arcs. `make -j1 -B gds` draws the six cells in
+In `make test`, pytest took 130 s. Inside the library's sign-off the checks run side by
+side; their own times add up to 2,256 s: spec 600, faults 534, arcs 483, logic 274, routed
+208, abutment 105, drc 38 and 14 for the rest. The clone of cca4c4e took 2,986 s on
+2026-12-21 with less work (no word of 32 slices); the difference was not looked into. The
+four cells still to be drawn add to each per-cell check and to the spec rows of their
+benches; alder_mux4f0_1, with seven inputs, weighs most on logic and arcs. `make -j1 -B gds` draws the six cells in
 106 s on one core (2026-12-21): alder_mux2f1_1 76.8 s,
 alder_mux2f0_2 10.9 s, alder_mux2f0_1 9.4 s, alder_gcdec_1 5.4 s, alder_slice2f0_1 2.2 s,
 alder_slice2f1_1 1.6 s.
