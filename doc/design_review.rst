@@ -526,5 +526,5 @@ Found in issue 39
      - Pins' Metal1 runs 0.09 um from the cells' sides; a router via there meets a kit decap filled in after routing.
      - Block on the select-arc mend's Liberty: M1.b, 0.145 um, alder_slice2f0_1 OP1 beside sg13g2_decap_4 (make block, 2026-12-22).
      - medium
-     - Open: with a 160 nm Metal1 side keepout the generator finds no clean alder_mux2f1_1.
+     - Open: a 160 nm side keepout on ports' Metal1 misses Via1_XX; 180 nm widens alder_slice2f0_1.
      - Sign-off's routed check.

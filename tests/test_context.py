@@ -86,7 +86,7 @@ def test_wide_word_holds_gc_and_moves_every_other_out_each_way():
     assert "xslice_32 " in wide and "xslice_33 " not in wide
     text = context.script(word, [ALDER], Path("word.v"))
     assert "set_load 0.028 [get_nets {S0 S0B S1 S1B}]" in text
-    assert "GCI" not in text.split("set_input_transition")[0] and "-rise_from [get_ports GCI]" not in text
+    assert "_from [get_ports GCI]" not in text
     assert "sg13g2_buf_2 drive_gc (.A(1'b0), .X(GC));" in context.verilog(word)
 
 

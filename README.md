@@ -181,8 +181,8 @@ side; their own times add up to 2,256 s: spec 600, faults 534, arcs 483, logic 2
 208, abutment 105, drc 38 and 14 for the rest. The clone of cca4c4e took 2,986 s on
 2026-12-21 with less work (no word of 32 slices); the difference was not looked into. The
 four cells still to be drawn add to each per-cell check and to the spec rows of their
-benches; alder_mux4f0_1, with seven inputs, weighs most on logic and arcs. `make -j1 -B gds` draws the six cells in
-106 s on one core (2026-12-21): alder_mux2f1_1 76.8 s,
+benches; alder_mux4f0_1, with seven inputs, weighs most on logic and arcs. `make -j1 -B
+gds` draws the six cells in 106 s on one core (2026-12-21): alder_mux2f1_1 76.8 s,
 alder_mux2f0_2 10.9 s, alder_mux2f0_1 9.4 s, alder_gcdec_1 5.4 s, alder_slice2f0_1 2.2 s,
 alder_slice2f1_1 1.6 s.
 
@@ -391,9 +391,8 @@ OpenSTA on the committed and the kit's Liberty, from the buffer's output, with t
 decoder's GC arcs to the selects disabled, and prints OpenSTA's optimism per arc and word.
 Rows word_drivers (the four words on buffers), word_mixed (blocknor4 and blockslowgc),
 word_one (onef0 and onef1) and word_wide (f0x32nor4) hold the largest optimism of their
-words to 5 %. In `signoff sim
-signoff/alder.toml word_context` of 2026-12-21 (issue 36), on the Liberty of `make lib` of
-the same day, the rows gave, in %:
+words to 5 %. In `signoff sim signoff/alder.toml word_context` of 2026-12-21 (issue 36),
+on the Liberty of `make lib` of the same day, the rows gave, in %:
 
 | corner | word_drivers | word_mixed | word_one |
 |---|---|---|---|
