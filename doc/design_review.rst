@@ -526,5 +526,5 @@ Found in issue 39
      - Pins' Metal1 runs 0.09 um from the cells' sides; a router via there meets a kit decap filled in after routing.
      - Block on the select-arc mend's Liberty: M1.b, 0.145 um, alder_slice2f0_1 OP1 beside sg13g2_decap_4 (make block, 2026-12-22).
      - medium
-     - Open: a 160 nm side keepout on ports' Metal1 misses Via1_XX; 180 nm widens alder_slice2f0_1.
-     - Sign-off's routed check.
+     - Port Metal1 keeps 0.195 um from the sides (Via1_XX's 0.145 um reach, plus M1.b, less decap_4's 0.13 um inset): router, straps, generator check. Slices mirrored, 11 sites.
+     - tests/test_route.py, test_tech.py, test_device.py; sign-off's routed check.

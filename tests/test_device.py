@@ -159,3 +159,15 @@ def test_placer_refuses_w_under_act_a():
     with pytest.raises((DeviceError, place.PlaceError)) as err:
         place.place(inverter("145n"), [("MN", "MP")])
     assert names(str(err.value), "MN"), err.value
+
+
+@pytest.mark.parametrize("spread", [0, 32])
+def test_port_straps_keep_the_port_keepout(spread):
+    # Y, VDD and VSS are ports; at spread 32 the Activ's own margin (edge_activ) would
+    # leave the right-hand straps 185 nm from the side
+    p = place.place(inverter("300n"), [("MN", "MP")], spread)
+    keep = tech.EDGE_PORT_METAL1_NM
+    straps = [s for row in p.slots.values() for s in row if s.contacted]
+    assert straps
+    for s in straps:
+        assert s.x - device.HALF_CONT >= keep and p.width - s.x - device.HALF_CONT >= keep, (s.net, s.x, p.width)

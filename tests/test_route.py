@@ -7,7 +7,7 @@ import networkx as nx
 import pytest
 
 from alder.draw import route, tech
-from alder.draw.generate import GenerateError, check_contacts
+from alder.draw.generate import GenerateError, check_contacts, check_port_sides
 from alder.draw.layout import CellLayout, Rect
 from alder.draw.route import M1, POLY, RouteError, Router
 
@@ -139,6 +139,71 @@ def test_routed_metal1_keeps_off_the_cell_sides(crossing):
         for layer, r in route.segments(crossing, net):
             if layer == "Metal1":
                 assert keep <= r[0] and r[2] <= WIDTH - keep, (net, r)
+
+
+# port nets off the cell's sides
+
+KEEP = tech.EDGE_PORT_METAL1_NM
+
+
+def test_port_net_keeps_the_port_keepout_and_other_nets_edge_metal1():
+    # node rectangles 175 and 260 nm from the left side, 110 and 195 from the right
+    router = Router(WIDTH, HEIGHT, ports=frozenset({"A"}))
+    for i, port_ok in ((3, False), (4, True), (26, False), (25, True)):
+        el = ("n", M1, i, 20)
+        r = Router.node_rect(M1, i, 20)
+        assert (min(r[0], WIDTH - r[2]) >= KEEP) == port_ok, r
+        assert router.legal(el, "A") == port_ok, (i, "A")
+        assert router.legal(el, "B"), (i, "B")
+
+
+def test_port_pin_bar_keeps_the_port_keepout():
+    # a horizontal pin bar reaches three steps and PIN_HALF each side of its contact
+    router = Router(WIDTH, HEIGHT, ports=frozenset({"A"}))
+    reach = route.PIN_STEPS * route.PITCH + route.PIN_HALF
+    inside = -(-(KEEP + reach) // route.PITCH)
+    assert not router.legal(("p", inside - 1, 20, "h"), "A")
+    assert router.legal(("p", inside, 20, "h"), "A")
+    assert router.legal(("p", inside - 1, 20, "h"), "B")
+
+
+@pytest.mark.parametrize("port", [False, True])
+def test_port_net_detours_clear_of_the_port_keepout(port):
+    # a wall in both layers: the short way round passes 175 nm from the left side
+    router = Router(WIDTH, HEIGHT, ports=frozenset({"A"} if port else ()))
+    for layer in ("Metal1", "GatPoly"):
+        router.fixed(layer, (520, 1500, 1500, 1700), "W")
+    router.route_all([("A", [{(M1, 4, 10)}, {(M1, 4, 30)}], False)])
+    metal = [r for layer, r in route.segments(router, "A") if layer == "Metal1"]
+    least = min(min(r[0], WIDTH - r[2]) for r in metal)
+    if port:
+        assert least >= KEEP, least
+    else:
+        assert tech.ROW.edge_metal1 <= least < KEEP, least
+
+
+def framed(layer: str, x0: int, x1: int) -> CellLayout:
+    cell = CellLayout("t", WIDTH, HEIGHT, ["A", "VDD", "VSS"], {"A": "I", "VDD": "B", "VSS": "B"})
+    cell.add("Metal1", 0, -220, WIDTH, 220, "VSS")
+    cell.add("Metal1", 0, HEIGHT - 220, WIDTH, HEIGHT + 220, "VDD")
+    cell.add("Metal1", 90, 1500, 250, 2000, "N1")
+    cell.add(layer, x0, 1000, x1, 1160, "A")
+    return cell
+
+
+@pytest.mark.parametrize("layer", ["Metal1", "Metal1.pin"])
+@pytest.mark.parametrize("x0, x1, side", [(KEEP - 5, 1000, "left"), (1000, WIDTH - KEEP + 5, "right")])
+def test_port_metal1_inside_the_keepout_is_refused(layer, x0, x1, side):
+    with pytest.raises(GenerateError) as err:
+        check_port_sides(framed(layer, x0, x1))
+    assert names(str(err.value), "A") and names(str(err.value), side), err.value
+
+
+@pytest.mark.parametrize("layer", ["Metal1", "Metal1.pin"])
+@pytest.mark.parametrize("x0, x1", [(KEEP, 1000), (1000, WIDTH - KEEP)])
+def test_port_metal1_at_the_keepout_passes(layer, x0, x1):
+    # the rails and N1, no port, reach further out
+    check_port_sides(framed(layer, x0, x1))
 
 
 # search and its caches

@@ -163,3 +163,51 @@ def test_row_on_grid():
     values = {field.name: getattr(technology.row, field.name) for field in fields(technology.row)}
     off = {name: value for name, value in values.items() if not technology.on_grid(value)}
     assert not off, off
+
+
+# port keepout from the cells' sides
+
+def flow_platform_file(relative: str) -> Path:
+    home = os.environ.get("FLOW_HOME")
+    assert home, "FLOW_HOME is not set; the flow's platform files are read from $FLOW_HOME/platforms"
+    path = Path(home) / "platforms" / tech.KIT / relative
+    assert path.is_file(), f"the flow has no {relative} under $FLOW_HOME/platforms/{tech.KIT}"
+    return path
+
+
+def lef_rects(block: str, layer: str) -> list[tuple[int, int, int, int]]:
+    rects = []
+    for part in re.split(r"^\s*LAYER\s+", block, flags=re.M)[1:]:
+        if part.split()[0] == layer:
+            rects += [tuple(round(float(v) * 1000) for v in m.groups())
+                      for m in re.finditer(r"RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;", part)]
+    return rects
+
+
+def test_filler_metal1_is_the_kits_least_filler_inset():
+    config = flow_platform_file("config.mk").read_text()
+    fillers = re.search(r"^export FILL_CELLS\s*\?=\s*(.+)$", config, re.M).group(1).split()
+    assert "sg13g2_decap_4" in fillers, fillers
+    text = kit_file("libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef").read_text()
+    insets = {}
+    for name in fillers:
+        macro = re.search(rf"^MACRO {name}\s*$(.*?)^END {name}\s*$", text, re.S | re.M).group(1)
+        width = round(float(re.search(r"SIZE\s+(\S+)\s+BY", macro).group(1)) * 1000)
+        inside = [r for r in lef_rects(macro, "Metal1")
+                  if r[1] < tech.ROW.height - tech.ROW.rail_half and r[3] > tech.ROW.rail_half]
+        if inside:
+            insets[name] = min(min(r[0], width - r[2]) for r in inside)
+    assert insets, fillers
+    assert min(insets.values()) == tech.ROW.filler_metal1, insets
+
+
+def test_port_keepout_leaves_m1_b_between_a_pin_via_and_a_filler():
+    text = flow_platform_file("lef/sg13g2_tech.lef").read_text()
+    vias = re.findall(r"^Via\s+(Via1_\w+)\s+DEFAULT\s*$(.*?)^\s*END\s+\1\s*$", text, re.S | re.M)
+    single = {name: block for name, block in vias if "_DC" not in name}
+    assert {"Via1_XX", "Via1_XY", "Via1_YX", "Via1_YY"} <= set(single), sorted(single)
+    reach = max(max(-r[0], r[2]) for block in single.values() for r in lef_rects(block, "Metal1"))
+    assert reach == tech.RULES_NM["V1.a"] // 2 + tech.RULES_NM["V1.c1"]
+    keep = tech.EDGE_PORT_METAL1_NM
+    assert keep - reach + tech.ROW.filler_metal1 == tech.RULES_NM["M1.b"]
+    assert keep > tech.ROW.edge_metal1

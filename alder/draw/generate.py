@@ -155,7 +155,7 @@ def _build(cdl: Cell, family: Family, spread: int) -> CellLayout:
 
     order = list(family.first) + sorted((n for n in nets if n not in family.first),
                                          key=lambda n: (-len(terms[n]), -span(n), n))
-    router = Router(cell.width, cell.height)
+    router = Router(cell.width, cell.height, ports=frozenset(n for n in nets if n in cdl.ports))
     load(router)
     router.route_all([(n, terms[n], n in cdl.ports and not slot_groups.get(n)) for n in order])
 
@@ -170,6 +170,7 @@ def _build(cdl: Cell, family: Family, spread: int) -> CellLayout:
     _devices(cell, placement, diff_area)
     check_connectivity(cell, cdl)
     check_contacts(cell)
+    check_port_sides(cell)
     return cell
 
 
@@ -356,6 +357,26 @@ def check_contacts(cell: CellLayout) -> None:
                 break
             if a != b and route._dist(a, b) < R["Cnt.b"]:
                 raise GenerateError(f"{cell.name}: Conts at {a} and {b} are closer than Cnt.b")
+
+
+def check_port_sides(cell: CellLayout) -> None:
+    """Every Metal1 and Metal1.pin shape of a port, between the rails, keeps
+    tech.EDGE_PORT_METAL1_NM from the cell's left and right sides."""
+    keep = tech.EDGE_PORT_METAL1_NM
+    low, high = ROW.rail_half, cell.height - ROW.rail_half
+    ports = set(cell.ports)
+    for r in cell.rects:
+        if r.layer not in ("Metal1", "Metal1.pin") or r.net not in ports:
+            continue
+        if r.y1 <= low or r.y0 >= high:
+            continue
+        for side, distance in (("left", r.x0), ("right", cell.width - r.x1)):
+            if distance < keep:
+                raise GenerateError(
+                    f"{cell.name}: {r.layer} of port {r.net} at ({r.x0 / 1000:.3f} {r.y0 / 1000:.3f} "
+                    f"{r.x1 / 1000:.3f} {r.y1 / 1000:.3f}) is {distance / 1000:.3f} um from the {side} "
+                    f"side; port Metal1 keeps {keep / 1000:.3f} um, so that a router's Via1 on it "
+                    f"leaves M1.b to a filler laid after routing")
 
 
 def check_connectivity(cell: CellLayout, cdl: Cell) -> None:

@@ -12,7 +12,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from itertools import product
 
-from . import device
+from . import device, tech
 from .device import Band
 from .netlist import Cell, Mos
 from .template import PITCH, ROW, Bands, BandError, bands_for
@@ -218,7 +218,10 @@ def place(cell: Cell, order: list[tuple[str | None, str | None]], spread: int = 
                     end = prev.x + device.gate_to_slot(prev.finger.w, hp, True) + device.SLOT_HALF
                     sx = device.up(end + device.R["Act.b"] + device.SLOT_HALF) + spread * PITCH
                 else:
-                    sx = device.up(ROW.edge_activ + device.SLOT_HALF) + spread * PITCH
+                    first = ROW.edge_activ + device.SLOT_HALF
+                    if p.left in cell.ports:
+                        first = max(first, tech.EDGE_PORT_METAL1_NM + device.HALF_CONT)
+                    sx = device.up(first) + spread * PITCH
                 need = max(need, sx + d_here)
                 plan[row] = ("start", d_here, h, True)
         x = device.up(max(need, device.up(ROW.edge_poly + device.HALF_GATE)))
@@ -240,6 +243,8 @@ def place(cell: Cell, order: list[tuple[str | None, str | None]], spread: int = 
         if last[row] is not None:
             _close_row(slots[row], last[row])
     right = max([s.x + device.SLOT_HALF + ROW.edge_activ for r in "np" for s in slots[r]] +
+                [s.x + device.HALF_CONT + tech.EDGE_PORT_METAL1_NM for r in "np" for s in slots[r]
+                 if s.contacted and s.net in cell.ports] +
                 [x + device.HALF_GATE + ROW.edge_poly for x in xs])
     width = -(-right // ROW.site_w) * ROW.site_w
     placed = [(pn, pp) for pn, pp in cols]

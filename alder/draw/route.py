@@ -147,13 +147,16 @@ class Router:
     even through another net's spacing; then, round by round, the nets in conflict are
     ripped up and laid again while a conflict grows dearer, now and in memory, until no
     two nets are too close.  Fixed shapes (straps, gates, rails, Activ) are never
-    crossed."""
+    crossed.  Metal1 keeps edge_keepout from the cell's left and right sides, and the
+    Metal1 of the nets in `ports` keeps port_keepout."""
 
     width: int
     height: int
     space: Space = field(default_factory=Space)      # fixed shapes: hard
     edge_keepout: dict = field(default_factory=lambda: {"Metal1": tech.ROW.edge_metal1,
                                                          "GatPoly": tech.ROW.edge_poly})
+    ports: frozenset = frozenset()                   # nets whose Metal1 keeps port_keepout
+    port_keepout: int = tech.EDGE_PORT_METAL1_NM
     wires: dict = field(default_factory=dict)        # net -> elements laid
     rounds: int = 60
     _soft: dict = field(default_factory=dict)        # (layer, bx, by) -> [(rect, net, wide)]
@@ -162,6 +165,7 @@ class Router:
     _watch: dict = field(default_factory=dict, repr=False)     # (layer, bx, by) -> elements in _crowds
     _stale: dict = field(default_factory=dict, repr=False)     # element -> nets relaid near it since
     _legal: dict = field(default_factory=dict)      # element -> nets whose fixed shapes forbid it
+    _off_sides: dict = field(default_factory=dict, repr=False)  # element -> Metal1 keeps port_keepout
     _history: dict = field(default_factory=dict)
     _present: float = 0.6
     _grid: Grid = field(init=False, repr=False)
@@ -239,11 +243,23 @@ class Router:
                 found.add(owner)
         return found
 
+    def _port_side_ok(self, layer: str, r, net: str) -> bool:
+        if net not in self.ports or layer != "Metal1":
+            return True
+        return r[0] >= self.port_keepout and r[2] <= self.width - self.port_keepout
+
     def _shape_ok(self, layer: str, r, net: str) -> bool:
         """Against the fixed shapes only."""
-        return self._blockers(layer, r) <= {net}
+        return self._blockers(layer, r) <= {net} and self._port_side_ok(layer, r, net)
 
     def legal(self, el, net: str) -> bool:
+        if net in self.ports:
+            clear = self._off_sides.get(el)
+            if clear is None:
+                clear = self._off_sides[el] = all(self._port_side_ok(layer, r, net)
+                                                   for layer, r in self.element_shapes(el))
+            if not clear:
+                return False
         blockers = self._legal.get(el)
         if blockers is None:
             blockers = set()

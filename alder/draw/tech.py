@@ -87,9 +87,16 @@ class RowTemplate:
     edge_activ: int = 110      # pSD.c less psd_side, and over half of Act.b; kit cells keep 110
     edge_poly: int = 90        # half of Gat.b: kit cells keep GatPoly 105 from their sides
     edge_metal1: int = 90      # half of M1.b: kit cells keep Metal1 105 from their sides
+    filler_metal1: int = 130   # sg13g2_decap_4 keeps Metal1 130 from its sides, decap_8 155
 
 
 ROW = RowTemplate()
+
+# Port Metal1 keeps this far from a cell's left and right sides (rails excepted).  The
+# detailed router may centre a Via1_XX on a pin, whose Metal1 reaches V1.a/2 + V1.c1 across
+# the cell, and the flow's fillers (sg13g2_fill_1/2, sg13g2_decap_4/8) come after routing,
+# so the router never sees them: the via's Metal1 must leave M1.b to a filler's.
+EDGE_PORT_METAL1_NM = RULES_NM["V1.a"] // 2 + RULES_NM["V1.c1"] + RULES_NM["M1.b"] - ROW.filler_metal1
 
 
 class UnknownKit(ValueError):
