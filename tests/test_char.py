@@ -620,13 +620,14 @@ DECODER_FUNCTIONS = {"S0": "!(SIN|GC)", "S0B": "SIN|GC", "S1": "!(!SIN|GC)", "S1
 
 def word_liberty(path: Path, slice_cap_pf: float = 0.001,
                  cells_in: tuple[str, ...] = ("alder_gcdec_1", "alder_slice2f0_1"),
-                 slice_inputs: list[str] = SLICE_INPUTS) -> Path:
-    """A Liberty with the decoder's functions and a slice with pin capacitances only; the
-    slice is the last name of `cells_in`."""
+                 slice_inputs: list[str] = SLICE_INPUTS, max_pf: dict[str, float] | None = None) -> Path:
+    """A Liberty with the decoder's functions and max_capacitance, 0.3 pF where `max_pf`
+    names no other, and a slice with pin capacitances only; the slice is the last name of
+    `cells_in`."""
     decoder = ["  cell (alder_gcdec_1) {"]
     for output, function in {**DECODER_FUNCTIONS, "GCB": "!GC"}.items():
         decoder += [f"    pin ({output}) {{", '      direction : "output";', f'      function : "{function}";',
-                    "    }"]
+                    f"      max_capacitance : {(max_pf or {}).get(output, 0.3)};", "    }"]
     decoder += [f'    pin ({pin}) {{\n      direction : "input";\n      capacitance : 0.005;\n    }}'
                 for pin in ("SIN", "GC")]
     decoder.append("  }")
@@ -722,8 +723,9 @@ def test_a_move_that_gc_makes_belongs_to_the_gc_arc_alone(tmp_path, decoder_stan
 
 
 def test_select_loads_in_the_decoder_run_come_from_the_slice_capacitance(tmp_path, monkeypatch):
-    # 1 to 10 slices of 2 fF and a slice pitch of wire each on every select, GCB open: the
-    # force-0 slice has no GCB; the word of 8 carries the word bench's wire
+    # 1 to 64 slices of 2 fF and a slice pitch of wire each on every select, and the 103
+    # that 0.3 pF admits, GCB open: the force-0 slice has no GCB; the word of 8 carries the
+    # word bench's wire
     from alder.char import offsets as module
     from alder.char.offsets import WORDS
 
@@ -736,13 +738,64 @@ def test_select_loads_in_the_decoder_run_come_from_the_slice_capacitance(tmp_pat
     monkeypatch.setattr(module, "measure", measure)
     offsets(gated_slice_view(), TYP, word_liberty(tmp_path / "word.lib", slice_cap_pf=0.002))
     word = WORDS["alder_slice2f0_1"]
-    assert word.contexts == (1, 2, 4, 8, 10) and word.input_slews_ns == (0.0186, 0.0966, 0.3294)
+    assert word.contexts == (1, 2, 4, 8, 10, 16, 32, 64) and word.input_slews_ns == (0.0186, 0.0966, 0.3294)
+    assert int(0.3 / (0.002 + word.wire_pf / 8)) == 103
     # every word at each slew of SIN; GC's arc takes the word of 8 at 0.0966 ns among them
     assert [(loads, slew) for loads, slew, _ in seen] == [
         ({pin: pytest.approx(n * (0.002 + word.wire_pf / 8)) for pin in ("S0", "S0B", "S1", "S1B")}, slew)
-        for slew in word.input_slews_ns for n in word.contexts]
+        for slew in word.input_slews_ns for n in word.contexts + (103,)]
     assert seen[3][0]["S1"] == pytest.approx(8 * 0.002 + word.wire_pf)
     assert all(netlist.name == "alder_gcdec_1.spice" for _, _, netlist in seen)
+
+
+def decoder_of(tmp_path, max_pf: dict[str, float]):
+    from alder.char import offsets as module
+    from alder.char.offsets import WORDS
+
+    label = "alder_slice2f0_1 arcs"
+    source = word_liberty(tmp_path / "word.lib", max_pf=max_pf)
+    decoder, _ = module._read(WORDS["alder_slice2f0_1"], gated_slice_view(), source, label)
+    return module, WORDS["alder_slice2f0_1"], decoder
+
+
+def test_the_widest_word_is_the_most_slices_that_max_capacitance_admits(tmp_path):
+    # 2 fF a slice and its pitch of wire: 100 slices on S0 need 0.289296 pF
+    module, word, _ = decoder_of(tmp_path, {})
+    assert 100 * (0.002 + word.wire_pf / 8) == pytest.approx(0.289296, abs=1e-6)
+    capacitances = {pin: 0.002 for pin in ("S0", "S0B", "S1", "S1B")}
+    for limit, widest in ((0.28930, 100), (0.28929, 99)):
+        _, _, decoder = decoder_of(tmp_path, {"S0": limit})
+        assert module.contexts(word, decoder, capacitances, "arcs") == (1, 2, 4, 8, 10, 16, 32, 64, widest)
+
+
+@pytest.mark.parametrize("max_pf", [{"S0": 0.2, "S1B": 0.25}, {"S0": 0.25, "S1B": 0.2}])
+def test_the_widest_word_takes_the_tightest_select(tmp_path, max_pf):
+    # 0.2 pF admits 69 slices of 2 fF and their wire, 0.25 pF 86, in either order
+    module, word, decoder = decoder_of(tmp_path, max_pf)
+    capacitances = {pin: 0.002 for pin in ("S0", "S0B", "S1", "S1B")}
+    assert module.contexts(word, decoder, capacitances, "arcs")[-1] == 69
+
+
+def test_a_decoder_without_max_capacitance_stops_the_run(tmp_path, decoder_stand_in):
+    source = word_liberty(tmp_path / "word.lib")
+    text = source.read_text()
+    assert text.count("      max_capacitance : 0.3;") == 5
+    source.write_text(text.replace("      max_capacitance : 0.3;", "", 1))
+    with pytest.raises(CharError, match=r"alder_slice2f0_1 arcs .*pin S0 has no max_capacitance that can be read"):
+        offsets(gated_slice_view(), TYP, source)
+    source.write_text(text.replace("max_capacitance : 0.3;", "max_capacitance : plenty;", 1))
+    with pytest.raises(CharError, match=r"pin S0 has no max_capacitance that can be read"):
+        offsets(gated_slice_view(), TYP, source)
+
+
+def test_a_decoder_that_admits_fewer_slices_than_the_gating_word_stops_the_run(tmp_path, decoder_stand_in):
+    # 2 fF and 0.89 fF of wire a slice: 8 slices need 0.0231 pF, and 0.022 pF admits 7
+    with pytest.raises(CharError, match=r"alder_gcdec_1's max_capacitance on S1 admits 7 slices, fewer than "
+                                        r"the word of 8"):
+        offsets(gated_slice_view(), TYP, word_liberty(tmp_path / "word.lib", slice_cap_pf=0.002,
+                                                       max_pf={"S1": 0.022}))
+    assert offsets(gated_slice_view(), TYP, word_liberty(tmp_path / "word.lib", slice_cap_pf=0.002,
+                                                          max_pf={"S1": 0.0232}))
 
 
 def test_leading_and_trailing_partners_move_their_own_sources_in_the_deck():
@@ -861,8 +914,10 @@ def test_make_lib_characterises_a_slice_again_when_its_merge_moves_the_offsets(t
         name = group.split(")")[0]
         text = "  cell (" + group.rsplit("\n}", 1)[0] + "\n"
         if name == "alder_slice2f0_1":
-            assert text.count("capacitance : 0.00137263;") == 1
-            text = text.replace("capacitance : 0.00137263;", "capacitance : 0.00274526;")
+            today = re.search(r"pin \(S1\) \{\n[^}]*?capacitance : ([0-9.]+);", text)[1]
+            doubled = f"{2 * float(today):.6g}"
+            assert text.count(f"capacitance : {today};") == 1
+            text = text.replace(f"capacitance : {today};", f"capacitance : {doubled};")
         (root / "frag" / TYP.name / f"{name}.lib").write_text(text)
     calls = []
 
@@ -878,7 +933,7 @@ def test_make_lib_characterises_a_slice_again_when_its_merge_moves_the_offsets(t
     monkeypatch.setattr(entry, "characterise", characterise)
     assert entry.main(argv) == 0
     assert calls == [["alder_slice2f0_1"], ["alder_slice2f0_1"]]
-    assert "capacitance : 0.00274526;" in (root / f"alder_{TYP.name}.lib").read_text()
+    assert f"capacitance : {doubled};" in (root / f"alder_{TYP.name}.lib").read_text()
 
 
 def test_make_lib_stops_naming_the_slice_arc_when_its_merge_gives_no_decoder(tmp_path, monkeypatch, capsys,
@@ -938,8 +993,9 @@ def test_decoder_run_moves_one_input_at_a_time_from_the_level_the_last_event_lef
         return [v for t, v in points if t <= at_ns][-1]
 
     # each input sits at the event's start level just before it and at its end level after the
-    # ramp; events come EVENT_NS and two ramps apart
-    period = module.EVENT_NS + 2 * 0.0966 / 0.6
+    # ramp; events come twice the ramp and the settling of 0.01 pF apart
+    period = module.period_ns({"S1": 0.01}, 0.0966)
+    assert period == pytest.approx(2 * (bench.settle_ns(0.01, 1) + 0.0966 / 0.6))
     for k, (before, after) in enumerate(events):
         t = (k + 1) * period
         assert {pin: level(pin, t - 0.01) for pin in before} == before

@@ -2,8 +2,9 @@ from __future__ import annotations
 
 import functools
 import itertools
+import math
 import tempfile
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import liberty
@@ -11,7 +12,8 @@ from ..function import Expr
 from ..liberty import LibertyError
 from ..word import SLEW_NS, SLICES, WIRE_PF
 from . import spice
-from .bench import DELAY_AT, KIT_GRID, MAX_STEP_PS, OPTIONS, SLEW_HIGH, SLEW_LOW, STEP_PS, CellView, subckt
+from .bench import (DELAY_AT, KIT_GRID, MAX_STEP_PS, OPTIONS, SLEW_HIGH, SLEW_LOW, STEP_PS, CellView,
+                    settle_ns, subckt)
 from .logic import Move, moves
 from .spice import CharError, Corner
 
@@ -31,15 +33,16 @@ class Word:
     input names (GC) come straight from the word's input, with no delay.  `gate` is the
     cell's gating pin, GC itself or the decoder's GCB, whose arc holds every move that
     GC makes.  `contexts` are the slice counts of the words that one decoder serves,
-    each with a slice pitch of Metal2 per slice, and `input_slews_ns` the slews of SIN,
-    which a select arc cannot see, from the fastest of the kit's index up."""
+    each with a slice pitch of Metal2 per slice, below the widest word that the
+    decoder's max_capacitance admits, which `contexts()` adds; `input_slews_ns` are the
+    slews of SIN, which a select arc cannot see, from the fastest of the kit's index up."""
 
     decoder: str
     fanout: int
     wire_pf: float
     slew_ns: float
     gate: str
-    contexts: tuple[int, ...] = (1, 2, 4, 8, 10)
+    contexts: tuple[int, ...] = (1, 2, 4, 8, 10, 16, 32, 64)
     input_slews_ns: tuple[float, ...] = (0.0186, 0.0966, 0.3294)
 
 
@@ -60,14 +63,11 @@ class _Decoder:
     name: str
     inputs: list[str]
     functions: dict[str, Expr]
+    max_pf: dict[str, float] = field(default_factory=dict)
 
     def drives(self, vector: dict[str, bool], pins) -> dict[str, bool]:
         return {pin: vector[pin] if pin in self.inputs else self.functions[pin](vector) for pin in pins}
 
-
-# the time between two events of the decoder's run, long enough for every output to settle,
-# and two input ramps more
-EVENT_NS = 2.0
 
 
 def _events(inputs: list[str]) -> list[tuple[dict[str, bool], dict[str, bool]]]:
@@ -83,18 +83,24 @@ def _events(inputs: list[str]) -> list[tuple[dict[str, bool], dict[str, bool]]]:
     return found
 
 
+def period_ns(loads: dict[str, float], slew_ns: float) -> float:
+    """The time between two events of the decoder's run.  The inputs change twice in it,
+    to the event's start levels and then the event, and each change takes its ramp and
+    the settling of the heaviest load."""
+    return 2 * (settle_ns(max(loads.values(), default=0.0), 1) + slew_ns / (SLEW_HIGH - SLEW_LOW))
+
+
 def decoder_deck(decoder: "_Decoder", netlist: Path, corner: Corner, models: Path, loads: dict[str, float],
                  slew_ns: float) -> tuple[str, list[tuple[dict[str, bool], dict[str, bool], str, str]]]:
     """One transient of the extracted decoder, each output on its load in the word, the
-    events of `_events` EVENT_NS and two ramps apart; returns the deck and, for each
-    output that an event switches, the event, the output and the names of its delay and
-    slew measures."""
+    events of `_events` `period_ns` apart; returns the deck and, for each output that an
+    event switches, the event, the output and the names of its delay and slew measures."""
     found = subckt(netlist, decoder.name)
     if found is None:
         raise CharError(f"{decoder.name}: {netlist} has no .subckt {decoder.name}")
     ports = found[0]
     ramp = slew_ns / (SLEW_HIGH - SLEW_LOW)
-    period = EVENT_NS + 2 * ramp
+    period = period_ns(loads, slew_ns)
     events = _events(decoder.inputs)
     out = [spice.header(f"{decoder.name}: delays in the word at {corner.name}", corner, netlist, models), OPTIONS]
     out.append("vdd vdd 0 {vdd}")
@@ -194,11 +200,17 @@ def _read(word: Word, cell: CellView, source: Path, label: str) -> tuple[_Decode
         inputs = [pin for pin, group in pins.items() if liberty.direction(group) == "input"]
         functions = {pin: Expr(liberty.function(group)) for pin, group in pins.items()
                      if liberty.direction(group) == "output" and liberty.function(group)}
+        limits = {}
+        for pin in functions:
+            try:
+                limits[pin] = float(pins[pin].attributes["max_capacitance"])
+            except (KeyError, ValueError):
+                raise CharError(f"{label}: {pins[pin].where} has no max_capacitance that can be read") from None
+        decoder = _Decoder(word.decoder, inputs, functions, limits)
         if cell.name not in found:
             # a cell characterised for the first time: the wire alone, until the merge gives
             # its pins' capacitance and `make lib` characterises it again
-            return _Decoder(word.decoder, inputs, functions), {
-                pin: 0.0 for pin in cell.inputs if pin in functions}
+            return decoder, {pin: 0.0 for pin in cell.inputs if pin in functions}
         capacitances = {}
         for pin, group in liberty.pins(found[cell.name]).items():
             if pin in functions:
@@ -211,7 +223,22 @@ def _read(word: Word, cell: CellView, source: Path, label: str) -> tuple[_Decode
                 raise CharError(f"{label}: {source} gives {cell.name} no pin {pin}")
     except LibertyError as error:
         raise CharError(f"{label}: {error}") from None
-    return _Decoder(word.decoder, inputs, functions), capacitances
+    return decoder, capacitances
+
+
+def contexts(word: Word, decoder: _Decoder, capacitances: dict[str, float], label: str) -> tuple[int, ...]:
+    """The slice counts of the decoder runs: the word's contexts below the widest word
+    that the decoder's max_capacitance admits on every pin that it drives in the cell,
+    and that word, each slice with its pin and a slice pitch of Metal2."""
+    if not capacitances:
+        raise CharError(f"{label}: {decoder.name} drives none of the cell's pins")
+    # a word that meets a limit to the last digit of the Liberty is admitted
+    widest, pin = min((math.floor(decoder.max_pf[pin] / (capacitance + word.wire_pf / word.fanout) + 1e-9), pin)
+                      for pin, capacitance in capacitances.items())
+    if widest < word.fanout:
+        raise CharError(f"{label}: {decoder.name}'s max_capacitance on {pin} admits {widest} slices, fewer than "
+                        f"the word of {word.fanout} that the gating arc holds")
+    return tuple(n for n in word.contexts if n < widest) + (widest,)
 
 
 def loads(word: Word, capacitances: dict[str, float], slices: int) -> dict[str, float]:
@@ -267,11 +294,12 @@ def _mix(weights: dict[int, float], values: list[float]) -> float:
     return sum(w * values[k] for k, w in weights.items())
 
 
-def _move(decoder: _Decoder, runs: dict[float, list[dict]], word: Word, cell: CellView, driven: list[str],
-          move: Move, slews_ns: tuple[float, ...]) -> tuple[tuple[dict[str, Partner], ...], ...] | None:
+def _move(decoder: _Decoder, runs: dict[float, list[dict]], word: Word, sizes: tuple[int, ...], cell: CellView,
+          driven: list[str], move: Move,
+          slews_ns: tuple[float, ...]) -> tuple[tuple[dict[str, Partner], ...], ...] | None:
     """The move's variants, each with a partner map per slew of the grid; None for a move
     that GC makes on a pin other than the gating pin.  `runs` holds the decoder's run in
-    each context, by the slew of its inputs."""
+    each word of `sizes` slices, by the slew of its inputs."""
     arc = _arc(cell, move)
     before, after, source = _event(decoder, cell, driven, move)
     if source == GATING and move.pin != word.gate:
@@ -289,7 +317,7 @@ def _move(decoder: _Decoder, runs: dict[float, list[dict]], word: Word, cell: Ce
     if source == GATING:
         # the gating arc: its partners as the word of `fanout` slices moves them after GC at
         # `slew_ns`, at the gating pin's ramp
-        reference = word.contexts.index(word.fanout)
+        reference = sizes.index(word.fanout)
         lead = edges(word.slew_ns, move.pin)[reference][0]
         found = {pin: (round(edges(word.slew_ns, pin)[reference][0] - lead, 6), None) for pin in partners}
         return (tuple(found for _ in slews_ns),)
@@ -312,11 +340,12 @@ def offsets(cell: CellView, corner: Corner, source: Path | None,
             slews_ns: tuple[float, ...] = KIT_GRID.slews_ns) -> Offsets:
     """Each legal move's partner edges at every slew of the grid, as the decoder of the
     cell's word drives them at `corner`: the decoder's delays and slews in ngspice on its
-    extracted netlist beside the cell's, in each word of its `contexts` (each driven pin on
-    that many slices of the cell's pin capacitance in the Liberty `source`, and their
-    wire), its inputs at the word's slew.  The decoder's Liberty is not used for them: its
-    tables load every output alike, where a word loads each output with its own slices and
-    wire (review row R20).  Empty for a cell that no decoder drives.
+    extracted netlist beside the cell's, in each word of `contexts()`, up to the widest
+    that the decoder's max_capacitance in the Liberty `source` admits (each driven pin on
+    that many slices of the cell's pin capacitance in `source`, and their wire), its
+    inputs at the word's slew.  The decoder's Liberty tables are not used for them: they
+    load every output alike, where a word loads each output with its own slices and wire
+    (review row R20).  Empty for a cell that no decoder drives.
 
     A move that SIN makes takes, at each slew of the grid, the word whose related select
     has that slew, every partner on its own slew, so that OpenSTA's slew on the select
@@ -348,15 +377,16 @@ def offsets(cell: CellView, corner: Corner, source: Path | None,
             raise CharError(f"{_arc(cell, grouped[0])}: {pin} is neither an input nor an output of "
                             f"{decoder.name}")
     netlist = Path(cell.netlist).parent / f"{word.decoder}.spice"
+    sizes = contexts(word, decoder, capacitances, label)
     try:
         runs = {slew: [measure(decoder, netlist, corner, loads(word, capacitances, slices), slew)
-                       for slices in word.contexts]
+                       for slices in sizes]
                 for slew in dict.fromkeys(word.input_slews_ns + (word.slew_ns,))}
     except CharError as error:
         raise CharError(f"{label}: {error}") from None
     found = {}
     for move in grouped:
-        variants = _move(decoder, runs, word, cell, driven, move, slews_ns)
+        variants = _move(decoder, runs, word, sizes, cell, driven, move, slews_ns)
         if variants is not None:
             found[move] = variants
     return found

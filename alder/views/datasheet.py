@@ -64,7 +64,8 @@ IDEAL_OPERANDS = ("The SIN and GC arcs are made with ideal sources on OP0 and OP
                   "and OP1, the SIN arcs and the arcs of GC falling are optimistic and fail the specification's "
                   "5 % or 2 ps at every corner, the more so the weaker the driver.")
 SELECT_ARCS = ("The S0 and S1 arcs are made for the moves that alder_gcdec_1 gives the selects in words "
-               "of 1 to 10 slices: at each slew of the table, the word whose select has that slew, with "
+               "from 1 slice to the widest that its max_capacitance of 0.3 pF admits on the selects: at "
+               "each slew of the table, the word whose select has that slew, with "
                "SIN at 0.0186, 0.0966 and 0.3294 ns, the slowest counting; they are not given here. A "
                "word's SIN → OUT is the decoder's SIN arc to a select followed by the slice's select arc. "
                "The gating arc holds the selects' lag behind GC in a word of 8 slices. The select and "
