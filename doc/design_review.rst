@@ -520,11 +520,11 @@ Found in issue 39
      - Select arcs kept the 10-slice word's offsets in wider words.
      - 32 slices: OpenSTA 7.4 to 11.9 % fast (bench word_context, 2026-12-22).
      - high
-     - Open.
-     - Row word_wide.
+     - Decoder runs go up to the widest word that 0.3 pF admits.
+     - Row word_wide; tests/test_char.py.
    * - R36
-     - Pins' Metal1 runs 0.09 um from the cells' sides; a router via there meets a kit decap filled in after routing.
-     - Block on the select-arc mend's Liberty: M1.b, 0.145 um, alder_slice2f0_1 OP1 beside sg13g2_decap_4 (make block, 2026-12-22).
+     - Pins 0.09 um from a side; a router via met a later decap.
+     - Block: M1.b, 0.145 um, beside sg13g2_decap_4 (make block, 2026-12-22).
      - medium
-     - Port Metal1 keeps 0.195 um from the sides (Via1_XX's 0.145 um reach, plus M1.b, less decap_4's 0.13 um inset): router, straps, generator check. Slices mirrored, 11 sites.
-     - tests/test_route.py, test_tech.py, test_device.py; sign-off's routed check.
+     - Port Metal1 0.195 um off the sides; slices re-ordered, alder_slice2f0_1 12 sites.
+     - tests/test_route.py, test_tech.py; routed check.

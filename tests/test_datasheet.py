@@ -187,7 +187,7 @@ def test_kit_paths_follow_the_kit_cells_in_series(typ):
     text = datasheet.sheet("alder_slice2f0_1", typ, drawn=DRAWN)
     assert "| OP0 → OUT | sg13g2_mux2_1 A0 → X, sg13g2_and2_1 A → X |" in text
     assert "| GC → OUT | sg13g2_inv_1 A → Y, sg13g2_and2_1 B → X |" in text
-    assert "| alder_slice2f0_1 + 1/8 alder_gcdec_1 | 25.402 |" in text
+    assert "| alder_slice2f0_1 + 1/8 alder_gcdec_1 | 27.216 |" in text
 
 
 def small_library(groups: list[str], leakage: str = "") -> str:

@@ -16,11 +16,11 @@ module alder_slice2f0_1 (OUT, OP0, OP1, S0, S0B, S1, S1B, GC);
   assign OUT = ~GC & ((S0 & OP0) | (S1 & OP1));
 
   specify
-    (OP0 +=> OUT) = (0.1792, 0.1626);
-    (OP1 +=> OUT) = (0.1807, 0.1634);
-    (S0 +=> OUT) = (0.2920, 0.2862);
-    (S1 +=> OUT) = (0.1575, 0.2101);
-    (GC -=> OUT) = (0.4059, 0.2364);
+    (OP0 +=> OUT) = (0.1791, 0.1623);
+    (OP1 +=> OUT) = (0.1809, 0.1634);
+    (S0 +=> OUT) = (0.2892, 0.2765);
+    (S1 +=> OUT) = (0.1653, 0.2240);
+    (GC -=> OUT) = (0.4061, 0.2352);
   endspecify
 endmodule
 `endcelldefine

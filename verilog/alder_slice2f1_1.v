@@ -18,9 +18,9 @@ module alder_slice2f1_1 (OUT, OP0, OP1, S0, S0B, S1, S1B, GCB);
   specify
     (OP0 +=> OUT) = (0.1817, 0.1651);
     (OP1 +=> OUT) = (0.1840, 0.1664);
-    (S0 +=> OUT) = (0.2948, 0.2811);
-    (S1 +=> OUT) = (0.1674, 0.2222);
-    (GCB -=> OUT) = (0.2575, 0.2657);
+    (S0 +=> OUT) = (0.2948, 0.2812);
+    (S1 +=> OUT) = (0.1673, 0.2220);
+    (GCB -=> OUT) = (0.2575, 0.2653);
   endspecify
 endmodule
 `endcelldefine

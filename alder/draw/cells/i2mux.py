@@ -4,12 +4,13 @@ from ..generate import Family
 #
 # In the slice the transmission gates sit side by side so that N1 is one shared
 # diffusion, MN1 sits between them and INV1 so that N1 stays short, and the output
-# inverters share their supply diffusion.  The output inverters stand at the left end and
-# TG1 at the right: with port Metal1 kept tech.EDGE_PORT_METAL1_NM from the sides (R36),
-# TG1 at the left end found no clean layout at spreads 0 to 5 (10 to 12 sites) and routed
-# at 6 (13 sites); this order routes at spread 2 (11 sites) and not at 0 or 1, so the
-# search starts at 2.
-SLICE2F0 = Family(spread=2, order=[
+# inverters share their supply diffusion.  The output inverters stand at the left end:
+# with TG1 there instead, port Metal1 kept clear of the sides (review row R36) needs 13
+# sites.  The force-0 slice starts at spread 3, a site wider than at spread 2: GC's
+# wiring beside N1 slows OUT's fall from GC in a word on strong operand holders, which
+# the gating arc does not follow, and of the layouts run in bench word_context with
+# their own Liberty this one kept it least.
+SLICE2F0 = Family(spread=3, order=[
     ("MI2N", "MI2P"),
     ("MI1N", "MI1P"),
     ("MN1", None),
@@ -17,9 +18,14 @@ SLICE2F0 = Family(spread=2, order=[
     ("MT1N", "MT1P"),
 ])
 
-# The force-1 slice: the force-0 slice's order with MP1 in MN1's column.
-SLICE2F1 = Family(spread=2, order=[(None, "MP1") if pair == ("MN1", None) else pair
-                                   for pair in SLICE2F0.order])
+# The force-1 slice: MP1 in MN1's column, from spread 2.
+SLICE2F1 = Family(spread=2, order=[
+    ("MI2N", "MI2P"),
+    ("MI1N", "MI1P"),
+    (None, "MP1"),
+    ("MT0N", "MT0P"),
+    ("MT1N", "MT1P"),
+])
 
 # The own-decoder cell, mirrored round the SIN inverter: each transmission gate beside
 # the inverter that makes its PMOS select, the two NOR2s back to back round the SIN

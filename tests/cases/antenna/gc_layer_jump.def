@@ -17,14 +17,14 @@ END COMPONENTS
 
 PINS 1 ;
   - GC + NET GC + DIRECTION INPUT + USE SIGNAL
-    + LAYER Metal2 ( -450 -100 ) ( 100 100 ) + PLACED ( 960 1785 ) N ;
+    + LAYER Metal2 ( -450 -100 ) ( 100 100 ) + PLACED ( 705 1785 ) N ;
 END PINS
 
 NETS 1 ;
   - GC ( PIN GC ) ( slice GC ) + USE SIGNAL
-    + ROUTED Metal2 ( 960 1785 ) ( 78960 * ) Via2_XX
-      NEW Metal3 ( 78960 1785 ) ( 80160 * ) Via2_XX
-      NEW Metal2 ( 80160 1785 ) ( 80960 * ) Via1_YX ;
+    + ROUTED Metal2 ( 705 1785 ) ( 78705 * ) Via2_XX
+      NEW Metal3 ( 78705 1785 ) ( 79905 * ) Via2_XX
+      NEW Metal2 ( 79905 1785 ) ( 80705 * ) Via1_XX ;
 END NETS
 
 END DESIGN

@@ -60,10 +60,10 @@ master, the core area and utilisation, the detailed router's and the antenna che
 violations and the worst setup and hold slack, and fails on any routing or antenna
 violation, on negative slack, and on a figure that it cannot read: sign-off's `routed`
 check runs only the kit's DRC and LVS on `build/block/6_final.gds`, and no antenna
-rules. In `make block` of 2026-12-21 (issue 36, with the block's constraints disabling
+rules. In `make block` of 2026-12-26 (issue 43, with the block's constraints disabling
 the decoder's GC arcs to the selects) the block met its 3.0 ns clock at typ_1p20V_25C
-with 1.185 ns of setup slack and 0.376 ns of hold slack, on 9,253.4 um2 of core at
-51.9 % utilisation, with no routing or antenna violation.
+with 1.281 ns of setup slack and 0.388 ns of hold slack, on 9,253.4 um2 of core at
+52.0 % utilisation, with no routing or antenna violation.
 
 Liberty is made apart from these, before it is committed:
 
@@ -132,10 +132,17 @@ seven others. The decoder's longest process is its setup and hold, 896 simulatio
 own; its count differs between corners because its windows were doubled where its
 outputs had not settled. The slices' select arcs hold only the moves that SIN makes, each
 at three slews of SIN, and their gating arcs the moves that GC makes; each slice's
-fragment adds 15 decoder runs in ngspice for the partners' edges (5 words at 3 slews). A
+fragment adds 27 decoder runs in ngspice for the partners' edges (9 words at 3 slews). A
 slice that the Liberty does not yet hold has no pin capacitance for its select loads: the
 first pass takes the wire alone, the merge writes the slice's capacitance, and a second
 `make lib` characterises the slice again with it.
+
+`make lib` of 2026-12-26 (issue 43) re-made the three cells that the side keepout of port
+Metal1 redrew (review row R36) and reused the own-decoder cells' fragments. alder_gcdec_1
+took 1,058 to 1,129 simulations and 220 to 254 CPU s per corner. Each slice took 946
+simulations per corner and pass, 184 to 316 CPU s: a slice is characterised twice
+where its redrawn pins' capacitances move the select loads of its decoder runs, since the
+first pass takes them from the committed Liberty.
 
 ### Characterisation in CI
 
@@ -215,17 +222,28 @@ the model says 1.
 
 ## Cells drawn so far
 
-Sizes from `make` of 2026-12-21 for alder_gcdec_1 (issue 32) and of 2026-12-20 for the
-others (issue 17 for the force-1 cells, issue 8 for the rest); the six cells pass the
-kit's DRC, LVS, the LEF and abutment checks in `signoff run signoff/alder.toml` of the
-same issues. Every pin that only reaches gates is a Metal1 bar
+Sizes from `make` of 2026-12-26 for alder_gcdec_1 and the two slices (issue 43) and of
+2026-12-20 for the own-decoder cells (issue 17 for alder_mux2f1_1, issue 8 for the
+rest); the six cells pass the kit's DRC, LVS, the LEF and abutment checks in `signoff run
+signoff/alder.toml` of 2026-12-26. Every pin that only reaches gates is a Metal1 bar
 0.21 um wide, room for a Via1 with its enclosures: with 0.16 um bars the detailed router
 found no access point on alder_mux2f0_1's SIN and alder_slice2f0_1's S0 and S0B, and the
 slice needs one site more for the wider bars.
 
+A port's Metal1 keeps 0.195 um from the cell's left and right sides
+(`tech.EDGE_PORT_METAL1_NM`), the rails aside. The detailed router may centre a Via1_XX
+on a pin, whose Metal1 reaches 0.145 um across the cell, and the flow's fillers
+(sg13g2_fill_1, fill_2, decap_4 and decap_8) are placed after routing, so the router
+never sees them; sg13g2_decap_4 keeps its Metal1 0.13 um inside its side, and the via
+must leave M1.b (0.18 um) to it (review row R36). The router, the placer's port straps
+and a check of the generator hold it. The slices stand with their output inverters at
+the left. alder_slice2f0_1 is a site wider than its routing needs: as routed in 11
+sites, GC's wiring beside N1 slowed OUT's fall from GC in a word on strong operand
+holders, which the gating arc does not follow (`alder/draw/cells/i2mux.py`).
+
 | cell | function | sites | area (um2) | against the kit cells it replaces |
 |---|---|---|---|---|
-| alder_slice2f0_1 | OUT = !GC & (S0&OP0 \| S1&OP1) (force-0 slice; GC pulls N1 to VSS) | 11 | 19.958 | mux2_1 + and2_1: 15 sites, 27.216 um2 |
+| alder_slice2f0_1 | OUT = !GC & (S0&OP0 \| S1&OP1) (force-0 slice; GC pulls N1 to VSS) | 12 | 21.773 | mux2_1 + and2_1: 15 sites, 27.216 um2 |
 | alder_gcdec_1 | S0 = !(SIN\|GC), S1 = !(!SIN\|GC), S0B = NAND(!SIN, !GC), S1B = NAND(SIN, !GC), GCB = !GC from an inverter of its own | 24 | 43.546 | 3 inv_1 + 2 nor2_1 + 2 nand2_1: 25 sites, 45.360 um2 |
 | alder_mux2f0_1 | OUT = !GC & (SIN ? OP1 : OP0), own decoder | 26 | 47.174 | mux2_1 + and2_1: 15 sites, 27.216 um2 |
 | alder_mux2f0_2 | as alder_mux2f0_1, drive 2 | 30 | 54.432 | mux2_2 + and2_2: 17 sites, 30.845 um2 |
@@ -234,8 +252,9 @@ slice needs one site more for the wider bars.
 
 The own-decoder cells are larger than the pairs they replace, as the architecture expects
 of a cell that carries a whole decoder; the saving is per word. A word of 8 slices and
-one decoder takes 203.2 um2, force-0 or force-1, against 223.2 um2 for 8 mux2_1 + and2_1
-and the inverter for GCB, and 217.7 um2 for 8 mux2_1 + or2_1, which GC drives directly.
+one decoder takes 217.7 um2 in force 0, against 223.2 um2 for 8 mux2_1 + and2_1 and the
+inverter for GCB, and 203.2 um2 in force 1, against 217.7 um2 for 8 mux2_1 + or2_1,
+which GC drives directly.
 
 alder_gcdec_1 makes each complement with its own NAND2 (issue 16), so that every select
 is at most two gate stages from SIN and from GC; its CDL gives the sizing sweep
@@ -249,14 +268,19 @@ output joins its NMOS and PMOS across the channel and the cell's other nets can 
 only on GatPoly.
 
 The six cells have Liberty at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C
-(`lib/`, from `make lib` of 2026-12-21, issue 36) and Verilog models (`verilog/`). Each
-slice's function is written with its gating pin, GC for alder_slice2f0_1 and GCB for
-alder_slice2f1_1, so its Liberty has gating arcs through MN1 or MP1 beside the S0 and S1
-arcs. Those arcs move the decoder's other outputs as alder_gcdec_1 drives them
-(`alder/char/offsets.py`): each partner's edge comes at the decoder's delay from its SIN
-or GC pin, which the characteriser measures in ngspice on the extracted decoder in words
-of 1, 2, 4, 8 and 10 slices, each output that the slice takes on that many slice pins and
-a slice pitch of Metal2 per slice, the others open.
+(`lib/`, from `make lib` of 2026-12-26, issue 43, which reused the own-decoder cells'
+fragments of 2026-12-21) and Verilog models (`verilog/`). Each slice's function is
+written with its gating pin, GC for alder_slice2f0_1 and GCB for alder_slice2f1_1, so
+its Liberty has gating arcs through MN1 or MP1 beside the S0 and S1 arcs. Those arcs
+move the decoder's other outputs as alder_gcdec_1 drives them (`alder/char/offsets.py`):
+each partner's edge comes at the decoder's delay from its SIN or GC pin, which the
+characteriser measures in ngspice on the extracted decoder in words of 1, 2, 4, 8, 10,
+16, 32 and 64 slices and in the widest word that alder_gcdec_1's max_capacitance (0.3
+pF) admits on every select that the slice takes (122 to 128 slices by slice and corner,
+on the committed Liberty), each output that the slice takes on that many slice pins and
+5.28 um of Metal2 per slice (the width of alder_slice2f1_1; alder_slice2f0_1 is 5.76
+um), the others open. A decoder without a readable max_capacitance, or one that admits
+fewer slices than the gating arc's word of 8, stops `make lib`.
 
 | arc | word | partners | SIN or GC |
 |---|---|---|---|
@@ -305,14 +329,14 @@ Two benches run on the extracted netlists at every corner. `benches/forced.sp` r
 GC while the selected operand is at the rail opposite to the forced one (1 for the
 force-0 cells, 0 for the force-1 cells), so that MN1 or MP1 must move N1, and then
 toggles OP0 and OP1 out of phase at 500 MHz for 20 cycles (spec rows forced0 and
-forced1). In `make test` of 2026-12-21 (issue 32) OUT's largest excursion from VSS, in %
-of VDD, was:
+forced1). In `signoff run signoff/alder.toml` of 2026-12-26 (issue 43) OUT's largest
+excursion from VSS, in % of VDD, was:
 
 | cell | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|
 | alder_mux2f0_1 | 0.185 | 0.283 | 0.134 |
 | alder_mux2f0_2 | 0.034 | 0.051 | 0.025 |
-| alder_slice2f0_1 behind alder_gcdec_1 | 0.034 | 0.049 | 0.027 |
+| alder_slice2f0_1 behind alder_gcdec_1 | 0.024 | 0.029 | 0.019 |
 
 and OUT's largest excursion from VDD, in % of VDD:
 
@@ -322,7 +346,7 @@ and OUT's largest excursion from VDD, in % of VDD:
 | alder_slice2f1_1 behind alder_gcdec_1 | 0.040 | 0.060 | 0.029 |
 
 `benches/word.sp` runs words of 8 bits side by side, with select, GC and GCB nets on
-Metal2 at the slice's pitch:
+5.28 um of Metal2 per slice:
 
 | word | force | cells | gating |
 |---|---|---|---|
@@ -352,16 +376,16 @@ that GCB settles (its post checks that GCB is within 1 % of its rail before GC a
 fall), and its optimism is spec row word_gcb_max. Both rows hold OpenSTA to at most 5 %
 faster than ngspice.
 
-In `signoff sim signoff/alder.toml word` and `word_gcbmax` of 2026-12-21 (issue 36), at
-each corner, the gap (|OpenSTA - ngspice| / ngspice, largest arc) and OpenSTA's optimism
-((ngspice - OpenSTA) / ngspice, largest arc, negative where OpenSTA is slower on every
-arc) were, in %:
+In `signoff run signoff/alder.toml` of 2026-12-26 (issue 43), benches `word` and
+`word_gcbmax`, at each corner, the gap (|OpenSTA - ngspice| / ngspice, largest arc) and
+OpenSTA's optimism ((ngspice - OpenSTA) / ngspice, largest arc, negative where OpenSTA
+is slower on every arc) were, in %:
 
 | corner | gap, alder8 | gap, alder8f1 | optimism, alder8block | optimism, GCB on 0.3 pF |
 |---|---|---|---|---|
-| typ_1p20V_25C | 7.075 | 4.235 | -0.6613 | -1.736 |
-| slow_1p08V_125C | 6.44 | 4.647 | 3.119 | 1.807 |
-| fast_1p32V_m40C | 9.579 | 7.878 | -3.641 | -4.747 |
+| typ_1p20V_25C | 7.093 | 4.59 | -0.3279 | -1.383 |
+| slow_1p08V_125C | 6.189 | 4.648 | 3.417 | 2.331 |
+| fast_1p32V_m40C | 9.448 | 7.702 | -3.251 | -4.332 |
 
 word_gap is the larger gap of each corner, within its bound of 10 % (review row R12);
 word_gcb_block and word_gcb_max hold the optimism to 5 % (review row R33). The force-0
@@ -391,44 +415,43 @@ OpenSTA on the committed and the kit's Liberty, from the buffer's output, with t
 decoder's GC arcs to the selects disabled, and prints OpenSTA's optimism per arc and word.
 Rows word_drivers (the four words on buffers), word_mixed (blocknor4 and blockslowgc),
 word_one (onef0 and onef1) and word_wide (f0x32nor4) hold the largest optimism of their
-words to 5 %. In `signoff sim signoff/alder.toml word_context` of 2026-12-21 (issue 36),
-on the Liberty of `make lib` of the same day, the rows gave, in %:
+words to 5 %. In `signoff run signoff/alder.toml` of 2026-12-26 (issue 43), bench
+`word_context`, on the Liberty of `make lib` of the same day, the rows gave, in %:
 
-| corner | word_drivers | word_mixed | word_one |
-|---|---|---|---|
-| typ_1p20V_25C | 15.07 | 17.42 | 2.831 |
-| slow_1p08V_125C | 15.95 | 19.39 | 3.439 |
-| fast_1p32V_m40C | 10.91 | 14.13 | 0.2201 |
+| corner | word_drivers | word_mixed | word_one | word_wide |
+|---|---|---|---|---|
+| typ_1p20V_25C | 16.48 | 18.09 | 2.828 | -9.072 |
+| slow_1p08V_125C | 17.56 | 19.94 | 3.387 | -8.24 |
+| fast_1p32V_m40C | 12.27 | 14.99 | -0.01752 | -10.21 |
 
-word_one is met. word_drivers and word_mixed fail at every corner, through the gating arcs
+word_one and word_wide are met; in the word of 32 slices OpenSTA is slower than ngspice
+on every arc. word_drivers and word_mixed fail at every corner, through the gating arcs
 alone: the largest arcs are GC rising to a force-0 OUT on sg13g2_buf_16 holders
 (word_drivers) and in blockslowgc (word_mixed), where MN1 fights the operand's holder
 through a transmission gate that the decoder turns off later than the arc holds; in
 blocknor4 the largest is GC falling to a force-1 OUT, whose selects carry 10 slices to
-GCB's 2. Both rows are in `signoff/pending` (review row R34).
+GCB's 2. Both rows are in `signoff/pending` (review row R34). On the slices as drawn
+before issue 43, in `signoff sim signoff/alder.toml word_context` of 2026-12-21,
+word_drivers gave 15.07, 15.95 and 10.91 % and word_mixed 17.42, 19.39 and 14.13 %. In
+the redrawn force-0 slice GC's wiring couples more to N1, and word_drivers is 9 to 13 %
+of its figure worse.
 
-word_wide fails too: in `signoff sim signoff/alder.toml word_context` of 2026-12-22 (issue
-39), on the same Liberty, it gave 10.49 % at typ_1p20V_25C, 11.85 % at slow_1p08V_125C and
-7.413 % at fast_1p32V_m40C, on the arcs to a falling OUT (OUT rising is pessimistic). Past
-the slew of the 10-slice word the select arcs keep that word's partner offsets, and the
-decoder moves the selects of 32 slices later against each other. The row is in
-`signoff/pending` (review row R35).
-
-The force-1 words' far OUT took, in ps (ngspice, the word bench's runs of 2026-12-21):
+The force-1 words' far OUT took, in ps (ngspice, bench `word` in `signoff run
+signoff/alder.toml` of 2026-12-26):
 
 | word | corner | SIN rising | SIN falling | GC rising | GC falling |
 |---|---|---|---|---|---|
-| alder8f1, nor4 | typ_1p20V_25C | 431.9 | 447.2 | 410.8 | 421.4 |
+| alder8f1, nor4 | typ_1p20V_25C | 432.0 | 447.2 | 411.6 | 421.4 |
 | kitf1, nor4 | typ_1p20V_25C | 536.6 | 438.3 | 266.6 | 269.4 |
-| alder8f1, inv1 | typ_1p20V_25C | 405.9 | 411.3 | 409.9 | 393.3 |
+| alder8f1, inv1 | typ_1p20V_25C | 405.9 | 411.3 | 410.6 | 393.3 |
 | kitf1, inv1 | typ_1p20V_25C | 533.2 | 435.7 | 266.6 | 269.4 |
-| alder8f1, nor4 | slow_1p08V_125C | 679.3 | 700.2 | 668.3 | 662.0 |
+| alder8f1, nor4 | slow_1p08V_125C | 679.4 | 700.2 | 669.7 | 661.9 |
 | kitf1, nor4 | slow_1p08V_125C | 833.0 | 687.5 | 400.5 | 412.3 |
-| alder8f1, inv1 | slow_1p08V_125C | 636.3 | 641.4 | 666.8 | 615.0 |
+| alder8f1, inv1 | slow_1p08V_125C | 636.4 | 641.4 | 668.1 | 614.9 |
 | kitf1, inv1 | slow_1p08V_125C | 827.2 | 682.9 | 400.5 | 412.3 |
-| alder8f1, nor4 | fast_1p32V_m40C | 287.4 | 296.9 | 277.5 | 281.5 |
+| alder8f1, nor4 | fast_1p32V_m40C | 287.4 | 297.0 | 277.9 | 281.5 |
 | kitf1, nor4 | fast_1p32V_m40C | 354.3 | 300.9 | 182.2 | 189.6 |
-| alder8f1, inv1 | fast_1p32V_m40C | 269.7 | 275.1 | 276.8 | 262.9 |
+| alder8f1, inv1 | fast_1p32V_m40C | 269.8 | 275.1 | 277.2 | 262.9 |
 | kitf1, inv1 | fast_1p32V_m40C | 352.3 | 299.4 | 182.2 | 189.6 |
 
 As in force 0, the alder word is faster than the kit's from SIN (except SIN falling on
@@ -444,7 +467,7 @@ and the decoder, per bit of a word of 8 slices with its share of one alder_gcdec
 writer (`alder/views/datasheet.py`) keeps, by cell, what each datasheet says beyond the
 Liberty and LEF and the kit cells it is set against, so a newly drawn cell needs a row
 there. The kit's cells in series are timed by OpenSTA on a netlist of those cells. The
-datasheets of `make datasheets` of 2026-12-21 (issue 36) are made from the Liberty of `make
+datasheets of `make datasheets` of 2026-12-26 (issue 43) are made from the Liberty of `make
 lib` of the same day.
 
 `doc/design_review.rst` is the review table: each finding of the design reviews, with its

@@ -15,7 +15,7 @@ Input capacitance in fF:
 | pin | direction | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|---|
 | SIN | input | 7.80 | 7.52 | 8.10 |
-| GC | input | 10.91 | 10.59 | 11.27 |
+| GC | input | 10.93 | 10.61 | 11.29 |
 | S0 | output |  |  |  |
 | S0B | output |  |  |  |
 | S1 | output |  |  |  |
@@ -30,12 +30,12 @@ alder_gcdec_1 takes 43.546 um2. Per bit of a word of 8 slices behind one alder_g
 
 | cells | area per bit (um2) |
 |---|---|
-| alder_slice2f0_1 + 1/8 alder_gcdec_1 | 25.402 |
+| alder_slice2f0_1 + 1/8 alder_gcdec_1 | 27.216 |
 | sg13g2_mux2_1 + sg13g2_and2_1 | 27.216 |
 | alder_slice2f1_1 + 1/8 alder_gcdec_1 | 25.402 |
 | sg13g2_mux2_1 + sg13g2_or2_1 | 27.216 |
 
-A bit of alder_slice2f0_1 with its share of alder_gcdec_1 is 6.7 % smaller than sg13g2_mux2_1 + sg13g2_and2_1. A bit of alder_slice2f1_1 with its share of alder_gcdec_1 is 6.7 % smaller than sg13g2_mux2_1 + sg13g2_or2_1.
+A bit of alder_slice2f0_1 with its share of alder_gcdec_1 is 0.0 % larger than sg13g2_mux2_1 + sg13g2_and2_1. A bit of alder_slice2f1_1 with its share of alder_gcdec_1 is 6.7 % smaller than sg13g2_mux2_1 + sg13g2_or2_1.
 
 ## Delay, transition and energy at 0.0966 ns and 0.0234 pF
 
@@ -43,31 +43,31 @@ A bit of alder_slice2f0_1 with its share of alder_gcdec_1 is 6.7 % smaller than 
 |---|---|---|---|---|
 | SIN → S0 | typ_1p20V_25C | 0.186 / 0.136 | 0.202 / 0.117 | 3.70 |
 | SIN → S0 | slow_1p08V_125C | 0.275 / 0.200 | 0.313 / 0.197 | 3.01 |
-| SIN → S0 | fast_1p32V_m40C | 0.128 / 0.102 | 0.129 / 0.082 | 4.55 |
+| SIN → S0 | fast_1p32V_m40C | 0.128 / 0.102 | 0.129 / 0.082 | 4.56 |
 | SIN → S0B | typ_1p20V_25C | 0.198 / 0.200 | 0.150 / 0.131 | 3.70 |
 | SIN → S0B | slow_1p08V_125C | 0.291 / 0.300 | 0.232 / 0.215 | 3.01 |
-| SIN → S0B | fast_1p32V_m40C | 0.139 / 0.143 | 0.097 / 0.091 | 4.55 |
+| SIN → S0B | fast_1p32V_m40C | 0.139 / 0.143 | 0.097 / 0.091 | 4.56 |
 | SIN → S1 | typ_1p20V_25C | 0.234 / 0.194 | 0.200 / 0.120 | 3.70 |
 | SIN → S1 | slow_1p08V_125C | 0.349 / 0.292 | 0.310 / 0.200 | 3.01 |
-| SIN → S1 | fast_1p32V_m40C | 0.160 / 0.137 | 0.127 / 0.081 | 4.55 |
+| SIN → S1 | fast_1p32V_m40C | 0.160 / 0.137 | 0.127 / 0.081 | 4.56 |
 | SIN → S1B | typ_1p20V_25C | 0.150 / 0.143 | 0.147 / 0.128 | 3.70 |
 | SIN → S1B | slow_1p08V_125C | 0.212 / 0.216 | 0.228 / 0.211 | 3.01 |
-| SIN → S1B | fast_1p32V_m40C | 0.108 / 0.104 | 0.097 / 0.091 | 4.55 |
-| GC → S0 | typ_1p20V_25C | 0.189 / 0.141 | 0.202 / 0.122 | 3.87 |
-| GC → S0 | slow_1p08V_125C | 0.283 / 0.208 | 0.313 / 0.204 | 3.17 |
-| GC → S0 | fast_1p32V_m40C | 0.126 / 0.105 | 0.129 / 0.085 | 4.73 |
-| GC → S0B | typ_1p20V_25C | 0.199 / 0.204 | 0.145 / 0.132 | 3.87 |
-| GC → S0B | slow_1p08V_125C | 0.295 / 0.306 | 0.224 / 0.217 | 3.17 |
-| GC → S0B | fast_1p32V_m40C | 0.140 / 0.146 | 0.093 / 0.093 | 4.73 |
-| GC → S1 | typ_1p20V_25C | 0.187 / 0.138 | 0.199 / 0.119 | 3.70 |
-| GC → S1 | slow_1p08V_125C | 0.281 / 0.204 | 0.309 / 0.200 | 3.03 |
-| GC → S1 | fast_1p32V_m40C | 0.125 / 0.104 | 0.128 / 0.083 | 4.53 |
-| GC → S1B | typ_1p20V_25C | 0.199 / 0.203 | 0.145 / 0.132 | 3.70 |
-| GC → S1B | slow_1p08V_125C | 0.294 / 0.305 | 0.225 / 0.217 | 3.03 |
-| GC → S1B | fast_1p32V_m40C | 0.140 / 0.145 | 0.093 / 0.093 | 4.53 |
-| GC → GCB | typ_1p20V_25C | 0.163 / 0.145 | 0.169 / 0.133 | 3.79 |
-| GC → GCB | slow_1p08V_125C | 0.234 / 0.217 | 0.262 / 0.224 | 3.10 |
-| GC → GCB | fast_1p32V_m40C | 0.116 / 0.108 | 0.109 / 0.092 | 4.63 |
+| SIN → S1B | fast_1p32V_m40C | 0.108 / 0.104 | 0.097 / 0.091 | 4.56 |
+| GC → S0 | typ_1p20V_25C | 0.189 / 0.141 | 0.202 / 0.122 | 3.90 |
+| GC → S0 | slow_1p08V_125C | 0.283 / 0.208 | 0.313 / 0.204 | 3.19 |
+| GC → S0 | fast_1p32V_m40C | 0.126 / 0.105 | 0.129 / 0.085 | 4.76 |
+| GC → S0B | typ_1p20V_25C | 0.199 / 0.204 | 0.145 / 0.132 | 3.90 |
+| GC → S0B | slow_1p08V_125C | 0.295 / 0.306 | 0.224 / 0.217 | 3.19 |
+| GC → S0B | fast_1p32V_m40C | 0.140 / 0.146 | 0.093 / 0.093 | 4.76 |
+| GC → S1 | typ_1p20V_25C | 0.187 / 0.138 | 0.199 / 0.119 | 3.72 |
+| GC → S1 | slow_1p08V_125C | 0.281 / 0.204 | 0.308 / 0.200 | 3.05 |
+| GC → S1 | fast_1p32V_m40C | 0.125 / 0.104 | 0.128 / 0.083 | 4.56 |
+| GC → S1B | typ_1p20V_25C | 0.199 / 0.203 | 0.145 / 0.132 | 3.72 |
+| GC → S1B | slow_1p08V_125C | 0.294 / 0.305 | 0.225 / 0.217 | 3.05 |
+| GC → S1B | fast_1p32V_m40C | 0.140 / 0.145 | 0.093 / 0.093 | 4.56 |
+| GC → GCB | typ_1p20V_25C | 0.164 / 0.146 | 0.169 / 0.134 | 3.81 |
+| GC → GCB | slow_1p08V_125C | 0.235 / 0.218 | 0.263 / 0.225 | 3.12 |
+| GC → GCB | fast_1p32V_m40C | 0.117 / 0.108 | 0.109 / 0.092 | 4.66 |
 
 Delay runs from the input's 50 % to the output's, transition is the output's 20 to 80 %, each for the output rising and falling, at input slew 0.0966 ns and load 0.0234 pF, the kit's reference point; each is the greatest over the arc's timing groups. Energy per toggle is the mean of the two edges' internal energy, without the load's own.
 

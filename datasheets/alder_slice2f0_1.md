@@ -10,27 +10,27 @@ Input capacitance in fF:
 
 | pin | direction | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|---|
-| OP0 | input | 5.94 | 5.93 | 5.99 |
-| OP1 | input | 5.76 | 5.75 | 5.81 |
-| S0 | input | 1.42 | 1.38 | 1.46 |
-| S0B | input | 1.39 | 1.36 | 1.41 |
-| S1 | input | 1.37 | 1.33 | 1.42 |
-| S1B | input | 0.98 | 0.95 | 1.00 |
-| GC | input | 0.58 | 0.57 | 0.60 |
+| OP0 | input | 5.53 | 5.52 | 5.58 |
+| OP1 | input | 5.71 | 5.70 | 5.77 |
+| S0 | input | 1.48 | 1.44 | 1.52 |
+| S0B | input | 1.35 | 1.32 | 1.38 |
+| S1 | input | 1.26 | 1.22 | 1.30 |
+| S1B | input | 1.05 | 1.02 | 1.07 |
+| GC | input | 0.69 | 0.68 | 0.70 |
 | OUT | output |  |  |  |
 
 OUT drives at most 0.3 pF (max_capacitance) at every corner.
 
 ## Area
 
-alder_slice2f0_1 takes 19.958 um2. Per bit of a word of 8 slices behind one alder_gcdec_1:
+alder_slice2f0_1 takes 21.773 um2. Per bit of a word of 8 slices behind one alder_gcdec_1:
 
 | cells | area per bit (um2) |
 |---|---|
-| alder_slice2f0_1 + 1/8 alder_gcdec_1 | 25.402 |
+| alder_slice2f0_1 + 1/8 alder_gcdec_1 | 27.216 |
 | sg13g2_mux2_1 + sg13g2_and2_1 | 27.216 |
 
-A bit of alder_slice2f0_1 with its share of alder_gcdec_1 is 6.7 % smaller than sg13g2_mux2_1 + sg13g2_and2_1.
+A bit of alder_slice2f0_1 with its share of alder_gcdec_1 is 0.0 % larger than sg13g2_mux2_1 + sg13g2_and2_1.
 
 sg13g2_inv_1 (A = GC, Y = GCB) serves a whole word: it is on the kit's paths below, and in neither the kit's area nor its leakage.
 
@@ -38,15 +38,15 @@ sg13g2_inv_1 (A = GC, Y = GCB) serves a whole word: it is on the kit's paths bel
 
 | arc | corner | delay rise / fall (ns) | kit | transition rise / fall (ns) | kit | energy (fJ) | kit |
 |---|---|---|---|---|---|---|---|
-| OP0 → OUT | typ_1p20V_25C | 0.179 / 0.163 | 0.260 / 0.255 | 0.107 / 0.084 | 0.105 / 0.080 | 4.99 | 16.88 |
-| OP0 → OUT | slow_1p08V_125C | 0.264 / 0.241 | 0.389 / 0.385 | 0.166 / 0.139 | 0.163 / 0.132 | 4.03 | 13.05 |
-| OP0 → OUT | fast_1p32V_m40C | 0.125 / 0.116 | 0.176 / 0.175 | 0.069 / 0.057 | 0.068 / 0.055 | 6.27 | 21.38 |
-| OP1 → OUT | typ_1p20V_25C | 0.181 / 0.163 | 0.254 / 0.255 | 0.107 / 0.084 | 0.105 / 0.080 | 4.99 | 16.88 |
-| OP1 → OUT | slow_1p08V_125C | 0.266 / 0.242 | 0.390 / 0.385 | 0.166 / 0.139 | 0.163 / 0.132 | 4.03 | 13.08 |
-| OP1 → OUT | fast_1p32V_m40C | 0.126 / 0.117 | 0.176 / 0.175 | 0.069 / 0.057 | 0.068 / 0.055 | 6.27 | 21.38 |
-| GC → OUT | typ_1p20V_25C | 0.406 / 0.236 | 0.194 / 0.169 | 0.108 / 0.084 | 0.105 / 0.080 | 4.99 | 10.80 |
-| GC → OUT | slow_1p08V_125C | 0.607 / 0.375 | 0.294 / 0.256 | 0.167 / 0.139 | 0.163 / 0.132 | 4.01 | 8.55 |
-| GC → OUT | fast_1p32V_m40C | 0.281 / 0.164 | 0.131 / 0.117 | 0.069 / 0.057 | 0.068 / 0.055 | 6.16 | 13.81 |
+| OP0 → OUT | typ_1p20V_25C | 0.179 / 0.162 | 0.260 / 0.255 | 0.107 / 0.084 | 0.105 / 0.080 | 4.97 | 16.88 |
+| OP0 → OUT | slow_1p08V_125C | 0.264 / 0.240 | 0.389 / 0.385 | 0.165 / 0.139 | 0.163 / 0.132 | 4.01 | 13.05 |
+| OP0 → OUT | fast_1p32V_m40C | 0.125 / 0.116 | 0.176 / 0.175 | 0.069 / 0.057 | 0.068 / 0.055 | 6.25 | 21.38 |
+| OP1 → OUT | typ_1p20V_25C | 0.181 / 0.163 | 0.254 / 0.255 | 0.107 / 0.084 | 0.105 / 0.080 | 4.97 | 16.88 |
+| OP1 → OUT | slow_1p08V_125C | 0.267 / 0.242 | 0.390 / 0.385 | 0.166 / 0.139 | 0.163 / 0.132 | 4.01 | 13.08 |
+| OP1 → OUT | fast_1p32V_m40C | 0.126 / 0.117 | 0.176 / 0.175 | 0.069 / 0.057 | 0.068 / 0.055 | 6.25 | 21.38 |
+| GC → OUT | typ_1p20V_25C | 0.406 / 0.235 | 0.194 / 0.169 | 0.108 / 0.084 | 0.105 / 0.080 | 4.97 | 10.80 |
+| GC → OUT | slow_1p08V_125C | 0.608 / 0.373 | 0.294 / 0.256 | 0.167 / 0.139 | 0.163 / 0.132 | 4.00 | 8.55 |
+| GC → OUT | fast_1p32V_m40C | 0.281 / 0.164 | 0.131 / 0.117 | 0.069 / 0.057 | 0.068 / 0.055 | 6.15 | 13.81 |
 
 Delay runs from the input's 50 % to the output's, transition is the output's 20 to 80 %, each for the output rising and falling, at input slew 0.0966 ns and load 0.0234 pF, the kit's reference point; each is the greatest over the arc's timing groups. Energy per toggle is the mean of the two edges' internal energy, without the load's own.
 
@@ -58,7 +58,7 @@ The kit columns are OpenSTA's path through sg13g2_mux2_1 + sg13g2_and2_1 in seri
 | OP1 → OUT | sg13g2_mux2_1 A1 → X, sg13g2_and2_1 A → X |
 | GC → OUT | sg13g2_inv_1 A → Y, sg13g2_and2_1 B → X |
 
-OP0 and OP1 reach N1 through a transmission gate, so an operand's driver charges N1 when the operand toggles: that energy is in the pins' capacitance above (charge over swing), not in the cell's energy. On a toggle of SIN or of the selects, and of GC in a force-0 cell, the operand drivers also charge N1 through the transmission gate that opens, which neither the pins' capacitance nor the cell's energy holds, so those rows understate the toggle against the kit's. The S0 and S1 arcs are made for the moves that alder_gcdec_1 gives the selects in words of 1 to 10 slices: at each slew of the table, the word whose select has that slew, with SIN at 0.0186, 0.0966 and 0.3294 ns, the slowest counting; they are not given here. A word's SIN → OUT is the decoder's SIN arc to a select followed by the slice's select arc. The gating arc holds the selects' lag behind GC in a word of 8 slices. The select and gating arcs are made with OP0 and OP1 on sg13g2_nor4_1 and sg13g2_nand4_1. From GC, OpenSTA is faster than ngspice by more than the specification's 5 % in a force-0 slice with stronger holders or a slower GC, and in a force-1 slice in the block's word of 10 slices with 2 on GCB (README, bench word_context).
+OP0 and OP1 reach N1 through a transmission gate, so an operand's driver charges N1 when the operand toggles: that energy is in the pins' capacitance above (charge over swing), not in the cell's energy. On a toggle of SIN or of the selects, and of GC in a force-0 cell, the operand drivers also charge N1 through the transmission gate that opens, which neither the pins' capacitance nor the cell's energy holds, so those rows understate the toggle against the kit's. The S0 and S1 arcs are made for the moves that alder_gcdec_1 gives the selects in words from 1 slice to the widest that its max_capacitance of 0.3 pF admits on the selects: at each slew of the table, the word whose select has that slew, with SIN at 0.0186, 0.0966 and 0.3294 ns, the slowest counting; they are not given here. A word's SIN → OUT is the decoder's SIN arc to a select followed by the slice's select arc. The gating arc holds the selects' lag behind GC in a word of 8 slices. The select and gating arcs are made with OP0 and OP1 on sg13g2_nor4_1 and sg13g2_nand4_1. From GC, OpenSTA is faster than ngspice by more than the specification's 5 % in a force-0 slice with stronger holders or a slower GC, and in a force-1 slice in the block's word of 10 slices with 2 on GCB (README, bench word_context).
 
 ## Leakage
 

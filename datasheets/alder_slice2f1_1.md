@@ -42,7 +42,7 @@ A bit of alder_slice2f1_1 with its share of alder_gcdec_1 is 6.7 % smaller than 
 | OP1 → OUT | typ_1p20V_25C | 0.184 / 0.166 | 0.242 / 0.299 | 0.107 / 0.084 | 0.103 / 0.087 | 5.11 | 17.51 |
 | OP1 → OUT | slow_1p08V_125C | 0.272 / 0.247 | 0.369 / 0.453 | 0.166 / 0.139 | 0.160 / 0.141 | 4.13 | 13.56 |
 | OP1 → OUT | fast_1p32V_m40C | 0.129 / 0.119 | 0.167 / 0.202 | 0.068 / 0.057 | 0.067 / 0.060 | 6.41 | 22.16 |
-| GCB → OUT | typ_1p20V_25C | 0.258 / 0.266 | 0.153 / 0.184 | 0.107 / 0.085 | 0.103 / 0.087 | 8.63 | 6.08 |
+| GCB → OUT | typ_1p20V_25C | 0.257 / 0.265 | 0.153 / 0.184 | 0.107 / 0.085 | 0.103 / 0.087 | 8.63 | 6.08 |
 | GCB → OUT | slow_1p08V_125C | 0.414 / 0.417 | 0.223 / 0.270 | 0.166 / 0.140 | 0.160 / 0.141 | 6.97 | 4.94 |
 | GCB → OUT | fast_1p32V_m40C | 0.179 / 0.177 | 0.106 / 0.128 | 0.069 / 0.058 | 0.067 / 0.060 | 10.66 | 7.62 |
 
@@ -56,7 +56,7 @@ The kit columns are OpenSTA's path through sg13g2_mux2_1 + sg13g2_or2_1 in serie
 | OP1 → OUT | sg13g2_mux2_1 A1 → X, sg13g2_or2_1 A → X |
 | GCB → OUT | sg13g2_or2_1 B → X |
 
-OP0 and OP1 reach N1 through a transmission gate, so an operand's driver charges N1 when the operand toggles: that energy is in the pins' capacitance above (charge over swing), not in the cell's energy. On a toggle of SIN or of the selects, and of GC in a force-0 cell, the operand drivers also charge N1 through the transmission gate that opens, which neither the pins' capacitance nor the cell's energy holds, so those rows understate the toggle against the kit's. The S0 and S1 arcs are made for the moves that alder_gcdec_1 gives the selects in words of 1 to 10 slices: at each slew of the table, the word whose select has that slew, with SIN at 0.0186, 0.0966 and 0.3294 ns, the slowest counting; they are not given here. A word's SIN → OUT is the decoder's SIN arc to a select followed by the slice's select arc. The gating arc holds the selects' lag behind GC in a word of 8 slices. The select and gating arcs are made with OP0 and OP1 on sg13g2_nor4_1 and sg13g2_nand4_1. From GC, OpenSTA is faster than ngspice by more than the specification's 5 % in a force-0 slice with stronger holders or a slower GC, and in a force-1 slice in the block's word of 10 slices with 2 on GCB (README, bench word_context).
+OP0 and OP1 reach N1 through a transmission gate, so an operand's driver charges N1 when the operand toggles: that energy is in the pins' capacitance above (charge over swing), not in the cell's energy. On a toggle of SIN or of the selects, and of GC in a force-0 cell, the operand drivers also charge N1 through the transmission gate that opens, which neither the pins' capacitance nor the cell's energy holds, so those rows understate the toggle against the kit's. The S0 and S1 arcs are made for the moves that alder_gcdec_1 gives the selects in words from 1 slice to the widest that its max_capacitance of 0.3 pF admits on the selects: at each slew of the table, the word whose select has that slew, with SIN at 0.0186, 0.0966 and 0.3294 ns, the slowest counting; they are not given here. A word's SIN → OUT is the decoder's SIN arc to a select followed by the slice's select arc. The gating arc holds the selects' lag behind GC in a word of 8 slices. The select and gating arcs are made with OP0 and OP1 on sg13g2_nor4_1 and sg13g2_nand4_1. From GC, OpenSTA is faster than ngspice by more than the specification's 5 % in a force-0 slice with stronger holders or a slower GC, and in a force-1 slice in the block's word of 10 slices with 2 on GCB (README, bench word_context).
 
 ## Leakage
 

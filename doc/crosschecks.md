@@ -14,6 +14,11 @@ that the characteriser itself writes for a test inverter to the inverter's drive
 (section 5). A sixth holds the decoder's delays in a word, from which the characteriser
 places the slice's partner edges, to the same delays in the word bench (section 6).
 
+The figures below are of alder_slice2f0_1 and alder_gcdec_1 as drawn before issue 43,
+which redrew both with their pins off the cells' sides; the devices are unchanged. The
+hand and second-simulation values in `tests/test_crosschecks.py` are those of the runs
+below, and the tests hold the Liberty of `make lib` of 2026-12-26 to them.
+
 ## Runs
 
 | figures | command | date |
