@@ -169,29 +169,31 @@ lacks, and a recorded side state that is no move of the fresh run each stop it.
 
 ### CI budget
 
-The specification gives CI 60 minutes on two cores. A clean clone of main at 17bc406
-(issue 39), run on 2026-12-22 with `.ci/run` pinned to two cores (`taskset -c 0,1`), an
-empty HOME and CI=true, passed in 1,779 s (29.6 min) with six cells drawn:
+The specification gives CI 60 minutes on two cores. A clean clone of main at d9d98a8
+(issue 43), run on 2026-12-26 with `.ci/run` pinned to two cores (`taskset -c 0,1`), an
+empty HOME and CI=true, passed in 2,039 s (34.0 min) with six cells drawn:
 
 | step | six cells (s) |
 |---|---|
 | apt, tools | 0 |
-| pip | 8 |
-| make | 60 |
-| make libcheck | 265 |
-| make block | 158 |
-| make test | 1,288 |
-| in all | 1,779 |
+| pip | 10 |
+| make | 64 |
+| make libcheck | 372 |
+| make block | 154 |
+| make test | 1,440 |
+| in all | 2,039 |
 
-In `make test`, pytest took 130 s. Inside the library's sign-off the checks run side by
-side; their own times add up to 2,256 s: spec 600, faults 534, arcs 483, logic 274, routed
-208, abutment 105, drc 38 and 14 for the rest. The clone of cca4c4e took 2,986 s on
-2026-12-21 with less work (no word of 32 slices); the difference was not looked into. The
-four cells still to be drawn add to each per-cell check and to the spec rows of their
-benches; alder_mux4f0_1, with seven inputs, weighs most on logic and arcs. `make -j1 -B
-gds` draws the six cells in 106 s on one core (2026-12-21): alder_mux2f1_1 76.8 s,
-alder_mux2f0_2 10.9 s, alder_mux2f0_1 9.4 s, alder_gcdec_1 5.4 s, alder_slice2f0_1 2.2 s,
-alder_slice2f1_1 1.6 s.
+In `make test`, pytest took 120 s. Inside the library's sign-off the checks run side by
+side; their own times add up to 2,394 s: faults 656, spec 639, arcs 488, logic 287,
+abutment 144, routed 123, drc 46 and 11 for the rest. The clone of 17bc406 took 1,779 s
+on 2026-12-22. `make libcheck` now runs each slice's decoder in 9 words at 3 slews, the
+widest near 0.3 pF with events spaced to settle it, where it ran 5 words before; during
+this run's `make test`, three ngspice runs of a probe bench shared the machine's other
+six cores. The four cells still to be drawn add to each per-cell check and to the spec
+rows of their benches; alder_mux4f0_1, with seven inputs, weighs most on logic and arcs.
+`make -j1 -B gds` draws the six cells in 106 s on one core (2026-12-21): alder_mux2f1_1
+76.8 s, alder_mux2f0_2 10.9 s, alder_mux2f0_1 9.4 s, alder_gcdec_1 5.4 s,
+alder_slice2f0_1 2.2 s, alder_slice2f1_1 1.6 s.
 
 ## Sign-off
 
