@@ -776,6 +776,12 @@ def test_the_widest_word_takes_the_tightest_select(tmp_path, max_pf):
     assert module.contexts(word, decoder, capacitances, "arcs")[-1] == 69
 
 
+def test_a_decoder_that_drives_none_of_the_cells_pins_has_no_widest_word(tmp_path):
+    module, word, decoder = decoder_of(tmp_path, {})
+    with pytest.raises(CharError, match="alder_gcdec_1 drives none of the cell's pins"):
+        module.contexts(word, decoder, {}, "arcs")
+
+
 def test_a_decoder_without_max_capacitance_stops_the_run(tmp_path, decoder_stand_in):
     source = word_liberty(tmp_path / "word.lib")
     text = source.read_text()

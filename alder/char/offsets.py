@@ -69,7 +69,6 @@ class _Decoder:
         return {pin: vector[pin] if pin in self.inputs else self.functions[pin](vector) for pin in pins}
 
 
-
 def _events(inputs: list[str]) -> list[tuple[dict[str, bool], dict[str, bool]]]:
     """Every single-input event of the decoder, in an order that one transient can run:
     each input rises and falls with every level of the others."""

@@ -140,7 +140,7 @@ first pass takes the wire alone, the merge writes the slice's capacitance, and a
 `make lib` of 2026-12-26 (issue 43) re-made the three cells that the side keepout of port
 Metal1 redrew (review row R36) and reused the own-decoder cells' fragments. alder_gcdec_1
 took 1,058 to 1,129 simulations and 220 to 254 CPU s per corner. Each slice took 946
-simulations per corner and pass, 184 to 316 CPU s: a slice is characterised twice
+simulations per corner and pass, 184 to 244 CPU s: a slice is characterised twice
 where its redrawn pins' capacitances move the select loads of its decoder runs, since the
 first pass takes them from the committed Liberty.
 
