@@ -1000,7 +1000,7 @@ def test_decoder_run_moves_one_input_at_a_time_from_the_level_the_last_event_lef
 
     # each input sits at the event's start level just before it and at its end level after the
     # ramp; events come twice the ramp and the settling of 0.01 pF apart
-    period = module.period_ns({"S1": 0.01}, 0.0966)
+    period = module.period_ns({"S1": 0.01}, 0.0966 / 0.6)
     assert period == pytest.approx(2 * (bench.settle_ns(0.01, 1) + 0.0966 / 0.6))
     for k, (before, after) in enumerate(events):
         t = (k + 1) * period

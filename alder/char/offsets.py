@@ -82,11 +82,11 @@ def _events(inputs: list[str]) -> list[tuple[dict[str, bool], dict[str, bool]]]:
     return found
 
 
-def period_ns(loads: dict[str, float], slew_ns: float) -> float:
+def period_ns(loads: dict[str, float], ramp_ns: float) -> float:
     """The time between two events of the decoder's run.  The inputs change twice in it,
     to the event's start levels and then the event, and each change takes its ramp and
     the settling of the heaviest load."""
-    return 2 * (settle_ns(max(loads.values(), default=0.0), 1) + slew_ns / (SLEW_HIGH - SLEW_LOW))
+    return 2 * (settle_ns(max(loads.values(), default=0.0), 1) + ramp_ns)
 
 
 def decoder_deck(decoder: "_Decoder", netlist: Path, corner: Corner, models: Path, loads: dict[str, float],
@@ -99,7 +99,7 @@ def decoder_deck(decoder: "_Decoder", netlist: Path, corner: Corner, models: Pat
         raise CharError(f"{decoder.name}: {netlist} has no .subckt {decoder.name}")
     ports = found[0]
     ramp = slew_ns / (SLEW_HIGH - SLEW_LOW)
-    period = period_ns(loads, slew_ns)
+    period = period_ns(loads, ramp)
     events = _events(decoder.inputs)
     out = [spice.header(f"{decoder.name}: delays in the word at {corner.name}", corner, netlist, models), OPTIONS]
     out.append("vdd vdd 0 {vdd}")
@@ -231,9 +231,9 @@ def contexts(word: Word, decoder: _Decoder, capacitances: dict[str, float], labe
     and that word, each slice with its pin and a slice pitch of Metal2."""
     if not capacitances:
         raise CharError(f"{label}: {decoder.name} drives none of the cell's pins")
+    per_slice = loads(word, capacitances, 1)
     # a word that meets a limit to the last digit of the Liberty is admitted
-    widest, pin = min((math.floor(decoder.max_pf[pin] / (capacitance + word.wire_pf / word.fanout) + 1e-9), pin)
-                      for pin, capacitance in capacitances.items())
+    widest, pin = min((math.floor(decoder.max_pf[pin] / load + 1e-9), pin) for pin, load in per_slice.items())
     if widest < word.fanout:
         raise CharError(f"{label}: {decoder.name}'s max_capacitance on {pin} admits {widest} slices, fewer than "
                         f"the word of {word.fanout} that the gating arc holds")
